@@ -1,0 +1,48 @@
+* tamps_atest follower error over the input range, VCTL routed
+
+.csparam vstart = 0.05
+.csparam vstop = {vdd - 0.1}
+.csparam vlow = 0.1
+.csparam vhigh = {vdd - 0.15}
+
+vdd vdd 0 {vdd}
+
+* test enable and select from kit inverters
+vten ten_src 0 {vdd}
+rten ten_src ten_in 50
+xteninv tenb ten_in vdd 0 sg13g2_inv_1
+xtenbuf ten tenb vdd 0 sg13g2_inv_1
+vsel sel_src 0 {vdd}
+rsel sel_src sel_in 50
+xselinv selb sel_in vdd 0 sg13g2_inv_1
+xselbuf sel selb vdd 0 sg13g2_inv_1
+
+* 10 uA from a PMOS mirror like the bias block's outputs
+iref bias_ref 0 10u
+xmref bias_ref bias_ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+xmout ib bias_ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+
+* control node from the buffer, detector output
+vin vin_src 0 0.5
+rin vin_src vctl 100
+vdet vdet_src 0 0.3
+rdet vdet_src vdet 10k
+
+xdut vdd 0 ten tenb sel selb ib vctl vdet atest tamps_atest
+
+* tester load
+ctester atest 0 50p
+rtester atest 0 1Meg
+
+.control
+set num_threads=1
+save v(vctl) v(atest)
+dc vin $&vstart $&vstop 0.01
+let err = abs(v(atest) - v(vctl))
+let inside = (v(vctl) ge vlow - 1m) * (v(vctl) le vhigh + 1m)
+let err_max_mv = vecmax(err * inside) * 1000
+let err_full_mv = vecmax(err) * 1000
+echo "err_max_mv = $&err_max_mv"
+echo "err_full_mv = $&err_full_mv"
+.endc
+.end

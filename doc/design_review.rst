@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. A
+second reading of the plan raised three more cases (rows 10 to 12). Each case below failed on the plan as first
+written. The last column names the bench (``signoff/tamps.toml``) or test that covers it. Bench figures in this
+table are quoted in the README with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Port DC blocks of 0.30 pF reflect on their own (S11 -11.8 dB each), so the line's worst S11 reaches -8.6 dB
+       at fast_hot, code 0, 20 GHz.
+     - serious
+     - Each block is at least 0.9 pF nominal (10 ohm or less at 20 GHz with cap bcs), bottom plate toward the
+       port. The blocks and the detector tap are part of the small-reflections model.
+     - ``sparam`` at fast_hot (``s11_max_db`` over every code, 20 to 30 GHz); ``tests/test_taper.py`` block plus
+       end cell at cap bcs.
+   * - 2
+     - End cells referenced at 27 GHz with theta_0 of 50 to 52 deg give 171 to 182 deg at slow_cold; m = 4 with
+       k_max = 2.5 breaks the small-reflection bound.
+     - serious
+     - End cells matched at 24 GHz with theta_0 of 54 to 55 deg, k_max within the bound for the chosen m, node C
+       ratio of at least 1.85 at slow_cold.
+     - ``sparam.phase_range_deg`` at slow_cold; ``varactor.ratio`` at every corner; ``python3 -m model.taper``.
+   * - 3
+     - A wake from the VSS clamp to code 31 slews about 1 V; at 10 V/us and with unbounded R_b the bias settles in
+       255 to 300 ns at slow_cold, past 250 ns.
+     - serious
+     - Buffer slew of at least 20 V/us at slow_cold, reference within 95% 60 ns after PD release, R_b of 20 to
+       30 kohm.
+     - ``settle`` at every corner, read at VCTL, the end nodes and the middle nodes; ``startup.iref_60ns_ua``.
+   * - 4
+     - Code 0 at the buffer's floor falls on a part of C(V) where C does not rise with the code, and the C(V)
+       minimum moves about 0.2 V over the corners, so a fixed range reverses phase at low codes.
+     - serious
+     - Code 0 follows a replica of the varactor device inside the buffer's feedback, placing it at the onset of
+       the C(V) rise at every corner. With source, drain and bulk at VSS and the gate at or above 0 V the varactor
+       has no accumulation branch, so C rises monotonically over the whole code range.
+     - ``varactor`` at every corner (onset and ratio); ``sparam.phase_reversals`` at every corner.
+   * - 5
+     - The whole C(V) rise spans about 0.3 V, so 5 mV of settling error can be 4 to 6 deg at the steepest slope.
+     - serious
+     - Split banks with a fixed bias step (row 10) and a project row on the steepest slope.
+     - ``sparam.slope_max_deg_per_mv`` at every corner (project row ``phase_slope``, at most 0.6 deg/mV).
+   * - 6
+     - At 1.08 V and slow_cold a complementary-pair follower has a dead zone over codes 11 to 23, and so does a
+       transmission-gate mux between about 0.42 and 0.65 V.
+     - serious
+     - The follower reads VCTL and VDET through matched attenuating dividers into a PMOS-input amplifier with a
+       replica feedback divider. The mux sits after the dividers, where NMOS switches suffice. The buffer's inputs
+       stay between 0.05 and 0.30 V, inside its PMOS pair's range.
+     - ``testpin`` at every corner with mismatch; ``follower_dc.err_max_mv`` at every corner;
+       ``dac_settle.settle_max_ns`` at every corner.
+   * - 7
+     - 0 dBm at RFIN on top of code 31 at fast_hot puts about 1.5 V peak on thin-oxide gates.
+     - minor
+     - Code 31 stays at or below VDD - 0.15 V. The peak is reported.
+     - ``p1db.gate_peak_v``.
+   * - 8
+     - The loss budget assumed a varactor Q of 10 at every code but asked for it only at C_max.
+     - minor
+     - The varactor bench prints the lowest Q over the code range, and the insertion-loss row is judged on the
+       whole line. With the kit's non-quasi-static RF model the lowest Q is below 10 (row 11), so the budget is
+       carried by the line's own figure.
+     - ``varactor.q_min``; ``sparam.il_mean_db`` at every corner.
+   * - 9
+     - A testpin bench that carries the whole macro costs about 2 CPU-hours.
+     - minor
+     - The testpin bench carries only the control chain, the varactor array as its load and the detector, with no
+       inductors.
+     - ``testpin``; the CPU time of each bench is in the signoff report.
+   * - 10
+     - Split banks need a terminal for their bias step, but every gate sits at VCTL through the line and every
+       source, drain and bulk at VSS, so no step is possible; a single bank gives about 1 deg/mV.
+     - serious
+     - Part of each bank has source and drain on VSH, a fixed level from the bias block, bypassed to VSS by a local
+       cmim. Bulk stays on VSS.
+     - ``sparam.slope_max_deg_per_mv`` (project row ``phase_slope``).
+   * - 11
+     - The quasi-static MOS model leaves the channel resistance out of S21, so a long varactor looks lossless.
+     - serious
+     - Every varactor runs in the kit's RF mode (rfmode = 1: non-quasi-static channel, gate and substrate
+       resistance), in the varactor, sparam and model benches; the gate length was chosen from those runs.
+     - ``varactor.q_min``; ``sparam.il_mean_db``.
+   * - 12
+     - A wake from power-down is tested only at code 31, where the buffer rises straight to its final value.
+     - serious
+     - The DAC's taps rest at VSS in power-down and the buffer is non-inverting, so every wake rises from VSS. The
+       settle bench releases PD at code 31 and at code 0 and reports the larger error.
+     - ``settle.wake_err_mv`` at every corner.

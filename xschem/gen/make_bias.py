@@ -1,0 +1,45 @@
+import sys
+from sheet import Sheet
+
+P = dict(wn='2e-6', ln='2e-6', wn2='16e-6', k='8', wp='4e-6', lp='1e-6', rl='60e-6', rw='1e-6',
+         rv1='808e-6', rv2='115e-6')
+P.update(dict(a.split('=') for a in sys.argv[2:]))
+n = lambda w, l, ng: dict(w=w, l=l, ng=ng)
+
+ports = [('VDD', 'iopin'), ('VSS', 'iopin'), ('PD', 'ipin'), ('PDB', 'ipin'),
+         ('IB_BUF', 'opin'), ('IB_DET', 'opin'), ('IB_ATEST', 'opin'), ('VSH', 'opin')]
+
+core = [
+    ('nmos', 'MN1', n(P['wn'], P['ln'], 1), dict(D='ng', G='ng', S='VSS'), 'unit device'),
+    ('nmos', 'MN2', n(P['wn2'], P['ln'], int(P.get('k', 4))), dict(D='pg', G='ng', S='rs'), 'eight units'),
+    ('rppd', 'RS', dict(w=P['rw'], l=P['rl']), dict(P='rs', M='VSS'), 'sets 10 uA'),
+    ('pmos', 'MP1', n(P['wp'], P['lp'], 1), dict(S='VDD', G='pg', D='ng'), '1 um L for supply rejection'),
+    ('pmos', 'MP2', n(P['wp'], P['lp'], 1), dict(S='VDD', G='pg', D='pg'), 'matches MP1'),
+]
+outs = [
+    ('pmos', 'MPB', n(P['wp'], P['lp'], 1), dict(S='VDD', G='pg', D='IB_BUF'), 'copy of MP2'),
+    ('pmos', 'MPD', n(P['wp'], P['lp'], 1), dict(S='VDD', G='pg', D='IB_DET'), 'copy of MP2'),
+    ('pmos', 'MPA', n(P['wp'], P['lp'], 1), dict(S='VDD', G='pg', D='IB_ATEST'), 'copy of MP2'),
+]
+shift = [
+    ('pmos', 'MV', n('1e-6', '0.13e-6', 1), dict(S='VDD', G='PD', D='vtop'), 'divider off in power-down'),
+    ('rppd', 'RV1', dict(w='0.5e-6', l=P['rv1']), dict(P='vtop', M='VSH'), '420 kohm'),
+    ('rppd', 'RV2', dict(w='0.5e-6', l=P['rv2']), dict(P='VSH', M='VSS'), 'VSH = VDD / 8, 2.5 uA'),
+]
+start = [
+    ('pmos', 'MS1', n('0.15e-6', '10e-6', 1), dict(S='VDD', G='PD', D='kick'), 'weak pull-up, under 1 uA'),
+    ('nmos', 'MS2', n('1e-6', '1e-6', 1), dict(D='kick', G='ng', S='VSS'), 'ends the kick once ng is up'),
+    ('nmos', 'MS3', n('1e-6', '0.13e-6', 1), dict(D='pg', G='kick', S='ng'), 'kick current from pg into ng'),
+]
+pd = [
+    ('pmos', 'MQ1', n('0.5e-6', '0.13e-6', 1), dict(S='VDD', G='PDB', D='pg'), 'PMOS off'),
+    ('nmos', 'MQ2', n('0.5e-6', '0.13e-6', 1), dict(D='ng', G='PD', S='VSS'), 'NMOS off'),
+    ('nmos', 'MQ3', n('0.5e-6', '0.13e-6', 1), dict(D='kick', G='PD', S='VSS'), 'holds MS3 off'),
+]
+sheet = Sheet(columns=8)
+for index, (net, kind) in enumerate(ports):
+    sheet.port(kind, net, -300, index * 40)
+sheet.row_base = -80
+for title, devices in [('Constant-gm core', core), ('Outputs', outs), ('Raised varactor level', shift), ('Start-up', start), ('Power-down', pd)]:
+    sheet.group(title, devices)
+sheet.write(sys.argv[1], __file__)
