@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematics test signoff clean
+.PHONY: all netlist schematics main test signoff clean
 
 all: netlist
 
@@ -25,13 +25,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 # leaf schematics written by their generators in xschem/gen
 schematics:
-	for generator in xschem/gen/make_*.py; do \
-	  cell=$${generator#xschem/gen/make_}; \
-	  $(PYTHON) $$generator xschem/tamps_$${cell%.py}.sch || exit 1; \
-	done
+	$(PYTHON) xschem/gen/make_bias.py xschem/tamps_bias.sch
+	$(PYTHON) xschem/gen/make_buf.py xschem/tamps_buf.sch
+	$(PYTHON) xschem/gen/make_dac.py xschem/tamps_dac.sch
+	$(PYTHON) xschem/gen/make_atest.py xschem/tamps_atest.sch
+	$(PYTHON) xschem/gen/make_line.py
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
+
+# the whole-macro benches at the typical corner
+main: netlist
+	for bench in sparam system settle power; do \
+	  signoff sim signoff/tamps.toml $$bench --corner tt || exit 1; \
+	done
 
 signoff: netlist
 	signoff run signoff/tamps.toml

@@ -1,33 +1,8 @@
 TAMPS control buffer loop gain at mid code, loop broken inside the closed loop
 .option num_threads=1
 
-* varactor array stand-in: rppd R_b of 25 kohm to each node, inversion varactors of 100 to 350 fF at full C
-.subckt var_standin N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 VCTL VSS
-xr0 VCTL N0 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr1 VCTL N1 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr2 VCTL N2 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr3 VCTL N3 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr4 VCTL N4 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr5 VCTL N5 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr6 VCTL N6 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr7 VCTL N7 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr8 VCTL N8 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr9 VCTL N9 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr10 VCTL N10 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xr11 VCTL N11 VSS rppd w=0.5e-6 l=48e-6 m=1 b=0
-xc0 VSS N0 VSS VSS sg13_lv_nmos w=32e-6 l=0.25e-6 ng=8
-xc1 VSS N1 VSS VSS sg13_lv_nmos w=48e-6 l=0.25e-6 ng=12
-xc2 VSS N2 VSS VSS sg13_lv_nmos w=64e-6 l=0.25e-6 ng=16
-xc3 VSS N3 VSS VSS sg13_lv_nmos w=80e-6 l=0.25e-6 ng=20
-xc4 VSS N4 VSS VSS sg13_lv_nmos w=96e-6 l=0.25e-6 ng=24
-xc5 VSS N5 VSS VSS sg13_lv_nmos w=112e-6 l=0.25e-6 ng=28
-xc6 VSS N6 VSS VSS sg13_lv_nmos w=112e-6 l=0.25e-6 ng=28
-xc7 VSS N7 VSS VSS sg13_lv_nmos w=96e-6 l=0.25e-6 ng=24
-xc8 VSS N8 VSS VSS sg13_lv_nmos w=80e-6 l=0.25e-6 ng=20
-xc9 VSS N9 VSS VSS sg13_lv_nmos w=64e-6 l=0.25e-6 ng=16
-xc10 VSS N10 VSS VSS sg13_lv_nmos w=48e-6 l=0.25e-6 ng=12
-xc11 VSS N11 VSS VSS sg13_lv_nmos w=32e-6 l=0.25e-6 ng=8
-.ends var_standin
+.include $ROOT/spice/tamps_ind.spice
+.include $ROOT/spice/tamps_line.spice
 
 * supply and power-down
 vdd vdd 0 {vdd}
@@ -36,19 +11,20 @@ rpd pd_s pd 50
 xinv pdb pd vdd 0 sg13g2_inv_1
 
 * bias, with the detector and test consumers as diodes
-xbias vdd 0 pd pdb ib_buf ib_det ib_atest vsh tamps_bias
+xbias vdd 0 pd pdb ib_buf ib_det ib_atest vsh vsm tamps_bias
 xdet_in ib_det ib_det 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xatest_in ib_atest ib_atest 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
-cvsh vsh 0 2p
 
 * mid code from the DAC's output resistance
 vdac dac_s 0 {0.175 * vdd / 1.2}
 rdac dac_s vdac 15k
 cw_vdac vdac 0 5f
 
-* buffer, line load and the test divider
+* buffer, the whole line as its load, and the test divider
 xbuf vdd 0 pd pdb ib_buf vdac vctl tamps_buf
-xline n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl 0 var_standin
+xline rfin rfout vctl vsh vsm 0 tamps_line
+rin rfin 0 50
+rout rfout 0 50
 xtest vctl 0 0 rppd w=0.5e-6 l=770e-6 m=1 b=0
 
 * Tian double injection at the divider tap, across the link resistor RL. The link stays in place, so its

@@ -32,9 +32,11 @@ set num_threads=1
 save v(xdut.vctl) v(xdut.xline.n0) v(xdut.xline.n5) v(xdut.xline.n6) v(xdut.xline.n11)
 tran 0.5n 7u
 linearize v(xdut.vctl) v(xdut.xline.n0) v(xdut.xline.n5) v(xdut.xline.n6) v(xdut.xline.n11)
-* error 250 ns after each event against the mean of the last 50 ns of its window, on the 0.5 ns grid
+* error 250 ns after each event against the mean of the last 50 ns of its window, on the 0.5 ns grid;
+* the error 50 ns after the wake at code 0 shows the transient is there to be measured
 let wake = 0
 let step = 0
+let early = 0
 foreach node xdut.vctl xdut.xline.n0 xdut.xline.n5 xdut.xline.n6 xdut.xline.n11
   let e = abs(v($node)[1500] - mean(v($node)[3900,4000]))
   if e > wake
@@ -43,6 +45,10 @@ foreach node xdut.vctl xdut.xline.n0 xdut.xline.n5 xdut.xline.n6 xdut.xline.n11
   let e = abs(v($node)[5500] - mean(v($node)[7900,8000]))
   if e > wake
     let wake = e
+  end
+  let e = abs(v($node)[5100] - mean(v($node)[7900,8000]))
+  if e > early
+    let early = e
   end
   let e = abs(v($node)[8500] - mean(v($node)[10900,11000]))
   if e > step
@@ -55,10 +61,12 @@ foreach node xdut.vctl xdut.xline.n0 xdut.xline.n5 xdut.xline.n6 xdut.xline.n11
 end
 let wake_mv = wake * 1000
 let step_mv = step * 1000
+let early_mv = early * 1000
 let vctl_code31 = mean(v(xdut.vctl)[3900,4000])
 let vctl_code0 = mean(v(xdut.vctl)[7900,8000])
 echo "wake_err_mv = $&wake_mv"
 echo "step_err_mv = $&step_mv"
+echo "wake_err_50ns_mv = $&early_mv"
 echo "vctl_code31_v = $&vctl_code31"
 echo "vctl_code0_v = $&vctl_code0"
 .endc

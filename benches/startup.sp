@@ -18,9 +18,9 @@ xinv2 pdb2 pd2 vdd2 0 sg13g2_inv_1
 xinv3 pdb3 pd3 vdd3 0 sg13g2_inv_1
 
 * bias copies, each output into a consumer diode
-xb1 vdd1 0 pd1 pdb1 ibuf1 idet1 iat1 vsh1 tamps_bias
-xb2 vdd2 0 pd2 pdb2 ibuf2 idet2 iat2 vsh2 tamps_bias
-xb3 vdd3 0 pd3 pdb3 ibuf3 idet3 iat3 vsh3 tamps_bias
+xb1 vdd1 0 pd1 pdb1 ibuf1 idet1 iat1 vsh1 vsm1 tamps_bias
+xb2 vdd2 0 pd2 pdb2 ibuf2 idet2 iat2 vsh2 vsm2 tamps_bias
+xb3 vdd3 0 pd3 pdb3 ibuf3 idet3 iat3 vsh3 vsm3 tamps_bias
 vm1 ibuf1 nbuf1 0
 vm2 ibuf2 nbuf2 0
 vm3 ibuf3 nbuf3 0
@@ -34,10 +34,13 @@ xa1 iat1 iat1 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xa2 iat2 iat2 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xa3 iat3 iat3 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 
-* raised varactor level into its bypass (estimated)
+* raised varactor levels into their bypasses (estimated)
 cv1 vsh1 0 2p
+cm1 vsm1 0 2p
 cv2 vsh2 0 2p
+cm2 vsm2 0 2p
 cv3 vsh3 0 2p
+cm3 vsm3 0 2p
 
 .control
 set num_threads=1

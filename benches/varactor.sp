@@ -1,10 +1,13 @@
 * TAMPS varactor bank N0: C(V) and Q at 24 GHz
 
-xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh 0 tamps_var
+xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm 0 tamps_var
+.param vsh_level = 0.3
 vctl ctl 0 0
 rctl ctl vctl 1k
-vvsh sh 0 0.3
+vvsh sh 0 {vsh_level}
 rvsh sh vsh 1k
+vvsm sm 0 {vsh_level / 2}
+rvsm sm vsm 1k
 
 * probe through 50 ohm; its DC follows VCTL so that R_b carries no current
 vprobe src 0 dc 0 ac 1

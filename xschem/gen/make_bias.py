@@ -1,13 +1,12 @@
 import sys
 from sheet import Sheet
 
-P = dict(wn='2e-6', ln='2e-6', wn2='16e-6', k='8', wp='4e-6', lp='1e-6', rl='60e-6', rw='1e-6',
-         rv1='808e-6', rv2='115e-6')
+P = dict(wn='2e-6', ln='2e-6', wn2='16e-6', k='8', wp='4e-6', lp='1e-6', rl='60e-6', rw='1e-6')
 P.update(dict(a.split('=') for a in sys.argv[2:]))
 n = lambda w, l, ng: dict(w=w, l=l, ng=ng)
 
 ports = [('VDD', 'iopin'), ('VSS', 'iopin'), ('PD', 'ipin'), ('PDB', 'ipin'),
-         ('IB_BUF', 'opin'), ('IB_DET', 'opin'), ('IB_ATEST', 'opin'), ('VSH', 'opin')]
+         ('IB_BUF', 'opin'), ('IB_DET', 'opin'), ('IB_ATEST', 'opin'), ('VSH', 'opin'), ('VSM', 'opin')]
 
 core = [
     ('nmos', 'MN1', n(P['wn'], P['ln'], 1), dict(D='ng', G='ng', S='VSS'), 'unit device'),
@@ -21,11 +20,13 @@ outs = [
     ('pmos', 'MPD', n(P['wp'], P['lp'], 1), dict(S='VDD', G='pg', D='IB_DET'), 'copy of MP2'),
     ('pmos', 'MPA', n(P['wp'], P['lp'], 1), dict(S='VDD', G='pg', D='IB_ATEST'), 'copy of MP2'),
 ]
-shift = [
-    ('pmos', 'MV', n('1e-6', '0.13e-6', 1), dict(S='VDD', G='PD', D='vtop'), 'divider off in power-down'),
-    ('rppd', 'RV1', dict(w='0.5e-6', l=P['rv1']), dict(P='vtop', M='VSH'), '420 kohm'),
-    ('rppd', 'RV2', dict(w='0.5e-6', l=P['rv2']), dict(P='VSH', M='VSS'), 'VSH = VDD / 8, 2.5 uA'),
-]
+# raised varactor levels: 36 units of about 33 kohm, always on so that VSH and VSM need no settling after a wake
+levels = ['VDD'] + ['v%d' % k for k in range(1, 36)] + ['VSS']
+levels[26] = 'VSH'
+levels[31] = 'VSM'
+notes = {0: '33 kohm unit, 1 uA in all', 26: 'VSH = VDD * 10 / 36', 31: 'VSM = VDD * 5 / 36'}
+shift = [('rppd', 'RV%d' % k, dict(w='0.5e-6', l='64e-6'), dict(P=levels[k], M=levels[k + 1]), notes.get(k))
+         for k in range(36)]
 start = [
     ('pmos', 'MS1', n('0.15e-6', '10e-6', 1), dict(S='VDD', G='PD', D='kick'), 'weak pull-up, under 1 uA'),
     ('nmos', 'MS2', n('1e-6', '1e-6', 1), dict(D='kick', G='ng', S='VSS'), 'ends the kick once ng is up'),
@@ -40,6 +41,6 @@ sheet = Sheet(columns=8)
 for index, (net, kind) in enumerate(ports):
     sheet.port(kind, net, -300, index * 40)
 sheet.row_base = -80
-for title, devices in [('Constant-gm core', core), ('Outputs', outs), ('Raised varactor level', shift), ('Start-up', start), ('Power-down', pd)]:
+for title, devices in [('Constant-gm core', core), ('Outputs', outs), ('Raised varactor levels', shift), ('Start-up', start), ('Power-down', pd)]:
     sheet.group(title, devices)
 sheet.write(sys.argv[1], __file__)

@@ -2,7 +2,7 @@ import sys
 from sheet import Sheet
 
 P = dict(wpair='8e-6', lpair='0.5e-6', ngpair='2', wm='2e-6', lm='0.5e-6', w5='24e-6', ng5='12',
-         lp='0.5e-6', wl='28e-6', ngl='14', wt='6e-6', ngt='3', wr='160e-6', ngr='16', lr='0.25e-6',
+         lp='0.5e-6', wl='28e-6', ngl='14', wt='6e-6', ngt='3', wr='40e-6', ngr='4', lr='0.19e-6',
          rd='96e-6', wf='8e-6', ngf='8', cc='16e-6', rz='4e-6', wcl='2e-6')
 P.update(dict(a.split('=') for a in sys.argv[2:]))
 n = lambda w, l, ng: dict(w=w, l=l, ng=ng)

@@ -1,0 +1,63 @@
+* TAMPS detector: VDET over 1 dB steps of a 24 GHz tone on RFOUT
+
+xdet vdddet 0 pd pdb ib rfout vdet tamps_det
+cload vdet 0 1p
+
+* supply, power-down inputs and the bias current of tamps_bias
+vdd vdddet 0 {vdd}
+vbias vdd 0 {vdd}
+vpd pdin 0 0
+rpd pdin pd 1k
+vpdb pdbin 0 {vdd}
+rpdb pdbin pdb 1k
+rib vdd ib {(vdd - 0.45) / 10u}
+
+* 24 GHz tone from 50 ohm into RFOUT with its 50 ohm load, -16 to -4 dBm in 1 dB steps
+.param p0 = -16
+.param first = 150n
+.param dwell = 80n
+.func emf(p) {2 * sqrt(0.1 * pwr(10, p / 10))}
+venv env 0 pwl(0 {emf(p0)}
++ {first} {emf(p0)} {first + 1p} {emf(p0 + 1)} {first + dwell} {emf(p0 + 1)} {first + dwell + 1p} {emf(p0 + 2)}
++ {first + 2 * dwell} {emf(p0 + 2)} {first + 2 * dwell + 1p} {emf(p0 + 3)} {first + 3 * dwell} {emf(p0 + 3)} {first + 3 * dwell + 1p} {emf(p0 + 4)}
++ {first + 4 * dwell} {emf(p0 + 4)} {first + 4 * dwell + 1p} {emf(p0 + 5)} {first + 5 * dwell} {emf(p0 + 5)} {first + 5 * dwell + 1p} {emf(p0 + 6)}
++ {first + 6 * dwell} {emf(p0 + 6)} {first + 6 * dwell + 1p} {emf(p0 + 7)} {first + 7 * dwell} {emf(p0 + 7)} {first + 7 * dwell + 1p} {emf(p0 + 8)}
++ {first + 8 * dwell} {emf(p0 + 8)} {first + 8 * dwell + 1p} {emf(p0 + 9)} {first + 9 * dwell} {emf(p0 + 9)} {first + 9 * dwell + 1p} {emf(p0 + 10)}
++ {first + 10 * dwell} {emf(p0 + 10)} {first + 10 * dwell + 1p} {emf(p0 + 11)} {first + 11 * dwell} {emf(p0 + 11)} {first + 11 * dwell + 1p} {emf(p0 + 12)})
+vcar car 0 sin(0 1 24g)
+brf src 0 v = v(env) * v(car)
+rsrc src rfout 50
+rload rfout 0 50
+
+.control
+set num_threads=1
+save vdet i(vdd) i(vbias)
+tran 2p 1110n 0 2p
+let k = 0
+let vlev = vector(13)
+while k < 13
+  let t1 = 150n + k * 80n - 10n
+  let t0 = t1 - 10n
+  meas tran vtmp avg v(vdet) from=$&t0 to=$&t1
+  let vlev[k] = vtmp
+  let k = k + 1
+end
+let rev = 0
+let k = 0
+while k < 12
+  if vlev[k + 1] <= vlev[k]
+    let rev = rev + 1
+  end
+  let k = k + 1
+end
+let span = (vlev[12] - vlev[0]) * 1e3
+let vrest = vlev[0]
+meas tran idd avg i(vdd) from=100n to=140n
+meas tran ibias avg i(vbias) from=100n to=140n
+let idet = -(idd + ibias) * 1e6
+echo "reversals = $&rev"
+echo "vdet_span_mv = $&span"
+echo "vdet_low_v = $&vrest"
+echo "supply_ua = $&idet"
+.endc
+.end

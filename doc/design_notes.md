@@ -15,3 +15,57 @@ The plan expected C to fall with rising gate voltage below the C(V) minimum. Wit
 the gate at or above 0 V, the device is in depletion at 0 V and C rises monotonically from there, so no code can
 reverse the phase. What remains of the hazard is a flat stretch below the onset, where a code step would change C
 by almost nothing. Code 0 therefore follows the onset through the replica in the buffer's feedback.
+
+## Multi-finger varactors lost too much
+Devices of 10 um total width with 3 to 10 fingers had a Q of only 3 to 5 at 24 GHz in RF mode, almost whatever the
+gate length, which would have cost 14 to 16 dB for 200 deg. Single 2 um fingers (L = 0.19 um) repeated as instances
+give a ratio of about 2.1 and a lowest Q of 7 to 9. The array holds 598 of them.
+
+## Two bias levels were not enough when cold
+Splitting each bank between VSS and one raised level left the steepest slope at 0.65 to 0.8 deg/mV at slow_cold,
+where the subthreshold C(V) is steepest. A third level (VSM, half of VSH) brought it to about 0.6 deg/mV.
+
+## VSH and VSM must not settle after a wake
+The first VSH was a divider behind a power-down switch, and the line helper's VSM was a 2 x 40 kohm divider inside
+the varactor array, loading it with 3.75 uA. With about 3 pF of bypass cmim on each level, a divider switched off in
+power-down would have taken microseconds to recover on a wake, while only VCTL is watched by the settle bench. Both
+levels now come from one always-on rppd string of 36 units (1.2 Mohm, 1 uA at 1.2 V) in the bias block, so they sit
+at their final value through power-down. The cost is about 1.3 uA of power-down current at fast_hot.
+
+## Sign slip in the model's varactor loss
+The shunt admittance was first written as jwC(1 + j/Q), which is a negative conductance and showed the line with gain.
+It is jwC(1 - j/Q), and a test that |S21| < 1 guards it.
+
+## Detector current
+The 0.13 um square-law device drew about 25% more than its diode replica because its drain sits higher (DIBL), which
+put the detector at 46 uA at tt. A quarter-size mirror of IB and a 30 kohm load bring it to 30 uA at tt.
+
+## Bias start-up too slow with long devices
+With 4 um core NMOS the reference reached only 44% of its current 60 ns after PD release. Devices of 2 um (NMOS) and
+1 um (PMOS) give 99%.
+
+## Buffer input pair in triode at fast_hot
+With VDAC at 55 mV the PMOS pair went into triode and the loop stopped regulating. A smaller pair, a wider NMOS mirror
+and a matching second-stage device, so that the first stage's output sits lower, fixed it.
+
+## Replica leakage in power-down
+The buffer's replica with its drain on VDD leaked 0.6 uA in power-down at fast_hot. A drain switch stops it, but a
+strong switch kicked VCTL to 0.24 V on a wake, so the switch is a weak 1/0.5 um device (0.1 uA, 93 mV kick that
+dies out well inside the settling window).
+
+## Loop gain of a loop inside a cell
+A testbench cannot break a loop inside a leaf. The buffer has a small rppd link at its break point, and the loop bench
+injects across it (double injection), adding the link's current back from an identical copy.
+
+## Follower input near 0 V
+With its gate near 25 mV the follower's PMOS pair went into triode because its NMOS load held the drain at 0.45 V.
+The pair's bulk moved to VDD and the loads' Vgs was lowered. The sg13_lv_nmos loads have a gm/gds of only 30 to 40,
+so a simple mirror left 6 mV of systematic error, and a low-voltage cascode was added.
+
+## Follower nulling resistor
+A 3 kohm nulling resistor was below 1/gm2, which put the zero in the right half-plane and left 31 deg of margin with
+the 50 pF tester load. 40 kohm, near (1 + CL/Cc)/gm2, gives 66 to 81 deg.
+
+## Measures in control loops
+A meas inside a .control loop prints every intermediate value, and signoff judges each printed name. The benches read
+waveforms by index after linearize instead.
