@@ -30,7 +30,7 @@ rtclk lo tclk 100
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-tran 1n 6u
+tran 5n 6u
 meas tran iactive avg i(vdd) from=2u to=3u
 meas tran ipd avg i(vdd) from=5u to=6u
 meas tran vsupply avg v(vdd) from=2u to=3u

@@ -30,31 +30,31 @@ vtclk tclk 0 0
 .control
 set num_threads=1
 save v(xdut.vctl) v(xdut.xline.n0) v(xdut.xline.n5) v(xdut.xline.n6) v(xdut.xline.n11)
-tran 0.5n 7u
+tran 2n 7u
 linearize v(xdut.vctl) v(xdut.xline.n0) v(xdut.xline.n5) v(xdut.xline.n6) v(xdut.xline.n11)
-* error 250 ns after each event against the mean of the last 50 ns of its window, on the 0.5 ns grid;
+* error 250 ns after each event against the mean of the last 50 ns of its window, on the 2 ns grid;
 * the error 50 ns after the wake at code 0 shows the transient is there to be measured
 let wake = 0
 let step = 0
 let early = 0
 foreach node xdut.vctl xdut.xline.n0 xdut.xline.n5 xdut.xline.n6 xdut.xline.n11
-  let e = abs(v($node)[1500] - mean(v($node)[3900,4000]))
+  let e = abs(v($node)[375] - mean(v($node)[975,1000]))
   if e > wake
     let wake = e
   end
-  let e = abs(v($node)[5500] - mean(v($node)[7900,8000]))
+  let e = abs(v($node)[1375] - mean(v($node)[1975,2000]))
   if e > wake
     let wake = e
   end
-  let e = abs(v($node)[5100] - mean(v($node)[7900,8000]))
+  let e = abs(v($node)[1275] - mean(v($node)[1975,2000]))
   if e > early
     let early = e
   end
-  let e = abs(v($node)[8500] - mean(v($node)[10900,11000]))
+  let e = abs(v($node)[2125] - mean(v($node)[2725,2750]))
   if e > step
     let step = e
   end
-  let e = abs(v($node)[11500] - mean(v($node)[13900,14000]))
+  let e = abs(v($node)[2875] - mean(v($node)[3475,3500]))
   if e > step
     let step = e
   end
@@ -62,8 +62,8 @@ end
 let wake_mv = wake * 1000
 let step_mv = step * 1000
 let early_mv = early * 1000
-let vctl_code31 = mean(v(xdut.vctl)[3900,4000])
-let vctl_code0 = mean(v(xdut.vctl)[7900,8000])
+let vctl_code31 = mean(v(xdut.vctl)[975,1000])
+let vctl_code0 = mean(v(xdut.vctl)[1975,2000])
 echo "wake_err_mv = $&wake_mv"
 echo "step_err_mv = $&step_mv"
 echo "wake_err_50ns_mv = $&early_mv"

@@ -34,6 +34,7 @@ rtclk tclk_s tclk 100
 
 .control
 set num_threads=1
+* every op and sp plot is dropped after use, since each holds every node of the macro
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -66,6 +67,7 @@ while code < 32
   sp lin 41 20e9 30e9
   let code_column = code + 0 * real(frequency)
   wrdata sparam_sp.txt code_column S_1_1 S_2_1 S_2_2
+  destroy all
   let code = code + 1
 end
 .endc

@@ -70,6 +70,8 @@ end
 echo "iref_ua = $&iref"
 echo "iref_60ns_ua = $&wake_60"
 echo "iref_final_ua = $&wake_final"
+let wake_pct = 100 * wake_60 / wake_final
+echo "iref_60ns_pct = $&wake_pct"
 echo "bias_idd_ua = $&on_idd"
 echo "bias_pd_ua = $&pd_idd"
 echo "vsh_v = $&vsh_final"

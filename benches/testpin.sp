@@ -38,13 +38,13 @@ vtclk tclk 0 0
 .control
 set num_threads=1
 save v(vctl) v(atest)
-tran 2n 20.2u
+tran 10n 20.2u
 linearize v(vctl) v(atest)
-* 20 ns before the end of each code's window, on the 2 ns grid
+* 20 ns before the end of each code's window, on the 10 ns grid
 let worst = 0
 let code = 0
 while code < 32
-  let index = floor((1e-6 + (code + 1) * 0.6e-6 - 20e-9) / 2e-9 + 0.5)
+  let index = floor((1e-6 + (code + 1) * 0.6e-6 - 20e-9) / 10e-9 + 0.5)
   let e = abs(v(atest)[index] - v(vctl)[index])
   if e > worst
     let worst = e

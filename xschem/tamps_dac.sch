@@ -26,14 +26,14 @@ C {devices/lab_pin.sym} -20 20 0 0 {name=l2 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 20 50 0 0 {name=l3 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 20 20 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {Ron under 1% of the top leg at 1.08 V} 40 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 20 0 0 {name=RTOP0 w=1e-6 l=57.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 20 0 0 {name=RTOP0 w=1e-6 l=61.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 260 -10 0 0 {name=l5 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 260 50 0 0 {name=l6 sig_type=std_logic lab=RT1}
-T {top leg, 111 units in all} 300 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 20 0 0 {name=RTOP1 w=1e-6 l=57.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {top leg, 118 units in all, so code 31 stays below VDD - 0.15 V at slow_cold} 300 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 520 20 0 0 {name=RTOP1 w=1e-6 l=61.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 -10 0 0 {name=l7 sig_type=std_logic lab=RT1}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l8 sig_type=std_logic lab=RT2}
-C {sg13g2_pr/rppd.sym} 780 20 0 0 {name=RTOP2 w=1e-6 l=57.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 20 0 0 {name=RTOP2 w=1e-6 l=61.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 -10 0 0 {name=l9 sig_type=std_logic lab=RT2}
 C {devices/lab_pin.sym} 780 50 0 0 {name=l10 sig_type=std_logic lab=T31}
 C {sg13g2_pr/rppd.sym} 1040 20 0 0 {name=RS31 w=2e-6 l=2.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 1040 590 0 0 {name=l72 sig_type=std_logic lab=T0}
 C {sg13g2_pr/rppd.sym} 1300 560 0 0 {name=RBOT0 w=2e-6 l=2.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 530 0 0 {name=l73 sig_type=std_logic lab=T0}
 C {devices/lab_pin.sym} 1300 590 0 0 {name=l74 sig_type=std_logic lab=RB1}
-T {6 units put code 0 at VDD/24} 1340 600 0 0 0.15 0.15 {}
+T {6 units put code 0 at VDD * 6 / 155} 1340 600 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1560 560 0 0 {name=RBOT1 w=2e-6 l=2.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1560 530 0 0 {name=l75 sig_type=std_logic lab=RB1}
 C {devices/lab_pin.sym} 1560 590 0 0 {name=l76 sig_type=std_logic lab=RB2}

@@ -14,15 +14,15 @@ s.pmos("MPD", "TOP", "PD", "VDD", "VDD", "4e-6", "0.13e-6", 2,
        "Ron under 1% of the top leg at 1.08 V")
 top_nodes = ["TOP", "RT1", "RT2", "T31"]
 for i in range(3):
-    s.rppd("RTOP%d" % i, top_nodes[i], top_nodes[i + 1], "1e-6", "57.6e-6",
-           note="top leg, 111 units in all" if i == 0 else None)
+    s.rppd("RTOP%d" % i, top_nodes[i], top_nodes[i + 1], "1e-6", "61.2e-6",
+           note="top leg, 118 units in all, so code 31 stays below VDD - 0.15 V at slow_cold" if i == 0 else None)
 for k in range(31, 0, -1):
     s.rppd("RS%d" % k, "T%d" % k, "T%d" % (k - 1), UNIT["w"], UNIT["l"],
            note="unit 404 ohm, 20 uA at 1.2 V" if k == 31 else None)
 bottom_nodes = ["T0", "RB1", "RB2", "RB3", "RB4", "RB5", "VSS"]
 for i in range(6):
     s.rppd("RBOT%d" % i, bottom_nodes[i], bottom_nodes[i + 1], UNIT["w"], UNIT["l"],
-           note="6 units put code 0 at VDD/24" if i == 0 else None)
+           note="6 units put code 0 at VDD * 6 / 155" if i == 0 else None)
 
 s.new_row("Switch tree, D0 at the taps")
 SW = dict(w="1e-6", l="0.13e-6")

@@ -25,12 +25,17 @@ give a ratio of about 2.1 and a lowest Q of 7 to 9. The array holds 598 of them.
 Splitting each bank between VSS and one raised level left the steepest slope at 0.65 to 0.8 deg/mV at slow_cold,
 where the subthreshold C(V) is steepest. A third level (VSM, half of VSH) brought it to about 0.6 deg/mV.
 
-## VSH and VSM must not settle after a wake
-The first VSH was a divider behind a power-down switch, and the line helper's VSM was a 2 x 40 kohm divider inside
-the varactor array, loading it with 3.75 uA. With about 3 pF of bypass cmim on each level, a divider switched off in
-power-down would have taken microseconds to recover on a wake, while only VCTL is watched by the settle bench. Both
-levels now come from one always-on rppd string of 36 units (1.2 Mohm, 1 uA at 1.2 V) in the bias block, so they sit
-at their final value through power-down. The cost is about 1.3 uA of power-down current at fast_hot.
+## VSH and VSM must stay put through a wake and a code step
+The first VSH was a divider behind a power-down switch, and the first VSM a 2 x 40 kohm divider inside the varactor
+array. With about 9.5 pF of bypass cmim on each level, a divider that is off in power-down takes microseconds to
+recover after a wake, while the settle bench watches only VCTL. Both levels then came from one always-on rppd string
+of 1.2 Mohm in the bias block. The whole-macro transient then showed the next problem: a full-scale code step moves
+the gate charge of the raised fingers into their bypass, which kicked VSH by tens of millivolts, and through about
+240 kohm it took microseconds to return (VSH read 0.357 V instead of 0.333 V 1 us after the step). The fix is a
+second string of the same 36-unit ratio at 30 kohm, switched in when PD is low. It gives 6 kohm at VSH and 3.6 kohm
+at VSM, so the kick decays with a time constant of about 60 ns. It costs 40 uA in normal operation, while the
+1.2 Mohm string alone holds both levels through power-down. The system bench now reads the phase 250 ns after the
+step against its settled value (project row phase_settle, at most 3 deg).
 
 ## Sign slip in the model's varactor loss
 The shunt admittance was first written as jwC(1 + j/Q), which is a negative conductance and showed the line with gain.
@@ -69,3 +74,13 @@ the 50 pF tester load. 40 kohm, near (1 + CL/Cc)/gm2, gives 66 to 81 deg.
 ## Measures in control loops
 A meas inside a .control loop prints every intermediate value, and signoff judges each printed name. The benches read
 waveforms by index after linearize instead.
+
+## Code 31 above VDD - 0.15 V at slow_cold
+The first whole-macro sparam run at slow_cold put code 31 at 0.935 V against 0.93 V. The replica follower's body
+effect makes VCTL's span about 1.2 times 2 VDAC rather than 2 VDAC. The DAC's top leg went from 111 to 118 units,
+which takes code 31 down by about 28 mV and costs a few degrees at the top of the range, where the phase slope is
+small.
+
+## The sparam bench ran out of memory
+Each op and sp plot of the whole macro holds every node, and 32 codes of both reached 10.7 GB at fast_hot before
+ngspice stopped. The bench now drops every plot once its data are written.

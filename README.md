@@ -1,0 +1,91 @@
+# TAMPS
+
+TAMPS is a hard phase-shifter macro for one element of a K-band phased-array radio on IHP SG13G2. A 5-bit code sets
+the bias of an eleven-cell tapered tunable transmission line loaded with sg13_lv MOS varactors, and the line gives
+more than 180 deg of relative phase at 24 GHz. The control chain is an rppd string DAC and a two-stage Miller buffer.
+For production test, a mux and a rail-to-rail-input follower bring the control voltage out to a pin that a tester
+reads at DC, and a square-law detector reports the output power.
+
+```
+ CODE[4:0] ─┐ kit cells ┌──────────┐ VDAC ┌──────────┐ VCTL ─┬─ R_b x12 ─┐  line nodes N0..N11
+ TEST ──────┤ (enables, ┤ tamps_dac├──────┤ tamps_buf├───────┤           │
+ PD ────────┘  levels)  │ rppd str.│      │ Miller + │       └─► tamps_atest ─► ATEST (test mode)
+                        └──────────┘      │ replica  │                ▲
+        tamps_bias: IB_BUF, IB_DET, IB_ATEST, VSH, VSM                │
+ RFIN ─┤C_dc├─ N0 ─L1─ N1 ─L2─ … ─L11─ N11 ─┤C_dc├─┬─ RFOUT           │
+              ═╧═ split varactor banks ═╧═          └─ tamps_det ─ VDET ┘
+```
+
+## How it works
+The line is eleven pi cells (C-L-C), so it has twelve shunt nodes. The end cells are matched to 50 ohm at 24 GHz
+with an electrical length of 54.5 deg (270 pH, 68 fF). Toward the middle, each of the first four cells from either
+port has its inductance divided and its capacitance multiplied by 2.2^(1/4) = 1.218. This keeps the electrical
+length of every cell while the impedance steps down to 50/2.2 ohm in the middle three cells. We picked m = 4 and
+k_max = 2.2 from the small-reflections analysis of the tapered-line paper ("A 16.5-31 GHz Area-Efficient Tapered
+Tunable Transmission Line Phase Shifter", Sections III and IV) in `model/taper.py`. The 2.2 is the largest factor
+whose partial reflection stays within its bound (52), and m = 4 gives the lowest area-loss figure (55) whose full
+cascade keeps S11 below -16 dB. The summed inductance is 68% of an untapered line of equal phase.
+
+Each node carries whole 2 um x 0.19 um varactor fingers in the kit's RF mode (the non-quasi-static channel with gate
+and substrate resistance), 598 fingers in all. The gate is the line node and sits at VCTL through a 24 kohm rppd
+R_b. One third of each bank has source and drain on VSS, one third on VSM (VDD x 5/36) and one third on VSH
+(VDD x 10/36), each raised group behind a local cmim bypass. The three groups reach their C(V) rise at three
+different VCTL levels, so the summed C(V) is spread and the steepest phase slope stays below 0.6 deg/mV. The inductors
+are lumped models (`spice/tamps_ind.spice`, Q of 15 at 24 GHz) and sit outside the drawn core.
+
+The DAC is a 32-tap rppd string ratiometric to VDD (VDAC from VDD/24 to VDD/4) with a five-level NMOS tree. The
+buffer is non-inverting with its inputs at 0.05 to 0.30 V, inside the range of its PMOS pair at every corner. A
+replica of the varactor finger, run as a source follower inside the feedback, gives VCTL = Vgs(replica) + 2 VDAC.
+This puts code 0 on the onset of the varactor's C(V) rise at every corner, and code 31 about 0.5 V above it.
+
+In test mode the follower reads VCTL (or VDET) through a matched 1/4 rppd divider into a PMOS-input amplifier whose
+feedback divider is a replica of the input one. This avoids the dead zone that complementary pairs have at 1.08 V.
+
+## Ports
+| Port | Kind | Function |
+|---|---|---|
+| RFIN, RFOUT | RF, 50 ohm | DC-blocked inside; the line is reciprocal; RFOUT carries the detector tap |
+| VDD, VSS | supply | 1.08 to 1.32 V; VSS is RF ground and substrate |
+| CODE[4:0] | CMOS in | phase code; 0 is the least delay |
+| PD | CMOS in | 1 = power-down: currents off, VCTL clamped to VSS, VSH and VSM stay up |
+| TEST | CMOS in | 1 = test mode: the follower drives ATEST with VCTL |
+| TCLK | CMOS in | test sequencer clock (the sequencer is not built yet) |
+| ATEST | analog out | follower output, high impedance when TEST = 0; tester load 50 pF and 1 Mohm |
+| VDET | analog out | detector output, rises with RFOUT power; load 1 pF |
+
+## Results
+Every figure below comes from the schematic: the leaves' xschem netlists with the kit's device models, junction
+areas computed by the kit's MOS subcircuit, and estimated wire loads. No block is drawn yet, so nothing is extracted.
+The rows that the specification states after extraction are judged on the schematic until the varactor array's
+layout exists, and that is listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Commands
+The main job, the whole-macro benches at the typical corner (each prints its figures and the rows they meet):
+
+    make main
+
+The project's tests (the taper model and the S-parameter measurement):
+
+    make test
+
+`make` builds the leaf netlists from the xschem schematics (`make schematics` rewrites the schematics from their
+generators in `xschem/gen/`). `.ci/run` installs what it needs, builds, runs the tests, and then runs the sign-off.
+
+## Sign-off
+The project needs `signoff`, the sign-off command installed on the design machines. `signoff run
+signoff/tamps.toml` runs every bench at the three corners of the specification (tt; ss at 1.08 V and -20 C; ff at
+1.32 V and 85 C), with ten fixed-seed mismatch samples for the test pin, and holds each figure to its row. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`,
+which lists every row not met and every part not built yet with its reason.
+
+## Layout of the repository
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells (tamps_var, tamps_dcblk, tamps_dac, tamps_buf, tamps_bias, tamps_atest, tamps_det), written by `xschem/gen/` |
+| `spice/` | hand-written levels: the inductor, tamps_line, tamps_ctrl and tamps |
+| `benches/` | ngspice testbenches and the S-parameter post-processor |
+| `model/` | the taper analysis and lossy ABCD cascade |
+| `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
+| `doc/` | design notes and the design review table |
