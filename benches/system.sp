@@ -18,6 +18,10 @@ cload_atest atest 0 50p
 rload_atest atest 0 1meg
 cload_vdet vdet 0 1p
 
+* RFOUT against the generator's own time base, for the phase after the step
+bouti outi 0 v = v(rfout) * cos(2 * pi * 24e9 * time)
+boutq outq 0 v = v(rfout) * sin(2 * pi * 24e9 * time)
+
 * PD released at 0.5 us; code 0, then 31 from 2.5 us; logic through 100 ohm with 100 ps edges.
 * Bursts at 2 us (code 0), 2.75 us (250 ns after the step) and 3.5 us (code 31, settled).
 vpd pd_s 0 pwl(0 0 0.2u {vdd} 0.5u {vdd} 0.5001u 0)
@@ -33,15 +37,13 @@ vtclk tclk 0 0
 
 .control
 set num_threads=1
-save v(rfin) v(rfout) v(xdut.vctl) v(xdut.vsh) v(xdut.vsm)
+save v(rfin) v(rfout) v(outi) v(outq) v(xdut.vctl) v(xdut.vsh) v(xdut.vsm)
 tran 5n 3.5024u
 * delay of the output zero crossing after the input's, late in each burst
 meas tran in0 when v(rfin)=0 rise=1 td=2.0017u
 meas tran out0 when v(rfout)=0 rise=1 td=$&in0
 meas tran in31 when v(rfin)=0 rise=1 td=3.5017u
 meas tran out31 when v(rfout)=0 rise=1 td=$&in31
-meas tran in250 when v(rfin)=0 rise=1 td=2.7517u
-meas tran out250 when v(rfout)=0 rise=1 td=$&in250
 meas tran vctl_code0 find v(xdut.vctl) at=2u
 meas tran vctl_code31 find v(xdut.vctl) at=3.5u
 meas tran vsh_code0 find v(xdut.vsh) at=2u
@@ -52,15 +54,15 @@ if shift < 0
   let shift = shift + 360
 end
 echo "phase_shift_deg = $&shift"
-* phase 250 ns after the full-scale step against its settled value, folded into +-180 deg
-let lag = ((out31 - in31) - (out250 - in250)) * 24e9 * 360
-if lag > 180
-  let lag = lag - 360
-end
-if lag < -180
-  let lag = lag + 360
-end
-let settle_err = abs(lag)
+* phase 250 ns after the full-scale step against its settled value, from RFOUT correlated over 21 cycles,
+* which is far less sensitive to the time step than a single zero crossing
+meas tran early_i integ v(outi) from=2.7512u to=2.752075u
+meas tran early_q integ v(outq) from=2.7512u to=2.752075u
+meas tran late_i integ v(outi) from=3.5012u to=3.502075u
+meas tran late_q integ v(outq) from=3.5012u to=3.502075u
+let cross = early_q * late_i - early_i * late_q
+let dot = early_i * late_i + early_q * late_q
+let settle_err = abs(180 / pi * atan(cross / dot))
 echo "phase_err_250ns_deg = $&settle_err"
 .endc
 .end

@@ -29,7 +29,9 @@ cascade keeps S11 below -16 dB. The summed inductance is 68% of an untapered lin
 Each node carries whole 2 um x 0.19 um varactor fingers in the kit's RF mode (the non-quasi-static channel with gate
 and substrate resistance), 598 fingers in all. The gate is the line node and sits at VCTL through a 24 kohm rppd
 R_b. One third of each bank has source and drain on VSS, one third on VSM (VDD x 5/36) and one third on VSH
-(VDD x 10/36), each raised group behind a local cmim bypass. The three groups reach their C(V) rise at three
+(VDD x 10/36), each raised group behind a local cmim bypass. The two levels come from the bias block: a 1.2 Mohm
+rppd string holds them through power-down, and a 30 kohm string of the same ratio is switched in during normal
+operation, so that the charge a code step couples into their bypass is gone within about 250 ns. The three groups reach their C(V) rise at three
 different VCTL levels, so the summed C(V) is spread and the steepest phase slope stays below 0.6 deg/mV. The inductors
 are lumped models (`spice/tamps_ind.spice`, Q of 15 at 24 GHz) and sit outside the drawn core.
 

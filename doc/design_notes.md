@@ -84,3 +84,11 @@ small.
 ## The sparam bench ran out of memory
 Each op and sp plot of the whole macro holds every node, and 32 codes of both reached 10.7 GB at fast_hot before
 ngspice stopped. The bench now drops every plot once its data are written.
+
+## Phase read from one zero crossing
+The first phase-settling figure compared single zero crossings of RFOUT in two bursts and read 8.64 deg, which is
+exactly 1 ps at 24 GHz. Bursts at 3.0, 3.25 and 3.75 us gave the same crossing to within 1e-9 deg, because in a
+quiet circuit ngspice repeats the same time steps, while the burst just after the step took other steps. The bench
+now correlates RFOUT with the generator's cosine and sine over 21 cycles and takes the angle between the two
+bursts, which gave 0.78 deg at tt (system bench, schematic). The phase range is still read from crossings, and it
+agrees with the sparam bench within about 3 deg.
