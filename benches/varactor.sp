@@ -1,7 +1,8 @@
 * TAMPS varactor bank N0: C(V) and Q at 24 GHz
 
 xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm 0 tamps_var
-.param vsh_level = 0.3
+* raised levels as the bias block sets them, VDD * 10 / 36 and half of that
+.param vsh_level = {vdd * 10 / 36}
 vctl ctl 0 0
 rctl ctl vctl 1k
 vvsh sh 0 {vsh_level}

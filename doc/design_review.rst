@@ -49,7 +49,8 @@ table are quoted in the README with the run that made them.
      - The whole C(V) rise spans about 0.3 V, so 5 mV of settling error can be 4 to 6 deg at the steepest slope.
      - serious
      - Split banks with a fixed bias step (row 10) and a project row on the steepest slope.
-     - ``sparam.slope_max_deg_per_mv`` at every corner (project row ``phase_slope``, at most 0.6 deg/mV).
+     - ``sparam.slope_max_deg_per_mv`` at every corner (project row ``phase_slope``, at most 0.6 deg/mV). The row
+       is open: the sparam bench on the schematic reads 0.601 deg/mV at slow_cold.
    * - 6
      - At 1.08 V and slow_cold a complementary-pair follower has a dead zone over codes 11 to 23, and so does a
        transmission-gate mux between about 0.42 and 0.65 V.
