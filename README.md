@@ -61,7 +61,40 @@ areas computed by the kit's MOS subcircuit, and estimated wire loads. No block i
 The rows that the specification states after extraction are judged on the schematic until the varactor array's
 layout exists, and that is listed in `signoff/pending`.
 
-RESULTS_TABLE
+The figures below are from the `signoff run signoff/tamps.toml` of `.ci/run` on a clean clone of this project
+(the varactor row from `signoff sim signoff/tamps.toml varactor` at the three corners), all on the schematic.
+"Worst" is the worst corner or mismatch sample; slow_cold is ss at 1.08 V and -20 C, fast_hot is ff at 1.32 V
+and 85 C.
+
+| Figure | Limit | tt | Worst | Where | Bench |
+|---|---|---|---|---|---|
+| Phase range at 24 GHz, codes 0 to 31 | >= 180 deg | 233.6 | 232.1 | fast_hot | sparam |
+| Worst S11, 20 to 30 GHz, every code | <= -10 dB | -16.55 | -16.39 | slow_cold | sparam |
+| Insertion loss at 24 GHz, mean over codes | <= 12 dB | 8.97 | 9.13 | fast_hot | sparam |
+| Phase reversals between adjacent codes | 0 | 0 | 0 | every corner | sparam |
+| Steepest phase slope (project row) | <= 0.6 deg/mV | 0.503 | 0.601 (missed, pending) | slow_cold | sparam |
+| Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 241.9 | | tt only | system |
+| Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.78 | | tt only | system |
+| VCTL error 250 ns after a wake (codes 0 and 31) | <= 5 mV | 0.073 | 1.02 | slow_cold | settle |
+| VCTL error 250 ns after a full-scale step | <= 5 mV | 0.137 | 0.186 | slow_cold | settle |
+| Buffer loop phase margin | >= 45 deg | 73.8 | 73.4 | fast_hot | buffer_loop |
+| Reference current 150 ns after ramp or wake | >= 5 uA | 10.8 | 7.27 | slow_cold | startup |
+| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.5 | 96.4 | slow_cold | startup |
+| Active power | <= 0.6 mW | 0.272 | | tt only | power |
+| Power-down current | <= 5 uA | | 1.85 | fast_hot only | power |
+| ATEST - VCTL, every code, 10 mismatch samples | <= 20 mV | | 7.72 | fast_hot sample 6 | testpin |
+| Follower loop phase margin, 50 pF tester load | >= 45 deg | | 66.4 | fast_hot | follower_loop |
+| Follower error, DC sweep 0.1 V to VDD - 0.15 V (project row) | <= 20 mV | | 6.37 | fast_hot | follower_dc |
+| DAC tree settling to 1 mV (project row) | <= 20 ns | | 10.2 | slow_cold | dac_settle |
+| Smallest DAC step (project row) | >= 0.5 mV | | 6.91 | slow_cold | dac_settle |
+| Varactor bank C ratio (project row) | >= 1.85 | 1.86 | 1.77 (missed, pending) | fast_hot | varactor |
+| Input P1dB at 24 GHz, code 31 (stretch) | >= 0 dBm | >= 12 | | tt only | p1db |
+| Detector steps not rising over 12 dB (stretch) | 0 | 0 | 0 | every corner | detector |
+
+The p1db bench found no 1 dB compression up to 12 dBm, the highest level it applies, and prints 12 dBm as that
+bound. It drives the line alone, with VCTL from a source through 1 kohm set by a replica, not the whole macro. The
+sequencer, the model, the varactor array's layout, the planted faults and the datasheet are not built yet, and
+their rows stand in `signoff/pending`.
 
 ## Commands
 The main job, the whole-macro benches at the typical corner (each prints its figures and the rows they meet):

@@ -92,3 +92,9 @@ quiet circuit ngspice repeats the same time steps, while the burst just after th
 now correlates RFOUT with the generator's cosine and sine over 21 cycles and takes the angle between the two
 bursts, which gave 0.78 deg at tt (system bench, schematic). The phase range is still read from crossings, and it
 agrees with the sparam bench within about 3 deg.
+
+## Operating points by transient fallback
+The first whole CI run noted that the operating points of the sparam, settle and testpin benches converged only by
+ngspice's transient fallback, which can leave a node unsettled. Their figures agree with each other and with the
+block benches (VCTL per code from sparam matches the settle bench's final values), but the DC convergence of the
+whole control chain has not been made direct yet. It stands in the pending list.
