@@ -35,10 +35,12 @@ operation, so that the charge a code step couples into their bypass is gone with
 different VCTL levels, so the summed C(V) is spread and the steepest phase slope stays below 0.6 deg/mV. The inductors
 are lumped models (`spice/tamps_ind.spice`, Q of 15 at 24 GHz) and sit outside the drawn core.
 
-The DAC is a 32-tap rppd string ratiometric to VDD (VDAC from VDD/24 to VDD/4) with a five-level NMOS tree. The
-buffer is non-inverting with its inputs at 0.05 to 0.30 V, inside the range of its PMOS pair at every corner. A
-replica of the varactor finger, run as a source follower inside the feedback, gives VCTL = Vgs(replica) + 2 VDAC.
-This puts code 0 on the onset of the varactor's C(V) rise at every corner, and code 31 about 0.5 V above it.
+The DAC is a 32-tap rppd string ratiometric to VDD (VDAC from VDD x 6/155 to VDD x 37/155) with a five-level NMOS
+tree. The buffer is non-inverting with its inputs at 0.04 to 0.29 V, inside the range of its PMOS pair at every
+corner. A replica of the varactor device (sg13_lv_nmos of the same 0.19 um gate length), run as a source follower
+inside the feedback, gives VCTL = Vgs(replica) + 2 VDAC, a little more at the top because of the replica's body
+effect. This puts code 0 on the onset of the varactor's C(V) rise at every corner (0.29 V at tt), and code 31 about 0.5 V
+above it (0.88 V at tt and 0.91 V at slow_cold in the settle bench on the schematic, below VDD - 0.15 V).
 
 In test mode the follower reads VCTL (or VDET) through a matched 1/4 rppd divider into a PMOS-input amplifier whose
 feedback divider is a replica of the input one. This avoids the dead zone that complementary pairs have at 1.08 V.
