@@ -5,11 +5,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+PACKAGES := numpy scipy scikit-rf pytest matplotlib
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematics main test signoff clean
+.PHONY: all deps netlist schematics main test signoff clean
 
 all: netlist
 
@@ -31,11 +32,15 @@ schematics:
 	$(PYTHON) xschem/gen/make_atest.py xschem/tamps_atest.sch
 	$(PYTHON) xschem/gen/make_line.py
 
-test: netlist
+# the Python packages that the model, the post-processors and the tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+
+test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
 # the whole-macro benches at the typical corner
-main: netlist
+main: deps netlist
 	for bench in sparam system settle power; do \
 	  signoff sim signoff/tamps.toml $$bench --corner tt || exit 1; \
 	done

@@ -29,44 +29,84 @@ vtclk tclk 0 0
 
 .control
 set num_threads=1
-save v(xdut.vctl) v(xdut.xline.n0) v(xdut.xline.n5) v(xdut.xline.n6) v(xdut.xline.n11)
+save v(xdut.vctl) v(xdut.vsh) v(xdut.vsm) v(xdut.xline.n0) v(xdut.xline.n5) v(xdut.xline.n6) v(xdut.xline.n11)
+save v(xdut.xline.xvar.sm0) v(xdut.xline.xvar.sh0) v(xdut.xline.xvar.sm5) v(xdut.xline.xvar.sh5)
 tran 2n 7u
-linearize v(xdut.vctl) v(xdut.xline.n0) v(xdut.xline.n5) v(xdut.xline.n6) v(xdut.xline.n11)
+linearize
+
+* bias of every varactor group: gate to source and drain, at an end node and a middle node
+let vctl = v(xdut.vctl)
+let end_vss = v(xdut.xline.n0)
+let end_vsm = v(xdut.xline.n0) - v(xdut.xline.xvar.sm0)
+let end_vsh = v(xdut.xline.n0) - v(xdut.xline.xvar.sh0)
+let mid_vss = v(xdut.xline.n5)
+let mid_vsm = v(xdut.xline.n5) - v(xdut.xline.xvar.sm5)
+let mid_vsh = v(xdut.xline.n5) - v(xdut.xline.xvar.sh5)
+let far_mid = v(xdut.xline.n6)
+let far_end = v(xdut.xline.n11)
+let level_vsh = v(xdut.vsh)
+let level_vsm = v(xdut.vsm)
+
 * error 250 ns after each event against the mean of the last 50 ns of its window, on the 2 ns grid;
 * the error 50 ns after the wake at code 0 shows the transient is there to be measured
 let wake = 0
 let step = 0
 let early = 0
-foreach node xdut.vctl xdut.xline.n0 xdut.xline.n5 xdut.xline.n6 xdut.xline.n11
-  let e = abs(v($node)[375] - mean(v($node)[975,1000]))
+foreach bias vctl end_vss end_vsm end_vsh mid_vss mid_vsm mid_vsh far_mid far_end
+  let trace = $bias
+  let e = abs(trace[375] - mean(trace[975,1000]))
   if e > wake
     let wake = e
   end
-  let e = abs(v($node)[1375] - mean(v($node)[1975,2000]))
+  let e = abs(trace[1375] - mean(trace[1975,2000]))
   if e > wake
     let wake = e
   end
-  let e = abs(v($node)[1275] - mean(v($node)[1975,2000]))
+  let e = abs(trace[2125] - mean(trace[2725,2750]))
+  if e > step
+    let step = e
+  end
+  let e = abs(trace[2875] - mean(trace[3475,3500]))
+  if e > step
+    let step = e
+  end
+  let e = abs(trace[1275] - mean(trace[1975,2000]))
   if e > early
     let early = e
   end
-  let e = abs(v($node)[2125] - mean(v($node)[2725,2750]))
-  if e > step
-    let step = e
+end
+
+* the levels alone, for the bias block
+let levels = 0
+foreach level level_vsh level_vsm
+  let trace = $level
+  let e = abs(trace[375] - mean(trace[975,1000]))
+  if e > levels
+    let levels = e
   end
-  let e = abs(v($node)[2875] - mean(v($node)[3475,3500]))
-  if e > step
-    let step = e
+  let e = abs(trace[1375] - mean(trace[1975,2000]))
+  if e > levels
+    let levels = e
+  end
+  let e = abs(trace[2125] - mean(trace[2725,2750]))
+  if e > levels
+    let levels = e
+  end
+  let e = abs(trace[2875] - mean(trace[3475,3500]))
+  if e > levels
+    let levels = e
   end
 end
 let wake_mv = wake * 1000
 let step_mv = step * 1000
 let early_mv = early * 1000
-let vctl_code31 = mean(v(xdut.vctl)[975,1000])
-let vctl_code0 = mean(v(xdut.vctl)[1975,2000])
+let levels_mv = levels * 1000
+let vctl_code31 = mean(vctl[975,1000])
+let vctl_code0 = mean(vctl[1975,2000])
 echo "wake_err_mv = $&wake_mv"
 echo "step_err_mv = $&step_mv"
 echo "wake_err_50ns_mv = $&early_mv"
+echo "level_err_mv = $&levels_mv"
 echo "vctl_code31_v = $&vctl_code31"
 echo "vctl_code0_v = $&vctl_code0"
 .endc

@@ -39,17 +39,21 @@ vtclk tclk 0 0
 set num_threads=1
 save v(rfin) v(rfout) v(outi) v(outq) v(xdut.vctl) v(xdut.vsh) v(xdut.vsm)
 tran 5n 3.5024u
-* delay of the output zero crossing after the input's, late in each burst
-meas tran in0 when v(rfin)=0 rise=1 td=2.0017u
-meas tran out0 when v(rfout)=0 rise=1 td=$&in0
-meas tran in31 when v(rfin)=0 rise=1 td=3.5017u
-meas tran out31 when v(rfout)=0 rise=1 td=$&in31
+* phase of each burst by correlation with the generator's cosine and sine over 21 cycles, late in the burst;
+* a single zero crossing resolves only about 1 ps here, which is 8.6 deg at 24 GHz
+meas tran code0_i integ v(outi) from=2.0012u to=2.002075u
+meas tran code0_q integ v(outq) from=2.0012u to=2.002075u
+meas tran code31_i integ v(outi) from=3.5012u to=3.502075u
+meas tran code31_q integ v(outq) from=3.5012u to=3.502075u
 meas tran vctl_code0 find v(xdut.vctl) at=2u
 meas tran vctl_code31 find v(xdut.vctl) at=3.5u
 meas tran vsh_code0 find v(xdut.vsh) at=2u
 meas tran vsh_250ns find v(xdut.vsh) at=2.75u
 meas tran vsh_code31 find v(xdut.vsh) at=3.5u
-let shift = ((out31 - in31) - (out0 - in0)) * 24e9 * 360
+* RFOUT = A sin(wt - phi), so phi is the angle of Q - jI; code 31 lags code 0
+let phase0 = 180 / pi * ph(code0_q + j(-code0_i))
+let phase31 = 180 / pi * ph(code31_q + j(-code31_i))
+let shift = phase31 - phase0
 if shift < 0
   let shift = shift + 360
 end

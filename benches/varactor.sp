@@ -57,7 +57,7 @@ while j < top
   let j = j + 1
 end
 echo "onset_v = $&onset"
-echo "ratio = $&ratio"
+echo "ratio_500mv = $&ratio"
 echo "q_min = $&qmin"
 echo "cv_slope_max = $&smax"
 let conset = cap[k] * 1e15

@@ -16,13 +16,13 @@ GAMMA_MAX = 0.2          # small-reflections target, leaves room for the corners
 PARTIAL_MAX = 0.1        # bound (52)
 S11_CHOICE_DB = -16.0    # full cascade, leaves 6 dB for corners, quantisation and wiring
 
-# unit varactor: sg13_lv_nmos rfmode=1, l=0.19u w=2u ng=1, split in thirds over S/D at 0, VSM and VSH
-# (VSH = 0.3 V), tt, 24 GHz, codes 0 and 31 of a 16 mV step from the varactor bench
+# unit varactor: sg13_lv_nmos rfmode=1, l=0.19u w=2u ng=1, tt, 24 GHz, codes 0 and 31 of a 16 mV step from the
+# varactor bench (then split in thirds; the four-group split changes the mean C by under 1%)
 UNIT_C_CODE0 = 2.87e-15
 UNIT_C_CODE31 = 5.96e-15
 UNIT_Q_MIN = 8.1
 BYPASS_RATIO = 8.0       # S/D bypass cmim over the largest C of the fingers it serves
-GROUPS = 3
+GROUPS = 4               # S/D on VSS, VSL, VSM and VSH
 
 # port blocks and taps
 DCBLK_C = 1.018e-12      # cmim 26 um x 26 um
@@ -216,10 +216,13 @@ def wire_load(node_cap):
 
 
 def quantise(node_mid):
-    """Whole fingers per node and their split over S/D on VSS, VSM and VSH."""
+    """Whole fingers per node and their split over S/D on VSS, VSL, VSM and VSH.
+
+    Odd fingers go to the raised groups, since the rise of the group on VSS is the steepest when cold.
+    """
     unit = unit_mid()
     fingers = [int(round((c - wire_load(c)) / unit)) for c in node_mid]
-    groups = [[n // GROUPS + (1 if g < n % GROUPS else 0) for g in range(GROUPS)] for n in fingers]
+    groups = [[n // GROUPS + (1 if g >= GROUPS - n % GROUPS else 0) for g in range(GROUPS)] for n in fingers]
     return fingers, groups
 
 
@@ -243,9 +246,9 @@ def main():
     print("cell  L_pH")
     for i, L in enumerate(inductances):
         print(f"{i + 1:4d}  {L * 1e12:5.0f}")
-    print("node  C_mid_fF  fingers   VSS/VSM/VSH  wire_fF")
+    print("node  C_mid_fF  fingers  VSS/VSL/VSM/VSH  wire_fF")
     for i, c in enumerate(node_mid):
-        print(f"N{i:<3d}  {c * 1e15:7.1f}  {fingers[i]:7d}  {'/'.join(map(str, groups[i])):>12s}"
+        print(f"N{i:<3d}  {c * 1e15:7.1f}  {fingers[i]:7d}  {'/'.join(map(str, groups[i])):>15s}"
               f"  {wire_load(c) * 1e15:5.1f}")
     print(f"total fingers {sum(fingers)}")
 

@@ -98,3 +98,42 @@ The first whole CI run noted that the operating points of the sparam, settle and
 ngspice's transient fallback, which can leave a node unsettled. Their figures agree with each other and with the
 block benches (VCTL per code from sparam matches the settle bench's final values), but the DC convergence of the
 whole control chain has not been made direct yet. It stands in the pending list.
+
+## Three bias groups left the slope on a hair when cold
+With the banks in thirds on VSS, VDD x 5/36 and VDD x 10/36 the sparam bench read 0.601 deg/mV at slow_cold. The
+slope against code has one hump per group (codes 4, 13 and 23 at slow_cold), and the hump of the group on VSS is the
+highest because its rise is the steepest when cold. Moving the levels or changing the split of three groups did not
+get below about 0.56 deg/mV in a lossy cascade fed with single-finger C(V) from ngspice (a scratch script that
+reproduced the sparam bench's 0.606 deg/mV and 235 deg at slow_cold within 1%). A fourth group spreads the humps:
+source and drain on VSS, VSL (VDD/9), VSM (2 VDD/9) and VSH (VDD/3), a quarter of each bank on each, with the odd
+fingers on the raised groups. The taper analysis then asks for 600 fingers (38 at N1 and N10 instead of 37). The
+sparam bench on the schematic read 0.491 deg/mV at slow_cold (range 219.3 deg, S11 -16.34 dB, IL 8.50 dB) and
+0.484 deg/mV at ff, -20 C and 1.08 V (range 224.2 deg), against 0.601 and 0.581 before.
+
+## The varactor ratio was read over a fixed window
+The varactor bench took the bank's C ratio between its onset and 0.5 V above it. The control range is wider than
+that at fast_hot (VCTL from 0.19 V to 0.84 V) and starts below the bench's onset, so the window read 1.77 where the
+code range gives more. The row is now read by its own bench, which sets code 0 and code 31 through the real control
+chain and bias block and sweeps bank N0 between the two VCTL levels. The old window ratio is still printed by the
+varactor bench as ratio_500mv. With four groups the code-range ratio at fast_hot read 1.864 on the schematic, which
+meets the 1.85 floor with little to spare, because the top group is only partly on at code 31 when hot.
+
+## The raised levels settled too slowly after a wake
+Once the settle bench judged every group's bias (the gate against VSS, VSL, VSM and VSH, at N0 and N5), the wake
+error at slow_cold read 5.76 mV (step 4.97 mV, levels alone 4.43 mV) with the 30 kohm level string. The gate charge
+of the raised fingers is dumped into the levels' bypass on every large VCTL move, and the string brings them back
+with a time constant of about 60 ns. Halving the string to 15 kohm (80 uA at 1.2 V) gave 2.52 mV on wake, 1.15 mV on
+a step and 1.42 mV on the levels alone at slow_cold, with the four groups in place.
+
+## The test follower's input floated in normal mode
+The operating point of every whole-macro bench fell back to ngspice's transient op at slow_cold, and the sparam bench
+there took over 30 minutes. The log named a singular matrix in the follower's feedback string: in normal mode the
+follower's inverting input sees only a gate and an off mux switch, so it floats. A small PMOS now parks that input at
+VDD while the test enable is low, which also keeps the off pair's inputs defined on silicon. The operating point
+then converged by gmin stepping without the fallback, and the sparam bench at slow_cold ran in 15 minutes with other
+jobs on the machine.
+
+## Phase shift in the whole-macro transient
+The system bench read the phase shift between code 0 and code 31 from single zero crossings, which resolve only about
+1 ps (8.6 deg). It now correlates each burst with the generator's cosine and sine over 21 cycles, as the settling
+figure already did, and read 233.72 deg at tt against the sparam bench's 233.6 deg.
