@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematics main test signoff clean
+.PHONY: all netlist schematics sheets main test signoff clean
 
 all: netlist
 
@@ -30,6 +30,19 @@ schematics:
 	$(PYTHON) xschem/gen/make_dac.py xschem/tamps_dac.sch
 	$(PYTHON) xschem/gen/make_atest.py xschem/tamps_atest.sch
 	$(PYTHON) xschem/gen/make_line.py
+
+# sheets for the documentation, drawn on a white background
+SHEETS := tamps_buf tamps_bias
+
+sheets: $(patsubst %,doc/%.png,$(SHEETS))
+
+doc/%.png: xschem/%.sch xschem/xschemrc xschem/inline_svg_styles.py
+	@mkdir -p build/sheets $(HOME)/.xschem
+	cd xschem && xschem -q -x --rcfile ./xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem print svg ../build/sheets/$*.svg 4000 4000' --quit $*.sch > ../build/sheets/$*.log 2>&1
+	$(PYTHON) xschem/inline_svg_styles.py build/sheets/$*.svg build/sheets/$*.flat.svg
+	convert -font DejaVu-Sans build/sheets/$*.flat.svg -background white -flatten -trim +repage \
+	  -bordercolor white -border 40 -colors 32 -depth 8 $@
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
