@@ -25,10 +25,6 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 # leaf schematics written by their generators in xschem/gen
 schematics:
-	$(PYTHON) xschem/gen/make_bias.py xschem/tamps_bias.sch
-	$(PYTHON) xschem/gen/make_buf.py xschem/tamps_buf.sch
-	$(PYTHON) xschem/gen/make_dac.py xschem/tamps_dac.sch
-	$(PYTHON) xschem/gen/make_atest.py xschem/tamps_atest.sch
 	$(PYTHON) xschem/gen/make_line.py
 
 # sheets for the documentation, drawn on a white background

@@ -98,3 +98,24 @@ The first whole CI run noted that the operating points of the sparam, settle and
 ngspice's transient fallback, which can leave a node unsettled. Their figures agree with each other and with the
 block benches (VCTL per code from sparam matches the settle bench's final values), but the DC convergence of the
 whole control chain has not been made direct yet. It stands in the pending list.
+
+## Leaves redrawn by hand
+The DAC, the buffer, the bias block and the test-pin follower were first written as grids of devices with a label on
+every pin. They are now drawn as schematics with wires, and the repeated units are bus instances: the DAC's
+unit string, top and bottom legs and each level of its switch tree, both 36-unit level strings of the bias block,
+the three 12-unit dividers of the follower and its four source units. The sheets of the buffer and the bias block
+are in `doc/tamps_buf.png` and `doc/tamps_bias.png` (`make sheets`).
+
+Nothing was resized or reconnected. After `make netlist`, the device lines of each new netlist (lines starting with
+X, C, R or M, instance name dropped, sorted) were compared with those of the netlists made from the old sheets:
+
+```
+norm() { grep -E '^[XCRM]' "$1" | cut -d' ' -f2- | sed -E 's/([A-Za-z_][A-Za-z0-9_]*)\[([0-9]+)\]/\1\2/g' | sort; }
+for c in tamps_dac tamps_buf tamps_bias tamps_atest; do diff <(norm old/$c.spice) <(norm build/netlist/$c.spice) && echo "$c identical"; done
+```
+
+Here `old/` held the netlists of the generated sheets. All four agreed line for line (104, 23, 88 and 69 device lines), and so did the port order of each `.subckt`.
+The `sed` step is there because xschem names a bus element with brackets: the string taps that were v1 to v35,
+f1 to f35, T0 to T31 and C_1 to F_11 are now v[1] to v[35] and so on, in the same places along each string. No
+other net changed its name, and no bracketed name collides with a plain one in the new netlists. The tree nodes of
+the DAC (N1_0 to N4_1) keep their old names, as explicit lists on the bus labels.
