@@ -12,10 +12,15 @@ rsel sel_src sel_in 50
 xselinv selb sel_in vdd 0 sg13g2_inv_1
 xselbuf sel selb vdd 0 sg13g2_inv_1
 
-* 10 uA from a PMOS mirror like the bias block's outputs
-iref bias_ref 0 10u
-xmref bias_ref bias_ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmout ib bias_ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* bias block, its other outputs into the buffer's and the detector's input diodes
+vpd pd_src 0 0
+rpd pd_src pd 50
+xpdinv pdb pd vdd 0 sg13g2_inv_1
+xbias vdd 0 pd pdb ib_buf ib_det ib vsh vsm tamps_bias
+xbuf_in ib_buf ib_buf 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
+xdet_in ib_det ib_det 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
+cw_ib ib 0 5f
+vmib ib ib_in 0
 
 * control node from the buffer, detector output
 vin vin_src 0 {vdd / 2} ac 1
@@ -23,7 +28,7 @@ rin vin_src vctl 100
 vdet vdet_src 0 0.3
 rdet vdet_src vdet 10k
 
-xdut vdd 0 ten tenb sel selb ib vctl vdet atest tamps_atest
+xdut vdd 0 ten tenb sel selb ib_in vctl vdet atest tamps_atest
 
 * The loop stays closed. A second run injects a current at the feedback input of the pair instead of driving
 * VCTL, so the two runs give the gain from that input and the feedback ratio without an ideal break.
@@ -35,7 +40,10 @@ rtester atest 0 1Meg
 
 .control
 set num_threads=1
-save v(atest) v(xdut.inp) v(xdut.inn)
+save v(atest) v(xdut.inp) v(xdut.inn) i(vmib)
+op
+let ib_op = i(vmib) * 1e6
+set ib_v = "$&ib_op"
 ac dec 20 100 100Meg
 alter @vin[acmag] = 0
 alter @iinj[acmag] = 1
@@ -57,5 +65,6 @@ let ugf_khz = ugf / 1000
 echo "pm_deg = $&pm_deg"
 echo "ugf_khz = $&ugf_khz"
 echo "loop_gain_db = $&dc_gain_db"
+echo "ib_ua = $ib_v"
 .endc
 .end
