@@ -3,14 +3,31 @@
 xdet vdddet 0 pd pdb ib rfout vdet tamps_det
 cload vdet 0 1p
 
-* supply, power-down inputs and the bias current of tamps_bias
+* supplies of the detector and of the control chain, power-down inputs
 vdd vdddet 0 {vdd}
-vbias vdd 0 {vdd}
+vctrl vdd 0 {vdd}
 vpd pdin 0 0
 rpd pdin pd 1k
 vpdb pdbin 0 {vdd}
 rpdb pdbin pdb 1k
-rib vdd ib {(vdd - 0.45) / 10u}
+
+* bias current from tamps_bias, its buffer output into the buffer's input diode
+xbias vdd 0 pd pdb ib_buf ib_det ib_atest vsh vsm tamps_bias
+xbuf_in ib_buf ib_buf 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
+cw_idet ib_det 0 5f
+vmib ib_det ib 0
+
+* test-pin follower in normal mode on VDET, wired as in the control chain, with the tester on ATEST
+vtest test_src 0 0
+rtest test_src test 50
+xten ten test pdb vdd 0 sg13g2_and2_1
+xtenb tenb ten vdd 0 sg13g2_inv_1
+xatest vdd 0 ten tenb ten tenb ib_atest vctl vdet atest tamps_atest
+cw_iatest ib_atest 0 5f
+vctl vctl_src 0 {vdd / 2}
+rctl vctl_src vctl 100
+ctester atest 0 50p
+rtester atest 0 1Meg
 
 * 24 GHz tone from 50 ohm into RFOUT with its 50 ohm load, -16 to -4 dBm in 1 dB steps
 .param p0 = -16
@@ -31,7 +48,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save vdet i(vdd) i(vbias)
+save vdet i(vdd) i(vmib)
 tran 2p 1110n 0 2p
 let k = 0
 let vlev = vector(13)
@@ -53,11 +70,13 @@ end
 let span = (vlev[12] - vlev[0]) * 1e3
 let vrest = vlev[0]
 meas tran idd avg i(vdd) from=100n to=140n
-meas tran ibias avg i(vbias) from=100n to=140n
-let idet = -(idd + ibias) * 1e6
+meas tran ibias avg i(vmib) from=100n to=140n
+let idet = (ibias - idd) * 1e6
+let ib_ua = ibias * 1e6
 echo "reversals = $&rev"
 echo "vdet_span_mv = $&span"
 echo "vdet_low_v = $&vrest"
 echo "supply_ua = $&idet"
+echo "ib_ua = $&ib_ua"
 .endc
 .end
