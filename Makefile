@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematics main test signoff clean
+.PHONY: all netlist main test signoff clean
 
 all: netlist
 
@@ -22,14 +22,6 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o ../build/netlist -N $*.spice $*.sch > ../build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
-
-# leaf schematics written by their generators in xschem/gen
-schematics:
-	$(PYTHON) xschem/gen/make_bias.py xschem/tamps_bias.sch
-	$(PYTHON) xschem/gen/make_buf.py xschem/tamps_buf.sch
-	$(PYTHON) xschem/gen/make_dac.py xschem/tamps_dac.sch
-	$(PYTHON) xschem/gen/make_atest.py xschem/tamps_atest.sch
-	$(PYTHON) xschem/gen/make_line.py
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

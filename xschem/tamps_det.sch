@@ -4,107 +4,181 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p_VSS lab=VSS}
-C {iopin.sym} -400 80 0 0 {name=p_PD lab=PD}
-C {iopin.sym} -400 120 0 0 {name=p_PDB lab=PDB}
-C {iopin.sym} -400 160 0 0 {name=p_IB lab=IB}
-C {iopin.sym} -400 200 0 0 {name=p_RF lab=RF}
-C {iopin.sym} -400 240 0 0 {name=p_VDET lab=VDET}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=1u w=4u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {IB diode, 10 uA} 60 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M1 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 20 120 0 0 {name=l5 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 20 180 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {PD off} 60 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=1u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l9 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l10 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {2.5 uA} 260 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M3 l=1u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 220 -230 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l14 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l15 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M4 l=1u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 420 -230 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l18 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 420 -170 0 0 {name=l19 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 420 -200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {replica feed} 460 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=0.13u w=2u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {replica of M6 sets its gate near threshold} 460 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=R1 w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 -130 0 0 {name=l25 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 600 -70 0 0 {name=l26 sig_type=std_logic lab=gate}
-T {50 kohm, 75x the tap reactance} 660 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 70 0 0 {name=l27 sig_type=std_logic lab=RF}
-C {devices/lab_pin.sym} 600 130 0 0 {name=l28 sig_type=std_logic lab=gate}
-T {10.6 fF tap on RFOUT} 660 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M6 l=0.13u w=2u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l29 sig_type=std_logic lab=mir}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l30 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {square-law device} 860 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M7 l=0.5u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 820 -230 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l34 sig_type=std_logic lab=mir}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l35 sig_type=std_logic lab=mir}
-C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M8 l=0.5u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 1020 -230 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l38 sig_type=std_logic lab=mir}
-C {devices/lab_pin.sym} 1020 -170 0 0 {name=l39 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1020 -200 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {x2 into R2} 1060 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M9 l=0.5u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 1120 -230 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=l42 sig_type=std_logic lab=mir}
-C {devices/lab_pin.sym} 1120 -170 0 0 {name=l43 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1120 -200 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=M10 l=0.13u w=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l46 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l47 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {PD off} 260 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M11 l=0.13u w=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {devices/lab_pin.sym} 820 -430 0 0 {name=l49 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l50 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 820 -370 0 0 {name=l51 sig_type=std_logic lab=mir}
-C {devices/lab_pin.sym} 820 -400 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5e-6 l=58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l53 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {30 kohm, about 0.2 V at rest} 1260 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1350 -30 0 0 {name=l55 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1350 30 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {low-pass} 1410 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R3 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l57 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l58 sig_type=std_logic lab=VDET}
-T {10 kohm} 1560 -20 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1650 0 0 0 {name=C3 value=1f m=1}
-C {devices/lab_pin.sym} 1650 -30 0 0 {name=l59 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1650 30 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1710 -20 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1800 0 0 0 {name=C4 value=3f m=1}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l61 sig_type=std_logic lab=VDET}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1860 -20 0 0 0.15 0.15 {}
-T {Generated by xschem/gen/make_line.py; edit the generator, not this file} -400 -300 0 0 0.30 0.30 {}
+C {iopin.sym} -420 -400 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -420 300 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -360 100 0 0 {name=p3 lab=PD}
+C {ipin.sym} -360 -250 0 0 {name=p4 lab=PDB}
+C {ipin.sym} -360 0 0 0 {name=p5 lab=IB}
+C {ipin.sym} 760 -200 0 0 {name=p6 lab=RF}
+C {opin.sym} 2200 60 0 0 {name=p7 lab=VDET}
+T {tamps_det: square-law detector on RFOUT} -420 -600 0 0 0.5 0.5 {}
+T {M2 and M4 feed 2.5 uA into the replica M5, whose gate voltage biases M6 through R1. M6 rectifies the RF tap through C1.} -420 -530 0 0 0.3 0.3 {}
+T {M7 mirrors the M6 current x2 into R2, C2 filters it and R3 isolates VDET. PD = 1 turns IB off, PDB pulls pg and mir to VDD.} -420 -490 0 0 0.3 0.3 {}
+N -420 -400 2280 -400 {lab=VDD}
+N -420 300 2280 300 {lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M1 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+N -360 100 -220 100 {lab=PD}
+N -180 70 -180 0 {lab=IB}
+N -180 130 -180 300 {lab=VSS}
+N -180 100 -120 100 {lab=VSS}
+N -120 100 -120 300 {lab=VSS}
+T {PD off} -110 160 0 0 0.2 0.2 {}
+
+N -360 0 -180 0 {lab=IB}
+N -180 0 20 0 {lab=IB}
+N 20 0 60 0 {lab=IB}
+N 60 0 260 0 {lab=IB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 100 0 0 {name=M0 l=1u w=4u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+N 60 70 60 0 {lab=IB}
+N 20 100 20 0 {lab=IB}
+N 60 130 60 300 {lab=VSS}
+N 60 100 120 100 {lab=VSS}
+N 120 100 120 300 {lab=VSS}
+T {IB diode,
+10 uA} 130 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 100 0 0 {name=M2 l=1u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+N 260 0 260 100 {lab=IB}
+N 300 130 300 300 {lab=VSS}
+N 300 100 360 100 {lab=VSS}
+N 360 100 360 300 {lab=VSS}
+T {2.5 uA,
+1/4 of M0} 370 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -250 0 0 {name=M3 l=1u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+N 300 -280 300 -400 {lab=VDD}
+N 300 -250 360 -250 {lab=VDD}
+N 360 -250 360 -400 {lab=VDD}
+N 300 -220 300 -150 {lab=pg}
+N 300 -150 300 -120 {lab=pg}
+N 300 -120 300 70 {lab=pg}
+N 260 -250 240 -250 {lab=pg}
+N 240 -250 240 -150 {lab=pg}
+N 240 -150 300 -150 {lab=pg}
+C {lab_wire.sym} 420 -120 0 0 {name=l_pg lab=pg}
+T {mirror diode} 370 -380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -250 0 0 {name=M10 l=0.13u w=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+N -360 -250 20 -250 {lab=PDB}
+N 60 -280 60 -400 {lab=VDD}
+N 60 -250 120 -250 {lab=VDD}
+N 120 -250 120 -400 {lab=VDD}
+N 60 -220 60 -150 {lab=pg}
+N 60 -150 240 -150 {lab=pg}
+T {PD off} 130 -380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -250 0 0 {name=M4 l=1u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+N 300 -120 500 -120 {lab=pg}
+N 500 -120 500 -250 {lab=pg}
+N 540 -280 540 -400 {lab=VDD}
+N 540 -250 600 -250 {lab=VDD}
+N 600 -250 600 -400 {lab=VDD}
+N 540 -220 540 -100 {lab=ref}
+N 540 -100 540 40 {lab=ref}
+N 540 40 540 70 {lab=ref}
+T {replica feed,
+2.5 uA} 610 -380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=M5 l=0.13u w=2u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+N 500 100 500 40 {lab=ref}
+N 500 40 540 40 {lab=ref}
+N 540 130 540 300 {lab=VSS}
+N 540 100 600 100 {lab=VSS}
+N 600 100 600 300 {lab=VSS}
+T {replica of M6,
+sets its gate
+near threshold} 610 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 700 -40 0 1 {name=R1 w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=50k}
+N 540 -100 700 -100 {lab=ref}
+N 700 -100 700 -70 {lab=ref}
+N 700 -10 700 0 {lab=gate}
+C {lab_wire.sym} 640 -100 0 0 {name=l_ref lab=ref}
+T {50 kohm, 75x the
+tap reactance} 580 -180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 820 -70 0 0 {name=C1 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+N 760 -200 820 -200 {lab=RF}
+N 820 -200 820 -100 {lab=RF}
+N 820 -40 820 0 {lab=gate}
+T {10.6 fF tap on RFOUT} 835 -170 0 0 0.2 0.2 {}
+
+N 700 0 760 0 {lab=gate}
+N 760 0 820 0 {lab=gate}
+N 820 0 1140 0 {lab=gate}
+N 1140 0 1140 100 {lab=gate}
+N 1140 100 1160 100 {lab=gate}
+C {lab_wire.sym} 960 0 0 0 {name=l_gate lab=gate}
+C {capa.sym} 760 130 0 0 {name=C3 value=1f m=1}
+N 760 0 760 100 {lab=gate}
+N 760 160 760 300 {lab=VSS}
+T {estimated
+wire load} 775 200 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=M11 l=0.13u w=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 940 -250 0 0 {name=l_pdb lab=PDB}
+N 940 -250 980 -250 {lab=PDB}
+N 1020 -280 1020 -400 {lab=VDD}
+N 1020 -250 1080 -250 {lab=VDD}
+N 1080 -250 1080 -400 {lab=VDD}
+N 1020 -220 1020 -150 {lab=mir}
+N 1020 -150 1140 -150 {lab=mir}
+T {PD off} 1090 -380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -250 0 0 {name=M7 l=0.5u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+N 1200 -280 1200 -400 {lab=VDD}
+N 1200 -250 1260 -250 {lab=VDD}
+N 1260 -250 1260 -400 {lab=VDD}
+N 1160 -250 1140 -250 {lab=mir}
+N 1140 -250 1140 -150 {lab=mir}
+N 1140 -150 1200 -150 {lab=mir}
+N 1200 -220 1200 -150 {lab=mir}
+N 1200 -150 1200 -120 {lab=mir}
+N 1200 -120 1200 70 {lab=mir}
+C {lab_wire.sym} 1260 -120 0 0 {name=l_mir lab=mir}
+T {mirror
+diode} 1270 -380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 100 0 0 {name=M6 l=0.13u w=2u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+N 1200 130 1200 300 {lab=VSS}
+N 1200 100 1260 100 {lab=VSS}
+N 1260 100 1260 300 {lab=VSS}
+T {square-law
+device} 1270 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -250 0 0 {name=M8[1:0] l=0.5u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+N 1200 -120 1300 -120 {lab=mir}
+N 1300 -120 1300 -250 {lab=mir}
+N 1300 -250 1340 -250 {lab=mir}
+N 1380 -280 1380 -400 {lab=VDD}
+N 1380 -250 1440 -250 {lab=VDD}
+N 1440 -250 1440 -400 {lab=VDD}
+N 1380 -220 1380 -50 {lab=out}
+T {x2 into R2} 1450 -380 0 0 0.2 0.2 {}
+
+N 1380 -50 1500 -50 {lab=out}
+N 1500 -50 1720 -50 {lab=out}
+N 1720 -50 1840 -50 {lab=out}
+C {lab_wire.sym} 1620 -50 0 0 {name=l_out lab=out}
+C {sg13g2_pr/rppd.sym} 1500 50 0 0 {name=R2 w=0.5e-6 l=58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=30k}
+N 1500 -50 1500 20 {lab=out}
+N 1500 80 1500 300 {lab=VSS}
+T {30 kohm, about
+0.2 V at rest} 1515 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1720 50 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+N 1720 -50 1720 20 {lab=out}
+N 1720 80 1720 300 {lab=VSS}
+T {low-pass} 1735 130 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 1840 0 0 0 {name=R3 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
+N 1840 -50 1840 -30 {lab=out}
+N 1840 30 1840 60 {lab=VDET}
+N 1840 60 2040 60 {lab=VDET}
+N 2040 60 2200 60 {lab=VDET}
+T {isolates the pin} 1855 -90 0 0 0.2 0.2 {}
+C {capa.sym} 2040 130 0 0 {name=C4 value=3f m=1}
+N 2040 60 2040 100 {lab=VDET}
+N 2040 160 2040 300 {lab=VSS}
+T {estimated
+wire load} 2055 200 0 0 0.2 0.2 {}

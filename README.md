@@ -107,8 +107,8 @@ The project's tests (the taper model and the S-parameter measurement):
 
     make test
 
-`make` builds the leaf netlists from the xschem schematics (`make schematics` rewrites the schematics from their
-generators in `xschem/gen/`). `.ci/run` installs what it needs, builds, runs the tests, and then runs the sign-off.
+`make` builds the leaf netlists from the hand-drawn xschem schematics. `.ci/run` installs what it needs, builds, runs
+the tests, and then runs the sign-off.
 
 ## Sign-off
 The project needs `signoff`, the sign-off command installed on the design machines. `signoff run
@@ -120,7 +120,7 @@ which lists every row not met and every part not built yet with its reason.
 ## Layout of the repository
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (tamps_var, tamps_dcblk, tamps_dac, tamps_buf, tamps_bias, tamps_atest, tamps_det), written by `xschem/gen/` |
+| `xschem/` | leaf cells (tamps_var, tamps_dcblk, tamps_dac, tamps_buf, tamps_bias, tamps_atest, tamps_det) |
 | `spice/` | hand-written levels: the inductor, tamps_line, tamps_ctrl and tamps |
 | `benches/` | ngspice testbenches and the S-parameter post-processor |
 | `model/` | the taper analysis and lossy ABCD cascade |

@@ -98,3 +98,16 @@ The first whole CI run noted that the operating points of the sparam, settle and
 ngspice's transient fallback, which can leave a node unsettled. Their figures agree with each other and with the
 block benches (VCTL per code from sparam matches the settle bench's final values), but the DC convergence of the
 whole control chain has not been made direct yet. It stands in the pending list.
+
+## Line leaves redrawn by hand
+tamps_var, tamps_dcblk and tamps_det were once written by a Python generator as grids of devices with a label on
+every pin. They are now drawn by hand, with wires, the twelve varactor banks in line order and the finger counts
+typed in from the taper analysis table (`python3 -m model.taper`). No size or connection changed. To check this, we
+took the device lines of each leaf's netlist before and after the redraw, dropped the instance name and sorted them:
+
+    diff <(grep -E '^[XCRM]' old/CELL.spice | cut -d' ' -f2- | sort) \
+         <(grep -E '^[XCRM]' build/netlist/CELL.spice | cut -d' ' -f2- | sort)
+
+The sorted device lines agreed exactly for all three leaves (670 lines for tamps_var, 19 for tamps_det, 1 for
+tamps_dcblk), and so did the port order of each subcircuit. The two output devices of the detector's mirror are now
+one bus instance, so they are named M8[1] and M8[0] instead of M8 and M9.
