@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist main test signoff clean
+.PHONY: all netlist main test signoff crossings crossing-runs clean
 
 all: netlist
 
@@ -34,6 +34,42 @@ main: netlist
 
 signoff: netlist
 	signoff run signoff/tamps.toml
+
+# Corner crossings, outside CI: each block's shortest bench at the crossings its ranges allow.
+# The passive crossings need corners of their own, which live in crossings/tamps_crossings.toml.
+CROSSINGS := ss_85c ff_m20c_108v ss_132v ss_res_bcs ff_res_wcs
+CROSSING_BENCHES := sparam varactor dac_settle buffer_loop startup follower_dc follower_loop detector
+CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(c)_$(b).log))
+CROSSING_INPUTS := $(NETLISTS) $(wildcard benches/*.sp benches/post/*.py spice/*.spice signoff/*.toml) \
+  crossings/tamps_crossings.toml
+
+ss_85c_where := signoff/tamps.toml, --corner slow_cold --at temp=85
+ff_m20c_108v_where := signoff/tamps.toml, --corner fast_hot --at temp=-20 --at vdd=1.08
+ss_132v_where := signoff/tamps.toml, --corner slow_cold --at vdd=1.32
+ss_res_bcs_where := crossings/tamps_crossings.toml, --corner slow_res_bcs
+ff_res_wcs_where := crossings/tamps_crossings.toml, --corner fast_res_wcs
+
+crossings: netlist
+	$(MAKE) -j 2 crossing-runs
+	$(PYTHON) crossings/collect.py crossings/tamps_crossings.toml $(CROSSING_LOGS) > doc/crossings.md.tmp
+	mv doc/crossings.md.tmp doc/crossings.md
+
+crossing-runs: $(CROSSING_LOGS)
+
+# The log is moved into place only when the run has ended, so an interrupted run is redone; a failed run
+# keeps its log and exit status, and the table counts it as missed.
+comma := ,
+crossing_of = $(firstword $(foreach c,$(CROSSINGS),$(if $(filter $(c)_%,$(1)),$(c))))
+bench_of = $(patsubst $(call crossing_of,$(1))_%,%,$(1))
+where_of = $($(call crossing_of,$(1))_where)
+sim_of = signoff sim -j 1 $(word 1,$(subst $(comma), ,$(call where_of,$(1)))) $(call bench_of,$(1)) \
+  $(wordlist 2,99,$(subst $(comma), ,$(call where_of,$(1)))) --out build/crossings/$(1)
+
+build/crossings/%.log: $(CROSSING_INPUTS)
+	@mkdir -p build/crossings
+	{ echo "# crossing $(call crossing_of,$*)"; echo "# bench $(call bench_of,$*)"; echo "# command $(call sim_of,$*)"; \
+	  $(call sim_of,$*) 2>&1; echo "# exit $$?"; } > $@.tmp
+	mv $@.tmp $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,68 @@
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "crossings"))
+import collect  # noqa: E402
+
+ROWS = """
+[[spec]]
+name = "varactor_ratio"
+figure = "varactor.ratio"
+min = 1.85
+
+[[spec]]
+name = "cv_slope"
+figure = "varactor.cv_slope_max"
+max = 3
+"""
+
+
+def write_run(tmp_path, run_log, exit_status="0"):
+    (tmp_path / "rows.toml").write_text(ROWS)
+    log = tmp_path / "ss_85c_varactor.log"
+    log.write_text(
+        "# crossing ss_85c\n# bench varactor\n# command signoff sim signoff/tamps.toml varactor\n"
+        f"varactor slow_cold: ratio=...\n# exit {exit_status}\n"
+    )
+    run_dir = tmp_path / "ss_85c_varactor" / "spec" / "varactor" / "slow_cold_temp_85.0"
+    run_dir.mkdir(parents=True)
+    (run_dir / "run.log").write_text(run_log)
+    return str(tmp_path / "rows.toml"), str(log)
+
+
+def test_figures_and_met_rows(tmp_path):
+    rows, log = write_run(tmp_path, "Doing analysis at TEMP = 85.0 and TNOM = 27.0\nratio = 1.9\ncv_slope_max = 2.5\n")
+    lines, failures = collect.table(rows, [log])
+    assert failures == 0
+    assert "ratio 1.9" in lines[2] and "met varactor_ratio" in lines[2] and "met cv_slope" in lines[2]
+
+
+def test_missed_row_gives_the_numbers(tmp_path):
+    rows, log = write_run(tmp_path, "ratio = 1.77\ncv_slope_max = 2.5\n")
+    lines, failures = collect.table(rows, [log])
+    assert failures == 1
+    assert "missed varactor_ratio: ratio 1.77 < 1.85" in lines[2]
+
+
+def test_garbled_figure_fails(tmp_path):
+    rows, log = write_run(tmp_path, "ratio = 1.9x\ncv_slope_max = nan\n")
+    lines, failures = collect.table(rows, [log])
+    assert failures == 2
+    assert "missed varactor_ratio: ratio not read" in lines[2]
+
+
+def test_missing_log_and_failed_run_fail(tmp_path):
+    rows, log = write_run(tmp_path, "ratio = 1.9\ncv_slope_max = 2.5\n", exit_status="1")
+    lines, failures = collect.table(rows, [log, str(tmp_path / "ss_85c_detector.log")])
+    assert failures == 2
+    assert "exited with 1" in lines[2]
+    assert "missed: no log" in lines[3]
+
+
+def test_every_printed_value_is_judged():
+    figures = collect.read_figures("pm_deg = 50\npm_deg = 40\nvtmp                =  2.6e-01 from= 1e-07\n")
+    assert figures == {"pm_deg": [50.0, 40.0]}
+    assert collect.judge({"min": 45}, figures["pm_deg"]) == "40 < 45"
+    assert math.isnan(collect.read_figures("x = inf\n")["x"][0])
