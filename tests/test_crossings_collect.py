@@ -19,12 +19,12 @@ max = 3
 """
 
 
-def write_run(tmp_path, run_log, exit_status="0"):
+def write_run(tmp_path, run_log, verdicts, exit_status="0"):
     (tmp_path / "rows.toml").write_text(ROWS)
     log = tmp_path / "ss_85c_varactor.log"
     log.write_text(
         "# crossing ss_85c\n# bench varactor\n# command signoff sim signoff/tamps.toml varactor\n"
-        f"varactor slow_cold: ratio=...\n# exit {exit_status}\n"
+        "varactor slow_cold temp=85: ratio=1.9\n" + verdicts + f"Not a sign-off.\n# exit {exit_status}\n"
     )
     run_dir = tmp_path / "ss_85c_varactor" / "spec" / "varactor" / "slow_cold_temp_85.0"
     run_dir.mkdir(parents=True)
@@ -32,37 +32,53 @@ def write_run(tmp_path, run_log, exit_status="0"):
     return str(tmp_path / "rows.toml"), str(log)
 
 
+MET = (
+    "row varactor_ratio, met on the schematic: 1.9 (at least 1.85) at slow_cold\n"
+    "row cv_slope, met on the schematic: 2.5 (at most 3) at slow_cold\n"
+)
+
+
 def test_figures_and_met_rows(tmp_path):
-    rows, log = write_run(tmp_path, "Doing analysis at TEMP = 85.0 and TNOM = 27.0\nratio = 1.9\ncv_slope_max = 2.5\n")
+    rows, log = write_run(tmp_path, "Doing analysis at TEMP = 85.0 and TNOM = 27.0\nratio = 1.9\ncv_slope_max = 2.5\n", MET)
     lines, failures = collect.table(rows, [log])
     assert failures == 0
-    assert "ratio 1.9" in lines[2] and "met varactor_ratio" in lines[2] and "met cv_slope" in lines[2]
+    assert "| ss, 1.08 V, 85 C | varactor | ratio 1.9, cv_slope_max 2.5 |" in lines[2]
+    assert "met varactor_ratio: 1.9 (at least 1.85) at slow_cold" in lines[2]
 
 
-def test_missed_row_gives_the_numbers(tmp_path):
-    rows, log = write_run(tmp_path, "ratio = 1.77\ncv_slope_max = 2.5\n")
+def test_missed_row_keeps_the_numbers(tmp_path):
+    verdicts = MET.replace("met on the schematic: 1.9", "missed on the schematic: 1.77")
+    rows, log = write_run(tmp_path, "ratio = 1.77\ncv_slope_max = 2.5\n", verdicts, exit_status="1")
     lines, failures = collect.table(rows, [log])
     assert failures == 1
-    assert "missed varactor_ratio: ratio 1.77 < 1.85" in lines[2]
+    assert "missed varactor_ratio: 1.77 (at least 1.85) at slow_cold" in lines[2]
+    assert "exited" not in lines[2]
 
 
-def test_garbled_figure_fails(tmp_path):
-    rows, log = write_run(tmp_path, "ratio = 1.9x\ncv_slope_max = nan\n")
+def test_garbled_or_missing_figure_fails(tmp_path):
+    rows, log = write_run(tmp_path, "ratio = 1.9x\n", MET)
     lines, failures = collect.table(rows, [log])
     assert failures == 2
     assert "missed varactor_ratio: ratio not read" in lines[2]
+    assert "missed cv_slope: cv_slope_max not read" in lines[2]
+
+
+def test_row_without_verdict_fails(tmp_path):
+    rows, log = write_run(tmp_path, "ratio = 1.9\ncv_slope_max = 2.5\n", MET.splitlines(True)[0])
+    lines, failures = collect.table(rows, [log])
+    assert failures == 1
+    assert "missed cv_slope: no verdict from signoff" in lines[2]
 
 
 def test_missing_log_and_failed_run_fail(tmp_path):
-    rows, log = write_run(tmp_path, "ratio = 1.9\ncv_slope_max = 2.5\n", exit_status="1")
+    rows, log = write_run(tmp_path, "ratio = 1.9\ncv_slope_max = 2.5\n", MET, exit_status="1")
     lines, failures = collect.table(rows, [log, str(tmp_path / "ss_85c_detector.log")])
     assert failures == 2
-    assert "exited with 1" in lines[2]
+    assert "missed: the run exited with 1" in lines[2]
     assert "missed: no log" in lines[3]
 
 
-def test_every_printed_value_is_judged():
+def test_every_printed_value_is_kept():
     figures = collect.read_figures("pm_deg = 50\npm_deg = 40\nvtmp                =  2.6e-01 from= 1e-07\n")
     assert figures == {"pm_deg": [50.0, 40.0]}
-    assert collect.judge({"min": 45}, figures["pm_deg"]) == "40 < 45"
     assert math.isnan(collect.read_figures("x = inf\n")["x"][0])
