@@ -48,7 +48,7 @@ def read_figures(text):
 
 
 def read_run(log_path):
-    """Header, signoff's row lines and the figures of one crossing run, from its own log and the bench's run logs."""
+    """Header, signoff's row lines and the figures of one crossing run, from its own log and the bench's run and post logs."""
     header, verdicts = {}, {}
     with open(log_path) as handle:
         text = handle.read()
@@ -60,7 +60,7 @@ def read_run(log_path):
             verdicts[match.group(1)] = (match.group(2), match.group(3))
     out = log_path[: -len(".log")]
     figures_text = ""
-    for run_log in sorted(glob.glob(os.path.join(out, "spec", header.get("bench", "?"), "*", "run.log"))):
+    for run_log in sorted(glob.glob(os.path.join(out, "spec", header.get("bench", "?"), "*", "*.log"))):
         with open(run_log) as handle:
             figures_text += handle.read() + "\n"
     return header, verdicts, read_figures(figures_text)
@@ -76,6 +76,7 @@ def row_verdict(row, verdicts, figures):
     if row["name"] not in verdicts:
         return f"missed {label}: no verdict from signoff"
     status, detail = verdicts[row["name"]]
+    detail = detail.partition(") at ")[0] + ")" * (") at " in detail)
     word = "met" if status.startswith("met") else "missed"
     return f"{word} {label}: {detail}"
 
@@ -122,7 +123,7 @@ def main():
     print()
     print("\n".join(lines))
     print()
-    print(f"{failures} verdicts missed.")
+    print(f"Missed verdicts: {failures}.")
 
 
 if __name__ == "__main__":

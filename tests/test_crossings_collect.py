@@ -39,11 +39,13 @@ MET = (
 
 
 def test_figures_and_met_rows(tmp_path):
-    rows, log = write_run(tmp_path, "Doing analysis at TEMP = 85.0 and TNOM = 27.0\nratio = 1.9\ncv_slope_max = 2.5\n", MET)
+    rows, log = write_run(tmp_path, "Doing analysis at TEMP = 85.0 and TNOM = 27.0\nratio = 1.9\n", MET)
+    (Path(log[: -len(".log")]) / "spec" / "varactor" / "slow_cold_temp_85.0" / "post.log").write_text("cv_slope_max = 2.5\n")
     lines, failures = collect.table(rows, [log])
     assert failures == 0
-    assert "| ss, 1.08 V, 85 C | varactor | ratio 1.9, cv_slope_max 2.5 |" in lines[2]
-    assert "met varactor_ratio: 1.9 (at least 1.85) at slow_cold" in lines[2]
+    assert lines[2].startswith("| ss, 1.08 V, 85 C | varactor | ")
+    assert "ratio 1.9" in lines[2] and "cv_slope_max 2.5" in lines[2]
+    assert "met varactor_ratio: 1.9 (at least 1.85)<br>met cv_slope: 2.5 (at most 3) |" in lines[2]
 
 
 def test_missed_row_keeps_the_numbers(tmp_path):
@@ -51,7 +53,7 @@ def test_missed_row_keeps_the_numbers(tmp_path):
     rows, log = write_run(tmp_path, "ratio = 1.77\ncv_slope_max = 2.5\n", verdicts, exit_status="1")
     lines, failures = collect.table(rows, [log])
     assert failures == 1
-    assert "missed varactor_ratio: 1.77 (at least 1.85) at slow_cold" in lines[2]
+    assert "missed varactor_ratio: 1.77 (at least 1.85)" in lines[2]
     assert "exited" not in lines[2]
 
 
