@@ -12,7 +12,7 @@ rpd pd_s pd 50
 xinv pdb pd vdd 0 sg13g2_inv_1
 
 * bias, with the detector and test consumers as diodes
-xbias vdd 0 pd pdb ib_buf ib_det ib_atest vsh vsm tamps_bias
+xbias vdd 0 pd pdb ib_buf ib_det ib_atest vsh vsm vsl tamps_bias
 xdet_in ib_det ib_det 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xatest_in ib_atest ib_atest 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 cw_ibuf ib_buf 0 5f
@@ -43,7 +43,7 @@ cw_vdac vdac 0 5f
 
 * buffer, the whole line as its load, and the test divider
 xbuf vdd 0 pd pdb ib_buf vdac vctl tamps_buf
-xline rfin rfout vctl vsh vsm 0 tamps_line
+xline rfin rfout vctl vsh vsm vsl 0 tamps_line
 rin rfin 0 50
 rout rfout 0 50
 xtest vctl 0 0 rppd w=0.5e-6 l=770e-6 m=1 b=0

@@ -2,19 +2,21 @@
 .include $ROOT/spice/tamps_ind.spice
 .include $ROOT/spice/tamps_line.spice
 
-xline rfin rfout vctl vsh vsm 0 tamps_line
+xline rfin rfout vctl vsh vsm vsl 0 tamps_line
 rload rfout 0 50
 
-.param vsh_level = 0.3
 
 * control at code 31 through the buffer's output resistance, set from the replica below
 vctl ctl 0 0
 rctl ctl vctl 1k
 cctl vctl 0 25f
-vvsh sh 0 {vsh_level}
+* raised levels as the bias block sets them
+vvsh sh 0 {vdd / 3}
 rvsh sh vsh 1k
-vvsm sm 0 {vsh_level / 2}
+vvsm sm 0 {vdd * 2 / 9}
 rvsm sm vsm 1k
+vvsl sl 0 {vdd / 9}
+rvsl sl vsl 1k
 rrep vrep_top rep 3meg
 vrep vrep_top 0 {vdd}
 xrep rep rep 0 0 sg13_lv_nmos w=2u l=0.19u ng=1 m=1

@@ -30,29 +30,33 @@ vtclk tclk 0 0
 .control
 set num_threads=1
 save v(xdut.vctl) v(xdut.vsh) v(xdut.vsm) v(xdut.xline.n0) v(xdut.xline.n5) v(xdut.xline.n6) v(xdut.xline.n11)
-save v(xdut.xline.xvar.sm0) v(xdut.xline.xvar.sh0) v(xdut.xline.xvar.sm5) v(xdut.xline.xvar.sh5)
+save v(xdut.vsl) v(xdut.xline.xvar.sl0) v(xdut.xline.xvar.sm0) v(xdut.xline.xvar.sh0)
+save v(xdut.xline.xvar.sl5) v(xdut.xline.xvar.sm5) v(xdut.xline.xvar.sh5)
 tran 2n 7u
 linearize
 
 * bias of every varactor group: gate to source and drain, at an end node and a middle node
 let vctl = v(xdut.vctl)
 let end_vss = v(xdut.xline.n0)
+let end_vsl = v(xdut.xline.n0) - v(xdut.xline.xvar.sl0)
 let end_vsm = v(xdut.xline.n0) - v(xdut.xline.xvar.sm0)
 let end_vsh = v(xdut.xline.n0) - v(xdut.xline.xvar.sh0)
 let mid_vss = v(xdut.xline.n5)
+let mid_vsl = v(xdut.xline.n5) - v(xdut.xline.xvar.sl5)
 let mid_vsm = v(xdut.xline.n5) - v(xdut.xline.xvar.sm5)
 let mid_vsh = v(xdut.xline.n5) - v(xdut.xline.xvar.sh5)
 let far_mid = v(xdut.xline.n6)
 let far_end = v(xdut.xline.n11)
 let level_vsh = v(xdut.vsh)
 let level_vsm = v(xdut.vsm)
+let level_vsl = v(xdut.vsl)
 
 * error 250 ns after each event against the mean of the last 50 ns of its window, on the 2 ns grid;
 * the error 50 ns after the wake at code 0 shows the transient is there to be measured
 let wake = 0
 let step = 0
 let early = 0
-foreach bias vctl end_vss end_vsm end_vsh mid_vss mid_vsm mid_vsh far_mid far_end
+foreach bias vctl end_vss end_vsl end_vsm end_vsh mid_vss mid_vsl mid_vsm mid_vsh far_mid far_end
   let trace = $bias
   let e = abs(trace[375] - mean(trace[975,1000]))
   if e > wake
@@ -78,7 +82,7 @@ end
 
 * the levels alone, for the bias block
 let levels = 0
-foreach level level_vsh level_vsm
+foreach level level_vsh level_vsm level_vsl
   let trace = $level
   let e = abs(trace[375] - mean(trace[975,1000]))
   if e > levels

@@ -7,13 +7,14 @@
 vdd vdd 0 {vdd}
 
 * control chain, varactor load and detector
-xctrl vdd 0 c0 c1 c2 c3 c4 pd test tclk pdi pdb vctl vsh vsm ib_det vdet atest tamps_ctrl
-xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm 0 tamps_var
+xctrl vdd 0 c0 c1 c2 c3 c4 pd test tclk pdi pdb vctl vsh vsm vsl ib_det vdet atest tamps_ctrl
+xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm vsl 0 tamps_var
 xdet vdd 0 pdi pdb ib_det rfout vdet tamps_det
 rout rfout 0 50
 cw_vctl vctl 0 25f
 cw_vsh vsh 0 10f
 cw_vsm vsm 0 10f
+cw_vsl vsl 0 10f
 
 * tester load
 cload_atest atest 0 50p

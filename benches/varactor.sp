@@ -1,14 +1,15 @@
 * TAMPS varactor bank N0: C(V) and Q at 24 GHz
 
-xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm 0 tamps_var
-* raised levels as the bias block sets them, VDD * 10 / 36 and half of that
-.param vsh_level = {vdd * 10 / 36}
+xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm vsl 0 tamps_var
+* raised levels as the bias block sets them
 vctl ctl 0 0
 rctl ctl vctl 1k
-vvsh sh 0 {vsh_level}
+vvsh sh 0 {vdd / 3}
 rvsh sh vsh 1k
-vvsm sm 0 {vsh_level / 2}
+vvsm sm 0 {vdd * 2 / 9}
 rvsm sm vsm 1k
+vvsl sl 0 {vdd / 9}
+rvsl sl vsl 1k
 
 * probe through 50 ohm; its DC follows VCTL so that R_b carries no current
 vprobe src 0 dc 0 ac 1

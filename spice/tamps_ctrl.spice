@@ -1,5 +1,5 @@
 * TAMPS control chain: logic, bias, DAC, buffer and test path
-.subckt tamps_ctrl VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 PD TEST TCLK PDI PDB VCTL VSH VSM IB_DET VDET ATEST
+.subckt tamps_ctrl VDD VSS CODE0 CODE1 CODE2 CODE3 CODE4 PD TEST TCLK PDI PDB VCTL VSH VSM VSL IB_DET VDET ATEST
 
 * power-down and test enables
 xpdb PDB PD VDD VSS sg13g2_inv_2
@@ -23,7 +23,7 @@ xdb4 db4 CODE4 VDD VSS sg13g2_inv_1
 ctclk TCLK VSS 5f
 
 * analog blocks
-xbias VDD VSS PDI PDB ib_buf IB_DET ib_atest VSH VSM tamps_bias
+xbias VDD VSS PDI PDB ib_buf IB_DET ib_atest VSH VSM VSL tamps_bias
 xdac VDD VSS PDI PDB d0 d1 d2 d3 d4 db0 db1 db2 db3 db4 vdac tamps_dac
 xbuf VDD VSS PDI PDB ib_buf vdac VCTL tamps_buf
 xatest VDD VSS ten tenb ten tenb ib_atest VCTL VDET ATEST tamps_atest

@@ -1,5 +1,5 @@
 * TAMPS tapered line: port DC blocks, eleven inductors, varactor array
-.subckt tamps_line RFIN RFOUT VCTL VSH VSM VSS
+.subckt tamps_line RFIN RFOUT VCTL VSH VSM VSL VSS
 xin RFIN n0 tamps_dcblk
 xout RFOUT n11 tamps_dcblk
 
@@ -16,5 +16,5 @@ x9 n8 n9 tamps_ind l=182p
 x10 n9 n10 tamps_ind l=222p
 x11 n10 n11 tamps_ind l=270p
 
-xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 VCTL VSH VSM VSS tamps_var
+xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 VCTL VSH VSM VSL VSS tamps_var
 .ends tamps_line

@@ -121,6 +121,17 @@ C {devices/lab_pin.sym} 1410 470 0 1 {name=l31 lab=VSS}
 N 1400 550 1400 580 {lab=INN}
 C {devices/lab_pin.sym} 1400 580 0 1 {name=l32 lab=INN}
 
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 660 0 0 {name=MINNOFF l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {parks INN at VDD in normal
+mode, so nothing floats} 1540 700 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1460 660 0 0 {name=l32a lab=TEN}
+N 1500 630 1500 610 {lab=VDD}
+C {devices/lab_pin.sym} 1500 610 0 1 {name=l32b lab=VDD}
+N 1500 660 1530 660 {lab=VDD}
+C {devices/lab_pin.sym} 1530 660 0 1 {name=l32c lab=VDD}
+N 1500 690 1500 720 {lab=INN}
+C {devices/lab_pin.sym} 1500 720 0 1 {name=l32d lab=INN}
+
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 300 0 0 {name=MIBSW l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stops IB in
 normal mode} 1800 370 0 0 0.2 0.2 {}

@@ -18,6 +18,7 @@ C {opin.sym} 1600 300 0 0 {name=p6 lab=IB_DET}
 C {opin.sym} 1600 260 0 0 {name=p7 lab=IB_ATEST}
 C {opin.sym} 1700 1040 0 0 {name=p8 lab=VSH}
 C {opin.sym} 1700 1080 0 0 {name=p9 lab=VSM}
+C {opin.sym} 1700 1120 0 0 {name=p10 lab=VSL}
 N -100 0 1600 0 {lab=VDD}
 N -100 640 1600 640 {lab=VSS}
 
@@ -137,37 +138,37 @@ C {devices/lab_pin.sym} -100 1320 0 0 {name=l13 lab=VSS}
 
 C {sg13g2_pr/rppd.sym} 200 1070 0 0 {name=RV[0:35] w=0.5e-6 l=64e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=33.0k}
 T {36 units of 33 kohm, 1 uA in all.
-VSH = VDD * 10 / 36, VSM = VDD * 5 / 36.
-Always on, so that VSH and VSM
+VSH = VDD / 3, VSM = 2 VDD / 9, VSL = VDD / 9.
+Always on, so that the three levels
 hold through power-down.} 220 1170 0 0 0.2 0.2 {}
-N 200 1040 200 1000 {lab=VDD,v[1:25],VSH,v[27:30],VSM,v[32:35]}
-C {devices/lab_pin.sym} 200 1000 0 1 {name=l14 lab=VDD,v[1:25],VSH,v[27:30],VSM,v[32:35]}
-N 200 1100 200 1140 {lab=v[1:25],VSH,v[27:30],VSM,v[32:35],VSS}
-C {devices/lab_pin.sym} 200 1140 0 1 {name=l15 lab=v[1:25],VSH,v[27:30],VSM,v[32:35],VSS}
+N 200 1040 200 1000 {lab=VDD,v[1:23],VSH,v[25:27],VSM,v[29:31],VSL,v[33:35]}
+C {devices/lab_pin.sym} 200 1000 0 1 {name=l14 lab=VDD,v[1:23],VSH,v[25:27],VSM,v[29:31],VSL,v[33:35]}
+N 200 1100 200 1140 {lab=v[1:23],VSH,v[25:27],VSM,v[29:31],VSL,v[33:35],VSS}
+C {devices/lab_pin.sym} 200 1140 0 1 {name=l15 lab=v[1:23],VSH,v[25:27],VSM,v[29:31],VSL,v[33:35],VSS}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 900 0 0 {name=MFT l=0.13e-6 w=20e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {off in power-down,
-0.3% of the top leg} 1140 880 0 0 0.2 0.2 {}
+about 1% of the top leg} 1140 880 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 900 0 0 {name=l18 lab=PD}
 N 1000 870 1000 820 {lab=VDD}
 N 1000 900 1000 870 {lab=VDD}
 N 1000 930 1000 950 {lab=ftop}
 C {devices/lab_pin.sym} 1000 950 0 1 {name=l19 lab=ftop}
 
-C {sg13g2_pr/rppd.sym} 1000 1070 0 0 {name=RF[0:35] w=2e-6 l=6.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=839}
-T {Same taps at 30 kohm in all, 6 kohm at VSH.
+C {sg13g2_pr/rppd.sym} 1000 1070 0 0 {name=RF[0:35] w=4e-6 l=6.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=420}
+T {Same taps at 15 kohm in all, 3.3 kohm at VSH.
 A code step couples the varactors' gate
-charge into the VSH and VSM bypass, and
-only a source of a few kohm brings them
-back within 250 ns.} 1140 1040 0 0 0.2 0.2 {}
-N 1000 1040 1000 1000 {lab=ftop,f[1:25],VSH,f[27:30],VSM,f[32:35]}
-C {devices/lab_pin.sym} 1000 1000 0 1 {name=l20 lab=ftop,f[1:25],VSH,f[27:30],VSM,f[32:35]}
-N 1000 1100 1000 1140 {lab=f[1:25],VSH,f[27:30],VSM,f[32:35],fbot}
-C {devices/lab_pin.sym} 1000 1140 0 1 {name=l21 lab=f[1:25],VSH,f[27:30],VSM,f[32:35],fbot}
+charge into the levels' bypass, and only a
+source of a few kohm brings them back to
+within 2 mV in 250 ns at slow_cold.} 1140 1040 0 0 0.2 0.2 {}
+N 1000 1040 1000 1000 {lab=ftop,f[1:23],VSH,f[25:27],VSM,f[29:31],VSL,f[33:35]}
+C {devices/lab_pin.sym} 1000 1000 0 1 {name=l20 lab=ftop,f[1:23],VSH,f[25:27],VSM,f[29:31],VSL,f[33:35]}
+N 1000 1100 1000 1140 {lab=f[1:23],VSH,f[25:27],VSM,f[29:31],VSL,f[33:35],fbot}
+C {devices/lab_pin.sym} 1000 1140 0 1 {name=l21 lab=f[1:23],VSH,f[25:27],VSM,f[29:31],VSL,f[33:35],fbot}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 1240 0 0 {name=MFB l=0.13e-6 w=20e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {off in power-down,
-0.6% of the bottom leg} 1140 1230 0 0 0.2 0.2 {}
+2% of the VSL leg} 1140 1230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 1240 0 0 {name=l22 lab=PDB}
 N 1000 1210 1000 1190 {lab=fbot}
 C {devices/lab_pin.sym} 1000 1190 0 1 {name=l23 lab=fbot}
