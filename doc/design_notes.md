@@ -119,3 +119,19 @@ The `sed` step is there because xschem names a bus element with brackets: the st
 f1 to f35, T0 to T31 and C_1 to F_11 are now v[1] to v[35] and so on, in the same places along each string. No
 other net changed its name, and no bracketed name collides with a plain one in the new netlists. The tree nodes of
 the DAC (N1_0 to N4_1) keep their old names, as explicit lists on the bus labels.
+
+## Benches fed from the real blocks
+Some block benches used stand-ins where the macro has a real neighbour. The follower benches now take their bias
+current from the bias block's IB_ATEST, which gives 7.1 uA at slow_cold and 16.6 uA at fast_hot rather than an ideal
+10 uA. The detector bench takes IB from IB_DET and carries the test follower in normal mode on VDET, wired as in the
+control chain (VDET's divider hangs from it with its bottom switch open, and the mux passes its tap to the pair's
+gate). The buffer's loop is read at codes 0, 16 and 31, with the code set through kit cells and the DAC, and the
+worst of the three is the row's figure; at every corner the margins of the three codes lie within 3 deg of each
+other.
+
+## Code 31 under mismatch
+The ctrl_range bench runs the control chain at code 31 with the varactor array as the buffer's load and reads VCTL
+at the end of a 2 us transient, because the chain's operating point only converges by ngspice's transient fallback.
+Over 10 mismatch samples at slow_cold, VCTL at code 31 lies between 0.900 and 0.931 V (sigma 8.8 mV), so one sample
+sits 1.3 mV above VDD - 0.15 V. VDAC varies by only 0.4 mV (sigma), so nearly all of the spread comes from the
+buffer's input offset multiplied by its gain of about 2.4 to VCTL.
