@@ -1,7 +1,10 @@
 TAMPS bias start-up: slow and fast supply ramps, power-down release
 .option num_threads=1
 
-* supplies: slow ramp, fast ramp, steady
+.include $ROOT/spice/tamps_ind.spice
+.include $ROOT/spice/tamps_line.spice
+
+* supplies: slow ramp, fast ramp, steady; the steady one also carries the wake copy's DAC, buffer and code cells
 vslow vdd1 0 pwl(0 0 10u {vdd})
 vfast vdd2 0 pwl(0 0 9.9u 0 10u {vdd})
 vsteady vdd3 0 {vdd}
@@ -17,7 +20,7 @@ xinv1 pdb1 pd1 vdd1 0 sg13g2_inv_1
 xinv2 pdb2 pd2 vdd2 0 sg13g2_inv_1
 xinv3 pdb3 pd3 vdd3 0 sg13g2_inv_1
 
-* bias copies, each output into a consumer diode
+* bias copies; the ramp copies' outputs go into consumer diodes
 xb1 vdd1 0 pd1 pdb1 ibuf1 idet1 iat1 vsh1 vsm1 tamps_bias
 xb2 vdd2 0 pd2 pdb2 ibuf2 idet2 iat2 vsh2 vsm2 tamps_bias
 xb3 vdd3 0 pd3 pdb3 ibuf3 idet3 iat3 vsh3 vsm3 tamps_bias
@@ -26,7 +29,6 @@ vm2 ibuf2 nbuf2 0
 vm3 ibuf3 nbuf3 0
 xd1 nbuf1 nbuf1 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xd2 nbuf2 nbuf2 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
-xd3 nbuf3 nbuf3 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xe1 idet1 idet1 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xe2 idet2 idet2 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xe3 idet3 idet3 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
@@ -34,18 +36,34 @@ xa1 iat1 iat1 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xa2 iat2 iat2 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xa3 iat3 iat3 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 
-* raised varactor levels into their bypasses (estimated)
-cv1 vsh1 0 2p
-cm1 vsm1 0 2p
-cv2 vsh2 0 2p
-cm2 vsm2 0 2p
-cv3 vsh3 0 2p
-cm3 vsm3 0 2p
+* The level strings do not load the core, and no figure reads the ramp copies' VSH and VSM, so only the wake
+* copy carries the varactor array. It holds code 16 through kit cells, and its DAC and buffer drive the line,
+* so VSH and VSM see the array's bypass and VCTL comes up through its own path.
+rc4 vdd3 k4 50
+rc0 0 k0 50
+xd4 d4 k4 vdd3 0 sg13g2_buf_1
+xdb4 db4 k4 vdd3 0 sg13g2_inv_1
+xd0 d0 k0 vdd3 0 sg13g2_buf_1
+xdb0 db0 k0 vdd3 0 sg13g2_inv_1
+xdac3 vdd3 0 pd3 pdb3 d0 d0 d0 d0 d4 db0 db0 db0 db0 db4 vdac3 tamps_dac
+xbuf3 vdd3 0 pd3 pdb3 nbuf3 vdac3 vctl3 tamps_buf
+xline3 rfin3 rfout3 vctl3 vsh3 vsm3 0 tamps_line
+rin3 rfin3 0 50
+rout3 rfout3 0 50
+
+* estimated wire loads, as in the macro
+cw_vdac3 vdac3 0 5f
+cw_ibuf3 nbuf3 0 5f
+cw_vctl3 vctl3 0 25f
+cw_vsh3 vsh3 0 10f
+cw_vsm3 vsm3 0 10f
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) i(vm3) i(vsteady) v(vsh3)
-tran 0.5n 11u
+save i(vm1) i(vm2) i(vm3) i(vsteady) v(vsh3) v(vsm3) v(vctl3)
+* A 2 ns step limit keeps the run with the varactor array under ten minutes. At tt the current figures moved by
+* under 0.03% from the earlier 0.5 ns run with capacitor loads.
+tran 0.5n 11u 0 2n
 let i1 = i(vm1) * 1e6
 let i2 = i(vm2) * 1e6
 let i3 = i(vm3) * 1e6
@@ -60,6 +78,8 @@ meas tran wake_final find i3 at=11u
 meas tran pd_idd avg idd from=9u to=10u
 meas tran on_idd avg idd from=10.9u to=11u
 meas tran vsh_final find v(vsh3) at=11u
+meas tran vsm_final find v(vsm3) at=11u
+meas tran vctl_final find v(vctl3) at=11u
 let iref = slow_min
 if fast_min < iref
   let iref = fast_min
@@ -72,8 +92,10 @@ echo "iref_60ns_ua = $&wake_60"
 echo "iref_final_ua = $&wake_final"
 let wake_pct = 100 * wake_60 / wake_final
 echo "iref_60ns_pct = $&wake_pct"
-echo "bias_idd_ua = $&on_idd"
-echo "bias_pd_ua = $&pd_idd"
+echo "chain_idd_ua = $&on_idd"
+echo "chain_pd_ua = $&pd_idd"
 echo "vsh_v = $&vsh_final"
+echo "vsm_v = $&vsm_final"
+echo "vctl_v = $&vctl_final"
 .endc
 .end
