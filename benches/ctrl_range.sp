@@ -18,13 +18,14 @@ rpd low_src pd 50
 rtest low_src test 50
 rtclk low_src tclk 50
 
-xctrl vdd 0 code0 code1 code2 code3 code4 pd test tclk pdi pdb vctl vsh vsm ib_det vdet atest tamps_ctrl
+xctrl vdd 0 code0 code1 code2 code3 code4 pd test tclk pdi pdb vctl vsh vsm vsl ib_det vdet atest tamps_ctrl
 
 * the line's bias resistors and varactor array load the buffer
-xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm 0 tamps_var
+xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm vsl 0 tamps_var
 cw_vctl vctl 0 25f
 cw_vsh vsh 0 10f
 cw_vsm vsm 0 10f
+cw_vsl vsl 0 10f
 
 * detector current into its input diode, detector output held, tester on ATEST
 xdet_in ib_det ib_det 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10

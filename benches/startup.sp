@@ -21,9 +21,9 @@ xinv2 pdb2 pd2 vdd2 0 sg13g2_inv_1
 xinv3 pdb3 pd3 vdd3 0 sg13g2_inv_1
 
 * bias copies; the ramp copies' outputs go into consumer diodes
-xb1 vdd1 0 pd1 pdb1 ibuf1 idet1 iat1 vsh1 vsm1 tamps_bias
-xb2 vdd2 0 pd2 pdb2 ibuf2 idet2 iat2 vsh2 vsm2 tamps_bias
-xb3 vdd3 0 pd3 pdb3 ibuf3 idet3 iat3 vsh3 vsm3 tamps_bias
+xb1 vdd1 0 pd1 pdb1 ibuf1 idet1 iat1 vsh1 vsm1 vsl1 tamps_bias
+xb2 vdd2 0 pd2 pdb2 ibuf2 idet2 iat2 vsh2 vsm2 vsl2 tamps_bias
+xb3 vdd3 0 pd3 pdb3 ibuf3 idet3 iat3 vsh3 vsm3 vsl3 tamps_bias
 vm1 ibuf1 nbuf1 0
 vm2 ibuf2 nbuf2 0
 vm3 ibuf3 nbuf3 0
@@ -47,7 +47,7 @@ xd0 d0 k0 vdd3 0 sg13g2_buf_1
 xdb0 db0 k0 vdd3 0 sg13g2_inv_1
 xdac3 vdd3 0 pd3 pdb3 d0 d0 d0 d0 d4 db0 db0 db0 db0 db4 vdac3 tamps_dac
 xbuf3 vdd3 0 pd3 pdb3 nbuf3 vdac3 vctl3 tamps_buf
-xline3 rfin3 rfout3 vctl3 vsh3 vsm3 0 tamps_line
+xline3 rfin3 rfout3 vctl3 vsh3 vsm3 vsl3 0 tamps_line
 rin3 rfin3 0 50
 rout3 rfout3 0 50
 
@@ -57,6 +57,7 @@ cw_ibuf3 nbuf3 0 5f
 cw_vctl3 vctl3 0 25f
 cw_vsh3 vsh3 0 10f
 cw_vsm3 vsm3 0 10f
+cw_vsl3 vsl3 0 10f
 
 .control
 set num_threads=1

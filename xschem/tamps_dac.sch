@@ -34,8 +34,8 @@ N 200 100 200 70 {lab=VDD}
 N 200 130 200 160 {lab=TOP}
 C {devices/lab_pin.sym} 200 160 0 1 {name=l2 lab=TOP}
 
-C {sg13g2_pr/rppd.sym} 200 280 0 0 {name=RTOP[0:2] w=1e-6 l=61.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=15.9k}
-T {top leg, 118 units in all,
+C {sg13g2_pr/rppd.sym} 200 280 0 0 {name=RTOP[0:2] w=1e-6 l=63.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=16.4k}
+T {top leg, 122 units in all,
 keeps code 31 below
 VDD - 0.15 V at slow_cold} -300 250 0 0 0.2 0.2 {}
 N 200 250 200 210 {lab=TOP,RT1,RT2}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 200 550 0 1 {name=l6 lab=T[30:0]}
 
 C {sg13g2_pr/rppd.sym} 200 680 0 0 {name=RBOT[0:5] w=2e-6 l=2.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=404}
 T {6 units put code 0
-at VDD * 6 / 155} -300 660 0 0 0.2 0.2 {}
+at VDD * 6 / 159} -300 660 0 0 0.2 0.2 {}
 N 200 650 200 610 {lab=T[0],RB1,RB2,RB3,RB4,RB5}
 C {devices/lab_pin.sym} 200 610 0 1 {name=l7 lab=T[0],RB1,RB2,RB3,RB4,RB5}
 N 200 710 200 750 {lab=RB1,RB2,RB3,RB4,RB5,VSS}
