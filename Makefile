@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist schematics main test signoff clean
+.PHONY: all netlist schematics layout extracted plot main test signoff clean
 
 all: netlist
 
@@ -22,6 +22,26 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o ../build/netlist -N $*.spice $*.sch > ../build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# varactor array: Magic writes the GDS, then EXTBlock goes over each rppd (Magic leaves it out)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/tamps_var.gds
+
+build/gds/tamps_var.gds: layout/tamps_var.tcl layout/extblock.py
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tamps_var.tcl < /dev/null > build/gds/tamps_var.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@ (see build/gds/tamps_var.log)"; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+# Magic's netlist from signoff, then rfmode=1 back on every finger
+extracted: build/gds/tamps_var.gds build/netlist/tamps_var.spice
+	signoff extract signoff/tamps_var.toml -D rf= tamps_var
+	$(PYTHON) layout/rfmode.py build/extracted/tamps_var.spice build/netlist/tamps_var.spice build/extracted/tamps_var_rf.spice
+
+plot: build/gds/tamps_var.gds
+	klayout -zz -r layout/plot.py -rd gds=build/gds/tamps_var.gds -rd png=doc/tamps_var_layout.png
 
 # leaf schematics written by their generators in xschem/gen
 schematics:

@@ -56,10 +56,6 @@ C {sg13g2_pr/rppd.sym} 450 0 0 0 {name=RB0 w=0.5e-6 l=47e-6 model=rppd body=VSS 
 C {devices/lab_pin.sym} 450 -30 0 0 {name=l21 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 450 30 0 0 {name=l22 sig_type=std_logic lab=N0}
 T {R_b 24 kohm} 510 -20 0 0 0.15 0.15 {}
-C {devices/capa.sym} 450 200 0 0 {name=CW0 value=3.4f m=1}
-C {devices/lab_pin.sym} 450 170 0 0 {name=l23 sig_type=std_logic lab=N0}
-C {devices/lab_pin.sym} 450 230 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {estimated wire load} 510 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 0 0 0 {name=MA1[12:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l26 sig_type=std_logic lab=N1}
@@ -93,10 +89,6 @@ C {devices/lab_pin.sym} 1000 630 0 0 {name=l44 sig_type=std_logic lab=sh1}
 C {sg13g2_pr/rppd.sym} 1150 0 0 0 {name=RB1 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1150 -30 0 0 {name=l45 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 1150 30 0 0 {name=l46 sig_type=std_logic lab=N1}
-C {devices/capa.sym} 1150 200 0 0 {name=CW1 value=5.0f m=1}
-C {devices/lab_pin.sym} 1150 170 0 0 {name=l47 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 1150 230 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1210 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1400 0 0 0 {name=MA2[15:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l50 sig_type=std_logic lab=N2}
@@ -130,10 +122,6 @@ C {devices/lab_pin.sym} 1700 630 0 0 {name=l68 sig_type=std_logic lab=sh2}
 C {sg13g2_pr/rppd.sym} 1850 0 0 0 {name=RB2 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1850 -30 0 0 {name=l69 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 1850 30 0 0 {name=l70 sig_type=std_logic lab=N2}
-C {devices/capa.sym} 1850 200 0 0 {name=CW2 value=5.7f m=1}
-C {devices/lab_pin.sym} 1850 170 0 0 {name=l71 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 1850 230 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1910 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2100 0 0 0 {name=MA3[18:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l74 sig_type=std_logic lab=N3}
@@ -167,10 +155,6 @@ C {devices/lab_pin.sym} 2400 630 0 0 {name=l92 sig_type=std_logic lab=sh3}
 C {sg13g2_pr/rppd.sym} 2550 0 0 0 {name=RB3 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2550 -30 0 0 {name=l93 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 2550 30 0 0 {name=l94 sig_type=std_logic lab=N3}
-C {devices/capa.sym} 2550 200 0 0 {name=CW3 value=6.5f m=1}
-C {devices/lab_pin.sym} 2550 170 0 0 {name=l95 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 2550 230 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2610 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2800 0 0 0 {name=MA4[22:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l98 sig_type=std_logic lab=N4}
@@ -204,10 +188,6 @@ C {devices/lab_pin.sym} 3100 630 0 0 {name=l116 sig_type=std_logic lab=sh4}
 C {sg13g2_pr/rppd.sym} 3250 0 0 0 {name=RB4 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3250 -30 0 0 {name=l117 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 3250 30 0 0 {name=l118 sig_type=std_logic lab=N4}
-C {devices/capa.sym} 3250 200 0 0 {name=CW4 value=7.5f m=1}
-C {devices/lab_pin.sym} 3250 170 0 0 {name=l119 sig_type=std_logic lab=N4}
-C {devices/lab_pin.sym} 3250 230 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {estimated wire load} 3310 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3500 0 0 0 {name=MA5[24:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -30 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l122 sig_type=std_logic lab=N5}
@@ -241,10 +221,6 @@ C {devices/lab_pin.sym} 3800 630 0 0 {name=l140 sig_type=std_logic lab=sh5}
 C {sg13g2_pr/rppd.sym} 3950 0 0 0 {name=RB5 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3950 -30 0 0 {name=l141 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 3950 30 0 0 {name=l142 sig_type=std_logic lab=N5}
-C {devices/capa.sym} 3950 200 0 0 {name=CW5 value=8.0f m=1}
-C {devices/lab_pin.sym} 3950 170 0 0 {name=l143 sig_type=std_logic lab=N5}
-C {devices/lab_pin.sym} 3950 230 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {estimated wire load} 4010 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4200 0 0 0 {name=MA6[24:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 -30 0 0 {name=l145 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l146 sig_type=std_logic lab=N6}
@@ -278,10 +254,6 @@ C {devices/lab_pin.sym} 4500 630 0 0 {name=l164 sig_type=std_logic lab=sh6}
 C {sg13g2_pr/rppd.sym} 4650 0 0 0 {name=RB6 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4650 -30 0 0 {name=l165 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 4650 30 0 0 {name=l166 sig_type=std_logic lab=N6}
-C {devices/capa.sym} 4650 200 0 0 {name=CW6 value=8.0f m=1}
-C {devices/lab_pin.sym} 4650 170 0 0 {name=l167 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 4650 230 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {estimated wire load} 4710 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4900 0 0 0 {name=MA7[22:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4920 -30 0 0 {name=l169 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4880 0 0 0 {name=l170 sig_type=std_logic lab=N7}
@@ -315,10 +287,6 @@ C {devices/lab_pin.sym} 5200 630 0 0 {name=l188 sig_type=std_logic lab=sh7}
 C {sg13g2_pr/rppd.sym} 5350 0 0 0 {name=RB7 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5350 -30 0 0 {name=l189 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 5350 30 0 0 {name=l190 sig_type=std_logic lab=N7}
-C {devices/capa.sym} 5350 200 0 0 {name=CW7 value=7.5f m=1}
-C {devices/lab_pin.sym} 5350 170 0 0 {name=l191 sig_type=std_logic lab=N7}
-C {devices/lab_pin.sym} 5350 230 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {estimated wire load} 5410 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 5600 0 0 0 {name=MA8[18:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5620 -30 0 0 {name=l193 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 5580 0 0 0 {name=l194 sig_type=std_logic lab=N8}
@@ -352,10 +320,6 @@ C {devices/lab_pin.sym} 5900 630 0 0 {name=l212 sig_type=std_logic lab=sh8}
 C {sg13g2_pr/rppd.sym} 6050 0 0 0 {name=RB8 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 6050 -30 0 0 {name=l213 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 6050 30 0 0 {name=l214 sig_type=std_logic lab=N8}
-C {devices/capa.sym} 6050 200 0 0 {name=CW8 value=6.5f m=1}
-C {devices/lab_pin.sym} 6050 170 0 0 {name=l215 sig_type=std_logic lab=N8}
-C {devices/lab_pin.sym} 6050 230 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {estimated wire load} 6110 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 6300 0 0 0 {name=MA9[15:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 6320 -30 0 0 {name=l217 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 6280 0 0 0 {name=l218 sig_type=std_logic lab=N9}
@@ -389,10 +353,6 @@ C {devices/lab_pin.sym} 6600 630 0 0 {name=l236 sig_type=std_logic lab=sh9}
 C {sg13g2_pr/rppd.sym} 6750 0 0 0 {name=RB9 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 6750 -30 0 0 {name=l237 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 6750 30 0 0 {name=l238 sig_type=std_logic lab=N9}
-C {devices/capa.sym} 6750 200 0 0 {name=CW9 value=5.7f m=1}
-C {devices/lab_pin.sym} 6750 170 0 0 {name=l239 sig_type=std_logic lab=N9}
-C {devices/lab_pin.sym} 6750 230 0 0 {name=l240 sig_type=std_logic lab=VSS}
-T {estimated wire load} 6810 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 7000 0 0 0 {name=MA10[12:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7020 -30 0 0 {name=l241 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 6980 0 0 0 {name=l242 sig_type=std_logic lab=N10}
@@ -426,10 +386,6 @@ C {devices/lab_pin.sym} 7300 630 0 0 {name=l260 sig_type=std_logic lab=sh10}
 C {sg13g2_pr/rppd.sym} 7450 0 0 0 {name=RB10 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7450 -30 0 0 {name=l261 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 7450 30 0 0 {name=l262 sig_type=std_logic lab=N10}
-C {devices/capa.sym} 7450 200 0 0 {name=CW10 value=5.0f m=1}
-C {devices/lab_pin.sym} 7450 170 0 0 {name=l263 sig_type=std_logic lab=N10}
-C {devices/lab_pin.sym} 7450 230 0 0 {name=l264 sig_type=std_logic lab=VSS}
-T {estimated wire load} 7510 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 7700 0 0 0 {name=MA11[5:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7720 -30 0 0 {name=l265 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 7680 0 0 0 {name=l266 sig_type=std_logic lab=N11}
@@ -463,8 +419,4 @@ C {devices/lab_pin.sym} 8000 630 0 0 {name=l284 sig_type=std_logic lab=sh11}
 C {sg13g2_pr/rppd.sym} 8150 0 0 0 {name=RB11 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 8150 -30 0 0 {name=l285 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 8150 30 0 0 {name=l286 sig_type=std_logic lab=N11}
-C {devices/capa.sym} 8150 200 0 0 {name=CW11 value=3.4f m=1}
-C {devices/lab_pin.sym} 8150 170 0 0 {name=l287 sig_type=std_logic lab=N11}
-C {devices/lab_pin.sym} 8150 230 0 0 {name=l288 sig_type=std_logic lab=VSS}
-T {estimated wire load} 8210 180 0 0 0.15 0.15 {}
 T {Generated by xschem/gen/make_line.py; edit the generator, not this file} -400 -300 0 0 0.30 0.30 {}

@@ -1,0 +1,219 @@
+# tamps_var: varactor array of the tapered line, drawn with the kit's device generators
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tamps_var.tcl
+
+# fingers per bank (VSS, VSM, VSH) and bypass cmim sides in um (VSM, VSH)
+set banks {
+    {6  6  5  14.0 12.5}
+    {13 12 12 19.5 19.5}
+    {16 15 15 22.0 22.0}
+    {19 19 18 24.5 24.0}
+    {23 23 22 27.0 26.5}
+    {25 25 25 28.0 28.0}
+    {25 25 25 28.0 28.0}
+    {23 23 22 27.0 26.5}
+    {19 19 18 24.5 24.0}
+    {16 15 15 22.0 22.0}
+    {13 12 12 19.5 19.5}
+    {6  6  5  14.0 12.5}
+}
+
+set pitch 1.2
+
+# strap columns across a bank, in um from the finger centre: line node, VSH, VSM, VSS
+set line_strap {-3.6 -1.3}
+set group_strap {vss {4.9 8.7} sm {3.3 4.3} sh {1.7 2.7}}
+set group_via {vss {5.05 5.45} sm {3.45 4.15} sh {1.85 2.55}}
+set mim_left 10.3
+
+# devices
+proc makecell {generator params} {
+    set cell [magic::gencell_makecell sg13g2::$generator \
+        {*}[dict merge [sg13g2::${generator}_defaults] $params]]
+    load $cell
+    select top cell
+    set bbox [box values]
+    return [list $cell $bbox]
+}
+set finger [makecell sg13_lv_nmos {w 2 l 0.19 nf 1 m 1 topc 1 botc 0 guard 0}]
+set rbias [makecell rppd {w 0.5 l 47 guard 0 bar 0}]
+set rlevel [makecell rppd {w 0.5 l 9.5 guard 0 bar 0}]
+array set mim {}
+foreach bank $banks {
+    foreach side [lrange $bank 3 4] {
+        if {![info exists mim($side)]} {
+            set mim($side) [makecell cap_cmim [list w $side l $side]]
+        }
+    }
+}
+
+load tamps_var -silent
+box values 0 0 0 0
+
+# bank-local u (away from the line strap) and v (up) to global x and y
+set x0 0
+set sense 1
+proc gx {u} { global x0 sense; return [expr {$x0 + $sense * $u}] }
+proc rect {layer u0 v0 u1 v1} {
+    set xa [gx $u0]; set xb [gx $u1]
+    box values [expr {min($xa, $xb)}] [expr {min($v0, $v1)}] [expr {max($xa, $xb)}] [expr {max($v0, $v1)}]
+    paint $layer
+}
+
+# place a generated cell with its origin at bank-local (u, v)
+proc place {device u v {orient 0}} {
+    global sense
+    lassign $device cell bbox
+    lassign $bbox bx0 by0 bx1 by1
+    set x [gx $u]
+    set y [expr {$v + $by0}]
+    if {$orient ne "finger"} {
+        set x [expr {$x + $bx0}]
+    } elseif {$sense > 0} {
+        # gate contact toward the line strap: native y runs against u
+        set orient 270
+        set x [expr {$x - $by1}]
+        set y [expr {$v + $bx0}]
+    } else {
+        set orient 90v
+        set x [expr {$x + $by0}]
+        set y [expr {$v + $bx0}]
+    }
+    box values $x $y $x $y
+    getcell $cell $orient
+}
+
+# port label on a bank-local rectangle
+proc pin {name layer u0 v0 u1 v1} {
+    set xa [gx $u0]; set xb [gx $u1]
+    box values [expr {min($xa, $xb)}] $v0 [expr {max($xa, $xb)}] $v1
+    label $name c $layer
+    port make
+}
+
+# lowest resistor end over all banks sets the supply buses
+set lowest 0
+foreach bank $banks {
+    set n [expr {[lindex $bank 0] + [lindex $bank 1] + [lindex $bank 2]}]
+    set lowest [expr {min($lowest, -1.5 - ($n - 1) * $pitch - 1.6 - 47.86)}]
+}
+set bus_top [expr {$lowest - 2.0}]
+set buses [dict create VSS 0 VSM 1 VSH 2 VCTL 3]
+proc bus_v {name} {
+    global bus_top buses
+    set k [dict get $buses $name]
+    return [list [expr {$bus_top - 3.0 * $k - 2.0}] [expr {$bus_top - 3.0 * $k}]]
+}
+
+# M3 stub from a resistor end down to its bus
+proc drop {net u0 u1 vtop} {
+    lassign [bus_v $net] b0 b1
+    rect m3 $u0 $b0 $u1 $vtop
+    rect via3 [expr {$u0 + 0.1}] [expr {$b0 + 0.3}] [expr {$u1 - 0.1}] [expr {$b1 - 0.3}]
+}
+
+set xleft 0
+for {set j 0} {$j < 12} {incr j} {
+    lassign [lindex $banks $j] nvss nvsm nvsh side_sm side_sh
+    set n [expr {$nvss + $nvsm + $nvsh}]
+    set umin -4.2
+    set umax [expr {$mim_left + max($side_sm, $side_sh) + 1.2}]
+    # the right half of the line mirrors the left one about the N5/N6 pair
+    if {$j < 6} {
+        set sense 1
+        set x0 [expr {$xleft - $umin}]
+    } else {
+        set sense -1
+        set x0 [expr {$xleft + $umax}]
+    }
+
+    # fingers, groups interleaved VSS, VSM, VSH
+    set left [dict create vss $nvss sm $nvsm sh $nvsh]
+    set order {vss sm sh}
+    set k 0
+    for {set i 0} {$i < $n} {incr i} {
+        while {[dict get $left [lindex $order [expr {$k % 3}]]] == 0} { incr k }
+        set group [lindex $order [expr {$k % 3}]]
+        dict incr left $group -1
+        incr k
+        set v [expr {-1.5 - $i * $pitch}]
+        place $finger 0 $v finger
+        rect m2 -2.0 [expr {$v - 0.1}] -0.98 [expr {$v + 0.1}]
+        rect via2 -1.9 [expr {$v - 0.2}] -1.5 [expr {$v + 0.2}]
+        lassign [dict get $group_via $group] a b
+        rect m2 0.5 [expr {$v - 0.385}] [expr {$b + 0.15}] [expr {$v + 0.385}]
+        rect via2 $a [expr {$v - 0.2}] $b [expr {$v + 0.2}]
+    }
+    set bottom [expr {-1.5 - ($n - 1) * $pitch - 0.6}]
+
+    # line node strap, R_b below it, down to VCTL
+    set vr [expr {$bottom - 1.0 - 23.93}]
+    place $rbias -2.45 $vr
+    lassign $line_strap a b
+    rect m3 $a [expr {$vr + 23.3}] $b 0
+    rect m2 -2.7 [expr {$vr + 23.45}] -2.2 [expr {$vr + 23.93}]
+    rect via2 -2.6 [expr {$vr + 23.54}] -2.3 [expr {$vr + 23.84}]
+    rect m2 -2.7 [expr {$vr - 23.93}] -2.2 [expr {$vr - 23.45}]
+    rect via2 -2.6 [expr {$vr - 23.84}] -2.3 [expr {$vr - 23.54}]
+    drop VCTL -2.75 -2.15 [expr {$vr - 23.3}]
+    pin N$j m3 $a -1.0 $b 0
+
+    # raised groups: strap, rppd from the level, bypass cmim
+    set vmim [expr {-1.0}]
+    foreach group {sm sh} net {VSM VSH} side [list $side_sm $side_sh] {
+        lassign [dict get $group_strap $group] a b
+        set uc [expr {($a + $b) / 2.0}]
+        set vs [expr {$bottom - 1.0 - 5.18}]
+        place $rlevel $uc $vs
+        rect m3 $a [expr {$vs + 4.7}] $b -0.5
+        rect m2 [expr {$uc - 0.25}] [expr {$vs + 4.7}] [expr {$uc + 0.25}] [expr {$vs + 5.18}]
+        rect via2 [expr {$uc - 0.15}] [expr {$vs + 4.79}] [expr {$uc + 0.15}] [expr {$vs + 5.09}]
+        rect m2 [expr {$uc - 0.25}] [expr {$vs - 5.18}] [expr {$uc + 0.25}] [expr {$vs - 4.7}]
+        rect via2 [expr {$uc - 0.15}] [expr {$vs - 5.09}] [expr {$uc + 0.15}] [expr {$vs - 4.79}]
+        drop $net [expr {$uc - 0.3}] [expr {$uc + 0.3}] [expr {$vs - 4.7}]
+
+        place $mim($side) [expr {$mim_left + $side / 2.0}] [expr {$vmim - $side / 2.0}]
+        # top plate out on TopMetal1, down a via stair to the strap
+        set c [expr {$vmim - 1.2}]
+        rect m6 [expr {$uc - 1.0}] [expr {$c - 1.0}] [expr {$mim_left + 2.0}] [expr {$c + 1.0}]
+        rect via5 [expr {$uc - 0.31}] [expr {$c - 0.31}] [expr {$uc + 0.31}] [expr {$c + 0.31}]
+        rect m5 $a [expr {$c - 1.1}] $b [expr {$c + 0.41}]
+        rect via4 [expr {$uc - 0.2}] [expr {$c - 1.0}] [expr {$uc + 0.2}] [expr {$c - 0.6}]
+        rect m4 $a [expr {$c - 1.9}] $b [expr {$c - 0.5}]
+        rect via3 [expr {$uc - 0.2}] [expr {$c - 1.8}] [expr {$uc + 0.2}] [expr {$c - 1.4}]
+        set vmim [expr {$vmim - $side - 3.0}]
+    }
+    set mim_bottom [expr {$vmim + 3.0}]
+
+    # VSS strap with the substrate ties, down to the VSS bus, and the cmim bottom plates on Metal5
+    lassign [dict get $group_strap vss] a b
+    lassign [bus_v VSS] b0 b1
+    rect m3 $a $b0 $b -0.5
+    rect via3 [expr {$a + 0.2}] [expr {$b0 + 0.3}] [expr {$b - 0.2}] [expr {$b1 - 0.3}]
+    rect ptap 6.3 [expr {$bottom - 0.2}] 7.2 -0.8
+    rect ptapc 6.5 $bottom 7.0 -1.0
+    rect m1 6.5 [expr {$bottom - 0.2}] 7.7 -0.8
+    rect via1 7.3 $bottom 7.7 -1.0
+    rect m2 7.3 $bottom 8.4 -1.0
+    rect via2 8.0 $bottom 8.4 -1.0
+    rect m5 7.2 [expr {$mim_bottom - 0.6}] [expr {$umax - 0.6}] -0.4
+    rect via3 6.0 [expr {$mim_bottom - 0.4}] 6.4 -0.6
+    rect m4 5.9 [expr {$mim_bottom - 0.6}] 7.9 -0.4
+    rect via4 7.4 [expr {$mim_bottom - 0.4}] 7.8 -0.6
+
+    set xleft [expr {$xleft + $umax - $umin}]
+}
+
+# supply buses along the bottom edge
+set sense 1
+set x0 0
+foreach net {VSS VSM VSH VCTL} {
+    lassign [bus_v $net] b0 b1
+    rect m4 0 $b0 $xleft $b1
+    pin $net m4 0 $b0 2.0 $b1
+}
+
+select top cell
+puts "tamps_var: [box values] um"
+file mkdir build/gds
+gds write build/gds/tamps_var.gds
+quit -noprompt
