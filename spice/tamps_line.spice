@@ -17,4 +17,18 @@ x10 n9 n10 tamps_ind l=222p
 x11 n10 n11 tamps_ind l=270p
 
 xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 VCTL VSH VSM VSS tamps_var
+
+* routes from the array's ports to the inductors, estimated as 50 um of 4 um TopMetal2 at 0.06 fF/um
+croute0 n0 VSS 3f
+croute1 n1 VSS 3f
+croute2 n2 VSS 3f
+croute3 n3 VSS 3f
+croute4 n4 VSS 3f
+croute5 n5 VSS 3f
+croute6 n6 VSS 3f
+croute7 n7 VSS 3f
+croute8 n8 VSS 3f
+croute9 n9 VSS 3f
+croute10 n10 VSS 3f
+croute11 n11 VSS 3f
 .ends tamps_line
