@@ -92,9 +92,10 @@ proc pin {name layer u0 v0 u1 v1} {
 
 # lowest resistor end over all banks sets the supply buses
 set lowest 0
+set rb_length [expr {[lindex $rbias 1 3] - [lindex $rbias 1 1]}]
 foreach bank $banks {
     set n [expr {[lindex $bank 0] + [lindex $bank 1] + [lindex $bank 2]}]
-    set lowest [expr {min($lowest, -1.5 - ($n - 1) * $pitch - 1.6 - 47.86)}]
+    set lowest [expr {min($lowest, -1.5 - ($n - 1) * $pitch - 1.6 - $rb_length)}]
 }
 set bus_top [expr {$lowest - 2.0}]
 set buses [dict create VSS 0 VSM 1 VSH 2 VCTL 3]
@@ -104,11 +105,19 @@ proc bus_v {name} {
     return [list [expr {$bus_top - 3.0 * $k - 2.0}] [expr {$bus_top - 3.0 * $k}]]
 }
 
-# M3 stub from a resistor end down to its bus
-proc drop {net u0 u1 vtop} {
+# resistor centred at (u, v) with via2 on both end pads; its lower end drops on M3 to a bus
+proc resistor {device u v net} {
+    set half [lindex $device 1 3]
+    place $device $u $v
+    foreach end {1 -1} {
+        set pad [expr {$v + $end * $half}]
+        rect m2 [expr {$u - 0.25}] $pad [expr {$u + 0.25}] [expr {$pad - $end * 0.48}]
+        rect via2 [expr {$u - 0.15}] [expr {$pad - $end * 0.09}] [expr {$u + 0.15}] [expr {$pad - $end * 0.39}]
+    }
     lassign [bus_v $net] b0 b1
-    rect m3 $u0 $b0 $u1 $vtop
-    rect via3 [expr {$u0 + 0.1}] [expr {$b0 + 0.3}] [expr {$u1 - 0.1}] [expr {$b1 - 0.3}]
+    rect m3 [expr {$u - 0.3}] $b0 [expr {$u + 0.3}] [expr {$v - $half + 0.63}]
+    rect via3 [expr {$u - 0.2}] [expr {$b0 + 0.3}] [expr {$u + 0.2}] [expr {$b1 - 0.3}]
+    return [expr {$v + $half - 0.63}]
 }
 
 set xleft 0
@@ -146,30 +155,18 @@ for {set j 0} {$j < 12} {incr j} {
     set bottom [expr {-1.5 - ($n - 1) * $pitch - 0.6}]
 
     # line node strap, R_b below it, down to VCTL
-    set vr [expr {$bottom - 1.0 - 23.93}]
-    place $rbias -2.45 $vr
+    set top [resistor $rbias -2.45 [expr {$bottom - 1.0 - [lindex $rbias 1 3]}] VCTL]
     lassign $line_strap a b
-    rect m3 $a [expr {$vr + 23.3}] $b 0
-    rect m2 -2.7 [expr {$vr + 23.45}] -2.2 [expr {$vr + 23.93}]
-    rect via2 -2.6 [expr {$vr + 23.54}] -2.3 [expr {$vr + 23.84}]
-    rect m2 -2.7 [expr {$vr - 23.93}] -2.2 [expr {$vr - 23.45}]
-    rect via2 -2.6 [expr {$vr - 23.84}] -2.3 [expr {$vr - 23.54}]
-    drop VCTL -2.75 -2.15 [expr {$vr - 23.3}]
+    rect m3 $a $top $b 0
     pin N$j m3 $a -1.0 $b 0
 
     # raised groups: strap, rppd from the level, bypass cmim
-    set vmim [expr {-1.0}]
+    set vmim -1.0
     foreach group {sm sh} net {VSM VSH} side [list $side_sm $side_sh] {
         lassign [dict get $group_strap $group] a b
         set uc [expr {($a + $b) / 2.0}]
-        set vs [expr {$bottom - 1.0 - 5.18}]
-        place $rlevel $uc $vs
-        rect m3 $a [expr {$vs + 4.7}] $b -0.5
-        rect m2 [expr {$uc - 0.25}] [expr {$vs + 4.7}] [expr {$uc + 0.25}] [expr {$vs + 5.18}]
-        rect via2 [expr {$uc - 0.15}] [expr {$vs + 4.79}] [expr {$uc + 0.15}] [expr {$vs + 5.09}]
-        rect m2 [expr {$uc - 0.25}] [expr {$vs - 5.18}] [expr {$uc + 0.25}] [expr {$vs - 4.7}]
-        rect via2 [expr {$uc - 0.15}] [expr {$vs - 5.09}] [expr {$uc + 0.15}] [expr {$vs - 4.79}]
-        drop $net [expr {$uc - 0.3}] [expr {$uc + 0.3}] [expr {$vs - 4.7}]
+        set top [resistor $rlevel $uc [expr {$bottom - 1.0 - [lindex $rlevel 1 3]}] $net]
+        rect m3 $a $top $b -0.5
 
         place $mim($side) [expr {$mim_left + $side / 2.0}] [expr {$vmim - $side / 2.0}]
         # top plate out on TopMetal1, down a via stair to the strap
