@@ -98,3 +98,17 @@ The first whole CI run noted that the operating points of the sparam, settle and
 ngspice's transient fallback, which can leave a node unsettled. Their figures agree with each other and with the
 block benches (VCTL per code from sparam matches the settle bench's final values), but the DC convergence of the
 whole control chain has not been made direct yet. It stands in the pending list.
+
+## The drawn array has less capacitance than its schematic
+The schematic runs the kit's MOS model with pre_layout = 1, which adds an estimated gate fringe and overlap to every
+finger. The extracted array runs with pre_layout = 0 and carries the drawn wiring instead, 7 fF on N0 up to 31 fF on
+N5 and N6 (against 3.4 to 8 fF estimated before the layout). The N0 bank then read 42.7 fF at the onset and 83.5 fF
+0.5 V above it, against 50.3 and 96.7 fF on the schematic, and its lowest Q rose from 8.5 to 10.5 (varactor bench,
+tt). On the whole line this took the phase range at tt from 233.6 to 218.6 deg and the mean insertion loss from
+8.97 to 7.13 dB, and moved the worst S11 from -16.6 to -14.1 dB (sparam bench, tt, extracted array).
+
+## Magic's GDS of the array
+Magic writes the rppd without EXTBlock (111/0), and the LVS then finds no resistor at all, so `make layout` copies
+each rppd cell's pSD onto EXTBlock with KLayout. A substrate tie drawn as a bare ptapc stripe failed Cnt.c and
+Cnt.g2, because the cuts sat at the edge of the diffusion. The stripe now has ptap diffusion and Metal1 drawn
+0.2 um beyond the contact area. `make plot` renders the array to doc/tamps_var_layout.png.
