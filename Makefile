@@ -12,7 +12,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PHONY: all deps netlist sheets layout extracted plot main test signoff crossings crossing-runs clean
 
-all: netlist
+all: netlist layout extracted
 
 netlist: $(NETLISTS)
 

@@ -1,29 +1,37 @@
 # tamps_var: varactor array of the tapered line, drawn with the kit's device generators
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tamps_var.tcl
 
-# fingers per bank (VSS, VSM, VSH) and bypass cmim sides in um (VSM, VSH)
+# fingers per bank (VSS, VSL, VSM, VSH) and bypass cmim sides in um (VSL, VSM, VSH)
 set banks {
-    {6  6  5  14.0 12.5}
-    {13 12 12 19.5 19.5}
-    {16 15 15 22.0 22.0}
-    {19 19 18 24.5 24.0}
-    {23 23 22 27.0 26.5}
-    {25 25 25 28.0 28.0}
-    {25 25 25 28.0 28.0}
-    {23 23 22 27.0 26.5}
-    {19 19 18 24.5 24.0}
-    {16 15 15 22.0 22.0}
-    {13 12 12 19.5 19.5}
-    {6  6  5  14.0 12.5}
+    {4  4  4  5  11.5 11.5 12.5}
+    {9  9  10 10 17.0 18.0 18.0}
+    {11 11 12 12 18.5 19.5 19.5}
+    {14 14 14 14 21.0 21.0 21.0}
+    {17 17 17 17 23.0 23.0 23.0}
+    {18 19 19 19 24.5 24.5 24.5}
+    {18 19 19 19 24.5 24.5 24.5}
+    {17 17 17 17 23.0 23.0 23.0}
+    {14 14 14 14 21.0 21.0 21.0}
+    {11 11 12 12 18.5 19.5 19.5}
+    {9  9  10 10 17.0 18.0 18.0}
+    {4  4  4  5  11.5 11.5 12.5}
 }
 
+# Finger pitch, opened up in the small banks so that the three bypass cmims stacked beside them still end
+# above the bank's bottom, where their top-plate vias land on the group straps
 set pitch 1.2
+proc bank_pitch {bank} {
+    global pitch
+    set n [expr {[lindex $bank 0] + [lindex $bank 1] + [lindex $bank 2] + [lindex $bank 3]}]
+    set stack [expr {[lindex $bank 4] + [lindex $bank 5] + [lindex $bank 6] + 7.0}]
+    return [expr {max($pitch, ceil(10.0 * $stack / ($n - 1)) / 10.0)}]
+}
 
-# strap columns across a bank, in um from the finger centre: line node, VSH, VSM, VSS
+# strap columns across a bank, in um from the finger centre: line node, VSH, VSM, VSL, VSS
 set line_strap {-3.6 -1.3}
-set group_strap {vss {4.9 8.7} sm {3.3 4.3} sh {1.7 2.7}}
-set group_via {vss {5.05 5.45} sm {3.45 4.15} sh {1.85 2.55}}
-set mim_left 10.3
+set group_strap {vss {6.5 10.3} sl {4.9 5.9} sm {3.3 4.3} sh {1.7 2.7}}
+set group_via {vss {6.65 7.05} sl {5.05 5.75} sm {3.45 4.15} sh {1.85 2.55}}
+set mim_left 11.9
 
 # devices
 proc makecell {generator params} {
@@ -39,7 +47,7 @@ set rbias [makecell rppd {w 0.5 l 47 guard 0 bar 0}]
 set rlevel [makecell rppd {w 0.5 l 9.5 guard 0 bar 0}]
 array set mim {}
 foreach bank $banks {
-    foreach side [lrange $bank 3 4] {
+    foreach side [lrange $bank 4 6] {
         if {![info exists mim($side)]} {
             set mim($side) [makecell cap_cmim [list w $side l $side]]
         }
@@ -82,6 +90,13 @@ proc place {device u v {orient 0}} {
     getcell $cell $orient
 }
 
+# net label on a bank-local rectangle, for probes of the local nets
+proc tag {name layer u0 v0 u1 v1} {
+    set xa [gx $u0]; set xb [gx $u1]
+    box values [expr {min($xa, $xb)}] $v0 [expr {max($xa, $xb)}] $v1
+    label $name c $layer
+}
+
 # port label on a bank-local rectangle
 proc pin {name layer u0 v0 u1 v1} {
     set xa [gx $u0]; set xb [gx $u1]
@@ -94,11 +109,11 @@ proc pin {name layer u0 v0 u1 v1} {
 set lowest 0
 set rb_length [expr {[lindex $rbias 1 3] - [lindex $rbias 1 1]}]
 foreach bank $banks {
-    set n [expr {[lindex $bank 0] + [lindex $bank 1] + [lindex $bank 2]}]
-    set lowest [expr {min($lowest, -1.5 - ($n - 1) * $pitch - 1.6 - $rb_length)}]
+    set n [expr {[lindex $bank 0] + [lindex $bank 1] + [lindex $bank 2] + [lindex $bank 3]}]
+    set lowest [expr {min($lowest, -1.5 - ($n - 1) * [bank_pitch $bank] - 1.6 - $rb_length)}]
 }
 set bus_top [expr {$lowest - 2.0}]
-set buses [dict create VSS 0 VSM 1 VSH 2 VCTL 3]
+set buses [dict create VSS 0 VSL 1 VSM 2 VSH 3 VCTL 4]
 proc bus_v {name} {
     global bus_top buses
     set k [dict get $buses $name]
@@ -122,10 +137,11 @@ proc resistor {device u v net} {
 
 set xleft 0
 for {set j 0} {$j < 12} {incr j} {
-    lassign [lindex $banks $j] nvss nvsm nvsh side_sm side_sh
-    set n [expr {$nvss + $nvsm + $nvsh}]
+    lassign [lindex $banks $j] nvss nvsl nvsm nvsh side_sl side_sm side_sh
+    set n [expr {$nvss + $nvsl + $nvsm + $nvsh}]
+    set step [bank_pitch [lindex $banks $j]]
     set umin -4.2
-    set umax [expr {$mim_left + max($side_sm, $side_sh) + 1.2}]
+    set umax [expr {$mim_left + max($side_sl, $side_sm, $side_sh) + 1.2}]
     # the right half of the line mirrors the left one about the N5/N6 pair
     if {$j < 6} {
         set sense 1
@@ -135,16 +151,16 @@ for {set j 0} {$j < 12} {incr j} {
         set x0 [expr {$xleft + $umax}]
     }
 
-    # fingers, groups interleaved VSS, VSM, VSH
-    set left [dict create vss $nvss sm $nvsm sh $nvsh]
-    set order {vss sm sh}
+    # fingers, groups interleaved VSS, VSL, VSM, VSH
+    set left [dict create vss $nvss sl $nvsl sm $nvsm sh $nvsh]
+    set order {vss sl sm sh}
     set k 0
     for {set i 0} {$i < $n} {incr i} {
-        while {[dict get $left [lindex $order [expr {$k % 3}]]] == 0} { incr k }
-        set group [lindex $order [expr {$k % 3}]]
+        while {[dict get $left [lindex $order [expr {$k % 4}]]] == 0} { incr k }
+        set group [lindex $order [expr {$k % 4}]]
         dict incr left $group -1
         incr k
-        set v [expr {-1.5 - $i * $pitch}]
+        set v [expr {-1.5 - $i * $step}]
         place $finger 0 $v finger
         rect m2 -2.0 [expr {$v - 0.1}] -0.98 [expr {$v + 0.1}]
         rect via2 -1.9 [expr {$v - 0.2}] -1.5 [expr {$v + 0.2}]
@@ -152,7 +168,7 @@ for {set j 0} {$j < 12} {incr j} {
         rect m2 0.5 [expr {$v - 0.385}] [expr {$b + 0.15}] [expr {$v + 0.385}]
         rect via2 $a [expr {$v - 0.2}] $b [expr {$v + 0.2}]
     }
-    set bottom [expr {-1.5 - ($n - 1) * $pitch - 0.6}]
+    set bottom [expr {-1.5 - ($n - 1) * $step - 0.6}]
 
     # line node strap, R_b below it, down to VCTL
     set top [resistor $rbias -2.45 [expr {$bottom - 1.0 - [lindex $rbias 1 3]}] VCTL]
@@ -162,11 +178,12 @@ for {set j 0} {$j < 12} {incr j} {
 
     # raised groups: strap, rppd from the level, bypass cmim
     set vmim -1.0
-    foreach group {sm sh} net {VSM VSH} side [list $side_sm $side_sh] {
+    foreach group {sl sm sh} net {VSL VSM VSH} side [list $side_sl $side_sm $side_sh] {
         lassign [dict get $group_strap $group] a b
         set uc [expr {($a + $b) / 2.0}]
         set top [resistor $rlevel $uc [expr {$bottom - 1.0 - [lindex $rlevel 1 3]}] $net]
         rect m3 $a $top $b -0.5
+        tag $group$j m3 $a -1.5 $b -0.5
 
         place $mim($side) [expr {$mim_left + $side / 2.0}] [expr {$vmim - $side / 2.0}]
         # top plate out on TopMetal1, down a via stair to the strap
@@ -186,16 +203,16 @@ for {set j 0} {$j < 12} {incr j} {
     lassign [bus_v VSS] b0 b1
     rect m3 $a $b0 $b -0.5
     rect via3 [expr {$a + 0.2}] [expr {$b0 + 0.3}] [expr {$b - 0.2}] [expr {$b1 - 0.3}]
-    rect ptap 6.3 [expr {$bottom - 0.2}] 7.2 -0.8
-    rect ptapc 6.5 $bottom 7.0 -1.0
-    rect m1 6.5 [expr {$bottom - 0.2}] 7.7 -0.8
-    rect via1 7.3 $bottom 7.7 -1.0
-    rect m2 7.3 $bottom 8.4 -1.0
-    rect via2 8.0 $bottom 8.4 -1.0
-    rect m5 7.2 [expr {$mim_bottom - 0.6}] [expr {$umax - 0.6}] -0.4
-    rect via3 6.0 [expr {$mim_bottom - 0.4}] 6.4 -0.6
-    rect m4 5.9 [expr {$mim_bottom - 0.6}] 7.9 -0.4
-    rect via4 7.4 [expr {$mim_bottom - 0.4}] 7.8 -0.6
+    rect ptap 7.9 [expr {$bottom - 0.2}] 8.8 -0.8
+    rect ptapc 8.1 $bottom 8.6 -1.0
+    rect m1 8.1 [expr {$bottom - 0.2}] 9.3 -0.8
+    rect via1 8.9 $bottom 9.3 -1.0
+    rect m2 8.9 $bottom 10.0 -1.0
+    rect via2 9.6 $bottom 10.0 -1.0
+    rect m5 8.8 [expr {$mim_bottom - 0.6}] [expr {$umax - 0.6}] -0.4
+    rect via3 7.6 [expr {$mim_bottom - 0.4}] 8.0 -0.6
+    rect m4 7.5 [expr {$mim_bottom - 0.6}] 9.5 -0.4
+    rect via4 9.0 [expr {$mim_bottom - 0.4}] 9.4 -0.6
 
     set xleft [expr {$xleft + $umax - $umin}]
 }
@@ -203,7 +220,7 @@ for {set j 0} {$j < 12} {incr j} {
 # supply buses along the bottom edge
 set sense 1
 set x0 0
-foreach net {VSS VSM VSH VCTL} {
+foreach net {VSS VSL VSM VSH VCTL} {
     lassign [bus_v $net] b0 b1
     rect m4 0 $b0 $xleft $b1
     pin $net m4 0 $b0 2.0 $b1
