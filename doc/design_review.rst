@@ -97,3 +97,72 @@ table are quoted in the README with the run that made them.
      - The DAC's taps rest at VSS in power-down and the buffer is non-inverting, so every wake rises from VSS. The
        settle bench releases PD at code 31 and at code 0 and reports the larger error.
      - ``settle.wake_err_mv`` at every corner.
+
+Review of the design as built
+-----------------------------
+
+After the first cut, the design as built was read again for the faults that the corners, mismatch, the drawn
+array and the mode changes would meet. Two of the cases were checked with scratch runs of the project's benches
+before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The raised groups are biased by the gate against their own source level, but the settle bench read only VCTL
+       and line nodes. After a wake or a full-scale step the levels carried 4.4 mV of error at slow_cold 250 ns
+       later, and the wake error of the worst group's bias was 5.8 mV.
+     - serious
+     - The settle bench judges the gate against VSS, VSL, VSM and VSH at an end node and a middle node. The level
+       string that is switched in during normal operation went from 30 to 15 kohm (80 uA at 1.2 V), and the fourth
+       group of row 18 spreads the gate charge over three levels.
+     - ``settle.wake_err_mv`` and ``settle.step_err_mv`` at every corner; ``settle.level_err_mv`` prints the levels
+       alone.
+   * - 14
+     - ATEST leaves high impedance on test entry and needs about 0.7 us to reach code 0 at slow_cold, which the
+       testpin bench never sees because TEST is high from the operating point.
+     - serious
+     - Open. The test sequencer is not built yet; it must hold code 0 long enough after test entry, and the testpin
+       bench must enter test mode with a real TEST edge.
+     - Listed in ``signoff/pending`` with the sequencer.
+   * - 15
+     - Magic does not pass rfmode, so an extracted array would run the quasi-static model and hide the channel loss.
+     - serious
+     - The project signs off on its own extracted netlist: Magic's, with rfmode=1 put back on every finger by
+       ``layout/rfmode.py``, which fails unless it finds the schematic's finger count.
+     - ``make extracted``; ``signoff/tamps_var.toml`` (DRC, LVS, extraction, ``varactor.q_min``); every bench of
+       ``signoff/tamps.toml`` runs the extracted array.
+   * - 16
+     - The leaves were grids of devices written by generators, with no wire, and the model wrote the finger counts.
+     - serious
+     - Every leaf is drawn by hand with wires and bus instances, the generators are gone, and the finger counts are
+       typed in from the taper analysis's printed table.
+     - The sorted device lines of each redrawn leaf agreed with the old netlist (design notes, "Leaves redrawn by
+       hand" and "Line leaves redrawn by hand").
+   * - 17
+     - The main-function row read the phase from single zero crossings, 8.6 deg per ps of time step.
+     - serious
+     - Both bursts are correlated with the generator's cosine and sine over 21 cycles.
+     - ``system.phase_shift_deg`` at tt, 233.7 deg against the sparam bench's 233.6 deg on the schematic.
+   * - 18
+     - At ff, -20 C and 1.08 V the slope was expected to exceed slow_cold's 0.601 deg/mV.
+     - minor
+     - The four-group split holds it at 0.484 deg/mV there on the schematic (0.491 deg/mV at slow_cold).
+     - ``sparam`` at that crossing, in ``make crossings``.
+   * - 19
+     - The buffer's offset, times its gain of 2.4, put code 31 above VDD - 0.15 V in one of ten samples at slow_cold.
+     - minor
+     - The DAC's top leg went from 118 to 122 units, which lowered code 31 by 15 mV at slow_cold (worst of ten samples 13.9 mV below the limit).
+     - ``ctrl_range.headroom_mv`` (project row ``code31_headroom``), ten samples at every corner.
+   * - 20
+     - The follower, start-up and detector benches used stand-in loads, and the buffer's margin was shown at one code.
+     - minor
+     - Each block is fed from the bias block or loaded by its real neighbour, and the buffer loop is read at codes
+       0, 16 and 31.
+     - ``follower_dc``, ``follower_loop``, ``startup``, ``detector``, ``buffer_loop`` at every corner.
