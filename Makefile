@@ -37,7 +37,7 @@ signoff: netlist
 
 # Corner crossings, outside CI: each block's shortest bench at the crossings its ranges allow.
 # The passive crossings need corners of their own, which live in crossings/tamps_crossings.toml.
-CROSSINGS := ss_85c ff_m20c_108v ss_132v ss_res_bcs ff_res_wcs
+CROSSINGS := ss_132v ss_res_bcs ss_85c ff_m20c_108v ff_res_wcs
 CROSSING_BENCHES := sparam varactor dac_settle buffer_loop startup follower_dc follower_loop detector
 CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(c)_$(b).log))
 CROSSING_INPUTS := $(NETLISTS) $(wildcard benches/*.sp benches/post/*.py spice/*.spice signoff/*.toml) \

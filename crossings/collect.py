@@ -91,7 +91,8 @@ def table(config, log_paths):
     for log_path in log_paths:
         name = os.path.basename(log_path)[: -len(".log")]
         if not os.path.isfile(log_path):
-            lines.append(f"| {name} | | | missed: no log | |")
+            reason = "the run has not ended" if os.path.isfile(log_path + ".tmp") else "no log"
+            lines.append(f"| {name} | | | missed: {reason} | |")
             failures += 1
             continue
         header, verdicts, figures = read_run(log_path)

@@ -84,3 +84,11 @@ def test_every_printed_value_is_kept():
     figures = collect.read_figures("pm_deg = 50\npm_deg = 40\nvtmp                =  2.6e-01 from= 1e-07\n")
     assert figures == {"pm_deg": [50.0, 40.0]}
     assert math.isnan(collect.read_figures("x = inf\n")["x"][0])
+
+
+def test_unfinished_run_fails(tmp_path):
+    rows, log = write_run(tmp_path, "ratio = 1.9\ncv_slope_max = 2.5\n", MET)
+    (tmp_path / "ss_85c_sparam.log.tmp").write_text("# crossing ss_85c\n")
+    lines, failures = collect.table(rows, [str(tmp_path / "ss_85c_sparam.log")])
+    assert failures == 1
+    assert "missed: the run has not ended" in lines[2]

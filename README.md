@@ -103,9 +103,15 @@ The main job, the whole-macro benches at the typical corner (each prints its fig
 
     make main
 
-The project's tests (the taper model and the S-parameter measurement):
+The project's tests (the taper model, the S-parameter measurement and the crossings table):
 
     make test
+
+The corner crossings, outside CI: each block's shortest bench at ss and 85 C, ff at -20 C and 1.08 V, ss at
+1.32 V, and ss and ff against the opposite passive corners, on two cores. It takes about three and a half hours,
+most of it in the two sparam runs at ss and -20 C, and writes `doc/crossings.md` from the logs:
+
+    make crossings
 
 `make` builds the leaf netlists from the hand-drawn xschem schematics. `.ci/run` installs what it needs, builds, runs
 the tests, and then runs the sign-off.

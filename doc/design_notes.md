@@ -111,3 +111,18 @@ took the device lines of each leaf's netlist before and after the redraw, droppe
 The sorted device lines agreed exactly for all three leaves (670 lines for tamps_var, 19 for tamps_det, 1 for
 tamps_dcblk), and so did the port order of each subcircuit. The two output devices of the detector's mirror are now
 one bus instance, so they are named M8[1] and M8[0] instead of M8 and M9.
+
+## Corner crossings
+The specification's corners pair slow with cold and fast with hot, so `make crossings` runs each block's shortest
+bench once at the other crossings that the supply and temperature ranges allow: ss at 85 C, ff at -20 C and 1.08 V,
+ss at 1.32 V, and each process corner against the opposite passive corner (ss with res and cap bcs, ff with res and
+cap wcs, each at its own corner's supply and temperature). The first three move slow_cold or fast_hot with `--at`.
+The last two need corners of their own, which sit in `crossings/tamps_crossings.toml` so that CI's loop over
+`signoff/*.toml` never runs them. The table in `doc/crossings.md` is written from the logs by `crossings/collect.py`
+and holds signoff's own verdicts.
+
+On the schematic, two rows were missed. The varactor ratio read 1.778 at ff with wcs passives, which is the same
+miss as fast_hot's 1.77, since the passive corner moves it by only 0.01. The bias block's reference reached 92.5%
+of its final value 60 ns after a wake at ss and 85 C, against 95%. Note that the sparam bench at ss and -20 C takes
+about 3.5 minutes a code at 1.32 V and with bcs passives, because the operating point of every code falls back to a
+transient one, once for its op and once more inside sp.
