@@ -124,5 +124,8 @@ and holds signoff's own verdicts.
 On the schematic, two rows were missed. The varactor ratio read 1.778 at ff with wcs passives, which is the same
 miss as fast_hot's 1.77, since the passive corner moves it by only 0.01. The bias block's reference reached 92.5%
 of its final value 60 ns after a wake at ss and 85 C, against 95%. Note that the sparam bench at ss and -20 C takes
-about 3.5 minutes a code at 1.32 V and with bcs passives, because the operating point of every code falls back to a
-transient one, once for its op and once more inside sp.
+about 3.8 minutes a code at 1.32 V and with bcs passives, because the operating point of every code falls back to a
+transient one, once for its op and once more inside sp. In the first run signoff stopped both at its 30-minute
+time-out after 8 of the 32 codes, where the steepest phase slope so far was 0.593 deg/mV at 1.32 V (codes 2 to 3)
+and 0.596 deg/mV with bcs passives (codes 4 to 5). The crossings configuration now sets patience = 6, and the two
+runs were started again.
