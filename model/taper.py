@@ -22,6 +22,12 @@ UNIT_C_CODE0 = 2.87e-15
 UNIT_C_CODE31 = 5.96e-15
 UNIT_Q_MIN = 8.1
 BYPASS_RATIO = 8.0       # S/D bypass cmim over the largest C of the fingers it serves
+CMIM_DENSITY = 1.5e-15   # per um2
+
+# the drawn array, from its extraction (varactor bench on the N0 bank, tt, C at the onset and 0.5 V above it):
+# one finger's mid-range C with the wiring taken off, and the strap wiring that each finger adds to its node
+UNIT_MID_DRAWN = 2.99e-15
+WIRE_PER_FINGER = 0.45e-15
 GROUPS = 4               # S/D on VSS, VSL, VSM and VSH
 
 # port blocks and taps
@@ -205,25 +211,30 @@ def taper_table(ratio, q_cap, ms=range(1, CELLS // 2 + 1)):
 
 
 def unit_mid():
-    """Mid-range C of one finger with the bypass in series with the split thirds."""
+    """Mid-range C of one schematic finger with the bypass in series with the raised groups."""
     mid = np.sqrt(UNIT_C_CODE0 * UNIT_C_CODE31)
     split = 1 / (1 + mid / (BYPASS_RATIO * UNIT_C_CODE31))
     return mid * (1 + (GROUPS - 1) * split) / GROUPS
 
 
-def wire_load(node_cap):
-    return 2e-15 + 0.02 * node_cap
+def wire_load(fingers):
+    return WIRE_PER_FINGER * fingers
 
 
 def quantise(node_mid):
-    """Whole fingers per node and their split over S/D on VSS, VSL, VSM and VSH.
+    """Whole drawn fingers per node and their split over S/D on VSS, VSL, VSM and VSH.
 
     Odd fingers go to the raised groups, since the rise of the group on VSS is the steepest when cold.
     """
-    unit = unit_mid()
-    fingers = [int(round((c - wire_load(c)) / unit)) for c in node_mid]
+    fingers = [int(round(c / (UNIT_MID_DRAWN + WIRE_PER_FINGER))) for c in node_mid]
     groups = [[n // GROUPS + (1 if g >= GROUPS - n % GROUPS else 0) for g in range(GROUPS)] for n in fingers]
     return fingers, groups
+
+
+def bypass_side(fingers):
+    """Side in um of a square cmim of BYPASS_RATIO times the group's C at code 31, in 0.5 um steps, 7 um at least."""
+    area = BYPASS_RATIO * fingers * UNIT_C_CODE31 / CMIM_DENSITY
+    return round(max(area, 49.0) ** 0.5 * 2) / 2
 
 
 def main():
@@ -246,10 +257,11 @@ def main():
     print("cell  L_pH")
     for i, L in enumerate(inductances):
         print(f"{i + 1:4d}  {L * 1e12:5.0f}")
-    print("node  C_mid_fF  fingers  VSS/VSL/VSM/VSH  wire_fF")
+    print("node  C_mid_fF  fingers  VSS/VSL/VSM/VSH  wire_fF  bypass_um (VSL/VSM/VSH)")
     for i, c in enumerate(node_mid):
+        sides = "/".join(f"{bypass_side(g):.1f}" for g in groups[i][1:])
         print(f"N{i:<3d}  {c * 1e15:7.1f}  {fingers[i]:7d}  {'/'.join(map(str, groups[i])):>15s}"
-              f"  {wire_load(c) * 1e15:5.1f}")
+              f"  {wire_load(fingers[i]) * 1e15:7.1f}  {sides}")
     print(f"total fingers {sum(fingers)}")
 
 

@@ -201,3 +201,21 @@ Magic writes the rppd without EXTBlock (111/0), and the LVS then finds no resist
 each rppd cell's pSD onto EXTBlock with KLayout. A substrate tie drawn as a bare ptapc stripe failed Cnt.c and
 Cnt.g2, because the cuts sat at the edge of the diffusion. The stripe now has ptap diffusion and Metal1 drawn
 0.2 um beyond the contact area. `make plot` renders the array to doc/tamps_var_layout.png.
+
+## Corner crossings
+The specification's corners pair slow with cold and fast with hot, so `make crossings` runs each block's shortest
+bench once at the other crossings that the supply and temperature ranges allow: ss at 85 C, ff at -20 C and 1.08 V,
+ss at 1.32 V, and each process corner against the opposite passive corner (ss with res and cap bcs, ff with res and
+cap wcs, each at its own corner's supply and temperature). The first three move slow_cold or fast_hot with `--at`.
+The last two need corners of their own, which sit in `crossings/tamps_crossings.toml` so that CI's loop over
+`signoff/*.toml` never runs them. The table in `doc/crossings.md` is written from the logs by `crossings/collect.py`
+and holds signoff's own verdicts.
+
+On the schematic, two rows were missed. The varactor ratio read 1.778 at ff with wcs passives, which is the same
+miss as fast_hot's 1.77, since the passive corner moves it by only 0.01. The bias block's reference reached 92.5%
+of its final value 60 ns after a wake at ss and 85 C, against 95%. Note that the sparam bench at ss and -20 C takes
+about 3.8 minutes a code at 1.32 V and with bcs passives, because the operating point of every code falls back to a
+transient one, once for its op and once more inside sp. In the first run signoff stopped both at its 30-minute
+time-out after 8 of the 32 codes, where the steepest phase slope so far was 0.593 deg/mV at 1.32 V (codes 2 to 3)
+and 0.596 deg/mV with bcs passives (codes 4 to 5). The crossings configuration now sets patience = 6, and the two
+runs were started again.
