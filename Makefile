@@ -77,7 +77,7 @@ signoff: netlist
 # Every run goes through crossings/tamps_crossings.toml, which adds the passive crossings' own corners and a
 # longer time-out to signoff/tamps.toml.
 CROSSINGS := ss_132v ss_res_bcs ss_85c ff_m20c_108v ff_res_wcs
-CROSSING_BENCHES := sparam varactor dac_settle buffer_loop startup follower_dc follower_loop detector
+CROSSING_BENCHES := sparam varactor_range dac_settle buffer_loop startup follower_dc follower_loop detector
 CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(c)_$(b).log))
 CROSSING_INPUTS := $(NETLISTS) $(wildcard benches/*.sp benches/post/*.py spice/*.spice signoff/*.toml) \
   crossings/tamps_crossings.toml
