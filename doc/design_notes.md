@@ -219,3 +219,14 @@ transient one, once for its op and once more inside sp. In the first run signoff
 time-out after 8 of the 32 codes, where the steepest phase slope so far was 0.593 deg/mV at 1.32 V (codes 2 to 3)
 and 0.596 deg/mV with bcs passives (codes 4 to 5). The crossings configuration now sets patience = 6, and the two
 runs were started again.
+
+## The drawn fingers carry less capacitance than the schematic's
+The schematic runs the kit's MOS model with its pre-layout fringe, about 3.9 fF per finger at mid-range with the
+bypass in series. The extracted array runs without it, and a finger then gives 2.99 fF plus 0.45 fF of strap wiring
+on its line node (N0 bank, varactor bench, tt). With the 600 fingers sized from the schematic, the sparam bench on
+the extracted array read a phase range of 197.5 deg at tt, 200.8 deg at slow_cold and 195.8 deg at fast_hot, and an
+S11 of -14.4 to -14.9 dB, because every node sat about 14% below its design C. The taper analysis now divides each
+node's mid-range C by the drawn finger with its wiring, which asks for 700 fingers (20 at N0 up to 87 at N5). On the
+extracted array that gave 222.8 deg, -16.25 dB, 7.41 dB and 0.520 deg/mV at slow_cold, and 217.4 deg, -16.63 dB,
+7.47 dB and 0.403 deg/mV at fast_hot (sparam bench, scratch runs before the commit). The small banks' finger pitch
+is opened up so that their three bypass cmims still fit beside the fingers.
