@@ -65,13 +65,14 @@ test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
 # the whole-macro benches at the typical corner
-main: deps netlist
+main: deps netlist layout extracted
 	for bench in sparam system settle power; do \
 	  signoff sim signoff/tamps.toml $$bench --corner tt || exit 1; \
 	done
 
-signoff: netlist
+signoff: netlist layout extracted
 	signoff run signoff/tamps.toml
+	signoff run signoff/tamps_var.toml
 
 # Corner crossings, outside CI: each block's shortest bench at the crossings its ranges allow.
 # Every run goes through crossings/tamps_crossings.toml, which adds the passive crossings' own corners and a
