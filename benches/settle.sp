@@ -15,10 +15,11 @@ rload_atest atest 0 1meg
 cload_vdet vdet 0 1p
 
 * logic drive through 100 ohm with 100 ps edges
-* PD released at 0.5 us (code 31) and 2.5 us (code 0); codes step 0 to 31 at 4 us and 31 to 0 at 5.5 us
-vpd pd_s 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 2.0u 0 2.0001u {vdd} 2.5u {vdd} 2.5001u 0)
+* PD released at 0.5 us (code 31) and 2.0 us (code 0); codes step 0 to 31 at 3 us and 31 to 0 at 4 us;
+* each event has 1 us to settle
+vpd pd_s 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 1.5u 0 1.5001u {vdd} 2.0u {vdd} 2.0001u 0)
 rpd pd_s pd 100
-vcode code_s 0 pwl(0 {vdd} 2.1u {vdd} 2.1001u 0 4.0u 0 4.0001u {vdd} 5.5u {vdd} 5.5001u 0)
+vcode code_s 0 pwl(0 {vdd} 1.6u {vdd} 1.6001u 0 3.0u 0 3.0001u {vdd} 4.0u {vdd} 4.0001u 0)
 rc0 code_s c0 100
 rc1 code_s c1 100
 rc2 code_s c2 100
@@ -32,7 +33,7 @@ set num_threads=1
 save v(xdut.vctl) v(xdut.vsh) v(xdut.vsm) v(xdut.xline.n0) v(xdut.xline.n5) v(xdut.xline.n6) v(xdut.xline.n11)
 save v(xdut.vsl) v(xdut.xline.xvar.sl0) v(xdut.xline.xvar.sm0) v(xdut.xline.xvar.sh0)
 save v(xdut.xline.xvar.sl5) v(xdut.xline.xvar.sm5) v(xdut.xline.xvar.sh5)
-tran 2n 7u
+tran 2n 5u
 linearize
 
 * bias of every varactor group: gate to source and drain, at an end node and a middle node
@@ -58,23 +59,23 @@ let step = 0
 let early = 0
 foreach bias vctl end_vss end_vsl end_vsm end_vsh mid_vss mid_vsl mid_vsm mid_vsh far_mid far_end
   let trace = $bias
-  let e = abs(trace[375] - mean(trace[975,1000]))
+  let e = abs(trace[375] - mean(trace[725,750]))
   if e > wake
     let wake = e
   end
-  let e = abs(trace[1375] - mean(trace[1975,2000]))
+  let e = abs(trace[1125] - mean(trace[1475,1500]))
   if e > wake
     let wake = e
   end
-  let e = abs(trace[2125] - mean(trace[2725,2750]))
+  let e = abs(trace[1625] - mean(trace[1975,2000]))
   if e > step
     let step = e
   end
-  let e = abs(trace[2875] - mean(trace[3475,3500]))
+  let e = abs(trace[2125] - mean(trace[2475,2500]))
   if e > step
     let step = e
   end
-  let e = abs(trace[1275] - mean(trace[1975,2000]))
+  let e = abs(trace[1025] - mean(trace[1475,1500]))
   if e > early
     let early = e
   end
@@ -84,19 +85,19 @@ end
 let levels = 0
 foreach level level_vsh level_vsm level_vsl
   let trace = $level
-  let e = abs(trace[375] - mean(trace[975,1000]))
+  let e = abs(trace[375] - mean(trace[725,750]))
   if e > levels
     let levels = e
   end
-  let e = abs(trace[1375] - mean(trace[1975,2000]))
+  let e = abs(trace[1125] - mean(trace[1475,1500]))
   if e > levels
     let levels = e
   end
-  let e = abs(trace[2125] - mean(trace[2725,2750]))
+  let e = abs(trace[1625] - mean(trace[1975,2000]))
   if e > levels
     let levels = e
   end
-  let e = abs(trace[2875] - mean(trace[3475,3500]))
+  let e = abs(trace[2125] - mean(trace[2475,2500]))
   if e > levels
     let levels = e
   end
@@ -105,8 +106,8 @@ let wake_mv = wake * 1000
 let step_mv = step * 1000
 let early_mv = early * 1000
 let levels_mv = levels * 1000
-let vctl_code31 = mean(vctl[975,1000])
-let vctl_code0 = mean(vctl[1975,2000])
+let vctl_code31 = mean(vctl[725,750])
+let vctl_code0 = mean(vctl[1475,1500])
 echo "wake_err_mv = $&wake_mv"
 echo "step_err_mv = $&step_mv"
 echo "wake_err_50ns_mv = $&early_mv"

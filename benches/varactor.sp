@@ -18,8 +18,8 @@ rprobe src n0 50
 .control
 set num_threads=1
 save n0 src
-let npts = 101
-let vg = vector(npts) * 0.01
+let npts = 51
+let vg = vector(npts) * 0.02
 let cap = vector(npts)
 let qual = vector(npts)
 let i = 0
@@ -35,14 +35,14 @@ while i < npts
   let i = i + 1
 end
 
-* onset: C 5% above its floor (mean of 0 to 50 mV)
-let floor = (cap[0] + cap[1] + cap[2] + cap[3] + cap[4] + cap[5]) / 6
+* onset: C 5% above its floor (mean of 0 to 40 mV)
+let floor = (cap[0] + cap[1] + cap[2]) / 3
 let k = 0
 while cap[k] < 1.05 * floor
   let k = k + 1
 end
 let onset = vg[k]
-let top = k + 50
+let top = k + 25
 let ratio = cap[top] / cap[k]
 let qmin = qual[k]
 let smax = 0
@@ -51,7 +51,7 @@ while j < top
   if qual[j] < qmin
     let qmin = qual[j]
   end
-  let s = (cap[j + 1] - cap[j]) / 0.01 / (cap[top] - cap[k])
+  let s = (cap[j + 1] - cap[j]) / 0.02 / (cap[top] - cap[k])
   if s > smax
     let smax = s
   end

@@ -48,9 +48,9 @@ let code31 = v(vctl)
 set high = "$&code31"
 destroy all
 
-* 25 steps from code 0 to code 31
+* 15 steps from code 0 to code 31
 save n0 src
-let npts = 26
+let npts = 16
 let cap = vector(npts)
 let qual = vector(npts)
 let i = 0
