@@ -2,6 +2,8 @@
 * Only the acting blocks run here: the control chain with the varactor array as its load, and the detector.
 .include $ROOT/spice/tamps_ctrl.spice
 .option num_threads=1
+* A looser reltol halves the run time; two samples at tt agreed within 0.06 mV with the project-wide 1e-4.
+.option reltol=1e-3
 
 * supply
 vdd vdd 0 {vdd}
@@ -39,13 +41,13 @@ vtclk tclk 0 0
 .control
 set num_threads=1
 save v(vctl) v(atest)
-tran 10n 20.2u
+tran 20n 20.2u
 linearize v(vctl) v(atest)
-* 20 ns before the end of each code's window, on the 10 ns grid
+* 20 ns before the end of each code's window, on the 20 ns grid
 let worst = 0
 let code = 0
 while code < 32
-  let index = floor((1e-6 + (code + 1) * 0.6e-6 - 20e-9) / 10e-9 + 0.5)
+  let index = floor((1e-6 + (code + 1) * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
   let e = abs(v(atest)[index] - v(vctl)[index])
   if e > worst
     let worst = e
