@@ -2,7 +2,8 @@
 * Only the acting blocks run here: the control chain with the varactor array as its load, and the detector.
 .include $ROOT/spice/tamps_ctrl.spice
 .option num_threads=1
-* A looser reltol halves the run time; two samples at tt agreed within 0.06 mV with the project-wide 1e-4.
+* A looser reltol and step halve the run time; two samples at tt agreed within 0.06 mV with the project-wide
+* reltol of 1e-4 and a 10 ns step.
 .option reltol=1e-3
 
 * supply
