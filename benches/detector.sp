@@ -31,8 +31,8 @@ rtester atest 0 1Meg
 
 * 24 GHz tone from 50 ohm into RFOUT with its 50 ohm load, -16 to -4 dBm in 1 dB steps
 .param p0 = -16
-.param first = 150n
-.param dwell = 80n
+.param first = 100n
+.param dwell = 40n
 .func emf(p) {2 * sqrt(0.1 * pwr(10, p / 10))}
 venv env 0 pwl(0 {emf(p0)}
 + {first} {emf(p0)} {first + 1p} {emf(p0 + 1)} {first + dwell} {emf(p0 + 1)} {first + dwell + 1p} {emf(p0 + 2)}
@@ -49,11 +49,11 @@ rload rfout 0 50
 .control
 set num_threads=1
 save vdet i(vdd) i(vmib)
-tran 2p 1110n 0 2p
+tran 2p 580n 0 2p
 let k = 0
 let vlev = vector(13)
 while k < 13
-  let t1 = 150n + k * 80n - 10n
+  let t1 = 100n + k * 40n - 10n
   let t0 = t1 - 10n
   meas tran vtmp avg v(vdet) from=$&t0 to=$&t1
   let vlev[k] = vtmp
@@ -69,8 +69,8 @@ while k < 12
 end
 let span = (vlev[12] - vlev[0]) * 1e3
 let vrest = vlev[0]
-meas tran idd avg i(vdd) from=100n to=140n
-meas tran ibias avg i(vmib) from=100n to=140n
+meas tran idd avg i(vdd) from=60n to=90n
+meas tran ibias avg i(vmib) from=60n to=90n
 let idet = (ibias - idd) * 1e6
 let ib_ua = ibias * 1e6
 echo "reversals = $&rev"
