@@ -230,3 +230,11 @@ node's mid-range C by the drawn finger with its wiring, which asks for 700 finge
 extracted array that gave 222.8 deg, -16.25 dB, 7.41 dB and 0.520 deg/mV at slow_cold, and 217.4 deg, -16.63 dB,
 7.47 dB and 0.403 deg/mV at fast_hot (sparam bench, scratch runs before the commit). The small banks' finger pitch
 is opened up so that their three bypass cmims still fit beside the fingers.
+
+## Benches trimmed to fit the CI time
+With 700 extracted fingers in every bench, one test-pin sample took about 6 CPU minutes and the detector bench about
+20, so a whole sign-off would have needed close to an hour on 8 cores. The test-pin bench now runs at reltol 1e-3
+with a 20 ns step (two samples at tt agreed within 0.06 mV with the project-wide 1e-4 and 10 ns), the settle bench
+gives each event 1 us instead of 1.5 us, the detector steps every 40 ns instead of 80 ns, and the C(V) sweeps use
+20 mV steps (varactor) and 16 points over the code range (varactor_range). The varactor bench left the macro's
+configuration, where no row reads it, and stays in the array's own.
