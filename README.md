@@ -11,10 +11,53 @@ reads at DC, and a square-law detector reports the output power.
  TEST ──────┤ (enables, ┤ tamps_dac├──────┤ tamps_buf├───────┤           │
  PD ────────┘  levels)  │ rppd str.│      │ Miller + │       └─► tamps_atest ─► ATEST (test mode)
                         └──────────┘      │ replica  │                ▲
-        tamps_bias: IB_BUF, IB_DET, IB_ATEST, VSH, VSM                │
+        tamps_bias: IB_BUF, IB_DET, IB_ATEST, VSH, VSM, VSL           │
  RFIN ─┤C_dc├─ N0 ─L1─ N1 ─L2─ … ─L11─ N11 ─┤C_dc├─┬─ RFOUT           │
-              ═╧═ split varactor banks ═╧═          └─ tamps_det ─ VDET ┘
+              ═╧═ varactor banks, drawn ═╧═         └─ tamps_det ─ VDET ┘
 ```
+
+## Results
+The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of this version
+(commit 40f5df8, 71 minutes on 8 cores). The varactor array (tamps_var) is drawn, and every bench simulates its extraction, with rfmode=1 put back
+on each finger. The other blocks are simulated from their schematics, with the kit's models, junction areas from
+the kit's MOS subcircuit and estimated wire loads. "Worst" is the worst corner or mismatch sample; slow_cold is ss at
+1.08 V and -20 C with res and cap wcs, fast_hot is ff at 1.32 V and 85 C with res and cap bcs.
+
+| Figure | Limit | tt | Worst | Where | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| Phase range at 24 GHz, codes 0 to 31 | >= 180 deg | 219.2 | 217.4 | fast_hot | extracted array | sparam |
+| Worst S11, 20 to 30 GHz, every code | <= -10 dB | -16.46 | -16.25 | slow_cold | extracted array | sparam |
+| Insertion loss at 24 GHz, mean over codes | <= 12 dB | 7.346 | 7.472 | fast_hot | extracted array | sparam |
+| Phase reversals between adjacent codes | 0 | 0 | 0 | every corner | extracted array | sparam |
+| Steepest phase slope (project row) | <= 0.6 deg/mV | 0.4514 | 0.5203 | slow_cold | extracted array | sparam |
+| Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 219.5 | | tt only | extracted array | system |
+| Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.338 | | tt only | extracted array | system |
+| Varactor bias error 250 ns after a wake, every group | <= 5 mV | 1.084 | 1.518 | slow_cold | extracted array | settle |
+| Varactor bias error 250 ns after a full-scale step | <= 5 mV | 0.9121 | 1.413 | slow_cold | extracted array | settle |
+| Buffer loop phase margin, codes 0, 16 and 31 | >= 45 deg | 73.52 | 73.13 | fast_hot | extracted array | buffer_loop |
+| Reference current 150 ns after ramp or wake | >= 5 uA | 10.84 | 7.266 | slow_cold | extracted array | startup |
+| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.12 | 96.7 | slow_cold | extracted array | startup |
+| Active power | <= 0.6 mW | 0.318 | | tt only | extracted array | power |
+| Power-down current | <= 5 uA | | 1.977 | fast_hot only | extracted array | power |
+| ATEST - VCTL, every code, 10 mismatch samples | <= 20 mV |  | 7.989 | fast_hot sample 8 | extracted array | testpin |
+| Follower loop phase margin, 50 pF tester load | >= 45 deg | 75.17 | 68.7 | fast_hot | schematic | follower_loop |
+| Follower error, DC sweep 0.1 V to VDD - 0.15 V (project row) | <= 20 mV | 1.482 | 7.846 | fast_hot | schematic | follower_dc |
+| DAC tree settling to 1 mV (project row) | <= 20 ns | 8.75 | 10.05 | slow_cold | schematic | dac_settle |
+| Smallest DAC step (project row) | >= 0.5 mV | 7.513 | 6.733 | slow_cold | schematic | dac_settle |
+| Varactor bank C ratio, code 0 to 31 (project row) | >= 1.85 | 1.937 | 1.917 | fast_hot | extracted array | varactor_range |
+| Headroom of code 31 to VDD - 0.15 V, 10 samples (project row) | >= 0 mV |  | 13.93 | slow_cold sample 10 (slow_cold only) | extracted array | ctrl_range |
+| Lowest varactor Q at 24 GHz, N0 bank (array row) | >= 7 | 11.39 | 11.14 | slow_cold | extracted array | varactor |
+| Input P1dB at 24 GHz, code 31 (stretch) | >= 0 dBm | >= 12 | | tt only | extracted array | p1db |
+| Detector steps not rising over 12 dB (stretch) | 0 | 0 | 0 | every corner | schematic | detector |
+
+The p1db bench drives the line alone, with VCTL from a source through 1 kohm set by a replica, and prints 12 dBm
+when it finds no 1 dB compression up to that level. The test sequencer, the model and the datasheet are not built
+yet, and their rows stand in `signoff/pending` together with the crossings that are still open.
+
+The drawn array is 460.6 um by 170.2 um (78376 um2, `tamps_var.area_um2` of the same run), with the twelve
+banks in line order along the top edge, where the inductors connect, and the bias buses along the bottom:
+
+![tamps_var layout](doc/tamps_var_layout.png)
 
 ## How it works
 The line is eleven pi cells (C-L-C), so it has twelve shunt nodes. The end cells are matched to 50 ohm at 24 GHz
@@ -27,23 +70,31 @@ whose partial reflection stays within its bound (52), and m = 4 gives the lowest
 cascade keeps S11 below -16 dB. The summed inductance is 68% of an untapered line of equal phase.
 
 Each node carries whole 2 um x 0.19 um varactor fingers in the kit's RF mode (the non-quasi-static channel with gate
-and substrate resistance), 598 fingers in all. The gate is the line node and sits at VCTL through a 24 kohm rppd
-R_b. One third of each bank has source and drain on VSS, one third on VSM (VDD x 5/36) and one third on VSH
-(VDD x 10/36), each raised group behind a local cmim bypass. The two levels come from the bias block: a 1.2 Mohm
-rppd string holds them through power-down, and a 30 kohm string of the same ratio is switched in during normal
-operation, so that the charge a code step couples into their bypass is gone within about 250 ns. The three groups reach their C(V) rise at three
-different VCTL levels, so the summed C(V) is spread and the steepest phase slope stays below 0.6 deg/mV. The inductors
-are lumped models (`spice/tamps_ind.spice`, Q of 15 at 24 GHz) and sit outside the drawn core.
+and substrate resistance), 700 fingers in all. The count per node comes from the drawn finger: 2.99 fF at mid-range
+plus 0.45 fF of strap wiring, from the extraction. The gate is the line node and sits at VCTL through a 24 kohm rppd
+R_b. A quarter of each bank has source and drain on VSS, and a quarter each on VSL (VDD/9), VSM (2 VDD/9) and VSH
+(VDD/3), each raised group behind a local cmim bypass. The four groups reach their C(V) rise at four VCTL levels, so
+the summed C(V) is spread and the steepest phase slope stays near 0.5 deg/mV when cold. The levels come from the
+bias block: a 1.2 Mohm rppd string holds them through power-down, and a 15 kohm string of the same ratio is switched
+in during normal operation, so that the gate charge that a code step dumps into their bypass is gone within 250 ns.
+The inductors are lumped models (`spice/tamps_ind.spice`, Q of 15 at 24 GHz) and sit outside the drawn core.
 
-The DAC is a 32-tap rppd string ratiometric to VDD (VDAC from VDD x 6/155 to VDD x 37/155) with a five-level NMOS
-tree. The buffer is non-inverting with its inputs at 0.04 to 0.29 V, inside the range of its PMOS pair at every
+The DAC is a 32-tap rppd string ratiometric to VDD (VDAC from VDD x 6/159 to VDD x 37/159) with a five-level NMOS
+tree. The buffer is non-inverting with its inputs at about 0.04 to 0.3 V, inside the range of its PMOS pair at every
 corner. A replica of the varactor device (sg13_lv_nmos of the same 0.19 um gate length), run as a source follower
 inside the feedback, gives VCTL = Vgs(replica) + 2 VDAC, a little more at the top because of the replica's body
-effect. This puts code 0 on the onset of the varactor's C(V) rise at every corner (0.29 V at tt), and code 31 about 0.5 V
-above it (0.88 V at tt and 0.91 V at slow_cold in the settle bench on the schematic, below VDD - 0.15 V).
+effect. This puts code 0 on the onset of the varactor's C(V) rise at every corner, and code 31 about 0.5 V above it,
+below VDD - 0.15 V under mismatch at slow_cold.
 
 In test mode the follower reads VCTL (or VDET) through a matched 1/4 rppd divider into a PMOS-input amplifier whose
 feedback divider is a replica of the input one. This avoids the dead zone that complementary pairs have at 1.08 V.
+In normal mode its inverting input is parked at VDD, so no node of the off follower floats.
+
+The leaves are drawn by hand in xschem. The buffer and the bias block:
+
+![tamps_buf](doc/tamps_buf.png)
+
+![tamps_bias](doc/tamps_bias.png)
 
 ## Ports
 | Port | Kind | Function |
@@ -51,84 +102,49 @@ feedback divider is a replica of the input one. This avoids the dead zone that c
 | RFIN, RFOUT | RF, 50 ohm | DC-blocked inside; the line is reciprocal; RFOUT carries the detector tap |
 | VDD, VSS | supply | 1.08 to 1.32 V; VSS is RF ground and substrate |
 | CODE[4:0] | CMOS in | phase code; 0 is the least delay |
-| PD | CMOS in | 1 = power-down: currents off, VCTL clamped to VSS, VSH and VSM stay up |
+| PD | CMOS in | 1 = power-down: currents off, VCTL clamped to VSS, VSH, VSM and VSL stay up |
 | TEST | CMOS in | 1 = test mode: the follower drives ATEST with VCTL |
 | TCLK | CMOS in | test sequencer clock (the sequencer is not built yet) |
 | ATEST | analog out | follower output, high impedance when TEST = 0; tester load 50 pF and 1 Mohm |
 | VDET | analog out | detector output, rises with RFOUT power; load 1 pF |
 
-## Results
-Every figure below comes from the schematic: the leaves' xschem netlists with the kit's device models, junction
-areas computed by the kit's MOS subcircuit, and estimated wire loads. No block is drawn yet, so nothing is extracted.
-The rows that the specification states after extraction are judged on the schematic until the varactor array's
-layout exists, and that is listed in `signoff/pending`.
-
-The figures below are from the `signoff run signoff/tamps.toml` of `.ci/run` on a clean clone of this project
-(the varactor row from `signoff sim signoff/tamps.toml varactor` at the three corners), all on the schematic.
-"Worst" is the worst corner or mismatch sample; slow_cold is ss at 1.08 V and -20 C, fast_hot is ff at 1.32 V
-and 85 C.
-
-| Figure | Limit | tt | Worst | Where | Bench |
-|---|---|---|---|---|---|
-| Phase range at 24 GHz, codes 0 to 31 | >= 180 deg | 233.6 | 232.1 | fast_hot | sparam |
-| Worst S11, 20 to 30 GHz, every code | <= -10 dB | -16.55 | -16.39 | slow_cold | sparam |
-| Insertion loss at 24 GHz, mean over codes | <= 12 dB | 8.97 | 9.13 | fast_hot | sparam |
-| Phase reversals between adjacent codes | 0 | 0 | 0 | every corner | sparam |
-| Steepest phase slope (project row) | <= 0.6 deg/mV | 0.503 | 0.601 (missed, pending) | slow_cold | sparam |
-| Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 241.9 | | tt only | system |
-| Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.78 | | tt only | system |
-| VCTL error 250 ns after a wake (codes 0 and 31) | <= 5 mV | 0.073 | 1.02 | slow_cold | settle |
-| VCTL error 250 ns after a full-scale step | <= 5 mV | 0.137 | 0.186 | slow_cold | settle |
-| Buffer loop phase margin | >= 45 deg | 73.8 | 73.4 | fast_hot | buffer_loop |
-| Reference current 150 ns after ramp or wake | >= 5 uA | 10.8 | 7.27 | slow_cold | startup |
-| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.5 | 96.4 | slow_cold | startup |
-| Active power | <= 0.6 mW | 0.272 | | tt only | power |
-| Power-down current | <= 5 uA | | 1.85 | fast_hot only | power |
-| ATEST - VCTL, every code, 10 mismatch samples | <= 20 mV | | 7.72 | fast_hot sample 6 | testpin |
-| Follower loop phase margin, 50 pF tester load | >= 45 deg | | 66.4 | fast_hot | follower_loop |
-| Follower error, DC sweep 0.1 V to VDD - 0.15 V (project row) | <= 20 mV | | 6.37 | fast_hot | follower_dc |
-| DAC tree settling to 1 mV (project row) | <= 20 ns | | 10.2 | slow_cold | dac_settle |
-| Smallest DAC step (project row) | >= 0.5 mV | | 6.91 | slow_cold | dac_settle |
-| Varactor bank C ratio (project row) | >= 1.85 | 1.86 | 1.77 (missed, pending) | fast_hot | varactor |
-| Input P1dB at 24 GHz, code 31 (stretch) | >= 0 dBm | >= 12 | | tt only | p1db |
-| Detector steps not rising over 12 dB (stretch) | 0 | 0 | 0 | every corner | detector |
-
-The p1db bench found no 1 dB compression up to 12 dBm, the highest level it applies, and prints 12 dBm as that
-bound. It drives the line alone, with VCTL from a source through 1 kohm set by a replica, not the whole macro. The
-sequencer, the model, the varactor array's layout, the planted faults and the datasheet are not built yet, and
-their rows stand in `signoff/pending`.
-
 ## Commands
-The main job, the whole-macro benches at the typical corner (each prints its figures and the rows they meet):
+The main job, the whole-macro benches at the typical corner (each prints its figures and the rows they meet). It
+installs the Python packages that the project imports, then builds the leaf netlists, the drawn array and its
+extraction:
 
     make main
 
-The project's tests (the taper model, the S-parameter measurement and the crossings table):
+The project's tests (the taper model, the S-parameter measurement and the crossings table), with the same set-up:
 
     make test
 
 The corner crossings, outside CI: each block's shortest bench at ss and 85 C, ff at -20 C and 1.08 V, ss at
-1.32 V, and ss and ff against the opposite passive corners, on two cores. It takes about three and a half hours,
-most of it in the two sparam runs at ss and -20 C, and writes `doc/crossings.md` from the logs:
+1.32 V, and ss and ff against the opposite passive corners, on two cores. It writes `doc/crossings.md` from the logs:
 
     make crossings
 
-`make` builds the leaf netlists from the hand-drawn xschem schematics. `.ci/run` installs what it needs, builds, runs
-the tests, and then runs the sign-off.
+`make layout` draws the array with Magic, `make extracted` extracts it and restores rfmode, `make plot` renders it,
+and `make sheets` renders the two sheets above. `.ci/run` installs what it needs, builds, runs the tests, and then
+runs the sign-off of every configuration.
 
 ## Sign-off
 The project needs `signoff`, the sign-off command installed on the design machines. `signoff run
-signoff/tamps.toml` runs every bench at the three corners of the specification (tt; ss at 1.08 V and -20 C; ff at
-1.32 V and 85 C), with ten fixed-seed mismatch samples for the test pin, and holds each figure to its row. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`,
-which lists every row not met and every part not built yet with its reason.
+signoff/tamps.toml` runs every bench at the three corners of the specification (tt, slow_cold and fast_hot), with
+ten fixed-seed mismatch samples for the test pin and for code 31's headroom, and holds each figure to its row.
+`signoff run signoff/tamps_var.toml` checks the drawn array: DRC, LVS, extraction, one row on the array alone and the
+planted layout fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on `signoff/pending`, which lists every row not met and every part not built yet with its reason.
 
 ## Layout of the repository
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (tamps_var, tamps_dcblk, tamps_dac, tamps_buf, tamps_bias, tamps_atest, tamps_det) |
+| `xschem/` | leaf cells drawn by hand (tamps_var, tamps_dcblk, tamps_dac, tamps_buf, tamps_bias, tamps_atest, tamps_det) |
+| `layout/` | the Magic script of the varactor array and its build steps (EXTBlock, rfmode, plot) |
 | `spice/` | hand-written levels: the inductor, tamps_line, tamps_ctrl and tamps |
 | `benches/` | ngspice testbenches and the S-parameter post-processor |
 | `model/` | the taper analysis and lossy ABCD cascade |
-| `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
-| `doc/` | design notes and the design review table |
+| `crossings/` | the configuration of the passive crossings and the table collector |
+| `signoff/` | the sign-off configurations, the locked limits and corners, and the pending list |
+| `tests/` | the project's tests, and the planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review table, the crossings table and the plots |
