@@ -149,12 +149,14 @@ before the fix.
      - The main-function row read the phase from single zero crossings, 8.6 deg per ps of time step.
      - serious
      - Both bursts are correlated with the generator's cosine and sine over 21 cycles.
-     - ``system.phase_shift_deg`` at tt, 233.7 deg against the sparam bench's 233.6 deg on the schematic.
+     - ``system.phase_shift_deg`` at tt, 219.5 deg against the sparam bench's 219.2 deg (CI run of commit 40f5df8,
+       extracted array).
    * - 18
      - At ff, -20 C and 1.08 V the slope was expected to exceed slow_cold's 0.601 deg/mV.
      - minor
-     - The four-group split holds it at 0.484 deg/mV there on the schematic (0.491 deg/mV at slow_cold).
-     - ``sparam`` at that crossing, in ``make crossings``.
+     - The four-group split holds it at 0.511 deg/mV there on the extracted array (a ``signoff sim`` run of the
+       sparam bench at that crossing), and at 0.520 deg/mV at slow_cold in the CI run.
+     - ``sparam`` at that crossing, in ``make crossings``; ``phase_slope`` at every corner.
    * - 19
      - The buffer's offset, times its gain of 2.4, put code 31 above VDD - 0.15 V in one of ten samples at slow_cold.
      - minor

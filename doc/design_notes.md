@@ -151,8 +151,8 @@ The operating point of every whole-macro bench fell back to ngspice's transient 
 there took over 30 minutes. The log named a singular matrix in the follower's feedback string: in normal mode the
 follower's inverting input sees only a gate and an off mux switch, so it floats. A small PMOS now parks that input at
 VDD while the test enable is low, which also keeps the off pair's inputs defined on silicon. The operating point
-then converged by gmin stepping without the fallback, and the sparam bench at slow_cold ran in 15 minutes with other
-jobs on the machine.
+then converged by gmin stepping without the fallback. A scratch sparam run at slow_cold with the fallback had
+finished 13 of 32 codes after 30 minutes on a loaded machine, and the same run without it took 15 minutes.
 
 ## Phase shift in the whole-macro transient
 The system bench read the phase shift between code 0 and code 31 from single zero crossings, which resolve only about
@@ -187,6 +187,10 @@ at the end of a 2 us transient, because the chain's operating point only converg
 Over 10 mismatch samples at slow_cold, VCTL at code 31 lies between 0.900 and 0.931 V (sigma 8.8 mV), so one sample
 sits 1.3 mV above VDD - 0.15 V. VDAC varies by only 0.4 mV (sigma), so nearly all of the spread comes from the
 buffer's input offset multiplied by its gain of about 2.4 to VCTL.
+The DAC's top leg then went from 118 to 122 units, which moves code 31 down by about 15 mV at slow_cold. The same
+ten samples then read between 13.9 and 45.1 mV of headroom (ctrl_range bench, slow_cold, schematic array), and
+the CI run of commit 40f5df8 on the extracted array read 13.9 mV at worst. The parked follower input made the
+chain's operating point converge directly, so the figure no longer depends on the transient fallback.
 
 ## The drawn array has less capacitance than its schematic
 The schematic runs the kit's MOS model with pre_layout = 1, which adds an estimated gate fringe and overlap to every
