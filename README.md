@@ -18,9 +18,9 @@ reads at DC, and a square-law detector reports the output power.
 
 ## Results
 The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of this version
-(commit 40f5df8, 71 minutes on 8 cores). The varactor array (tamps_var) is drawn, and every bench simulates its extraction, with rfmode=1 put back
-on each finger. The other blocks are simulated from their schematics, with the kit's models, junction areas from
-the kit's MOS subcircuit and estimated wire loads. "Worst" is the worst corner or mismatch sample; slow_cold is ss at
+(commit 40f5df8, 71 minutes on 8 cores). The varactor array (tamps_var) is drawn, and every bench that holds it
+simulates its extraction, with rfmode=1 put back on each finger. The other blocks are simulated from their
+schematics, with the kit's models, junction areas from the kit's MOS subcircuit and estimated wire loads. "Worst" is the worst corner or mismatch sample; slow_cold is ss at
 1.08 V and -20 C with res and cap wcs, fast_hot is ff at 1.32 V and 85 C with res and cap bcs.
 
 | Figure | Limit | tt | Worst | Where | Netlist | Bench |

@@ -19,7 +19,7 @@ by almost nothing. Code 0 therefore follows the onset through the replica in the
 ## Multi-finger varactors lost too much
 Devices of 10 um total width with 3 to 10 fingers had a Q of only 3 to 5 at 24 GHz in RF mode, almost whatever the
 gate length, which would have cost 14 to 16 dB for 200 deg. Single 2 um fingers (L = 0.19 um) repeated as instances
-give a ratio of about 2.1 and a lowest Q of 7 to 9. The array holds 598 of them.
+give a ratio of about 2.1 and a lowest Q of 7 to 9. The first array held 598 of them.
 
 ## Two bias levels were not enough when cold
 Splitting each bank between VSS and one raised level left the steepest slope at 0.65 to 0.8 deg/mV at slow_cold,
