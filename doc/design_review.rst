@@ -121,7 +121,8 @@ before the fix.
      - serious
      - The settle bench judges the gate against VSS, VSL, VSM and VSH at an end node and a middle node. The level
        string that is switched in during normal operation went from 30 to 15 kohm (80 uA at 1.2 V), and the fourth
-       group of row 18 spreads the gate charge over three levels.
+       varactor group (design notes, "Three bias groups left the slope on a hair when cold") spreads the gate
+       charge over three levels.
      - ``settle.wake_err_mv`` and ``settle.step_err_mv`` at every corner; ``settle.level_err_mv`` prints the levels
        alone.
    * - 14
@@ -137,7 +138,7 @@ before the fix.
      - The project signs off on its own extracted netlist: Magic's, with rfmode=1 put back on every finger by
        ``layout/rfmode.py``, which fails unless it finds the schematic's finger count.
      - ``make extracted``; ``signoff/tamps_var.toml`` (DRC, LVS, extraction, ``varactor.q_min``); every bench of
-       ``signoff/tamps.toml`` runs the extracted array.
+       ``signoff/tamps.toml`` that holds the array runs its extraction.
    * - 16
      - The leaves were grids of devices written by generators, with no wire, and the model wrote the finger counts.
      - serious
