@@ -1,4 +1,6 @@
 TAMPS control chain at code 31: VCTL against VDD - 0.15 V under mismatch
+* KLU takes about half the time of the default sparse solver in these transients
+.option klu
 .option num_threads=1
 
 .include $ROOT/spice/tamps_ctrl.spice

@@ -1,4 +1,6 @@
 * tamps_dac tree settling and code steps
+* KLU takes about half the time of the default sparse solver in these transients
+.option klu
 
 vdd vdd 0 {vdd}
 rpd pd_src pd 50

@@ -1,4 +1,6 @@
 * TAMPS detector: VDET over 1 dB steps of a 24 GHz tone on RFOUT
+* KLU takes about half the time of the default sparse solver in these transients
+.option klu
 
 xdet vdddet 0 pd pdb ib rfout vdet tamps_det
 cload vdet 0 1p

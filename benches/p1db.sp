@@ -1,4 +1,6 @@
 * TAMPS line input P1dB at 24 GHz, code 31
+* KLU takes about half the time of the default sparse solver in these transients
+.option klu
 .include $ROOT/spice/tamps_ind.spice
 .include $ROOT/spice/tamps_line.spice
 

@@ -1,4 +1,6 @@
 * TAMPS supply power, normal operation then power-down
+* KLU takes about half the time of the default sparse solver in these transients
+.option klu
 .include $ROOT/spice/tamps_ind.spice
 .include $ROOT/spice/tamps_line.spice
 .include $ROOT/spice/tamps_ctrl.spice

@@ -1,4 +1,6 @@
 * TAMPS settling of the varactor bias after wake and after full-scale code steps
+* KLU takes about half the time of the default sparse solver in these transients
+.option klu
 .include $ROOT/spice/tamps_ind.spice
 .include $ROOT/spice/tamps_line.spice
 .include $ROOT/spice/tamps_ctrl.spice

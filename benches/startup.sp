@@ -1,4 +1,6 @@
 TAMPS bias start-up: slow and fast supply ramps, power-down release
+* KLU takes about half the time of the default sparse solver in these transients
+.option klu
 .option num_threads=1
 
 .include $ROOT/spice/tamps_ind.spice

@@ -1,4 +1,6 @@
 * TAMPS whole-macro transient: power-up, wake, code 0 then code 31, 24 GHz bursts before and after the step
+* KLU takes about half the time of the default sparse solver in these transients
+.option klu
 .include $ROOT/spice/tamps_ind.spice
 .include $ROOT/spice/tamps_line.spice
 .include $ROOT/spice/tamps_ctrl.spice

@@ -30,21 +30,16 @@ N 0 170 0 130 {lab=VCTL,C_[1:8],CTAP,C_[10:11]}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l1 lab=VCTL,C_[1:8],CTAP,C_[10:11]}
 N 0 230 0 270 {lab=C_[1:8],CTAP,C_[10:11],C_BOT}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l2 lab=C_[1:8],CTAP,C_[10:11],C_BOT}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 400 0 0 {name=MCSW1 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 520 0 0 {name=MCSW2 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pair,
-off in normal mode} 80 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 400 0 0 {name=MCSW l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on only while
+VCTL is read} 80 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -40 400 0 0 {name=l3 lab=SEL}
-C {devices/lab_pin.sym} -40 520 0 0 {name=l4 lab=TEN}
 N 0 370 0 330 {lab=C_BOT}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l5 lab=C_BOT}
 N 0 400 10 400 {lab=VSS}
 N 10 400 10 450 {lab=VSS}
 C {devices/lab_pin.sym} 10 450 0 1 {name=l6 lab=VSS}
-N 0 430 0 490 {lab=C_MID}
-C {devices/lab_wire.sym} 0 470 0 0 {name=l7 lab=C_MID}
-N 0 520 0 550 {lab=VSS}
-N 0 550 0 700 {lab=VSS}
+N 0 430 0 700 {lab=VSS}
 
 C {sg13g2_pr/rppd.sym} 450 200 0 0 {name=RD[0:11] w=1e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=40.0k}
 T {same as the
@@ -53,9 +48,11 @@ N 450 170 450 130 {lab=VDET,D_[1:8],DTAP,D_[10:11]}
 C {devices/lab_pin.sym} 450 130 0 1 {name=l8 lab=VDET,D_[1:8],DTAP,D_[10:11]}
 N 450 230 450 270 {lab=D_[1:8],DTAP,D_[10:11],D_BOT}
 C {devices/lab_pin.sym} 450 270 0 1 {name=l9 lab=D_[1:8],DTAP,D_[10:11],D_BOT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 430 400 0 0 {name=MDSW1 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 430 520 0 0 {name=MDSW2 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same pair} 530 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 400 0 0 {name=MDSW1 l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 520 0 0 {name=MDSW2 l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair at twice the width,
+so its on-resistance
+matches one switch} 530 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 410 400 0 0 {name=l10 lab=SELB}
 C {devices/lab_pin.sym} 410 520 0 0 {name=l11 lab=TEN}
 N 450 370 450 330 {lab=D_BOT}
@@ -75,20 +72,16 @@ N 900 170 900 130 {lab=ATEST,F_[1:8],FTAP,F_[10:11]}
 C {devices/lab_pin.sym} 900 130 0 1 {name=l15 lab=ATEST,F_[1:8],FTAP,F_[10:11]}
 N 900 230 900 270 {lab=F_[1:8],FTAP,F_[10:11],F_BOT}
 C {devices/lab_pin.sym} 900 270 0 1 {name=l16 lab=F_[1:8],FTAP,F_[10:11],F_BOT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 400 0 0 {name=MFSW1 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 520 0 0 {name=MFSW2 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same pair} 980 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 400 0 0 {name=MFSW l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same switch as
+the VCTL divider} 980 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 860 400 0 0 {name=l17 lab=TEN}
-C {devices/lab_pin.sym} 860 520 0 0 {name=l18 lab=TEN}
 N 900 370 900 330 {lab=F_BOT}
 C {devices/lab_pin.sym} 900 330 0 1 {name=l19 lab=F_BOT}
 N 900 400 910 400 {lab=VSS}
 N 910 400 910 450 {lab=VSS}
 C {devices/lab_pin.sym} 910 450 0 1 {name=l20 lab=VSS}
-N 900 430 900 490 {lab=F_MID}
-C {devices/lab_wire.sym} 900 470 0 0 {name=l21 lab=F_MID}
-N 900 520 900 550 {lab=VSS}
-N 900 550 900 700 {lab=VSS}
+N 900 430 900 700 {lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 200 0 0 {name=MMUXC l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 320 2 1 {name=MMUXD l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -242,3 +242,20 @@ with a 20 ns step (two samples at tt agreed within 0.06 mV with the project-wide
 gives each event 1 us instead of 1.5 us, the detector steps every 40 ns instead of 80 ns, and the C(V) sweeps use
 20 mV steps (varactor) and 16 points over the code range (varactor_range). The varactor bench left the macro's
 configuration, where no row reads it, and stays in the array's own.
+
+## Floating switch nodes in the test follower's dividers
+In normal mode the two series switches at the foot of the VCTL divider (SEL, TEN) and of the follower's feedback
+divider (TEN, TEN) are both off, so the node between them floats on leakage alone. Every operating point of the
+macro then needed gmin stepping, and at some codes dynamic and true gmin stepping both failed and only source
+stepping converged. That made each code of the sparam bench cost about 30 s for its op and as much again for the op
+inside sp. Each of these two feet is now one switch (SEL selects VCTL only in test mode), which keeps the two
+dividers matched, and the VDET divider keeps its pair (SELB, TEN) at twice the width so that its on-resistance
+matches one switch. Its middle node is held by the SELB switch in normal mode. In a scratch run of three codes at tt
+the op and sp took 73 s against 107 s before, with the same VCTL to 1 uV and no source stepping.
+
+## Transients on KLU
+ngspice's KLU solver runs the transient benches in about half the time of its default sparse solver, with the same
+figures. On a 4 us piece of the test-pin bench at tt it took 21 s against 44 s and read the same error to 1 uV, and
+the settle, system, detector, power and varactor_range benches at tt printed the same figures as the CI run of commit
+40f5df8 (signoff sim runs). The sp analysis is slower on KLU (164 s against 107 s for three codes), and KLU breaks
+.noise, so only the transient decks set it.
