@@ -256,6 +256,6 @@ the op and sp took 73 s against 107 s before, with the same VCTL to 1 uV and no 
 ## Transients on KLU
 ngspice's KLU solver runs the transient benches in about half the time of its default sparse solver, with the same
 figures. On a 4 us piece of the test-pin bench at tt it took 21 s against 44 s and read the same error to 1 uV, and
-the settle, system, detector, power and varactor_range benches at tt printed the same figures as the CI run of commit
-40f5df8 (signoff sim runs). The sp analysis is slower on KLU (164 s against 107 s for three codes), and KLU breaks
+the settle, startup, system, detector and power benches at tt printed the same figures as the CI run of commit
+40f5df8 (signoff sim runs, with the divider change above; varactor_range, an AC bench, also read the same ratio). The sp analysis is slower on KLU (164 s against 107 s for three codes), and KLU breaks
 .noise, so only the transient decks set it.
