@@ -114,5 +114,24 @@ echo "wake_err_50ns_mv = $&early_mv"
 echo "level_err_mv = $&levels_mv"
 echo "vctl_code31_v = $&vctl_code31"
 echo "vctl_code0_v = $&vctl_code0"
+
+* VCTL from 100 ns before the wake to code 31 and before the step from 0 to 31, for the datasheet
+set wr_singlescale
+set wr_vecnames
+set settle_plot = $curplot
+let wake_time = time[200,750] - time[250]
+let wake_vctl = vctl[200,750]
+let step_time = time[1450,2000] - time[1500]
+let step_vctl = vctl[1450,2000]
+setplot new
+let time = {$settle_plot}.wake_time
+let vctl = {$settle_plot}.wake_vctl
+setscale time
+wrdata settle_wake.txt vctl
+let time = {$settle_plot}.step_time
+let vctl = {$settle_plot}.step_vctl
+setscale time
+wrdata settle_step.txt vctl
+setplot $settle_plot
 .endc
 .end
