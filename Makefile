@@ -10,7 +10,7 @@ PACKAGES := numpy scipy scikit-rf pytest matplotlib
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all deps netlist sheets layout extracted plot main test signoff crossings crossing-runs clean
+.PHONY: all deps netlist sheets layout extracted plot main test signoff crossings crossing-runs datasheet clean
 
 all: netlist layout extracted
 
@@ -110,6 +110,17 @@ build/crossings/%.log: $(CROSSING_INPUTS)
 	{ echo "# crossing $(call crossing_of,$*)"; echo "# bench $(call bench_of,$*)"; echo "# command $(call sim_of,$*)"; \
 	  $(call sim_of,$*) 2>&1; echo "# exit $$?"; } > $@.tmp
 	mv $@.tmp $@
+
+# The datasheet and its plots from recorded runs: RUN and VAR_RUN are the signoff run folders of
+# signoff/tamps.toml and signoff/tamps_var.toml, and LABEL names the run in every figure's source.
+RUN ?= build/signoff/tamps
+VAR_RUN ?= build/signoff/tamps_var
+RECORDS ?= records
+LABEL ?=
+
+datasheet:
+	@test -n "$(LABEL)" || { echo "datasheet: give LABEL, for example LABEL='CI run of commit abc1234'"; exit 1; }
+	$(PYTHON) doc/make_datasheet.py --run $(RUN) --var-run $(VAR_RUN) --records $(RECORDS) --label "$(LABEL)"
 
 clean:
 	rm -rf build

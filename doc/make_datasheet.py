@@ -1,0 +1,863 @@
+"""Writes the TAMPS datasheet and its plots from recorded signoff runs and the model's records."""
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+sys.path.insert(0, str(ROOT))
+import sparam_figures  # noqa: E402
+from model import taper  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+CODES = 32
+F_CENTRE = 24e9
+PLOT_SIZE = (4.8, 3.0)
+PLOT_DPI = 120
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+EXTRACTED_MARK = "* tamps_var, extracted by the project"
+
+# macro pins, in the order of the tamps subcircuit
+PINS = [
+    ("RFIN", ["RFIN"], "in/out", "RF, 50 ohm", "RF port, DC-blocked inside; the line is reciprocal"),
+    ("RFOUT", ["RFOUT"], "in/out", "RF, 50 ohm", "RF port, DC-blocked inside; carries the detector tap"),
+    ("VDD", ["VDD"], "supply", "1.08 to 1.32 V", "supply of every block; the DAC is ratiometric to it"),
+    ("VSS", ["VSS"], "supply", "ground", "ground, RF return and substrate"),
+    ("CODE[4:0]", ["CODE0", "CODE1", "CODE2", "CODE3", "CODE4"], "in", "CMOS",
+     "phase code; 0 gives the least delay and 31 the most"),
+    ("PD", ["PD"], "in", "CMOS", "1 puts the macro in power-down"),
+    ("TEST", ["TEST"], "in", "CMOS", "1 enters test mode, with VCTL driven onto ATEST"),
+    ("TCLK", ["TCLK"], "in", "CMOS", "test clock of the sequencer"),
+    ("ATEST", ["ATEST"], "out", "analog", "follower output in test mode, high impedance otherwise; "
+     "tester load 50 pF and 1 Mohm"),
+    ("VDET", ["VDET"], "out", "analog", "detector output, rising with the power at RFOUT; load 1 pF"),
+]
+
+# modified Wheeler expression for a square spiral, with the layout chosen for the estimate
+WHEELER_K1 = 2.34
+WHEELER_K2 = 2.75
+MU0 = 4e-7 * math.pi
+SPIRAL_TURNS = 2
+SPIRAL_WIDTH_UM = 6.0
+SPIRAL_SPACING_UM = 2.0
+SPIRAL_KEEPOUT_UM = 20.0
+
+
+class InputError(Exception):
+    pass
+
+
+def need_file(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file ({what})")
+    return path
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"{where}: '{text}' is not a number")
+    if not math.isfinite(value):
+        raise InputError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def fmt(value, digits=4):
+    if value == 0:
+        return "0"
+    return f"{value:.{digits}g}"
+
+
+# configuration and limits
+
+def load_config(path):
+    """The [[spec]] rows and [[bench]] entries of a configuration with everything it includes."""
+    path = need_file(path, "signoff configuration")
+    with open(path, "rb") as handle:
+        try:
+            config = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise InputError(f"{path}: {error}")
+    rows, benches = [], {}
+    if "include" in config:
+        rows, benches = load_config(ROOT / config["include"])
+    for row in config.get("spec", []):
+        rows.append(dict(row, file=path.name))
+    for bench in config.get("bench", []):
+        benches[bench["name"]] = bench
+    return rows, benches
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {fmt(row['min'])}")
+    if "max" in row:
+        parts.append(f"<= {fmt(row['max'])}")
+    if not parts:
+        raise InputError(f"row {row['name']} has neither min nor max")
+    return " and ".join(parts)
+
+
+def meets(row, value):
+    return value >= row.get("min", -math.inf) and value <= row.get("max", math.inf)
+
+
+def worse(row, a, b):
+    """The worse of two values against the row's limit."""
+    if "min" in row and "max" not in row:
+        return min(a, b)
+    if "max" in row and "min" not in row:
+        return max(a, b)
+    centre = (row["min"] + row["max"]) / 2
+    return a if abs(a - centre) >= abs(b - centre) else b
+
+
+# signoff run folders
+
+def read_values(run):
+    """values.csv as row name -> list of (corner, sample or None, value, unit)."""
+    path = need_file(Path(run) / "spec" / "values.csv", "figures of the signoff run")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise InputError(f"{path}: header {header} is not row,where,value,unit,netlist")
+        for number_, fields in enumerate(reader, 2):
+            if len(fields) != 5:
+                raise InputError(f"{path}:{number_}: {len(fields)} fields, expected 5")
+            row, where, text, unit, _ = fields
+            match = re.fullmatch(r"(\w+)(?: sample (\d+))?", where)
+            if not match:
+                raise InputError(f"{path}:{number_}: '{where}' is not a corner or a sample")
+            sample = int(match.group(2)) if match.group(2) else None
+            values.setdefault(row, []).append(
+                (match.group(1), sample, number(text, f"{path}:{number_}"), unit))
+    return values
+
+
+def read_report(run):
+    path = need_file(Path(run) / "report.json", "signoff report")
+    try:
+        report = json.loads(path.read_text())
+        items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        figures = report["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: not a signoff report ({error})")
+    return items, figures
+
+
+def run_folders(run, bench):
+    top = Path(run) / "spec" / bench
+    if not top.is_dir():
+        raise InputError(f"{top}: no such folder (the {bench} bench's runs)")
+    folders = sorted(p for p in top.iterdir() if p.is_dir())
+    if not folders:
+        raise InputError(f"{top}: no run folder")
+    return folders
+
+
+def corner_folder(run, bench, corner):
+    folder = Path(run) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise InputError(f"{folder}: no such folder (the {bench} bench at {corner})")
+    return folder
+
+
+def log_figures(folder):
+    """The 'name = number' lines of a run's logs; a name printed twice with two values is an error."""
+    figures = {}
+    logs = [folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").exists() else [])
+    for path in logs:
+        need_file(path, "run log")
+        for number_, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            match = FIGURE_LINE.match(line)
+            if not match:
+                continue
+            name, text = match.groups()
+            value = number(text, f"{path}:{number_} ({name})")
+            if name in figures and figures[name] != value:
+                raise InputError(f"{path}:{number_}: {name} printed twice, {figures[name]} and {value}")
+            figures[name] = value
+    return figures
+
+
+def bench_source(run, bench, entry):
+    """Which netlist a bench simulated: the extracted array, the schematic, the model or a logic tool."""
+    if "command" in entry:
+        sources = {"model": "model", "logic": "Icarus", "flow": "OpenROAD"}
+        if bench not in sources:
+            raise InputError(f"bench {bench}: a command bench of unknown kind")
+        return sources[bench]
+    kinds = set()
+    for folder in run_folders(run, bench):
+        cells = need_file(folder / "cells.spice", "cells of the run")
+        text = cells.read_text()
+        kinds.add("extracted array" if EXTRACTED_MARK in text.splitlines()[:5] else "schematic")
+    if len(kinds) != 1:
+        raise InputError(f"bench {bench}: its runs simulated different netlists")
+    return kinds.pop()
+
+
+# electrical characteristics
+
+def characteristic(row, values, items, source):
+    """One table row: worst value per corner, source and status."""
+    name = row["name"]
+    entries = values.get(name, [])
+    item = items.get(name)
+    corners = row.get("corners", CORNERS)
+    samples = row.get("samples")
+    cells, missed, unmeasured = {}, [], []
+    for corner in CORNERS:
+        found = [v for c, s, v, u in entries if c == corner]
+        if corner not in corners:
+            if found:
+                raise InputError(f"row {name}: a figure at {corner}, which the row does not name")
+            cells[corner] = "n/a"
+            continue
+        if not found:
+            unmeasured.append(corner)
+            cells[corner] = "not measured"
+            continue
+        if samples and len(found) != samples:
+            raise InputError(f"row {name}: {len(found)} samples at {corner}, expected {samples}")
+        worst = found[0]
+        for v in found[1:]:
+            worst = worse(row, worst, v)
+        cells[corner] = fmt(worst) if meets(row, worst) else f"{fmt(worst)} (not met)"
+        if not meets(row, worst):
+            missed.append(corner)
+    units = {u for c, s, v, u in entries}
+    if entries and units != {row.get("unit", "")}:
+        raise InputError(f"row {name}: unit {sorted(units)} in the run, '{row.get('unit', '')}' in the row")
+
+    if unmeasured and len(unmeasured) == len([c for c in CORNERS if c in corners]):
+        status = "not measured"
+        if item and item.get("pending"):
+            status += f" ({item['pending']})"
+    elif unmeasured:
+        status = "not measured at " + ", ".join(unmeasured)
+    elif missed:
+        status = "not met at " + ", ".join(missed)
+    else:
+        status = "met"
+    if row.get("stretch"):
+        status += " (stretch row)"
+
+    if item and not row.get("stretch"):
+        judged = item["status"] == "pass"
+        if judged != (status == "met"):
+            raise InputError(f"row {name}: the report says {item['status']}, its figures say '{status}'")
+    about = re.sub(r", (extracted|transistors)$", "", row.get("about", name))
+    if samples:
+        about += f" (worst of {samples} mismatch samples)"
+    return [about, limit_text(row), row.get("unit", "-"), cells["tt"], cells["slow_cold"], cells["fast_hot"],
+            source if entries else "no run", status]
+
+
+def characteristics(config, run, values, items, label):
+    rows, benches = load_config(config)
+    table = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if bench in benches and (Path(run) / "spec" / bench).is_dir():
+            source = bench_source(run, bench, benches[bench])
+        elif values.get(row["name"]):
+            raise InputError(f"row {row['name']}: figures in the run but no run folder of bench {bench}")
+        else:
+            source = ""
+        line = characteristic(row, values, items, source)
+        if line[6] != "no run":
+            line[6] += f", {label}"
+        table.append(line)
+    return table
+
+
+# S-parameter sweep
+
+def sparam_corner(run, corner):
+    folder = corner_folder(run, "sparam", corner)
+    freq, code, s11, s21 = sparam_figures.read_sweep(str(need_file(folder / "sparam_sp.txt", "S-parameter sweep")))
+    grid, s11_table = sparam_figures.arrange(freq, code, s11)
+    _, s21_table = sparam_figures.arrange(freq, code, s21)
+    centre = int(np.argmin(np.abs(grid - F_CENTRE)))
+    if abs(grid[centre] - F_CENTRE) > 1e6:
+        raise InputError(f"{folder}: no point at 24 GHz")
+    phase = np.degrees(np.unwrap(np.angle(s21_table[:, centre])))
+    lag = phase[0] - phase
+    loss = -20 * np.log10(np.abs(s21_table[:, centre]))
+
+    # the bench's own figures must agree with what is read here, to catch a file of another run
+    printed = log_figures(folder)
+    for name in ("phase_range_deg", "il_mean_db", "s11_max_db"):
+        if name not in printed:
+            raise InputError(f"{folder}: no '{name} = ...' line in its logs")
+    if abs(printed["phase_range_deg"] - lag[-1]) > 1e-3 * abs(lag[-1]) + 0.05:
+        raise InputError(f"{folder}: phase range {lag[-1]:.2f} deg read, {printed['phase_range_deg']} printed")
+    if abs(printed["il_mean_db"] - loss.mean()) > 1e-3 * loss.mean() + 0.005:
+        raise InputError(f"{folder}: mean loss {loss.mean():.3f} dB read, {printed['il_mean_db']} printed")
+    return dict(grid=grid, s11=s11_table, s21=s21_table, lag=lag, loss=loss, range=lag[-1], printed=printed)
+
+
+# model bench and records
+
+def model_corner(run, corner):
+    folder = corner_folder(run, "model", corner)
+    figures = log_figures(folder)
+    names = ["phase_err_max_deg", "phase_range_deg", "il_mean_db", "s11_max_db", "inl_max_lsb"]
+    missing = [n for n in names if n not in figures]
+    if "jitter_max_deg" in figures:
+        jitter_max = figures["jitter_max_deg"]
+    elif "jitter_max_mdeg" in figures:
+        jitter_max = figures["jitter_max_mdeg"] / 1000
+    else:
+        missing.append("jitter_max_deg or jitter_max_mdeg")
+    if missing:
+        raise InputError(f"{folder}: no line for {', '.join(missing)} in its logs")
+    result = {n: figures[n] for n in names}
+    result["jitter_max_mdeg"] = jitter_max * 1000
+    result["jitter_deg"] = jitter_per_code(folder)
+    if abs(result["jitter_deg"].max() - jitter_max) > 1e-3 * jitter_max + 1e-9:
+        raise InputError(f"{folder}: largest jitter per code {result['jitter_deg'].max()} deg, "
+                         f"{jitter_max} deg printed")
+    return result
+
+
+def jitter_per_code(folder):
+    """Phase jitter per code from the model's per-code file (columns code and jitter_deg or jitter_mdeg)."""
+    files = sorted(p for p in folder.iterdir() if "jitter" in p.name and p.suffix in (".csv", ".txt"))
+    if len(files) != 1:
+        raise InputError(f"{folder}: {len(files)} per-code jitter files, expected one (*jitter*.csv)")
+    table = read_table(files[0])
+    column = "jitter_deg" if "jitter_deg" in table else "jitter_mdeg" if "jitter_mdeg" in table else None
+    if column is None or "code" not in table:
+        raise InputError(f"{files[0]}: columns code and jitter_deg or jitter_mdeg expected")
+    codes = table["code"].astype(int)
+    if sorted(codes.tolist()) != list(range(CODES)):
+        raise InputError(f"{files[0]}: codes 0 to {CODES - 1} expected, once each")
+    jitter = np.empty(CODES)
+    jitter[codes] = table[column] / (1000 if column == "jitter_mdeg" else 1)
+    return jitter
+
+
+def read_table(path, text_columns=()):
+    """A CSV file with a header as column name -> array; every other column must be numeric."""
+    path = need_file(path, "record")
+    with open(path, newline="") as handle:
+        sample = handle.read(4096)
+        handle.seek(0)
+        delimiter = "," if "," in sample.splitlines()[0] else None
+        if delimiter:
+            lines = list(csv.reader(handle))
+        else:
+            lines = [line.split() for line in handle]
+    lines = [line for line in lines if line]
+    if len(lines) < 2:
+        raise InputError(f"{path}: no data")
+    header = [h.strip() for h in lines[0]]
+    columns = {h: [] for h in header}
+    for number_, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise InputError(f"{path}:{number_}: {len(fields)} fields, expected {len(header)}")
+        for h, text in zip(header, fields):
+            columns[h].append(text.strip() if h in text_columns else number(text, f"{path}:{number_} ({h})"))
+    return {h: np.array(v) for h, v in columns.items()}
+
+
+def record_origin(path):
+    """Command and date of a record, from its Markdown note: a `make ...` command and an ISO date."""
+    path = need_file(path, "record note")
+    text = path.read_text()
+    command = re.search(r"`((?:make|python3?|signoff) [^`]+)`", text)
+    date = re.search(r"\b(\d{4}-\d{2}-\d{2}(?:[ T]\d{2}:\d{2}(?::\d{2})?(?: ?UTC|Z)?)?)\b", text)
+    if not command or not date:
+        raise InputError(f"{path}: the command (in backquotes) and the date (YYYY-MM-DD) of the record are missing")
+    return f"`{command.group(1)}` of {date.group(1)}"
+
+
+def supply_slopes(path):
+    """Slope of the S21 phase lag at 24 GHz against VDD, per process, temperature and code, in deg/V."""
+    table = read_table(path, text_columns=("process",))
+    needed = ["process", "temp_c", "vdd_v", "code", "freq_ghz", "s21_db", "s21_deg", "s11_db", "s22_db"]
+    missing = [n for n in needed if n not in table]
+    if missing:
+        raise InputError(f"{path}: columns {', '.join(missing)} missing")
+    pick = np.abs(table["freq_ghz"] - F_CENTRE / 1e9) < 1e-3
+    if not pick.any():
+        raise InputError(f"{path}: no row at 24 GHz")
+    slopes = {}
+    keys = sorted({(p, t, int(c)) for p, t, c in zip(table["process"][pick], table["temp_c"][pick],
+                                                      table["code"][pick])})
+    for process, temp, code in keys:
+        rows = pick & (table["process"] == process) & (table["temp_c"] == temp) & (table["code"] == code)
+        vdd = table["vdd_v"][rows]
+        order = np.argsort(vdd)
+        vdd = vdd[order]
+        if len(set(vdd.tolist())) != len(vdd) or len(vdd) < 2:
+            raise InputError(f"{path}: {process}, {temp} C, code {code}: two or more distinct supplies expected")
+        lag = -np.unwrap(np.radians(table["s21_deg"][rows][order]))
+        slopes[(process, temp, code)] = float(np.polyfit(vdd, np.degrees(lag), 1)[0])
+    codes = {k[2] for k in slopes}
+    if codes != set(range(CODES)):
+        raise InputError(f"{path}: codes 0 to {CODES - 1} expected at 24 GHz")
+    return slopes
+
+
+def spread_stats(path):
+    table = read_table(path)
+    needed = ["sample", "code", "vctl_v", "phase_deg", "phase_err_deg"]
+    missing = [n for n in needed if n not in table]
+    if missing:
+        raise InputError(f"{path}: columns {', '.join(missing)} missing")
+    samples = sorted(set(table["sample"].astype(int).tolist()))
+    if len(samples) < 2:
+        raise InputError(f"{path}: two or more mismatch samples expected")
+    errors = np.empty((len(samples), CODES))
+    for i, sample in enumerate(samples):
+        rows = table["sample"].astype(int) == sample
+        codes = table["code"][rows].astype(int)
+        if sorted(codes.tolist()) != list(range(CODES)):
+            raise InputError(f"{path}: sample {sample} does not hold codes 0 to {CODES - 1} once each")
+        errors[i, codes] = table["phase_err_deg"][rows]
+    worst = errors[np.abs(errors).argmax(axis=0), np.arange(CODES)]
+    return dict(samples=len(samples), mean=errors.mean(axis=0), sigma=errors.std(axis=0, ddof=1), worst=worst)
+
+
+# area
+
+def drawn_array(var_run):
+    """Width, height and area of the drawn array from the tamps_var run."""
+    _, figures = read_report(var_run)
+    if "tamps_var.area_um2" not in figures:
+        raise InputError(f"{var_run}/report.json: no tamps_var.area_um2")
+    area = float(figures["tamps_var.area_um2"])
+    log = need_file(Path(var_run) / "drc" / "front.log", "DRC log with the design dimensions")
+    match = re.search(r"design dimensions are ([\d.]+) \S+ \* ([\d.]+) \S+", log.read_text(errors="replace"))
+    if not match:
+        raise InputError(f"{log}: no line with the design dimensions")
+    width, height = float(match.group(1)), float(match.group(2))
+    if abs(width * height - area) > 1e-3 * area:
+        raise InputError(f"{var_run}: {width} x {height} um is not the reported {area} um2")
+    return width, height, area
+
+
+def line_of_run(run):
+    """Inductances and drawn finger count that the sparam bench simulated at tt."""
+    folder = corner_folder(run, "sparam", "tt")
+    deck = need_file(folder / "run.sp", "deck of the run").read_text()
+    inductances = [float(v) * 1e-12 for v in re.findall(r"^x\d+ n\d+ n\d+ tamps_ind l=([\d.]+)p\s*$", deck, re.M)]
+    if len(inductances) != taper.CELLS:
+        raise InputError(f"{folder}/run.sp: {len(inductances)} line inductors found, expected {taper.CELLS}")
+    cells = need_file(folder / "cells.spice", "cells of the run").read_text()
+    body = re.search(r"^\.subckt tamps_var .*?^\.ends", cells, re.M | re.S)
+    if not body or EXTRACTED_MARK not in cells:
+        raise InputError(f"{folder}/cells.spice: no extracted tamps_var")
+    fingers = len(re.findall(r"sg13_lv_nmos .*rfmode=1", body.group(0)))
+    return inductances, fingers
+
+
+def taper_of(inductances):
+    """m and k_max (in steps of 0.01) whose design_line is nearest the run's inductances, within 1 pH."""
+    error, m, k = min((np.max(np.abs(taper.design_line(m, k, 1.0)[0] - inductances)), m, round(float(k), 2))
+                      for m in range(1, taper.CELLS // 2 + 1) for k in np.arange(1.0, 3.5001, 0.01))
+    if error > 1e-12:
+        raise InputError("the run's line inductances match no taper of model/taper.py within 1 pH")
+    return m, k
+
+
+def spiral(inductance):
+    """Outer side in um of a square spiral of the stated turns, width and spacing, by the modified Wheeler formula."""
+    n, w, s = SPIRAL_TURNS, SPIRAL_WIDTH_UM, SPIRAL_SPACING_UM
+    span = 2 * n * w + 2 * (n - 1) * s
+    low, high = span + 1.0, 2000.0
+    for _ in range(100):
+        outer = (low + high) / 2
+        inner = outer - span
+        average = (outer + inner) / 2 * 1e-6
+        rho = (outer - inner) / (outer + inner)
+        if WHEELER_K1 * MU0 * n ** 2 * average / (1 + WHEELER_K2 * rho) > inductance:
+            high = outer
+        else:
+            low = outer
+    return outer
+
+
+def footprint(inductance):
+    return (spiral(inductance) + 2 * SPIRAL_KEEPOUT_UM) ** 2
+
+
+def area_comparison(run, var_run):
+    width, height, area = drawn_array(var_run)
+    inductances, fingers = line_of_run(run)
+    m, k = taper_of(np.array(inductances))
+    tapered_l, tapered_c = taper.design_line(m, k, 1.0)
+    drawn_fingers, _ = taper.quantise(tapered_c)
+    if sum(drawn_fingers) != fingers:
+        raise InputError(f"the run's array has {fingers} fingers, model/taper.py sizes {sum(drawn_fingers)}")
+    plain_l, plain_c = taper.design_line(1, 1.0, 1.0)
+    plain_fingers, _ = taper.quantise(plain_c)
+    plain_fingers = sum(plain_fingers)
+    plain_array = area * plain_fingers / fingers
+    tapered_ind = sum(footprint(L) for L in inductances)
+    plain_ind = sum(footprint(L) for L in plain_l)
+    return dict(width=width, height=height, area=area, m=m, k=k, inductances=inductances, fingers=fingers,
+                plain_l=plain_l[0], plain_fingers=plain_fingers, plain_array=plain_array,
+                tapered_ind=tapered_ind, plain_ind=plain_ind,
+                sum_ratio=taper.taper_area(m, k) / taper.CELLS)
+
+
+# settle waveforms
+
+def settle_trace(run, corner, name):
+    folder = corner_folder(run, "settle", corner)
+    table = read_table(need_file(folder / f"settle_{name}.txt", f"VCTL after the {name}"))
+    if set(table) != {"time", "vctl"}:
+        raise InputError(f"{folder}/settle_{name}.txt: columns time and vctl expected")
+    return table["time"], table["vctl"]
+
+
+# plots
+
+def plots(folder, sweeps, settle):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8})
+    names = {}
+
+    figure, axes = plt.subplots(figsize=PLOT_SIZE)
+    for corner in CORNERS:
+        axes.plot(range(CODES), sweeps[corner]["lag"], marker=".", label=corner)
+    axes.set_xlabel("code")
+    axes.set_ylabel("phase relative to code 0 (deg)")
+    axes.set_title("S21 phase at 24 GHz, extracted array")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    names["phase"] = save(figure, folder / "datasheet_phase.png")
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(PLOT_SIZE[0] * 1.4, PLOT_SIZE[1]))
+    tt = sweeps["tt"]
+    for code in (0, 16, 31):
+        left.plot(tt["grid"] / 1e9, 20 * np.log10(np.abs(tt["s21"][code])), label=f"code {code}")
+        right.plot(tt["grid"] / 1e9, 20 * np.log10(np.abs(tt["s11"][code])), label=f"code {code}")
+    left.set_ylabel("S21 (dB)")
+    right.set_ylabel("S11 (dB)")
+    for axes in (left, right):
+        axes.set_xlabel("frequency (GHz)")
+        axes.grid(alpha=0.3)
+        axes.legend()
+    figure.suptitle("tt, extracted array")
+    names["sparam"] = save(figure, folder / "datasheet_sparam.png")
+
+    figure, axes = plt.subplots(2, 2, figsize=(PLOT_SIZE[0] * 1.4, PLOT_SIZE[1] * 1.6), sharex=True,
+                                sharey="row", height_ratios=[3, 2])
+    for column, event, title in ((0, "wake", "wake to code 31"), (1, "step", "step from code 0 to 31")):
+        top, bottom = axes[0][column], axes[1][column]
+        for corner in CORNERS:
+            time, vctl = settle[corner][event]
+            top.plot(time * 1e9, vctl, label=corner)
+            bottom.plot(time * 1e9, (vctl - vctl[-1]) * 1e3, label=corner)
+        bottom.axhspan(-5, 5, color="grey", alpha=0.15)
+        bottom.set_ylim(-10, 10)
+        for side in (top, bottom):
+            side.axvline(250, color="grey", linestyle="--", linewidth=0.8)
+            side.grid(alpha=0.3)
+        top.set_title(title)
+        bottom.set_xlabel("time after the event (ns)")
+    axes[0][0].set_ylabel("VCTL (V)")
+    axes[1][0].set_ylabel("from final (mV)")
+    axes[0][1].legend()
+    names["settle"] = save(figure, folder / "datasheet_settle.png")
+    return names
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=PLOT_DPI)
+    import matplotlib.pyplot as plt
+    plt.close(figure)
+    return path.name
+
+
+# document
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def pins_table():
+    deck = need_file(ROOT / "spice" / "tamps.spice", "macro netlist").read_text()
+    match = re.search(r"^\.subckt tamps (.*)$", deck, re.M)
+    if not match:
+        raise InputError("spice/tamps.spice: no .subckt tamps line")
+    ports = match.group(1).split()
+    listed = [p for _, members, *_ in PINS for p in members]
+    if listed != ports:
+        raise InputError(f"spice/tamps.spice: ports {ports}, the pin table lists {listed}")
+    return table(["Pin", "Direction", "Type", "Function"], [[n, d, t, f] for n, _, d, t, f in PINS])
+
+
+def write(args):
+    run, var_run, records = Path(args.run), Path(args.var_run), Path(args.records)
+    label = args.label
+    out = Path(args.out)
+
+    # every input is read before anything is written, and every failure is listed
+    errors = []
+
+    def attempt(read, *arguments):
+        try:
+            return read(*arguments)
+        except (InputError, sparam_figures.InputError) as error:
+            errors.append(str(error))
+
+    def electrical_rows():
+        values = read_values(run)
+        items, _ = read_report(run)
+        var_values = read_values(var_run)
+        var_items, _ = read_report(var_run)
+        return (characteristics(args.config, run, values, items, label)
+                + characteristics(args.var_config, var_run, var_values, var_items, label), values)
+
+    def routed_areas():
+        figures = dict(read_report(run)[1])
+        figures.update(read_report(var_run)[1])
+        return {k: v for k, v in figures.items() if k.endswith(".area_um2") and not k.startswith("tamps_var.")}
+
+    electrical, values = attempt(electrical_rows) or (None, {})
+    sweeps = {c: attempt(sparam_corner, run, c) for c in CORNERS}
+    models = {c: attempt(model_corner, run, c) for c in CORNERS}
+    settle = {c: {e: attempt(settle_trace, run, c, e) for e in ("wake", "step")} for c in CORNERS}
+    area = attempt(area_comparison, run, var_run)
+    slopes = attempt(supply_slopes, records / "sweep.csv")
+    sweep_origin = attempt(record_origin, records / "sweep.md")
+    spread = attempt(spread_stats, records / "spread.csv")
+    spread_origin = attempt(record_origin, records / "spread.md")
+    routed = attempt(routed_areas)
+    pins = attempt(pins_table)
+    if errors:
+        raise InputError(f"{len(errors)} inputs missing or not readable:\n  " + "\n  ".join(errors))
+    logic = values.get("logic_bench")
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    images = plots(out.parent, sweeps, settle)
+    text = document(label, pins, electrical, sweeps, models, area, slopes, sweep_origin, spread, spread_origin,
+                    logic, routed, images)
+    out.write_text(text)
+
+
+def document(label, pins, electrical, sweeps, models, area, slopes, sweep_origin, spread, spread_origin, logic,
+             routed, images):
+    parts = ["<!-- written by make datasheet (doc/make_datasheet.py) from recorded runs; do not edit -->",
+             "# TAMPS datasheet", ""]
+    range_worst = min(s["range"] for s in sweeps.values())
+    parts += [
+        "## Design",
+        "TAMPS is a hard phase-shifter macro for one element of a K-band phased-array radio on IHP SG13G2. "
+        "A 5-bit code sets the bias of an eleven-cell tapered tunable transmission line, loaded with sg13_lv MOS "
+        f"varactors, and the line gives {fmt(range_worst)} deg of relative phase at 24 GHz at its worst corner. "
+        "The inductors are lumped, with a Q of 15 at 24 GHz, and sit outside the drawn core.",
+        "",
+        "In normal operation CODE[4:0] selects a tap of an rppd string DAC that is ratiometric to VDD. A two-stage "
+        "Miller buffer with a varactor replica in its feedback turns the tap voltage into the control voltage VCTL, "
+        "so that code 0 sits on the onset of the varactors' C(V) rise at every corner. VCTL reaches each of the "
+        "twelve line nodes through its own rppd resistor. Every bank is split into four groups whose source and "
+        "drain sit at VSS, VDD/9, 2 VDD/9 and VDD/3, which spreads the summed C(V) over the code range and keeps "
+        "the phase slope low. A square-law detector on RFOUT drives VDET.",
+        "",
+        "In test mode (TEST = 1) a rail-to-rail-input follower brings VCTL out on ATEST, so that a tester can read "
+        "the control voltage at DC. ATEST is high impedance when TEST is 0. "
+        + ("Each rising edge of TCLK steps the test sequencer to the next code." if logic else
+           "The test sequencer is not in this run, so TCLK has no effect and the code is set on CODE[4:0]."),
+        "",
+        "In power-down (PD = 1) every bias current is off and VCTL is clamped to VSS, which leaves the line in its "
+        "low-delay state. The varactor group levels are held by a high-resistance string through power-down, "
+        "so that a wake settles within 250 ns.",
+        "",
+        "## Pins",
+        pins,
+        "",
+        "## Electrical characteristics",
+        f"Every figure below comes from the signoff runs of the {label}, at the three corners of the "
+        "specification: tt is tt at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C with res and cap wcs, and "
+        "fast_hot is ff at 1.32 V and 85 C with res and cap bcs. Rows with mismatch samples give the worst sample. "
+        "\"Extracted array\" means that the bench simulated the drawn varactor array's extraction, with the other "
+        "blocks from their schematics, and n/a marks a corner that the row does not name.",
+        "",
+        table(["Parameter", "Limit", "Unit", "tt", "slow_cold", "fast_hot", "Source and run", "Status"],
+              electrical),
+        "",
+    ]
+
+    names = [("phase_err_max_deg", "Largest phase difference from the transistors, 24 GHz", "deg"),
+             ("phase_range_deg", "Phase range at 24 GHz", "deg"),
+             ("il_mean_db", "Insertion loss at 24 GHz, mean over codes", "dB"),
+             ("s11_max_db", "Worst S11, 20 to 30 GHz", "dB"),
+             ("inl_max_lsb", "DAC integral nonlinearity, largest", "LSB"),
+             ("jitter_max_mdeg", "Phase jitter, largest over codes (estimate from .noise)", "mdeg")]
+    rows = []
+    for name, about, unit in names:
+        row = [about, unit]
+        for corner in CORNERS:
+            cell = fmt(models[corner][name])
+            if name in sweeps[corner]["printed"]:
+                cell += f" ({fmt(sweeps[corner]['printed'][name])} extracted)"
+            row.append(cell)
+        rows.append(row)
+    parts += [
+        "## Model figures",
+        "The array-planning model cascades lossy ABCD matrices of the cells with C(V) and loss from the varactor "
+        "benches at the same corner, and adds the DAC's INL. Its figures come from the model bench of the "
+        f"{label}. Where the sparam bench prints the same figure, its value on the extracted array follows in "
+        "parentheses.",
+        "",
+        table(["Figure", "Unit", "tt", "slow_cold", "fast_hot"], rows),
+        "",
+    ]
+
+    rows = []
+    for code in range(CODES):
+        row = [str(code)]
+        for corner in CORNERS:
+            row += [f"{sweeps[corner]['lag'][code]:.1f}", f"{sweeps[corner]['loss'][code]:.2f}"]
+        rows.append(row)
+    parts += [
+        "## Code-to-phase table",
+        "The phase is the lag of S21 at 24 GHz relative to code 0, and the loss is -|S21| in dB, both from the "
+        f"sparam bench on the extracted array in the {label}.",
+        "",
+        table(["Code"] + [f"{c} {q}" for c in CORNERS for q in ("phase (deg)", "loss (dB)")], rows),
+        "",
+        f"![S21 phase against code]({images['phase']})",
+        "",
+        f"![S21 and S11 against frequency]({images['sparam']})",
+        "",
+    ]
+
+    ratio_ind = area["tapered_ind"] / area["plain_ind"]
+    total = area["area"] + area["tapered_ind"]
+    plain_total = area["plain_array"] + area["plain_ind"]
+    distinct = sorted(set(round(L * 1e12) for L in area["inductances"]), reverse=True)
+    parts += [
+        "## Area",
+        f"The drawn varactor array measures {area['width']:.1f} um by {area['height']:.1f} um "
+        f"({area['area']:.0f} um2) in the tamps_var run of the {label}, with {area['fingers']} fingers. "
+        f"The line has m = {area['m']} tapered cells from each port and k_max = {area['k']:.2f}. An untapered line "
+        f"of equal phase at 24 GHz has eleven cells of {area['plain_l'] * 1e12:.0f} pH and, sized by the same "
+        f"model/taper.py rules, {area['plain_fingers']} fingers, which we place at the drawn array's finger density.",
+        "",
+        "The inductors' footprint is an estimate. Each inductor is taken as a square spiral on TopMetal2 of "
+        f"{SPIRAL_TURNS} turns, {SPIRAL_WIDTH_UM:.0f} um wide with {SPIRAL_SPACING_UM:.0f} um spacing, sized by the "
+        "modified Wheeler formula of \"Simple Accurate Expressions for Planar Spiral Inductances\" (K1 = 2.34, "
+        f"K2 = 2.75), with a {SPIRAL_KEEPOUT_UM:.0f} um keep-out on every side. Routing between the inductors and "
+        "the array is not counted.",
+        "",
+        table(["Inductance (pH)", "Outer side (um)", "Footprint with keep-out (um2)"],
+              [[str(L), f"{spiral(L * 1e-12):.0f}", f"{footprint(L * 1e-12):.0f}"] for L in distinct]),
+        "",
+        table(["Item", "Tapered (this design)", "Untapered, equal phase", "Ratio"], [
+            ["Summed inductance (pH)", f"{sum(area['inductances']) * 1e12:.0f}",
+             f"{area['plain_l'] * taper.CELLS * 1e12:.0f}", f"{area['sum_ratio']:.2f}"],
+            ["Varactor fingers", str(area["fingers"]), str(area["plain_fingers"]),
+             f"{area['fingers'] / area['plain_fingers']:.2f}"],
+            ["Varactor array (um2)", f"{area['area']:.0f}", f"{area['plain_array']:.0f} (estimate)",
+             f"{area['area'] / area['plain_array']:.2f}"],
+            ["Eleven inductors (um2, estimate)", f"{area['tapered_ind']:.0f}", f"{area['plain_ind']:.0f}",
+             f"{ratio_ind:.2f}"],
+            ["Total (um2, estimate)", f"{total:.0f}", f"{plain_total:.0f}", f"{total / plain_total:.2f}"],
+        ]),
+        "",
+        f"With these estimates the tapered line takes {total / plain_total:.2f} times the area of the untapered "
+        f"one. Its inductors take {ratio_ind:.2f} times the area, but its varactor array is "
+        f"{area['area'] / area['plain_array']:.2f} times larger, because the middle cells carry more capacitance.",
+        "",
+        ("The routed sequencer adds " + ", ".join(f"{v:.0f} um2 ({k})" for k, v in routed.items())
+         + " to both." if routed else "The routed sequencer's area is not in this run."),
+        "",
+        "![tamps_var layout](tamps_var_layout.png)",
+        "",
+    ]
+
+    rows = []
+    for code in range(CODES):
+        rows.append([str(code)] + [f"{models[c]['jitter_deg'][code] * 1000:.2f}" for c in CORNERS]
+                    + [f"{spread['mean'][code]:.2f}", f"{spread['sigma'][code]:.2f}", f"{spread['worst'][code]:.2f}"])
+    parts += [
+        "## Phase jitter and mismatch",
+        "ngspice has no periodic noise analysis, so the phase jitter is an estimate: the model turns the control "
+        f"node's noise from .noise into phase, per code, in the model bench of the {label}. The mismatch spread of "
+        f"phase error over {spread['samples']} samples comes from records/spread.csv, written by {spread_origin}.",
+        "",
+        table(["Code", "Jitter tt (mdeg)", "Jitter slow_cold (mdeg)", "Jitter fast_hot (mdeg)",
+               "Mismatch error mean (deg)", "sigma (deg)", "worst (deg)"], rows),
+        "",
+    ]
+
+    shown = [0, 8, 16, 24, 31]
+    processes = sorted({k[0] for k in slopes})
+    if ("tt", 27.0, 0) not in slopes:
+        raise InputError("records/sweep.csv: no tt rows at 27 C")
+    rows = []
+    for code in shown:
+        spread_codes = [(v, k) for k, v in slopes.items() if k[2] == code]
+        low = min(spread_codes)
+        high = max(spread_codes)
+        rows.append([str(code), fmt(slopes[("tt", 27.0, code)], 3),
+                     f"{fmt(low[0], 3)} ({low[1][0]}, {low[1][1]:g} C)",
+                     f"{fmt(high[0], 3)} ({high[1][0]}, {high[1][1]:g} C)"])
+    parts += [
+        "## Phase against supply",
+        "The DAC is ratiometric to VDD, so VCTL and the phase move with the supply at a fixed code. The table gives "
+        "the slope of the S21 phase lag at 24 GHz against VDD, fitted over the supplies of the model's sweep "
+        f"(records/sweep.csv, written by {sweep_origin}) for processes {', '.join(processes)}. A positive slope "
+        "means more delay at a higher supply.",
+        "",
+        table(["Code", "tt, 27 C (deg/V)", "Least (deg/V)", "Greatest (deg/V)"], rows),
+        "",
+        "## Settling",
+        "The plots show VCTL after a wake from power-down to code 31 and after a step from code 0 to 31, from the "
+        f"settle bench on the extracted array in the {label}. The lower plots give VCTL's distance from its value "
+        "1 us after the event, and the dashed line marks 250 ns, where the settle rows read every group's bias.",
+        "",
+        f"![VCTL after a wake and a step]({images['settle']})",
+        "",
+    ]
+    return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/tamps", help="signoff run folder of signoff/tamps.toml")
+    parser.add_argument("--var-run", default="build/signoff/tamps_var", help="run folder of signoff/tamps_var.toml")
+    parser.add_argument("--records", default="records", help="folder of the model's records")
+    parser.add_argument("--label", required=True, help="run label, for example 'CI run of commit abc1234'")
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "tamps.toml"))
+    parser.add_argument("--var-config", default=str(ROOT / "signoff" / "tamps_var.toml"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    args = parser.parse_args(argv)
+    if not args.label.strip():
+        parser.error("the run label is empty")
+    try:
+        write(args)
+    except (InputError, sparam_figures.InputError) as error:
+        print(f"make_datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
