@@ -27,18 +27,34 @@ EXTRACTED_MARK = "* tamps_var, extracted by the project"
 
 # macro pins, in the order of the tamps subcircuit
 PINS = [
-    ("RFIN", ["RFIN"], "in/out", "RF, 50 ohm", "RF port, DC-blocked inside; the line is reciprocal"),
-    ("RFOUT", ["RFOUT"], "in/out", "RF, 50 ohm", "RF port, DC-blocked inside; carries the detector tap"),
-    ("VDD", ["VDD"], "supply", "1.08 to 1.32 V", "supply of every block; the DAC is ratiometric to it"),
+    ("RFIN", ["RFIN"], "in/out", "RF, 50 ohm", "RF port, DC-blocked inside (the line is reciprocal)"),
+    ("RFOUT", ["RFOUT"], "in/out", "RF, 50 ohm", "RF port, DC-blocked inside, with the detector tap"),
+    ("VDD", ["VDD"], "supply", "1.08 to 1.32 V", "supply of every block, to which the DAC is ratiometric"),
     ("VSS", ["VSS"], "supply", "ground", "ground, RF return and substrate"),
     ("CODE[4:0]", ["CODE0", "CODE1", "CODE2", "CODE3", "CODE4"], "in", "CMOS",
-     "phase code; 0 gives the least delay and 31 the most"),
+     "phase code, where 0 gives the least delay and 31 the most"),
     ("PD", ["PD"], "in", "CMOS", "1 puts the macro in power-down"),
     ("TEST", ["TEST"], "in", "CMOS", "1 enters test mode, with VCTL driven onto ATEST"),
     ("TCLK", ["TCLK"], "in", "CMOS", "test clock of the sequencer"),
-    ("ATEST", ["ATEST"], "out", "analog", "follower output in test mode, high impedance otherwise; "
-     "tester load 50 pF and 1 Mohm"),
-    ("VDET", ["VDET"], "out", "analog", "detector output, rising with the power at RFOUT; load 1 pF"),
+    ("ATEST", ["ATEST"], "out", "analog", "follower output in test mode and high impedance otherwise "
+     "(tester load 50 pF and 1 Mohm)"),
+    ("VDET", ["VDET"], "out", "analog", "detector output, rising with the power at RFOUT (load 1 pF)"),
+]
+
+# bench figures that no row names, for the table of further figures
+FURTHER = [
+    ("settle", "vctl_code0_v", "VCTL at code 0", "V"),
+    ("settle", "vctl_code31_v", "VCTL at code 31", "V"),
+    ("settle", "level_err_mv", "Error of VSL, VSM and VSH 250 ns after a wake or a full-scale step", "mV"),
+    ("power", "active_mw", "Supply power in normal operation, test mode off", "mW"),
+    ("power", "pd_ua", "Supply current in power-down", "uA"),
+    ("varactor_range", "c_code0_ff", "N0 bank capacitance at 24 GHz, code 0", "fF"),
+    ("varactor_range", "c_code31_ff", "N0 bank capacitance at 24 GHz, code 31", "fF"),
+    ("varactor_range", "q_min", "N0 bank lowest Q at 24 GHz over the codes", "-"),
+    ("buffer_loop", "ugf_code16_mhz", "Buffer loop unity-gain frequency, code 16", "MHz"),
+    ("follower_loop", "ugf_khz", "Follower loop unity-gain frequency, 50 pF tester load", "kHz"),
+    ("detector", "vdet_span_mv", "VDET span over 12 dB of input (-16 to -4 dBm at 24 GHz)", "mV"),
+    ("detector", "supply_ua", "Detector supply current", "uA"),
 ]
 
 # modified Wheeler expression for a square spiral, with the layout chosen for the estimate
@@ -89,10 +105,12 @@ def load_config(path):
         except tomllib.TOMLDecodeError as error:
             raise InputError(f"{path}: {error}")
     rows, benches = [], {}
-    if "include" in config:
-        rows, benches = load_config(ROOT / config["include"])
-    for row in config.get("spec", []):
-        rows.append(dict(row, file=path.name))
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        more_rows, more_benches = load_config(ROOT / include)
+        rows += more_rows
+        benches.update(more_benches)
+    rows += config.get("spec", [])
     for bench in config.get("bench", []):
         benches[bench["name"]] = bench
     return rows, benches
@@ -134,16 +152,16 @@ def read_values(run):
         header = next(reader, None)
         if header != ["row", "where", "value", "unit", "netlist"]:
             raise InputError(f"{path}: header {header} is not row,where,value,unit,netlist")
-        for number_, fields in enumerate(reader, 2):
+        for line_number, fields in enumerate(reader, 2):
             if len(fields) != 5:
-                raise InputError(f"{path}:{number_}: {len(fields)} fields, expected 5")
+                raise InputError(f"{path}:{line_number}: {len(fields)} fields, expected 5")
             row, where, text, unit, _ = fields
             match = re.fullmatch(r"(\w+)(?: sample (\d+))?", where)
             if not match:
-                raise InputError(f"{path}:{number_}: '{where}' is not a corner or a sample")
+                raise InputError(f"{path}:{line_number}: '{where}' is not a corner or a sample")
             sample = int(match.group(2)) if match.group(2) else None
             values.setdefault(row, []).append(
-                (match.group(1), sample, number(text, f"{path}:{number_}"), unit))
+                (match.group(1), sample, number(text, f"{path}:{line_number}"), unit))
     return values
 
 
@@ -181,14 +199,14 @@ def log_figures(folder):
     logs = [folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").exists() else [])
     for path in logs:
         need_file(path, "run log")
-        for number_, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
             match = FIGURE_LINE.match(line)
             if not match:
                 continue
             name, text = match.groups()
-            value = number(text, f"{path}:{number_} ({name})")
+            value = number(text, f"{path}:{line_number} ({name})")
             if name in figures and figures[name] != value:
-                raise InputError(f"{path}:{number_}: {name} printed twice, {figures[name]} and {value}")
+                raise InputError(f"{path}:{line_number}: {name} printed twice, {figures[name]} and {value}")
             figures[name] = value
     return figures
 
@@ -285,6 +303,27 @@ def characteristics(config, run, values, items, label):
     return table
 
 
+def further_figures(config, run, label):
+    _, benches = load_config(config)
+    table = []
+    for bench, name, about, unit in FURTHER:
+        if bench not in benches:
+            raise InputError(f"bench {bench} is not in {config}")
+        source = bench_source(run, bench, benches[bench])
+        cells = []
+        for corner in CORNERS:
+            folder = Path(run) / "spec" / bench / corner
+            if not folder.is_dir():
+                cells.append("n/a")
+                continue
+            figures = log_figures(folder)
+            if name not in figures:
+                raise InputError(f"{folder}: no '{name} = ...' line in its logs")
+            cells.append(fmt(figures[name]))
+        table.append([about, unit] + cells + [f"{source}, {label}"])
+    return table
+
+
 # S-parameter sweep
 
 def sparam_corner(run, corner):
@@ -368,11 +407,11 @@ def read_table(path, text_columns=()):
         raise InputError(f"{path}: no data")
     header = [h.strip() for h in lines[0]]
     columns = {h: [] for h in header}
-    for number_, fields in enumerate(lines[1:], 2):
+    for line_number, fields in enumerate(lines[1:], 2):
         if len(fields) != len(header):
-            raise InputError(f"{path}:{number_}: {len(fields)} fields, expected {len(header)}")
+            raise InputError(f"{path}:{line_number}: {len(fields)} fields, expected {len(header)}")
         for h, text in zip(header, fields):
-            columns[h].append(text.strip() if h in text_columns else number(text, f"{path}:{number_} ({h})"))
+            columns[h].append(text.strip() if h in text_columns else number(text, f"{path}:{line_number} ({h})"))
     return {h: np.array(v) for h, v in columns.items()}
 
 
@@ -649,18 +688,21 @@ def write(args):
     spread_origin = attempt(record_origin, records / "spread.md")
     routed = attempt(routed_areas)
     pins = attempt(pins_table)
+    further = attempt(further_figures, args.config, run, label)
+    layout = attempt(need_file, ROOT / "doc" / "tamps_var_layout.png", "layout plot of the array (make plot)")
     if errors:
         raise InputError(f"{len(errors)} inputs missing or not readable:\n  " + "\n  ".join(errors))
     logic = values.get("logic_bench")
 
     out.parent.mkdir(parents=True, exist_ok=True)
     images = plots(out.parent, sweeps, settle)
-    text = document(label, pins, electrical, sweeps, models, area, slopes, sweep_origin, spread, spread_origin,
+    layout = os.path.relpath(layout, out.parent.resolve())
+    text = document(label, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin, spread, spread_origin,
                     logic, routed, images)
     out.write_text(text)
 
 
-def document(label, pins, electrical, sweeps, models, area, slopes, sweep_origin, spread, spread_origin, logic,
+def document(label, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin, spread, spread_origin, logic,
              routed, images):
     parts = ["<!-- written by make datasheet (doc/make_datasheet.py) from recorded runs; do not edit -->",
              "# TAMPS datasheet", ""]
@@ -700,6 +742,11 @@ def document(label, pins, electrical, sweeps, models, area, slopes, sweep_origin
         "",
         table(["Parameter", "Limit", "Unit", "tt", "slow_cold", "fast_hot", "Source and run", "Status"],
               electrical),
+        "",
+        "The benches print further figures that no row holds to a limit. They come from the same runs, and n/a "
+        "marks a corner at which the bench does not run.",
+        "",
+        table(["Figure", "Unit", "tt", "slow_cold", "fast_hot", "Source and run"], further),
         "",
     ]
 
@@ -788,7 +835,7 @@ def document(label, pins, electrical, sweeps, models, area, slopes, sweep_origin
         ("The routed sequencer adds " + ", ".join(f"{v:.0f} um2 ({k})" for k, v in routed.items())
          + " to both." if routed else "The routed sequencer's area is not in this run."),
         "",
-        "![tamps_var layout](tamps_var_layout.png)",
+        f"![tamps_var layout]({layout})",
         "",
     ]
 
