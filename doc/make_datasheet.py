@@ -564,6 +564,14 @@ def settle_trace(run, corner, name):
     table = read_table(need_file(folder / f"settle_{name}.txt", f"VCTL after the {name}"))
     if set(table) != {"time", "vctl"}:
         raise InputError(f"{folder}/settle_{name}.txt: columns time and vctl expected")
+
+    # both windows end at code 31, which the bench prints, so a trace of another run shows
+    final = log_figures(folder).get("vctl_code31_v")
+    if final is None:
+        raise InputError(f"{folder}: no 'vctl_code31_v = ...' line in its logs")
+    if abs(table["vctl"][-1] - final) > 2e-3:
+        raise InputError(f"{folder}/settle_{name}.txt: ends at {table['vctl'][-1]:.4f} V, the bench printed "
+                         f"{final} V for code 31")
     return table["time"], table["vctl"]
 
 
@@ -624,7 +632,7 @@ def plots(folder, sweeps, settle):
 
 def save(figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=PLOT_DPI)
+    figure.savefig(path, dpi=PLOT_DPI, metadata={"Description": "written by make datasheet (doc/make_datasheet.py)"})
     import matplotlib.pyplot as plt
     plt.close(figure)
     return path.name
