@@ -116,6 +116,24 @@ def load_config(path):
     return rows, benches
 
 
+def corner_text(path=ROOT / "signoff" / "corners.toml"):
+    with open(need_file(path, "corners"), "rb") as handle:
+        corners = {c["name"]: c for c in tomllib.load(handle).get("corner", [])}
+    if set(corners) != set(CORNERS):
+        raise InputError(f"{path}: corners {sorted(corners)}, expected {CORNERS}")
+    words = []
+    for name in CORNERS:
+        corner = corners[name]
+        text = f"{name} is {corner['process']} at {fmt(corner['vdd'])} V and {fmt(corner['temp'])} C"
+        passives = [k for k in ("res", "cap") if k in corner]
+        if passives and len({corner[k] for k in passives}) == 1:
+            text += f" with {' and '.join(passives)} {corner[passives[0]]}"
+        elif passives:
+            text += " with " + " and ".join(f"{k} {corner[k]}" for k in passives)
+        words.append(text)
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -696,6 +714,7 @@ def write(args):
     spread_origin = attempt(record_origin, records / "spread.md")
     routed = attempt(routed_areas)
     pins = attempt(pins_table)
+    corners = attempt(corner_text)
     further = attempt(further_figures, args.config, run, label)
     layout = attempt(need_file, ROOT / "doc" / "tamps_var_layout.png", "layout plot of the array (make plot)")
     if errors:
@@ -705,12 +724,12 @@ def write(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     images = plots(out.parent, sweeps, settle)
     layout = os.path.relpath(layout, out.parent.resolve())
-    text = document(label, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin, spread, spread_origin,
+    text = document(label, corners, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin, spread, spread_origin,
                     logic, routed, images)
     out.write_text(text)
 
 
-def document(label, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin, spread, spread_origin, logic,
+def document(label, corners, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin, spread, spread_origin, logic,
              routed, images):
     parts = ["<!-- written by make datasheet (doc/make_datasheet.py) from recorded runs; do not edit -->",
              "# TAMPS datasheet", ""]
@@ -743,8 +762,7 @@ def document(label, pins, layout, electrical, further, sweeps, models, area, slo
         "",
         "## Electrical characteristics",
         f"Every figure below comes from the signoff runs of the {label}, at the three corners of the "
-        "specification: tt is tt at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C with res and cap wcs, and "
-        "fast_hot is ff at 1.32 V and 85 C with res and cap bcs. Rows with mismatch samples give the worst sample. "
+        f"specification ({corners}). Rows with mismatch samples give the worst sample. "
         "\"Extracted array\" means that the bench simulated the drawn varactor array's extraction, with the other "
         "blocks from their schematics, and n/a marks a corner that the row does not name.",
         "",
