@@ -466,9 +466,11 @@ def supply_slopes(path):
             raise InputError(f"{path}: {process}, {temp} C, code {code}: two or more distinct supplies expected")
         lag = -np.unwrap(np.radians(table["s21_deg"][rows][order]))
         slopes[(process, temp, code)] = float(np.polyfit(vdd, np.degrees(lag), 1)[0])
-    codes = {k[2] for k in slopes}
-    if codes != set(range(CODES)):
-        raise InputError(f"{path}: codes 0 to {CODES - 1} expected at 24 GHz")
+    for process, temp in {k[:2] for k in slopes}:
+        if {k[2] for k in slopes if k[:2] == (process, temp)} != set(range(CODES)):
+            raise InputError(f"{path}: {process}, {temp:g} C: codes 0 to {CODES - 1} expected at 24 GHz")
+    if not any(k[0] == "tt" for k in slopes):
+        raise InputError(f"{path}: no rows of process tt")
     return slopes
 
 
@@ -724,13 +726,13 @@ def write(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     images = plots(out.parent, sweeps, settle)
     layout = os.path.relpath(layout, out.parent.resolve())
-    text = document(label, corners, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin, spread, spread_origin,
-                    logic, routed, images)
+    text = document(label, corners, pins, layout, electrical, further, sweeps, models, area, slopes,
+                    sweep_origin, spread, spread_origin, logic, routed, images)
     out.write_text(text)
 
 
-def document(label, corners, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin, spread, spread_origin, logic,
-             routed, images):
+def document(label, corners, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin,
+             spread, spread_origin, logic, routed, images):
     parts = ["<!-- written by make datasheet (doc/make_datasheet.py) from recorded runs; do not edit -->",
              "# TAMPS datasheet", ""]
     range_worst = min(s["range"] for s in sweeps.values())
@@ -882,14 +884,13 @@ def document(label, corners, pins, layout, electrical, further, sweeps, models, 
 
     shown = [0, 8, 16, 24, 31]
     processes = sorted({k[0] for k in slopes})
-    if ("tt", 27.0, 0) not in slopes:
-        raise InputError("records/sweep.csv: no tt rows at 27 C")
+    typical = min({k[1] for k in slopes if k[0] == "tt"}, key=lambda t: abs(t - 27))
     rows = []
     for code in shown:
         spread_codes = [(v, k) for k, v in slopes.items() if k[2] == code]
         low = min(spread_codes)
         high = max(spread_codes)
-        rows.append([str(code), fmt(slopes[("tt", 27.0, code)], 3),
+        rows.append([str(code), fmt(slopes[("tt", typical, code)], 3),
                      f"{fmt(low[0], 3)} ({low[1][0]}, {low[1][1]:g} C)",
                      f"{fmt(high[0], 3)} ({high[1][0]}, {high[1][1]:g} C)"])
     parts += [
@@ -899,7 +900,7 @@ def document(label, corners, pins, layout, electrical, further, sweeps, models, 
         f"(records/sweep.csv, written by {sweep_origin}) for processes {', '.join(processes)}. A positive slope "
         "means more delay at a higher supply.",
         "",
-        table(["Code", "tt, 27 C (deg/V)", "Least (deg/V)", "Greatest (deg/V)"], rows),
+        table(["Code", f"tt, {typical:g} C (deg/V)", "Least (deg/V)", "Greatest (deg/V)"], rows),
         "",
         "## Settling",
         "The plots show VCTL after a wake from power-down to code 31 and after a step from code 0 to 31, from the "
