@@ -104,3 +104,24 @@ def test_supply_slope_across_the_wrap(tmp_path):
     slopes = sheet.supply_slopes(path)
     assert slopes[("tt", 27.0, 0)] == pytest.approx(12.0, abs=1e-3)
     assert slopes[("tt", 27.0, 31)] == pytest.approx(12.0, abs=1e-3)
+
+
+def test_jitter_in_millidegrees(tmp_path):
+    (tmp_path / "jitter.csv").write_text("code,jitter_mdeg\n" + "".join(f"{k},{10 + k}\n" for k in range(32)))
+    jitter = sheet.jitter_per_code(tmp_path)
+    assert jitter[0] == pytest.approx(0.010)
+    assert jitter[31] == pytest.approx(0.041)
+
+
+def test_spread_worst_either_order(tmp_path):
+    for first, second in ((0.5, -1.2), (-1.2, 0.5)):
+        lines = ["sample,code,vctl_v,phase_deg,phase_err_deg"]
+        for code in range(32):
+            lines.append(f"1,{code},0.3,{7 * code},{first}")
+            lines.append(f"2,{code},0.3,{7 * code},{second}")
+        path = tmp_path / "spread.csv"
+        path.write_text("\n".join(lines) + "\n")
+        stats = sheet.spread_stats(path)
+        assert stats["worst"][5] == pytest.approx(-1.2)
+        assert stats["mean"][5] == pytest.approx(-0.35)
+        assert stats["sigma"][5] == pytest.approx(1.7 / math.sqrt(2))
