@@ -194,6 +194,14 @@ def read_report(run):
     return items, figures
 
 
+def read_verdict(run):
+    path = need_file(Path(run) / "report.json", "signoff report")
+    try:
+        return json.loads(path.read_text())["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: no verdict ({error})")
+
+
 def run_folders(run, bench):
     top = Path(run) / "spec" / bench
     if not top.is_dir():
@@ -717,6 +725,7 @@ def write(args):
     routed = attempt(routed_areas)
     pins = attempt(pins_table)
     corners = attempt(corner_text)
+    verdicts = (attempt(read_verdict, run), attempt(read_verdict, var_run))
     further = attempt(further_figures, args.config, run, label)
     layout = attempt(need_file, ROOT / "doc" / "tamps_var_layout.png", "layout plot of the array (make plot)")
     if errors:
@@ -726,12 +735,12 @@ def write(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     images = plots(out.parent, sweeps, settle)
     layout = os.path.relpath(layout, out.parent.resolve())
-    text = document(label, corners, pins, layout, electrical, further, sweeps, models, area, slopes,
+    text = document(label, verdicts, corners, pins, layout, electrical, further, sweeps, models, area, slopes,
                     sweep_origin, spread, spread_origin, logic, routed, images)
     out.write_text(text)
 
 
-def document(label, corners, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin,
+def document(label, verdicts, corners, pins, layout, electrical, further, sweeps, models, area, slopes, sweep_origin,
              spread, spread_origin, logic, routed, images):
     parts = ["<!-- written by make datasheet (doc/make_datasheet.py) from recorded runs; do not edit -->",
              "# TAMPS datasheet", ""]
@@ -740,7 +749,8 @@ def document(label, corners, pins, layout, electrical, further, sweeps, models, 
         "## Design",
         "TAMPS is a hard phase-shifter macro for one element of a K-band phased-array radio on IHP SG13G2. "
         "A 5-bit code sets the bias of an eleven-cell tapered tunable transmission line, loaded with sg13_lv MOS "
-        f"varactors, and the line gives {fmt(range_worst)} deg of relative phase at 24 GHz at its worst corner. "
+        f"varactors, and the line gives {fmt(range_worst)} deg of relative phase at 24 GHz at its worst corner "
+        f"(extracted array, {label}). "
         "The inductors are lumped, with a Q of 15 at 24 GHz, and sit outside the drawn core.",
         "",
         "In normal operation CODE[4:0] selects a tap of an rppd string DAC that is ratiometric to VDD. A two-stage "
@@ -766,7 +776,8 @@ def document(label, corners, pins, layout, electrical, further, sweeps, models, 
         f"Every figure below comes from the signoff runs of the {label}, at the three corners of the "
         f"specification ({corners}). Rows with mismatch samples give the worst sample. "
         "\"Extracted array\" means that the bench simulated the drawn varactor array's extraction, with the other "
-        "blocks from their schematics, and n/a marks a corner that the row does not name.",
+        "blocks from their schematics, and n/a marks a corner that the row does not name. The verdict of signoff "
+        f"was {verdicts[0]} on signoff/tamps.toml and {verdicts[1]} on signoff/tamps_var.toml.",
         "",
         table(["Parameter", "Limit", "Unit", "tt", "slow_cold", "fast_hot", "Source and run", "Status"],
               electrical),
