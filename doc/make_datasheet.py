@@ -177,6 +177,8 @@ def read_values(run):
             match = re.fullmatch(r"(\w+)(?: sample (\d+))?", where)
             if not match:
                 raise InputError(f"{path}:{line_number}: '{where}' is not a corner or a sample")
+            if match.group(1) not in CORNERS:
+                raise InputError(f"{path}:{line_number}: '{where}' is none of the corners {', '.join(CORNERS)}")
             sample = int(match.group(2)) if match.group(2) else None
             values.setdefault(row, []).append(
                 (match.group(1), sample, number(text, f"{path}:{line_number}"), unit))
@@ -315,8 +317,10 @@ def characteristics(config, run, values, items, label):
     rows, benches = load_config(config)
     table = []
     for row in rows:
-        bench = row["figure"].split(".")[0]
-        if bench in benches and (Path(run) / "spec" / bench).is_dir():
+        bench, figure = row["figure"].split(".", 1)
+        if figure in ("area_um2", "width_um", "height_um"):
+            source = "layout"
+        elif bench in benches and (Path(run) / "spec" / bench).is_dir():
             source = bench_source(run, bench, benches[bench])
         elif values.get(row["name"]):
             raise InputError(f"row {row['name']}: figures in the run but no run folder of bench {bench}")
