@@ -405,10 +405,18 @@ def model_corner(run, corner):
 
 
 def jitter_per_code(folder):
-    """Phase jitter per code from the model's per-code file (columns code and jitter_deg or jitter_mdeg)."""
+    """Phase jitter per code in deg, from the model's per-code file (columns code and jitter_deg or jitter_mdeg)
+    or else from its printed jitter_codeK_deg or jitter_codeK_mdeg lines."""
     files = sorted(p for p in folder.iterdir() if "jitter" in p.name and p.suffix in (".csv", ".txt"))
+    if not files:
+        figures = log_figures(folder)
+        for unit, scale in (("deg", 1), ("mdeg", 1000)):
+            names = [f"jitter_code{k}_{unit}" for k in range(CODES)]
+            if all(n in figures for n in names):
+                return np.array([figures[n] / scale for n in names])
     if len(files) != 1:
-        raise InputError(f"{folder}: {len(files)} per-code jitter files, expected one (*jitter*.csv)")
+        raise InputError(f"{folder}: {len(files)} per-code jitter files (*jitter*.csv), expected one, and no "
+                         f"jitter_codeK_deg or jitter_codeK_mdeg line for every code")
     table = read_table(files[0])
     column = "jitter_deg" if "jitter_deg" in table else "jitter_mdeg" if "jitter_mdeg" in table else None
     if column is None or "code" not in table:

@@ -125,3 +125,11 @@ def test_spread_worst_either_order(tmp_path):
         assert stats["worst"][5] == pytest.approx(-1.2)
         assert stats["mean"][5] == pytest.approx(-0.35)
         assert stats["sigma"][5] == pytest.approx(1.7 / math.sqrt(2))
+
+
+def test_jitter_printed_per_code(tmp_path):
+    (tmp_path / "run.log").write_text("".join(f"jitter_code{k}_deg = {0.02 + k / 1000}\n" for k in range(32)))
+    assert sheet.jitter_per_code(tmp_path)[31] == pytest.approx(0.051)
+    (tmp_path / "run.log").write_text("".join(f"jitter_code{k}_deg = 0.02\n" for k in range(31)))
+    with pytest.raises(sheet.InputError, match="every code"):
+        sheet.jitter_per_code(tmp_path)
