@@ -1,0 +1,217 @@
+"""ngspice decks of the model bench, written into the run folder."""
+import os
+
+CODES = 32
+NODES = 12
+BAND = (20e9, 30e9)
+BAND_POINTS = 41
+
+
+def includes(header, netlist, root, levels=("tamps_ind", "tamps_line", "tamps_ctrl", "tamps")):
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {os.path.join(root, 'spice', name + '.spice')}" for name in levels]
+    return "\n".join(lines)
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def code_alters(code, vdd):
+    return "\n".join(f"alter vc{bit} dc = {level * vdd}" for bit, level in enumerate(code_bits(code)))
+
+
+# code pins through 100 ohm, test mode and power-down off, the test pin and detector loaded
+PINS = """vc0 c0_s 0 0
+vc1 c1_s 0 0
+vc2 c2_s 0 0
+vc3 c3_s 0 0
+vc4 c4_s 0 0
+rc0 c0_s c0 100
+rc1 c1_s c1 100
+rc2 c2_s c2 100
+rc3 c3_s c3 100
+rc4 c4_s c4 100
+vpd pd_s 0 0
+rpd pd_s pd 100
+vtest test_s 0 0
+rtest test_s test 100
+vtclk tclk_s 0 0
+rtclk tclk_s tclk 100
+cload_atest atest 0 50p
+rload_atest atest 0 1meg
+cload_vdet vdet 0 1p"""
+
+# the control chain as the macro holds it, with its wire loads
+CHAIN = """vdd vdd 0 {vdd}
+xctrl vdd 0 c0 c1 c2 c3 c4 pd test tclk pdi pdb vctl vsh vsm vsl ib_det vdet atest tamps_ctrl
+cw_vctl vctl 0 25f
+cw_vsh vsh 0 10f
+cw_vsm vsm 0 10f
+cw_vsl vsl 0 10f
+cw_idet ib_det 0 5f"""
+
+# the line on VCTL and the levels, its ports in 50 ohm
+LINE = """xline rfin rfout vctl vsh vsm vsl 0 tamps_line
+rport1 rfin 0 50
+rport2 rfout 0 50"""
+
+
+def control_deck(header, netlist, root, vdd, out="ctrl"):
+    """One op a code for VCTL and the levels; then the detector tap and the DC block over the band.
+
+    The array is left off here because its fingers draw no DC current and make each op many times slower;
+    the noise deck holds it, and its ops check VCTL with the array on at the noise codes.
+    """
+    body = []
+    for code in range(CODES):
+        body += [code_alters(code, vdd), "op",
+                 f'echo "{code} $&v(vctl) $&v(vsl) $&v(vsm) $&v(vsh)" >> {out}_levels.txt', "destroy all"]
+    return f"""* TAMPS model: control chain per code, detector tap and DC block
+{includes(header, netlist, root)}
+{CHAIN}
+{PINS}
+
+* detector as on RFOUT, probed at the port's DC level
+xdet vdd 0 pdi pdb ib_det rftap vdet tamps_det
+vtap rftap 0 dc 0 ac 1
+
+* DC block driven from each side in turn
+xblock1 pa1 pb1 tamps_dcblk
+vpa1 pa1 0 dc 0 ac 1
+vpb1 pb1 0 dc 0 ac 0
+xblock2 pa2 pb2 tamps_dcblk
+vpa2 pa2 0 dc 0 ac 0
+vpb2 pb2 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+shell rm -f {out}_levels.txt {out}_ac.txt
+{chr(10).join(body)}
+{code_alters(0, vdd)}
+ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}
+wrdata {out}_ac.txt i(vtap) i(vpa1) i(vpb1) i(vpa2) i(vpb2)
+.endc
+.end
+"""
+
+
+def array_deck(header, netlist, points, out="array"):
+    """Every node driven at its DC (the point's VCTL) with an AC probe; one op and AC run a point.
+
+    points holds (vctl, vsl, vsm, vsh) tuples.
+    """
+    probes = "\n".join(f"vp{i} n{i} 0 dc 0 ac 1" for i in range(NODES))
+    currents = " ".join(f"i(vp{i})" for i in range(NODES))
+    body = []
+    for k, (vctl, vsl, vsm, vsh) in enumerate(points):
+        body += [f"alter vctl dc = {vctl:.6f}"] + [f"alter vp{i} dc = {vctl:.6f}" for i in range(NODES)]
+        body += [f"alter vsl dc = {vsl:.6f}", f"alter vsm dc = {vsm:.6f}", f"alter vsh dc = {vsh:.6f}",
+                 f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
+                 f"let point_column = {k} + 0 * real(frequency)",
+                 f"wrdata {out}_y.txt point_column {currents}", "destroy all"]
+    return f"""* TAMPS model: node admittances of the varactor array
+.include {header}
+.include {netlist}
+.option klu
+xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm vsl 0 tamps_var
+vctl vctl 0 0
+vsl vsl 0 0
+vsm vsm 0 0
+vsh vsh 0 0
+{probes}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+shell rm -f {out}_y.txt
+{chr(10).join(body)}
+.endc
+.end
+"""
+
+
+def macro_deck(header, netlist, root, vdd, f=24e9, out="macro"):
+    """The whole macro between 50 ohm ports, one S-parameter point a code."""
+    body = []
+    for code in range(CODES):
+        body += [code_alters(code, vdd), f"sp lin 1 {f} {f}",
+                 f"let code_column = {code} + 0 * real(frequency)",
+                 f"wrdata {out}_sp.txt code_column S_1_1 S_2_1 S_2_2", "destroy all"]
+    return f"""* TAMPS model: whole macro at transistor level, S-parameters at {f / 1e9:g} GHz per code
+{includes(header, netlist, root)}
+.option noopiter
+vdd vdd 0 {{vdd}}
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+xdut rfin rfout vdd 0 c0 c1 c2 c3 c4 pd test tclk atest vdet tamps
+{PINS}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+shell rm -f {out}_sp.txt
+{chr(10).join(body)}
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist, root, vdd, codes, band, resistor, checks=(0, 31), out="noise"):
+    """Control-node noise at some codes with the line on VCTL, and an rppd alone against 4kTR.
+
+    KLU is left out because it breaks .noise in this ngspice. The ops at the check codes give VCTL with the
+    array on.
+    """
+    width, length = resistor
+    body = []
+    for code in codes:
+        body.append(code_alters(code, vdd))
+        if code in checks:
+            body += ["op", f'echo "{code} $&v(vctl) $&v(vsl) $&v(vsm) $&v(vsh)" >> {out}_levels.txt', "destroy all"]
+        body += [f"noise v(vctl) vdd dec 20 {band[0]} {band[1]}",
+                 f'echo "{code} $&onoise_total" >> {out}_vctl.txt', "destroy all"]
+    return f"""* TAMPS model: control-node noise and rppd noise
+{includes(header, netlist, root)}
+.option noopiter
+{CHAIN}
+{LINE}
+{PINS}
+
+* one R_b alone: DC resistance, and its open-end noise with 1 fF
+vrdc rdc_in 0 dc 0.1
+xrdc rdc_in rdc_out 0 rppd w={width} l={length} b=0
+vrsense rdc_out 0 0
+vrn rn_in 0 dc 0 ac 1
+xrn rn_in rn_out 0 rppd w={width} l={length} b=0
+crn rn_out 0 1f
+
+.control
+set num_threads=1
+shell rm -f {out}_vctl.txt {out}_rppd.txt {out}_levels.txt
+{code_alters(0, vdd)}
+op
+let resistance = 0.1 / abs(i(vrsense))
+destroy all
+noise v(rn_out) vrn lin 3 0.5e6 1.5e6
+setplot previous
+let density = onoise_spectrum[1]
+echo "$&resistance $&density" >> {out}_rppd.txt
+destroy all
+{chr(10).join(body)}
+.endc
+.end
+"""
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path

@@ -1,0 +1,166 @@
+import numpy as np
+import pytest
+
+from model import cascade, control, noise
+from model.spice import SimulationError, complex_columns, read_table, split_points
+from model.taper import end_cell
+
+F = 24e9
+W = 2 * np.pi * F
+LOSSLESS_Q = 1e15
+
+
+def pi_cell(inductance, capacitance, f=F):
+    """Cell convention: shunt C, series L, shunt C, so a node between two cells carries 2 C."""
+    y = cascade.capacitor_admittance(capacitance, f)
+    return cascade.cascade([cascade.shunt_abcd(y), cascade.inductor_abcd(inductance, f, LOSSLESS_Q, f),
+                            cascade.shunt_abcd(y)])
+
+
+def test_lossless_pi_cell_matches_arccos():
+    inductance, capacitance = 200e-12, 80e-15
+    abcd = pi_cell(inductance, capacitance)[0]
+    theta = np.arccos(1 - inductance * capacitance * W ** 2)
+    assert abcd[0, 0].real == pytest.approx(np.cos(theta), rel=1e-9)
+    assert np.arccos(((abcd[0, 0] + abcd[1, 1]) / 2).real) == pytest.approx(theta, rel=1e-9)
+
+
+def test_pi_cell_phase_in_its_own_impedance():
+    inductance, capacitance = 200e-12, 80e-15
+    theta = np.arccos(1 - inductance * capacitance * W ** 2)
+    image = np.sqrt(inductance / (capacitance * (2 - inductance * capacitance * W ** 2)))
+    s = cascade.s_parameters(pi_cell(inductance, capacitance), z0=image)[0]
+    assert abs(s[0, 0]) < 1e-9
+    assert -np.angle(s[1, 0]) == pytest.approx(theta, rel=1e-9)
+
+
+def test_matched_uniform_line_has_no_reflection():
+    inductance, capacitance = end_cell(54.5, F, 50.0)
+    nodes = [capacitance] + [2 * capacitance] * 10 + [capacitance]
+    y = [cascade.capacitor_admittance(c, [F]) for c in nodes]
+    s = cascade.s_parameters(cascade.line_abcd([F], [inductance] * 11, y, LOSSLESS_Q, F))[0]
+    assert abs(s[0, 0]) < 1e-9
+    assert abs(s[1, 0]) == pytest.approx(1.0, abs=1e-9)
+    assert np.degrees(-np.angle(s[1, 0])) % 360 == pytest.approx(11 * 54.5 % 360, abs=1e-6)
+
+
+def test_inductor_loss_is_q_at_its_reference():
+    z = cascade.inductor_abcd(270e-12, [F, 2 * F], 15.0, F)[:, 0, 1]
+    assert z[0].imag / z[0].real == pytest.approx(15.0)
+    assert z[1].real == pytest.approx(z[0].real)
+
+
+def test_two_port_from_admittances_and_reversed():
+    # series capacitor between a port and a line node, with a shunt part on the port side only
+    c, shunt = 1e-12, 20e-15
+    ys, yp = 1j * W * c, 1j * W * shunt
+    abcd = cascade.y_to_abcd(np.array([ys + yp]), np.array([-ys]), np.array([-ys]), np.array([ys]))
+    expected = cascade.cascade([cascade.shunt_abcd(yp), cascade.series_abcd(1 / ys)])
+    assert np.allclose(abcd, expected)
+    turned = cascade.reversed_abcd(abcd)
+    assert np.allclose(turned, cascade.cascade([cascade.series_abcd(1 / ys), cascade.shunt_abcd(yp)]))
+
+
+def test_relative_phase_rises_with_delay_across_a_wrap():
+    lags = np.array([170.0, 185.0, 200.0, 215.0])
+    s21 = np.exp(-1j * np.radians(lags))
+    assert np.allclose(cascade.relative_phase(s21), [0.0, 15.0, 30.0, 45.0])
+
+
+@pytest.mark.parametrize("model, circuit, expected", [
+    ([0.0, 1.0, 5.0], [0.0, 1.5, 2.0], 3.0),
+    ([0.0, 5.0, 1.0], [0.0, 2.0, 1.5], 3.0),
+    ([0.0, -2.0, 1.0], [0.0, 2.0, 1.0], 4.0),
+    ([0.0, 1.0, -2.0], [0.0, 1.0, 2.0], 4.0),
+])
+def test_phase_error_takes_the_worst_in_both_orders(model, circuit, expected):
+    assert cascade.phase_error_max(model, circuit) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values, expected", [([0.1, 0.5, 0.2], -6.0206), ([0.5, 0.1, 0.2], -6.0206),
+                                              ([0.2, 0.1, 0.5j], -6.0206)])
+def test_worst_reflection_in_every_order(values, expected):
+    assert cascade.reflection_max_db(np.array(values)) == pytest.approx(expected, abs=1e-3)
+
+
+def test_inl_of_a_straight_line_is_zero():
+    vctl = 0.3 + 0.018 * np.arange(32)
+    assert np.allclose(control.inl_lsb(vctl), 0)
+    assert control.lsb(vctl) == pytest.approx(0.018)
+
+
+@pytest.mark.parametrize("code, bump", [(3, 0.009), (28, 0.009), (3, -0.009), (28, -0.009)])
+def test_inl_finds_a_bent_code(code, bump):
+    vctl = 0.3 + 0.018 * np.arange(32)
+    vctl[code] += bump
+    inl = control.inl_lsb(vctl)
+    assert control.largest_magnitude(inl) == pytest.approx(0.5)
+    assert int(np.argmax(np.abs(inl))) == code
+    assert np.sign(inl[code]) == np.sign(bump)
+
+
+def test_inl_end_point_against_a_bow():
+    codes = np.arange(32)
+    vctl = 0.3 + 0.018 * codes + 0.001 * codes * (31 - codes) / 31
+    # bow of 0.001 * 15 * 16 / 31 = 7.74 mV at the middle over an 18 mV LSB
+    assert control.largest_magnitude(control.inl_lsb(vctl)) == pytest.approx(0.430, abs=2e-3)
+    assert control.largest_magnitude(control.inl_best_fit_lsb(vctl)) < 0.3
+
+
+def test_thermal_noise_of_24_kohm():
+    # 4kTR at 27 C: 19.95 nV/rtHz, about 63 uV over 10 MHz
+    assert np.sqrt(noise.thermal_density(24e3, 27.0)) == pytest.approx(19.95e-9, rel=1e-3)
+    rms = noise.filtered_thermal_rms(24e3, 1e-18, 27.0, (0.0, 10e6))
+    assert rms == pytest.approx(63.1e-6, rel=2e-3)
+
+
+def test_rc_filter_takes_noise_above_its_corner_off():
+    wide = noise.filtered_thermal_rms(24e3, 150e-15, 27.0, (1e3, 1e9))
+    kt_over_c = np.sqrt(1.380649e-23 * 300.15 / 150e-15)
+    assert wide == pytest.approx(kt_over_c, rel=0.02)
+
+
+@pytest.mark.parametrize("slopes, expected", [([100.0, 0.0], 1e-3), ([0.0, 100.0], 1e-3)])
+def test_jitter_adds_own_noise_in_power(slopes, expected):
+    jitter = noise.jitter_deg(10.0, 1e-4, np.array(slopes), np.array([1e-5, 1e-5]))
+    assert jitter == pytest.approx(np.sqrt(1e-3 ** 2 + expected ** 2))
+
+
+def write(tmp_path, text):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_reader_takes_a_good_table(tmp_path):
+    path = write(tmp_path, "frequency point i(vp0)\n2.4e10 0 1e-3 -2e-3\n2.4e10 1 3e-3 4e-3\n")
+    table = read_table(path, 4, rows=2, header="frequency")
+    assert np.allclose(complex_columns(table, 2)[:, 0], [1e-3 - 2e-3j, 3e-3 + 4e-3j])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "0 0.3 0.13\n",
+    "0 0.3 0.13 0.26\n1 0.31 nan 0.26\n",
+    "0 0.3 0.13 0.26\n1 0.31 0.13 0.26x\n",
+    "0 0.3 0.13 0.26\n1 0.31 0.13 inf\n",
+    "0 0.3 0.13 0.26\n1 0.31 0.13 0.26\n2 0.32 0.13 0.26\n",
+])
+def test_reader_refuses_garbled_or_short_output(tmp_path, text):
+    with pytest.raises(SimulationError):
+        read_table(write(tmp_path, text), 4, rows=2)
+
+
+def test_reader_refuses_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(str(tmp_path / "absent.txt"), 4)
+
+
+def test_points_must_cover_every_frequency():
+    f = np.array([20e9, 25e9, 30e9])
+    good = np.array([[x, k, 0.0] for k in range(2) for x in f])
+    assert split_points(good, 2, f).shape == (2, 3, 3)
+    with pytest.raises(SimulationError):
+        split_points(good[:-1], 2, f)
+    with pytest.raises(SimulationError):
+        split_points(good, 3, f)
