@@ -10,7 +10,8 @@ PACKAGES := numpy scipy scikit-rf pytest matplotlib
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all deps netlist sheets layout extracted plot main test signoff crossings crossing-runs clean
+.PHONY: all deps netlist sheets layout extracted plot main test signoff crossings crossing-runs sweep sweep-runs \
+  spread clean
 
 all: netlist layout extracted
 
@@ -110,6 +111,59 @@ build/crossings/%.log: $(CROSSING_INPUTS)
 	{ echo "# crossing $(call crossing_of,$*)"; echo "# bench $(call bench_of,$*)"; echo "# command $(call sim_of,$*)"; \
 	  $(call sim_of,$*) 2>&1; echo "# exit $$?"; } > $@.tmp
 	mv $@.tmp $@
+
+# Model records, outside CI: each run goes through records/model_runs.toml, which adds the model's sweep and
+# spread benches to signoff/tamps.toml; temperature and supply move with --at on signoff's corners. A failed run
+# keeps its log and exit status, and the summary lists it as failed.
+MODEL_INPUTS := $(NETLISTS) $(wildcard model/*.py spice/*.spice signoff/*.toml) records/model_runs.toml
+SWEEP_RUNS := tt_m20c tt_27c tt_85c ss_m20c ss_27c ss_85c ff_m20c ff_27c ff_85c tt_27c_108v tt_27c_132v
+SWEEP_LOGS := $(patsubst %,build/records/sweep_%.log,$(SWEEP_RUNS))
+
+tt_m20c_where := --corner tt --at temp=-20
+tt_27c_where := --corner tt
+tt_85c_where := --corner tt --at temp=85
+ss_m20c_where := --corner slow_cold
+ss_27c_where := --corner slow_cold --at temp=27
+ss_85c_where := --corner slow_cold --at temp=85
+ff_m20c_where := --corner fast_hot --at temp=-20
+ff_27c_where := --corner fast_hot --at temp=27
+ff_85c_where := --corner fast_hot
+tt_27c_108v_where := --corner tt --at vdd=1.08
+tt_27c_132v_where := --corner tt --at vdd=1.32
+
+sweep_sim = signoff sim -j 1 records/model_runs.toml model_sweep $($(1)_where) --out build/records/sweep_$(1)
+now = $$(date -u +%Y-%m-%dT%H:%MZ)
+
+sweep: netlist layout extracted
+	@mkdir -p build/records
+	$(MAKE) -j 2 sweep-runs; \
+	$(PYTHON) -m model.records sweep --csv records/sweep.csv --md records/sweep.md \
+	  --command "make sweep" --date "$(now)" --status $$? $(SWEEP_LOGS)
+
+sweep-runs: $(SWEEP_LOGS)
+
+build/records/sweep_%.log: $(MODEL_INPUTS)
+	@mkdir -p build/records
+	{ echo "# run $*"; echo "# command $(call sweep_sim,$*)"; echo "# date $(now)"; echo "# out build/records/sweep_$*"; \
+	  $(call sweep_sim,$*) 2>&1; echo "# exit $$?"; } > $@.tmp
+	mv $@.tmp $@
+
+SPREAD_SAMPLES := 20
+spread_nominal := signoff sim -j 1 records/model_runs.toml model_spread --corner tt --out build/records/spread_nominal
+spread_samples := signoff sim -j 2 records/model_runs.toml model_spread --corner tt --samples $(SPREAD_SAMPLES) \
+  --out build/records/spread_samples
+
+spread: netlist layout extracted
+	@mkdir -p build/records
+	{ echo "# run nominal"; echo "# command $(spread_nominal)"; echo "# date $(now)"; \
+	  echo "# out build/records/spread_nominal"; $(spread_nominal) 2>&1; echo "# exit $$?"; } > build/records/spread_nominal.log; \
+	{ echo "# run samples"; echo "# command $(spread_samples)"; echo "# date $(now)"; \
+	  echo "# out build/records/spread_samples"; $(spread_samples) 2>&1; echo "# exit $$?"; } > build/records/spread_samples.log; \
+	status=$$(grep -h '^# exit' build/records/spread_nominal.log build/records/spread_samples.log | \
+	  awk '$$3 != 0 { bad = 1 } END { print bad + 0 }'); \
+	$(PYTHON) -m model.records spread --csv records/spread.csv --md records/spread.md --count $(SPREAD_SAMPLES) \
+	  --nominal build/records/spread_nominal.log --samples build/records/spread_samples.log \
+	  --command "make spread" --date "$(now)" --status $$status
 
 clean:
 	rm -rf build

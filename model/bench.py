@@ -211,7 +211,15 @@ def run_sweep(corner, structure):
     print_figure("phase_range_deg", cascade.phase_range(phase))
     print_figure("il_mean_db", cascade.insertion_loss_mean(s[:, k, 1, 0]))
     print_figure("s11_max_db", cascade.reflection_max_db(s[:, :, 0, 0]))
-    print_figure("inl_max_lsb", control.largest_magnitude(control.inl_lsb(levels[:, 0])))
+    for name, value in dac_figures(levels[:, 0]).items():
+        print_figure(name, value)
+
+
+def dac_figures(vctl):
+    return {"inl_max_lsb": control.largest_magnitude(control.inl_lsb(vctl)),
+            "inl_fit_max_lsb": control.largest_magnitude(control.inl_best_fit_lsb(vctl)),
+            "dnl_max_lsb": control.largest_magnitude(control.dnl_lsb(vctl)),
+            "lsb_mv": control.lsb(vctl) * 1e3}
 
 
 def run_figures(corner, structure, own_levels):
@@ -245,9 +253,7 @@ def run_figures(corner, structure, own_levels):
             cascade.relative_phase(own_s[:, k, 1, 0]), circuit_phase)
 
     # DAC
-    figures["inl_max_lsb"] = control.largest_magnitude(control.inl_lsb(vctl))
-    figures["inl_fit_max_lsb"] = control.largest_magnitude(control.inl_best_fit_lsb(vctl))
-    figures["lsb_mv"] = control.lsb(vctl) * 1e3
+    figures.update(dac_figures(vctl))
     figures["array_load_shift_uv"] = load_shift * 1e6
 
     # noise and jitter
@@ -277,6 +283,7 @@ def main(argv=None):
     parser.add_argument("--own-levels", action="store_true",
                         help="also measure each code's node admittances at its own levels and compare")
     parser.add_argument("--sweep", action="store_true", help="model over the band only, written to model_sweep.csv")
+    parser.add_argument("--dac", action="store_true", help="control chain only: DAC linearity from VCTL per code")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
@@ -285,6 +292,8 @@ def main(argv=None):
         if args.sweep:
             run_sweep(corner, structure)
             figures = None
+        elif args.dac:
+            figures = dac_figures(run_control(corner)[0][:, 0])
         else:
             figures = run_figures(corner, structure, args.own_levels)
     except SimulationError as error:
@@ -292,8 +301,9 @@ def main(argv=None):
         return 1
 
     if figures is not None:
-        print(f"# model of the extracted array at {corner.name} ({corner.process}, {corner.vdd:g} V, "
-              f"{corner.temp:g} C), node admittances from the bias-group sweeps")
+        if not args.dac:
+            print(f"# model of the extracted array at {corner.name} ({corner.process}, {corner.vdd:g} V, "
+                  f"{corner.temp:g} C), node admittances from the bias-group sweeps")
         for name, value in figures.items():
             if name == "vctl_noise_max_uv":
                 print(f"# jitter is an estimate from .noise (ngspice has no periodic noise analysis) over "

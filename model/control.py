@@ -23,5 +23,10 @@ def inl_best_fit_lsb(vctl):
     return (vctl - (offset + slope * codes)) / slope
 
 
+def dnl_lsb(vctl):
+    """Each code step against the end-point LSB, less one."""
+    return np.diff(np.asarray(vctl, dtype=float)) / lsb(vctl) - 1
+
+
 def largest_magnitude(values):
     return float(np.max(np.abs(values)))

@@ -68,7 +68,7 @@ def control_deck(header, netlist, root, vdd, out="ctrl"):
         body += [code_alters(code, vdd), "op",
                  f'echo "{code} $&v(vctl) $&v(vsl) $&v(vsm) $&v(vsh)" >> {out}_levels.txt', "destroy all"]
     return f"""* TAMPS model: control chain per code, detector tap and DC block
-{includes(header, netlist, root)}
+{includes(header, netlist, root, levels=("tamps_ctrl",))}
 {CHAIN}
 {PINS}
 
@@ -180,7 +180,7 @@ def noise_deck(header, netlist, root, vdd, codes, band, resistor, checks=(0, 31)
     return f"""* TAMPS model: control-node noise and rppd noise
 {includes(header, netlist, root)}
 .option noopiter
-{CHAIN}
+{CHAIN.replace("vdd vdd 0 {vdd}", "vdd vdd 0 dc {vdd} ac 1")}
 {LINE}
 {PINS}
 
@@ -198,11 +198,12 @@ shell rm -f {out}_vctl.txt {out}_rppd.txt {out}_levels.txt
 {code_alters(0, vdd)}
 op
 let resistance = 0.1 / abs(i(vrsense))
+set resistance = "$&resistance"
 destroy all
 noise v(rn_out) vrn lin 3 0.5e6 1.5e6
 setplot previous
 let density = onoise_spectrum[1]
-echo "$&resistance $&density" >> {out}_rppd.txt
+echo "$resistance $&density" >> {out}_rppd.txt
 destroy all
 {chr(10).join(body)}
 .endc

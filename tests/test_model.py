@@ -164,3 +164,13 @@ def test_points_must_cover_every_frequency():
         split_points(good[:-1], 2, f)
     with pytest.raises(SimulationError):
         split_points(good, 3, f)
+
+
+@pytest.mark.parametrize("code", [1, 15, 31])
+def test_dnl_finds_a_doubled_step(code):
+    steps = np.full(31, 0.018)
+    steps[code - 1] *= 2
+    vctl = 0.3 + np.concatenate([[0.0], np.cumsum(steps)])
+    dnl = control.dnl_lsb(vctl)
+    assert int(np.argmax(np.abs(dnl))) == code - 1
+    assert control.largest_magnitude(dnl) == pytest.approx(2 * 31 / 32 - 1)
