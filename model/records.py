@@ -107,9 +107,10 @@ def sweep(args):
     low, high = phases.get(args.low_supply), phases.get(args.high_supply)
     lines += ["", "## Phase against supply", ""]
     if low is not None and high is not None:
-        lines += ["S21 phase change at 24 GHz and fixed code between the tt runs at 27 C with 1.08 V and 1.32 V. "
-                  "The DAC is ratiometric to VDD, so VCTL and the levels move with the supply.", "",
-                  "| Code | Phase change (deg/V) |", "|---|---|"]
+        lines += ["Change of the S21 angle at 24 GHz and fixed code between the tt runs at 27 C with 1.08 V and 1.32 V, "
+                  "divided by 0.24 V (negative is more delay). The DAC is ratiometric to VDD, so VCTL and the "
+                  "levels move with the supply.", "",
+                  "| Code | S21 angle change (deg/V) |", "|---|---|"]
         for code in (0, 16, 31):
             change = (high[code] - low[code] + 180) % 360 - 180
             lines.append(f"| {code} | {change / 0.24:.1f} |")
