@@ -174,3 +174,31 @@ def test_dnl_finds_a_doubled_step(code):
     dnl = control.dnl_lsb(vctl)
     assert int(np.argmax(np.abs(dnl))) == code - 1
     assert control.largest_magnitude(dnl) == pytest.approx(2 * 31 / 32 - 1)
+
+
+def test_finger_groups_follow_their_source_drain_net(tmp_path):
+    from model import design
+    text = ["XRB0 VCTL N0 VSS rppd w=0.5e-6 l=47e-6 m=1 b=0", "XRSL0 VSL sl0 VSS rppd w=0.5e-6 l=9.5e-6 m=1 b=0"]
+    text += [f"XMA{i}[0] VSS N{i} VSS VSS sg13_lv_nmos w=2u l=0.19u ng=1 m=1 rfmode=1" for i in range(12)]
+    text += ["XML0[1] sl0 N0 sl0 VSS sg13_lv_nmos w=2u l=0.19u ng=1 m=1 rfmode=1",
+             "XML0[0] sl0 N0 sl0 VSS sg13_lv_nmos w=2u l=0.19u ng=1 m=1 rfmode=1"]
+    path = tmp_path / "var.spice"
+    path.write_text("\n".join(text) + "\n")
+    counts = design.finger_counts(str(path))
+    assert counts[0] == {"VSS": 1, "VSL": 2, "VSM": 0, "VSH": 0}
+    assert counts[11] == {"VSS": 1, "VSL": 0, "VSM": 0, "VSH": 0}
+    path.write_text("\n".join(text + ["XMM0[0] sm0 N0 sm0 VSS sg13_lv_nmos w=2u l=0.19u ng=1 m=1"]) + "\n")
+    with pytest.raises(SimulationError):
+        design.finger_counts(str(path))
+
+
+def test_inductors_out_of_line_order_are_refused(tmp_path):
+    from model import design
+    lines = [f"x{i} n{i - 1} n{i} tamps_ind l=100p" for i in range(1, 12)]
+    path = tmp_path / "line.spice"
+    path.write_text("\n".join(lines) + "\n")
+    assert design.line_inductances(str(path)) == pytest.approx([100e-12] * 11)
+    lines[4] = "x5 n5 n4 tamps_ind l=100p"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        design.line_inductances(str(path))

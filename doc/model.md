@@ -1,0 +1,94 @@
+# Array-planning model
+
+The model is a lossy ABCD cascade of the line, fed by block simulations at the corner it runs at. It gives the
+phase, loss and match of every code at any frequency of the band from a handful of short runs, so we can sweep
+codes, frequency, temperature, supply and mismatch far beyond what the whole-macro transistor runs allow. The
+`model` command bench (`python3 -m model.bench`) builds it at each signoff corner and compares its relative phase at
+24 GHz with its own transistor run of the whole macro (row model_agreement, at most 5 deg).
+
+## Block runs
+Every deck is written into the run folder and includes signoff's header and netlist, so the varactor array is the
+extracted one with rfmode=1 on each finger.
+
+| Deck | Circuit | Analysis | Gives |
+|---|---|---|---|
+| model_ctrl | tamps_ctrl with its wire loads, the detector on a probe, two DC blocks | one op a code, then AC 20 to 30 GHz | VCTL, VSL, VSM and VSH per code, detector tap admittance, DC block two-port |
+| model_array | tamps_var, every node Ni driven at the DC of VCTL by its own AC probe | op and AC (41 points, 20 to 30 GHz) a point | node admittances of the four bias-group sweeps |
+| model_macro | the whole macro (tamps) between 50 ohm ports | `sp` at 24 GHz, one a code | S21 of the transistors |
+| model_noise | tamps_ctrl with the line on VCTL, and one R_b alone | op at codes 0 and 31, `.noise` at codes 0, 8, 16, 24 and 31 | VCTL noise, the rppd check against 4kTR, VCTL with the array on |
+
+The array is swept four times over the code range with a 60 mV margin, in 40 mV steps. In the first sweep every
+level sits on VSS, and in the others all three levels sit on VSL, on VSM or on VSH as the control chain sets them.
+From these we take each node's admittance per finger, first for the fingers on VSS and then for the raised ones. At
+a code, node i is the sum over the four groups of its finger count (read from the schematic netlist) times the
+finger admittance at that code's VCTL, interpolated by a cubic spline. This is the physics the array is designed on,
+since each group's C(V) follows VCTL less its own level. Each code measured at its own levels (`--own-levels`)
+agrees better still, but the group model is already well inside the row, so CI leaves that run out.
+
+The control chain runs without the array because its fingers draw no DC current and make every op several times
+slower. The noise deck holds the line, and its ops at codes 0 and 31 must give the same VCTL and levels within
+0.2 mV or the bench fails (4 uV at tt).
+
+## Cascade
+The chain from RFIN to RFOUT is the input DC block (port to line), node N0, inductor 1, and so on to node N11, the
+output DC block turned end for end, and the detector tap as a shunt on RFOUT. Each inductor is a series L with the
+constant R = 2 pi f_ref L / Q of `spice/tamps_ind.spice`, with L, Q and f_ref read from the line and inductor
+netlists. Each node adds its 3 fF route capacitance. scikit-rf turns the ABCD matrices into S-parameters in 50 ohm.
+A pi cell here is shunt C, series L, shunt C, so that a lossless cell has cos(theta) = 1 - L C w^2 and a node
+between two cells carries both halves.
+
+## Figures
+The bench prints these as `name = number`. Relative phase is the lag of S21 behind code 0, unwrapped over codes.
+
+| Figure | Meaning |
+|---|---|
+| phase_err_max_deg | largest difference of relative phase at 24 GHz, model against transistors, codes 0 to 31 |
+| phase_range_deg, il_mean_db, s11_max_db | the model's phase range and mean insertion loss at 24 GHz, worst S11 over 20 to 30 GHz |
+| phase_range_circuit_deg, il_mean_circuit_db | the same from the transistor run |
+| inl_max_lsb, inl_fit_max_lsb, dnl_max_lsb, lsb_mv | DAC linearity of VCTL, end-point and best-fit |
+| vctl_noise_max_uv, rb_noise_max_uv, rb_corner_min_mhz, rppd_noise_ratio | noise inputs of the jitter estimate |
+| jitter_max_mdeg, jitter_vctl_max_mdeg | phase jitter per code, worst code, with and without the R_b noise |
+
+The `model_dac` bench (`--dac`) runs the control deck alone and prints the DAC figures, for the dac_dnl row and its
+planted fault (one string unit drawn at twice its length).
+
+Results of the three corners (signoff sim, extracted array):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| phase_err_max_deg | 0.225 | | |
+| phase_range_deg (model) | 219.1 | | |
+| phase_range_circuit_deg | 219.2 | | |
+| il_mean_db (model) | 7.34 | | |
+| s11_max_db (model) | -16.46 | | |
+| inl_max_lsb | 0.408 | | |
+| dnl_max_lsb | 0.103 | | |
+| vctl_noise_max_uv | 369 | | |
+| jitter_max_mdeg | 150 | | |
+
+## Phase jitter
+Jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. We integrate the noise of
+VCTL from 1 kHz to 10 MHz. Below 1 kHz the bias noise is a slow drift that looks like a static phase error, and
+10 MHz stays below the corner of R_b with its node (the lowest, 16 MHz at tt, is printed), so the bias network does
+not filter it there. The VCTL noise is taken at five codes and joined by straight lines. Each node also has its own
+R_b noise, 4kTR through the R_b C_node low-pass, which is uncorrelated between nodes. The jitter of a code is
+
+    sigma_phi^2 = (d phi / d VCTL * v_vctl)^2 + sum over i of (d phi / d V_i * v_Rb,i)^2
+
+with both slopes from the model by moving VCTL by 2 mV on all nodes or on one node. The deck checks first that a
+lone rppd of the R_b geometry gives sqrt(4kTR) in `.noise`, and the bench fails if it does not. KLU is left out of
+the noise deck because it breaks `.noise`.
+
+## Records
+`make sweep` runs the model alone (`model_sweep` bench of `records/model_runs.toml`) for 32 codes over 20 to 30 GHz
+in 0.25 GHz steps at tt, ss and ff, each at -20, 27 and 85 C at its corner's supply, and at tt and 27 C with 1.08,
+1.2 and 1.32 V. `make spread` runs the `model_spread` bench at tt, nominal and with 20 fixed-seed mismatch samples
+of the control chain and of the array. The results, with commands, dates and exit status, are in
+`records/sweep.md`, `records/sweep.csv`, `records/spread.md` and `records/spread.csv`. Both targets are outside CI
+and use at most two cores.
+
+## Run time
+At tt one model bench took about 8.5 CPU minutes: 13 s for the control deck, 107 s for the array, 300 s for the
+transistor run of the macro and 90 s for the noise deck. The macro's op falls back to gmin stepping at every code
+(about 9 s a code). With `.option klu noopiter` some codes converge in 3 s but codes 0 and 1 take 40 to 150 s, so
+the macro and control decks run without KLU. KLU is kept for the array deck, where it cuts a point from 6 s to 0.75 s.
