@@ -56,15 +56,17 @@ Results of the three corners (signoff sim, extracted array):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase_err_max_deg | 0.225 | | |
-| phase_range_deg (model) | 219.1 | | |
-| phase_range_circuit_deg | 219.2 | | |
-| il_mean_db (model) | 7.34 | | |
-| s11_max_db (model) | -16.46 | | |
-| inl_max_lsb | 0.408 | | |
-| dnl_max_lsb | 0.103 | | |
-| vctl_noise_max_uv | 369 | | |
-| jitter_max_mdeg | 150 | | |
+| phase_err_max_deg | 0.225 | 0.189 | 0.253 |
+| phase_range_deg (model) | 219.1 | 222.8 | 217.3 |
+| phase_range_circuit_deg | 219.2 | 222.8 | 217.4 |
+| il_mean_db (model) | 7.34 | 7.41 | 7.47 |
+| s11_max_db (model) | -16.46 | -16.24 | -16.63 |
+| inl_max_lsb | 0.408 | 0.402 | 0.413 |
+| dnl_max_lsb | 0.103 | 0.095 | 0.112 |
+| lsb_mv | 18.43 | 16.40 | 20.40 |
+| vctl_noise_max_uv | 369 | 344 | 392 |
+| rb_corner_min_mhz | 16.4 | 15.1 | 17.9 |
+| jitter_max_mdeg | 150 | 164 | 140 |
 
 ## Phase jitter
 Jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. We integrate the noise of
@@ -88,7 +90,15 @@ of the control chain and of the array. The results, with commands, dates and exi
 and use at most two cores.
 
 ## Run time
-At tt one model bench took about 8.5 CPU minutes: 13 s for the control deck, 107 s for the array, 300 s for the
-transistor run of the macro and 90 s for the noise deck. The macro's op falls back to gmin stepping at every code
-(about 9 s a code). With `.option klu noopiter` some codes converge in 3 s but codes 0 and 1 take 40 to 150 s, so
-the macro and control decks run without KLU. KLU is kept for the array deck, where it cuts a point from 6 s to 0.75 s.
+One model bench took 8.5 CPU minutes at tt, 11.4 at slow_cold and 9.0 at fast_hot, against an aim of about 5.
+
+| Deck | tt (s) | slow_cold (s) | fast_hot (s) |
+|---|---|---|---|
+| model_ctrl | 13 | 17 | 11 |
+| model_array | 107 | 85 | 104 |
+| model_macro | 300 | 432 | 313 |
+| model_noise | 90 | 142 | 100 |
+
+The macro's op falls back to gmin stepping at every code (9 to 13 s a code). With `.option klu noopiter` some codes
+converge in 3 s, but codes 0 and 1 then take 40 to 150 s, so the macro, control and noise decks run without KLU.
+KLU is kept for the array deck, where it cuts a point from 6 s to 0.75 s.
