@@ -87,9 +87,9 @@ def level_means(levels):
 
 # varactor array
 
-def run_array(corner, levels, counts, with_codes=True, name="array"):
-    """Group sweeps (and each code at its own levels); returns the group model and the per-code admittances."""
-    grid = sweep_grid(levels[:, 0])
+def run_array(corner, levels, counts, with_codes=True, with_sweeps=True, name="array"):
+    """Group sweeps and each code at its own levels; returns the group model and the per-code admittances."""
+    grid = sweep_grid(levels[:, 0]) if with_sweeps else np.array([])
     points = sweep_points(grid, level_means(levels))
     if with_codes:
         points += code_points(levels)
@@ -101,8 +101,10 @@ def run_array(corner, levels, counts, with_codes=True, name="array"):
     blocks = split_points(table, len(points), band_frequencies())
     admittance = -complex_columns(blocks.reshape(-1, blocks.shape[-1]), 2).reshape(len(points), decks.BAND_POINTS,
                                                                                      NODES)
-    sweeps = admittance[:4 * len(grid)].reshape(4, len(grid), decks.BAND_POINTS, NODES)
     own = admittance[4 * len(grid):] if with_codes else None
+    if not with_sweeps:
+        return None, own
+    sweeps = admittance[:4 * len(grid)].reshape(4, len(grid), decks.BAND_POINTS, NODES)
     return ArrayModel(grid, sweeps, counts), own
 
 

@@ -15,7 +15,7 @@ def main():
         corner = Corner()
         structure = Design()
         levels, f, tap, block = run_control(corner)
-        _, own = run_array(corner, levels, structure.counts, with_codes=True)
+        _, own = run_array(corner, levels, structure.counts, with_codes=True, with_sweeps=False)
         k = centre_index(f)
         s = model_s(structure, f, own, tap, block)
         phase = cascade.relative_phase(s[:, k, 1, 0])
