@@ -92,7 +92,8 @@ ff_res_wcs_where := crossings/tamps_crossings.toml, --corner fast_res_wcs
 
 crossings: netlist
 	$(MAKE) -j 2 crossing-runs
-	$(PYTHON) crossings/collect.py crossings/tamps_crossings.toml $(CROSSING_LOGS) > doc/crossings.md.tmp
+	CROSSINGS_COMMIT=$$(git rev-parse --short HEAD) \
+	  $(PYTHON) crossings/collect.py crossings/tamps_crossings.toml $(CROSSING_LOGS) > doc/crossings.md.tmp
 	mv doc/crossings.md.tmp doc/crossings.md
 
 crossing-runs: $(CROSSING_LOGS)
