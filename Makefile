@@ -10,11 +10,31 @@ PACKAGES := numpy scipy scikit-rf pytest matplotlib
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all deps netlist sheets layout extracted plot main test signoff crossings crossing-runs clean
+.PHONY: all deps netlist logic logic-test flow sheets layout extracted plot main test signoff crossings crossing-runs clean
 
 all: netlist layout extracted
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) logic
+
+# test sequencer: Yosys to the kit's cells, then the same netlist as SPICE for the benches
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+logic: build/netlist/tamps_seq.spice
+
+build/logic/tamps_seq.v: rtl/tamps_seq.sv rtl/synth.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -c rtl/synth.tcl
+
+build/netlist/tamps_seq.spice: build/logic/tamps_seq.v rtl/verilog_to_spice.py
+	@mkdir -p build/netlist
+	$(PYTHON) rtl/verilog_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# Icarus benches on the RTL and on the gates, and the stock OpenROAD flow
+logic-test: build/logic/tamps_seq.v
+	tests/logic/run.sh
+
+flow: rtl/tamps_seq.sv
+	flow/run.sh
 
 # xschem exits 0 on some failures, so the netlist is checked for its .subckt line
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
