@@ -5,6 +5,7 @@
 * A looser reltol and step halve the run time; two samples at tt agreed within 0.06 mV with the project-wide
 * reltol of 1e-4 and a 10 ns step.
 .option reltol=1e-3
+.option klu
 
 * supply
 vdd vdd 0 {vdd}
@@ -23,39 +24,47 @@ cw_vsl vsl 0 10f
 cload_atest atest 0 50p
 rload_atest atest 0 1meg
 
-* codes 0 to 31 in test mode, 0.6 us each from 1 us, through 100 ohm with 100 ps edges
-vc0 c0_s 0 pulse(0 {vdd} 1.6u 100p 100p 0.5999u 1.2u)
-vc1 c1_s 0 pulse(0 {vdd} 2.2u 100p 100p 1.1999u 2.4u)
-vc2 c2_s 0 pulse(0 {vdd} 3.4u 100p 100p 2.3999u 4.8u)
-vc3 c3_s 0 pulse(0 {vdd} 5.8u 100p 100p 4.7999u 9.6u)
-vc4 c4_s 0 pulse(0 {vdd} 10.6u 100p 100p 9.5999u 19.2u)
+* Normal mode at code 21 from the operating point. TEST rises at 0.99 us, 10 ns before a TCLK edge, which
+* leaves code 0 the shortest window the sequencer allows. TCLK runs at 0.6 us from 0.4 us, so its edges fall
+* on the 20 ns grid. Every pin is driven through 100 ohm with 1 ns edges.
+vc0 c0_s 0 {vdd}
+vc1 c1_s 0 0
+vc2 c2_s 0 {vdd}
+vc3 c3_s 0 0
+vc4 c4_s 0 {vdd}
 rc0 c0_s c0 100
 rc1 c1_s c1 100
 rc2 c2_s c2 100
 rc3 c3_s c3 100
 rc4 c4_s c4 100
-vtest test_s 0 {vdd}
+vtest test_s 0 pulse(0 {vdd} 0.99u 1n 1n 30u 60u)
 rtest test_s test 100
+vtclk tclk_s 0 pulse(0 {vdd} 0.4u 1n 1n 0.299u 0.6u)
+rtclk tclk_s tclk 100
 vpd pd 0 0
-vtclk tclk 0 0
 
 .control
 set num_threads=1
 save v(vctl) v(atest)
-tran 20n 20.2u
+tran 20n 20.8u
 linearize v(vctl) v(atest)
-* 20 ns before the end of each code's window, on the 20 ns grid
+* code 0 ends at the third edge after TEST rises (1.0 us + 2 x 0.6 us), code N one period later each;
+* each is read 20 ns before its end, on the 20 ns grid
 let worst = 0
 let code = 0
 while code < 32
-  let index = floor((1e-6 + (code + 1) * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
+  let index = floor((1e-6 + (code + 2) * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
   let e = abs(v(atest)[index] - v(vctl)[index])
   if e > worst
     let worst = e
   end
   let code = code + 1
 end
+let first = floor((1e-6 + 2 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
+let last = floor((1e-6 + 33 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
+let span_mv = (v(vctl)[last] - v(vctl)[first]) * 1000
 let worst_mv = worst * 1000
 echo "err_max_mv = $&worst_mv"
+echo "span_mv = $&span_mv"
 .endc
 .end
