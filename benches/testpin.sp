@@ -5,7 +5,7 @@
 * A looser reltol and step halve the run time; two samples at tt agreed within 0.06 mV with the project-wide
 * reltol of 1e-4 and a 10 ns step.
 .option reltol=1e-3
-.option klu
+* KLU is left out: it stopped this transient at a code step with 'timestep too small', at tt and slow_cold
 
 * supply
 vdd vdd 0 {vdd}
@@ -25,7 +25,7 @@ cload_atest atest 0 50p
 rload_atest atest 0 1meg
 
 * Normal mode at code 21 from the operating point. TEST rises at 0.99 us, 10 ns before a TCLK edge, which
-* leaves code 0 the shortest window the sequencer allows. TCLK runs at 0.6 us from 0.4 us, so its edges fall
+* leaves code 0 the shortest window that the sequencer allows (four periods). TCLK runs at 0.6 us from 0.4 us, so its edges fall
 * on the 20 ns grid. Every pin is driven through 100 ohm with 1 ns edges.
 vc0 c0_s 0 {vdd}
 vc1 c1_s 0 0
@@ -46,22 +46,22 @@ vpd pd 0 0
 .control
 set num_threads=1
 save v(vctl) v(atest)
-tran 20n 20.8u
+tran 20n 22u
 linearize v(vctl) v(atest)
-* code 0 ends at the third edge after TEST rises (1.0 us + 2 x 0.6 us), code N one period later each;
+* code 0 ends at the fifth edge after TEST rises (1.0 us + 4 x 0.6 us), code N one period later each;
 * each is read 20 ns before its end, on the 20 ns grid
 let worst = 0
 let code = 0
 while code < 32
-  let index = floor((1e-6 + (code + 2) * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
+  let index = floor((1e-6 + (code + 4) * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
   let e = abs(v(atest)[index] - v(vctl)[index])
   if e > worst
     let worst = e
   end
   let code = code + 1
 end
-let first = floor((1e-6 + 2 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
-let last = floor((1e-6 + 33 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
+let first = floor((1e-6 + 4 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
+let last = floor((1e-6 + 35 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
 let span_mv = (v(vctl)[last] - v(vctl)[first]) * 1000
 let worst_mv = worst * 1000
 echo "err_max_mv = $&worst_mv"

@@ -1,8 +1,8 @@
 // TAMPS code mux and test sequencer.
 // In normal mode (TEST low) CODE drives the DAC tree straight through. TEST high with PD low enables the
-// follower at once and puts the test count on the tree, starting at code 0; the count is held in reset until
-// the second rising TCLK edge, so it first moves on the third. Each further edge steps one code up to 31, the
-// next one switches the follower from VCTL to VDET, and later edges hold there.
+// follower at once and puts the test count on the tree, starting at code 0. The count's reset is released on the
+// fourth rising TCLK edge, so it first moves on the fifth. Each further edge steps one code up to 31, the next
+// one switches the follower from VCTL to VDET, and later edges hold there.
 module tamps_seq (
   input  logic [4:0] CODE,
   input  logic       TEST,
@@ -18,7 +18,11 @@ module tamps_seq (
   output logic       PDI
 );
 
-  logic [1:0] release_sync;
+  // ATEST overshoots code 0 after test entry and takes about 1.4 us to settle at slow_cold, so code 0 is
+  // held for four TCLK periods rather than the two that a synchroniser alone would give.
+  localparam int HOLD_EDGES = 4;
+
+  logic [HOLD_EDGES-1:0] release_sync;
   logic [4:0] count;
   logic       detector;
 
@@ -28,14 +32,14 @@ module tamps_seq (
   assign TEN  = TEST & PDB;
   assign TENB = ~TEN;
 
-  // reset released on the second TCLK edge
+  // reset released on the fourth TCLK edge
   always_ff @(posedge TCLK or negedge TEN)
-    if (!TEN) release_sync <= 2'b00;
-    else      release_sync <= {release_sync[0], 1'b1};
+    if (!TEN) release_sync <= '0;
+    else      release_sync <= {release_sync[HOLD_EDGES-2:0], 1'b1};
 
   // test count, then the detector
-  always_ff @(posedge TCLK or negedge release_sync[1])
-    if (!release_sync[1]) begin
+  always_ff @(posedge TCLK or negedge release_sync[HOLD_EDGES-1])
+    if (!release_sync[HOLD_EDGES-1]) begin
       count    <= 5'd0;
       detector <= 1'b0;
     end else if (count != 5'd31) begin

@@ -20,12 +20,14 @@ module tb_reset;
     for (int i = 0; i < 18; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknowns++;
-        $display("UNKNOWN %s at %0t ns: output bit %0d of {D, DB, TEN, TENB, SEL, SELB, PDB, PDI} is %b",
+        $display("UNKNOWN %s at %0t: output bit %0d of {D, DB, TEN, TENB, SEL, SELB, PDB, PDI} is %b",
                  where, $time, i, outputs[i]);
       end
   endtask
 
   initial begin
+    $timeformat(-9, 0, " ns", 0);
+
     // reset from the unknown start, TCLK still unknown
     #100 code = 5'd19;
     test = 1'b0;

@@ -3,6 +3,7 @@
 module tb_seq;
 
   localparam real PERIOD = 600.0;
+  localparam int HOLD_EDGES = 4;
 
   logic [4:0] code = 5'd0;
   logic test = 1'b0, tclk = 1'b0, pd = 1'b0;
@@ -23,7 +24,7 @@ module tb_seq;
     checks++;
     if (got !== want) begin
       failures++;
-      $display("FAIL %s at %0t ns: got D=%b DB=%b TEN=%b TENB=%b SEL=%b SELB=%b PDB=%b PDI=%b", where, $time,
+      $display("FAIL %s at %0t: got D=%b DB=%b TEN=%b TENB=%b SEL=%b SELB=%b PDB=%b PDI=%b", where, $time,
                d, db, ten, tenb, sel, selb, pdb, pdi);
       $display("     expected D=%b TEN=%b SEL=%b", level, enable, select);
     end
@@ -41,9 +42,9 @@ module tb_seq;
     #1 expect_state(5'd0, 1'b1, 1'b1, "test entry");
   endtask
 
-  // two held edges, codes 1 to 31, then the detector
+  // held edges, codes 1 to 31, then the detector
   task automatic whole_sequence;
-    for (int edge_count = 1; edge_count <= 2; edge_count++) begin
+    for (int edge_count = 1; edge_count <= HOLD_EDGES; edge_count++) begin
       clock();
       expect_state(5'd0, 1'b1, 1'b1, $sformatf("held edge %0d", edge_count));
     end
@@ -58,6 +59,8 @@ module tb_seq;
   endtask
 
   initial begin
+    $timeformat(-9, 0, " ns", 0);
+
     // normal mode, every code, with TCLK running
     for (int level = 0; level < 32; level++) begin
       code = 5'(level);
@@ -86,7 +89,7 @@ module tb_seq;
 
     // TEST dropped at code 10, then a fresh sequence
     enter_test(5'd7);
-    repeat (12) clock();
+    repeat (HOLD_EDGES + 10) clock();
     expect_state(5'd10, 1'b1, 1'b1, "before TEST drop");
     #(PERIOD / 8) test = 1'b0;
     #1 expect_state(5'd7, 1'b0, 1'b0, "TEST dropped");
@@ -98,7 +101,7 @@ module tb_seq;
     // PD asserted at code 5 in test mode
     test = 1'b0;
     #10 enter_test(5'd30);
-    repeat (7) clock();
+    repeat (HOLD_EDGES + 5) clock();
     expect_state(5'd5, 1'b1, 1'b1, "before PD");
     #(PERIOD / 8) pd = 1'b1;
     #1 expect_state(5'd30, 1'b0, 1'b0, "PD in test mode");
@@ -108,17 +111,19 @@ module tb_seq;
     #1 expect_state(5'd0, 1'b1, 1'b1, "PD released in test mode");
     whole_sequence();
 
-    // test entry just before a TCLK edge still holds code 0 for two edges
+    // test entry just before a TCLK edge still holds code 0 for every held edge
     test = 1'b0;
     #(PERIOD / 2 - 5) test = 1'b1;
     #1 expect_state(5'd0, 1'b1, 1'b1, "late test entry");
     #4 tclk = 1'b1;
     #(PERIOD / 2) tclk = 1'b0;
     expect_state(5'd0, 1'b1, 1'b1, "late entry, first edge");
+    for (int edge_count = 2; edge_count <= HOLD_EDGES; edge_count++) begin
+      clock();
+      expect_state(5'd0, 1'b1, 1'b1, $sformatf("late entry, edge %0d", edge_count));
+    end
     clock();
-    expect_state(5'd0, 1'b1, 1'b1, "late entry, second edge");
-    clock();
-    expect_state(5'd1, 1'b1, 1'b1, "late entry, third edge");
+    expect_state(5'd1, 1'b1, 1'b1, "late entry, first step");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
