@@ -5,7 +5,8 @@
 * A looser reltol and step halve the run time; two samples at tt agreed within 0.06 mV with the project-wide
 * reltol of 1e-4 and a 10 ns step.
 .option reltol=1e-3
-* KLU is left out: it stopped this transient at a code step with 'timestep too small', at tt and slow_cold
+.option itl4=100
+.option klu method=trap
 
 * supply
 vdd vdd 0 {vdd}

@@ -23,6 +23,7 @@ module tamps_seq (
   localparam int HOLD_EDGES = 4;
 
   logic [HOLD_EDGES-1:0] release_sync;
+  logic       clock;
   logic [4:0] count;
   logic       detector;
 
@@ -32,13 +33,17 @@ module tamps_seq (
   assign TEN  = TEST & PDB;
   assign TENB = ~TEN;
 
+  // The flops are clocked through one kit buffer. Straight from the pad's 1 ns edge they switched at
+  // different points of the edge in the transistor-level transient, and the count skipped codes.
+  sg13g2_buf_8 clock_buffer (.A(TCLK), .X(clock));
+
   // reset released on the fourth TCLK edge
-  always_ff @(posedge TCLK or negedge TEN)
+  always_ff @(posedge clock or negedge TEN)
     if (!TEN) release_sync <= '0;
     else      release_sync <= {release_sync[HOLD_EDGES-2:0], 1'b1};
 
   // test count, then the detector
-  always_ff @(posedge TCLK or negedge release_sync[HOLD_EDGES-1])
+  always_ff @(posedge clock or negedge release_sync[HOLD_EDGES-1])
     if (!release_sync[HOLD_EDGES-1]) begin
       count    <= 5'd0;
       detector <= 1'b0;

@@ -32,7 +32,7 @@ failures=0
 unknowns=0
 for view in rtl gates; do
   if [[ $view == rtl ]]; then
-    design=(rtl/tamps_seq.sv)
+    design=(rtl/tamps_seq.sv "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v")
   else
     design=("$gates" "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v")
   fi

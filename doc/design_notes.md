@@ -242,3 +242,45 @@ with a 20 ns step (two samples at tt agreed within 0.06 mV with the project-wide
 gives each event 1 us instead of 1.5 us, the detector steps every 40 ns instead of 80 ns, and the C(V) sweeps use
 20 mV steps (varactor) and 16 points over the code range (varactor_range). The varactor bench left the macro's
 configuration, where no row reads it, and stays in the array's own.
+
+## ATEST overshoots code 0 after test entry
+The sequencer was first planned to hold code 0 for two TCLK periods, from the estimate that ATEST reaches code 0
+within 20 mV about 0.7 us after TEST rises at slow_cold. With a real test entry (testpin deck at slow_cold, no
+mismatch, TCLK stopped after entry) ATEST slews up from 0 V at about 0.55 V/us and crosses code 0 after 0.7 us,
+but the follower's feedback divider lags ATEST during the slew, so ATEST overshoots by about 120 mV and comes
+back within 20 mV only 1.4 us after entry, and within 5 mV after 1.6 us. Entry from code 21 and from code 0 gave
+the same waveform. With two held periods, code 0 read 63 mV high at the end of its window. The sequencer now
+holds code 0 for four periods (the count's reset is released on the fourth TCLK edge), which gives at least
+2.4 us at the tester's 0.6 us period and costs 1.2 us of test time.
+
+## Timestep failures in the test-pin transient
+With the sequencer's cells switching at every TCLK edge, the test-pin transient stopped with "timestep too small"
+at single edges, each time on a node of the extracted varactor array (for example xvar.sl11 at the TEST edge at
+slow_cold, xvar.sh1 at 8.8 us at tt). Where it stopped changed from run to run with KLU, without KLU, with
+reltol 1e-4 and with itl4=100 alone. KLU with itl4=100 and trapezoidal integration ran through in scratch runs
+to 5.6 us at slow_cold, as did KLU with a looser abstol and vntol, and the deck now uses the first set. Without
+KLU the run was far too slow for CI (5.6 us had not finished after 11 minutes).
+
+## The count skipped codes in the transistor-level transient
+In the first test-pin run at tt that finished, the count stayed at code 5 over one TCLK edge, later moved from 16
+to 19 in one edge, and reached code 31 one window early, so the detector was already selected when code 31 was
+read (619 mV error). The Icarus benches passed on the same gates, because their flops have no delay. The
+synthesised netlist had TCLK from the pad, with its 1 ns edge, on every flop, so the flops switched at different
+points of the edge and a fast neighbour's new output reached a slower flop's input inside its hold window. TCLK now
+reaches the flops through one sg13g2_buf_8 instantiated in the RTL, so every flop sees one sharp edge. The routed
+block from the stock flow has its own clock tree and hold repair, and STA does not see this case because it times
+the flow's netlist, not the one that make logic writes.
+
+## Port order of the synthesised sequencer
+read_slang put D ahead of CODE in the module header that Yosys writes, and `splitnets -ports` renamed each bus bit
+into a port of its own (`\D[0]`), so the gate-level netlist no longer fitted the testbench or the SPICE instance.
+Without the Liberty read as a library, `check` also took every cell output for undriven. The synthesis script now
+reads the RTL with `read_verilog -sv`, reads the Liberty with `read_liberty -lib`, and leaves the buses whole. The
+SPICE converter takes the port order from the netlist's header, lowest bit first.
+
+## The stock power grid on a small core
+At 30% utilisation the sequencer's core was 50.4 um wide, and the platform's power grid stopped with PDN-0185,
+because its TopMetal1 straps need about 54 um. At 20% the core is 61 um wide and the grid is built. The routed
+block has no router, antenna or electrical violation. The kit's DRC deck on its GDS reports only the global
+density and fill-coverage rules (15 items), which belong to the finished chip after its fill, so the flow script
+prints them apart from the violation count.
