@@ -275,7 +275,9 @@ With the sequencer's cells switching at every TCLK edge, the test-pin transient 
 at single edges, each time on a node of the extracted varactor array (for example xvar.sl11 at the TEST edge at
 slow_cold, xvar.sh1 at 8.8 us at tt). Where it stopped changed from run to run with KLU, without KLU, with
 reltol 1e-4 and with itl4=100 alone. KLU with itl4=100 and trapezoidal integration ran through in scratch runs
-to 5.6 us at slow_cold, as did KLU with a looser abstol and vntol, and the deck now uses the first set. Without
+to 5.6 us at slow_cold before the clock buffer went in, but with it the deck stopped at 9.40 us at tt and at 4.60 us
+at slow_cold. Eight further option sets at slow_cold (first-order gear, looser abstol and vntol, gmin of 1e-10,
+trtol of 3, with and without KLU) each stopped at an edge between 1 us and 9.4 us, so the bench is still open. Without
 KLU the run was far too slow for CI (5.6 us had not finished after 11 minutes).
 
 ## The count skipped codes in the transistor-level transient
