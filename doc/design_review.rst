@@ -129,9 +129,12 @@ before the fix.
      - ATEST leaves high impedance on test entry and needs about 0.7 us to reach code 0 at slow_cold, which the
        testpin bench never sees because TEST is high from the operating point.
      - serious
-     - Open. The test sequencer is not built yet; it must hold code 0 long enough after test entry, and the testpin
-       bench must enter test mode with a real TEST edge.
-     - Listed in ``signoff/pending`` with the sequencer.
+     - Partly fixed. The sequencer holds code 0 until the fifth rising TCLK edge after TEST rises (at least 2.4 us
+       at the tester's 0.6 us period), because a real test entry at slow_cold showed ATEST overshooting code 0 by
+       about 120 mV and settling within 20 mV only after 1.4 us, so the 0.7 us estimate was short. The testpin bench
+       now enters test mode with a real TEST edge and clocks TCLK through the sequencer's gates, but it does not yet
+       run to its end (ngspice stops with a timestep too small at a clock edge).
+     - ``logic.failures`` (the hold and every step); ``testpin.err_max_mv``, open and listed in ``signoff/pending``.
    * - 15
      - Magic does not pass rfmode, so an extracted array would run the quasi-static model and hide the channel loss.
      - serious
