@@ -7,9 +7,9 @@ For production test, a mux and a rail-to-rail-input follower bring the control v
 reads at DC, and a square-law detector reports the output power.
 
 ```
- CODE[4:0] ─┐ kit cells ┌──────────┐ VDAC ┌──────────┐ VCTL ─┬─ R_b x12 ─┐  line nodes N0..N11
- TEST ──────┤ (enables, ┤ tamps_dac├──────┤ tamps_buf├───────┤           │
- PD ────────┘  levels)  │ rppd str.│      │ Miller + │       └─► tamps_atest ─► ATEST (test mode)
+ CODE[4:0] ─┐ tamps_seq ┌──────────┐ VDAC ┌──────────┐ VCTL ─┬─ R_b x12 ─┐  line nodes N0..N11
+ TEST, TCLK ┤ (code mux,┤ tamps_dac├──────┤ tamps_buf├───────┤           │
+ PD ────────┘ sequencer)│ rppd str.│      │ Miller + │       └─► tamps_atest ─► ATEST (test mode)
                         └──────────┘      │ replica  │                ▲
         tamps_bias: IB_BUF, IB_DET, IB_ATEST, VSH, VSM, VSL           │
  RFIN ─┤C_dc├─ N0 ─L1─ N1 ─L2─ … ─L11─ N11 ─┤C_dc├─┬─ RFOUT           │
@@ -90,6 +90,23 @@ In test mode the follower reads VCTL (or VDET) through a matched 1/4 rppd divide
 feedback divider is a replica of the input one. This avoids the dead zone that complementary pairs have at 1.08 V.
 In normal mode its inverting input is parked at VDD, so no node of the off follower floats.
 
+The test sequencer (`rtl/tamps_seq.sv`) is synthesised by Yosys to the kit's sg13g2 cells, and its gate-level
+netlist runs as the cells' transistors inside `tamps_ctrl`. In normal mode CODE passes straight to the DAC tree.
+When TEST rises with PD low, the follower is enabled at once and the tree gets the test count at code 0. The count's
+reset is released through flops clocked by TCLK, so code 0 is held until the fifth rising TCLK edge. After that each
+rising edge steps one code up to 31, and the next one switches the follower from VCTL to VDET. A tester should clock
+TCLK with a period of at least 0.6 us and read ATEST just before each rising edge: code 0 before the fifth edge,
+code n before edge n + 5, and VDET after edge 37. The hold gives ATEST at least 2.4 us to settle from high
+impedance, because at slow_cold it overshoots code 0 by about 120 mV and is within 20 mV only after 1.4 us. TEST
+low or PD high returns the sequencer to reset.
+
+The array-planning model (`model/`, described in `doc/model.md`) simulates the varactor banks' C(V) and loss for each
+bias group and the control chain's VCTL at every code, cascades lossy ABCD matrices of the line, and compares its
+phase per code with its own transistor run of the whole macro. It also turns the control node's .noise into a phase
+jitter estimate. The full code-by-frequency-by-corner sweep and the mismatch spread are `make sweep` and `make
+spread`, whose results are recorded in `records/`. The datasheet, `doc/datasheet.md`, is written by `make datasheet`
+from a recorded sign-off run and those records.
+
 The leaves are drawn by hand in xschem. The buffer and the bias block:
 
 ![tamps_buf](doc/tamps_buf.png)
@@ -103,8 +120,8 @@ The leaves are drawn by hand in xschem. The buffer and the bias block:
 | VDD, VSS | supply | 1.08 to 1.32 V; VSS is RF ground and substrate |
 | CODE[4:0] | CMOS in | phase code; 0 is the least delay |
 | PD | CMOS in | 1 = power-down: currents off, VCTL clamped to VSS, VSH, VSM and VSL stay up |
-| TEST | CMOS in | 1 = test mode: the follower drives ATEST with VCTL |
-| TCLK | CMOS in | test sequencer clock (the sequencer is not built yet) |
+| TEST | CMOS in | 1 = test mode: the follower drives ATEST with VCTL, the sequencer steps the codes |
+| TCLK | CMOS in | test sequencer clock, period at least 0.6 us; each rising edge steps the test count |
 | ATEST | analog out | follower output, high impedance when TEST = 0; tester load 50 pF and 1 Mohm |
 | VDET | analog out | detector output, rises with RFOUT power; load 1 pF |
 
@@ -115,7 +132,8 @@ extraction:
 
     make main
 
-The project's tests (the taper model, the S-parameter measurement and the crossings table), with the same set-up:
+The project's tests (the taper model, the array-planning model, the S-parameter measurement, the datasheet generator
+and the crossings table), with the same set-up:
 
     make test
 
@@ -124,7 +142,14 @@ The corner crossings, outside CI: each block's shortest bench at ss and 85 C, ff
 
     make crossings
 
-`make layout` draws the array with Magic, `make extracted` extracts it and restores rfmode, `make plot` renders it,
+The model's records, outside CI (`make sweep` takes about 20 minutes on two cores), and the datasheet from a
+sign-off run (LABEL names that run in the datasheet):
+
+    make sweep spread
+    make datasheet LABEL='CI run of commit abc1234'
+
+`make logic` synthesises the sequencer, `make logic-test` runs its Icarus benches and `make flow` takes it through
+the kit's stock OpenROAD flow. `make layout` draws the array with Magic, `make extracted` extracts it and restores rfmode, `make plot` renders it,
 and `make sheets` renders the two sheets above. `.ci/run` installs what it needs, builds, runs the tests, and then
 runs the sign-off of every configuration.
 
@@ -143,8 +168,11 @@ is on `signoff/pending`, which lists every row not met and every part not built 
 | `layout/` | the Magic script of the varactor array and its build steps (EXTBlock, rfmode, plot) |
 | `spice/` | hand-written levels: the inductor, tamps_line, tamps_ctrl and tamps |
 | `benches/` | ngspice testbenches and the S-parameter post-processor |
-| `model/` | the taper analysis and lossy ABCD cascade |
+| `rtl/` | the test sequencer in SystemVerilog, its synthesis script and the SPICE converter of its netlist |
+| `flow/` | the stock OpenROAD flow's configuration for the sequencer and its report script |
+| `model/` | the taper analysis, and the array-planning model with its block decks, cascade and noise estimate |
+| `records/` | the model's sweep and mismatch records, with the commands that made them |
 | `crossings/` | the configuration of the passive crossings and the table collector |
 | `signoff/` | the sign-off configurations, the locked limits and corners, and the pending list |
-| `tests/` | the project's tests, and the planted faults in `tests/faults/` |
+| `tests/` | the project's tests, the sequencer's Icarus benches in `tests/logic/`, and the planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review table, the crossings table and the plots |
