@@ -96,7 +96,7 @@ When TEST rises with PD low, the follower is enabled at once and the tree gets t
 reset is released through flops clocked by TCLK, so code 0 is held until the fifth rising TCLK edge. After that each
 rising edge steps one code up to 31, and the next one switches the follower from VCTL to VDET. A tester should clock
 TCLK with a period of at least 0.6 us and read ATEST just before each rising edge: code 0 before the fifth edge,
-code n before edge n + 5, and VDET after edge 37. The hold gives ATEST at least 2.4 us to settle from high
+code n before edge n + 5, and VDET after edge 36. The hold gives ATEST at least 2.4 us to settle from high
 impedance, because at slow_cold it overshoots code 0 by about 120 mV and is within 20 mV only after 1.4 us. TEST
 low or PD high returns the sequencer to reset.
 
