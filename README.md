@@ -51,8 +51,25 @@ schematics, with the kit's models, junction areas from the kit's MOS subcircuit 
 | Detector steps not rising over 12 dB (stretch) | 0 | 0 | 0 | every corner | schematic | detector |
 
 The p1db bench drives the line alone, with VCTL from a source through 1 kohm set by a replica, and prints 12 dBm
-when it finds no 1 dB compression up to that level. The test sequencer, the model and the datasheet are not built
-yet, and their rows stand in `signoff/pending` together with the crossings that are still open.
+when it finds no 1 dB compression up to that level.
+
+The table above is from the design before the sequencer went in. The whole CI of the present version was started
+but did not finish within the session, so the figures below come from single `signoff sim` runs, as marked, and
+`signoff/pending` says what is still open. In the partial CI run of commit 8de3947 the system bench with the
+sequencer's gates read 219.5 deg at tt, and settle, startup, power and buffer_loop read the figures of the table
+within 0.01 mV, 0.01 uA, 0.01 mW and 0.01 deg.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| Model against transistors, relative phase at 24 GHz, every code | <= 5 deg | 0.225 | 0.189 | 0.253 | model and extracted array | `signoff sim ... model`, commit 3e8e880 |
+| DAC DNL (project row) | <= 0.5 LSB | 0.103 | 0.095 | 0.112 | schematic | the same model runs |
+| Phase jitter estimate from .noise, 1 kHz to 10 MHz | (estimate) | 150 mdeg | 164 mdeg | 140 mdeg | model | the same model runs |
+| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL and gates in Icarus | `signoff sim ... logic`, branch of commit 342f154 |
+| Routed sequencer: violations, slack slow and fast (5% derate) | 0, >= 0 ns | 0, 0.603 ns, 0.134 ns | | | stock OpenROAD flow | `signoff sim ... flow`, the same |
+| ATEST - VCTL through the sequencer | <= 20 mV | open | open | open | extracted array | the test-pin transient stops at a TCLK edge (see `signoff/pending`) |
+
+The routed sequencer is 91 cells on a die of 10378 um2 (core 4256.6 um2, 20% utilisation, because the stock power
+grid needs a core about 55 um wide).
 
 The drawn array is 460.6 um by 170.2 um (78376 um2, `tamps_var.area_um2` of the same run), with the twelve
 banks in line order along the top edge, where the inductors connect, and the bias buses along the bottom:
