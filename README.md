@@ -64,8 +64,8 @@ within 0.01 mV, 0.01 uA, 0.01 mW and 0.01 deg.
 | Model against transistors, relative phase at 24 GHz, every code | <= 5 deg | 0.225 | 0.189 | 0.253 | model and extracted array | `signoff sim ... model`, model branch, commits 3e8e880 to e8c7039 |
 | DAC DNL (project row) | <= 0.5 LSB | 0.103 | 0.095 | 0.112 | schematic | the same model runs |
 | Phase jitter estimate from .noise, 1 kHz to 10 MHz | (estimate) | 150 mdeg | 164 mdeg | 140 mdeg | model | the same model runs |
-| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL and gates in Icarus | `signoff sim ... logic`, sequencer branch, commit 342f154 |
-| Routed sequencer: violations, slack slow and fast (5% derate) | 0, >= 0 ns | 0, 0.603 ns, 0.134 ns | | | stock OpenROAD flow | `signoff sim ... flow`, the same |
+| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL and gates in Icarus | partial CI run of commit 8de3947 (also `signoff sim`, commit 342f154) |
+| Routed sequencer: violations, slack slow and fast (5% derate) | 0, >= 0 ns | 0, 0.603 ns, 0.134 ns | | | stock OpenROAD flow | partial CI run of commit 8de3947 (also `signoff sim`, commit 342f154) |
 | ATEST - VCTL through the sequencer | <= 20 mV | open | open | open | extracted array | the test-pin transient stops at a TCLK edge (see `signoff/pending`) |
 
 The routed sequencer is 91 cells on a die of 10378 um2 (core 4256.6 um2, 20% utilisation, because the stock power
