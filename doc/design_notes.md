@@ -303,3 +303,15 @@ because its TopMetal1 straps need about 54 um. At 20% the core is 61 um wide and
 block has no router, antenna or electrical violation. The kit's DRC deck on its GDS reports only the global
 density and fill-coverage rules (15 items), which belong to the finished chip after its fill, so the flow script
 prints them apart from the violation count.
+
+## The model's control ops on KLU
+With `.option klu noopiter` the operating point of the control chain with the array at codes 0 and 1 took 40 to
+150 s, against about 8 s on the default solver. The model's control, noise and macro decks now run without KLU,
+and only its array deck keeps it (0.75 s a point instead of 6 s). The control deck also leaves the fingers off
+VCTL, since they draw no DC, and the noise deck, which holds the whole line, fails the bench unless its VCTL at
+codes 0 and 31 agrees within 0.2 mV (it agreed within 4, 1 and 10 uV at tt, slow_cold and fast_hot).
+
+## .noise without an AC source
+`.noise v(vctl) vdd` stopped with "ac input not found", because vdd carried no AC value. The noise deck's supply
+now has `ac 1`, which changes neither the op nor the output noise. A resistance read into an ngspice vector was
+also lost at `destroy all` before it was printed, so it is now kept in a string variable.
