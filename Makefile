@@ -15,7 +15,12 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 all: netlist layout extracted
 
-netlist: $(NETLISTS) logic
+netlist: $(NETLISTS) logic build/benches/testpin_clock.spice
+
+# the tester's TCLK for the test-pin bench, every edge written out
+build/benches/testpin_clock.spice: benches/tester_clock.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) benches/tester_clock.py $@
 
 # test sequencer: Yosys to the kit's cells, then the same netlist as SPICE for the benches
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -1,19 +1,58 @@
 * TAMPS test pin against the control node over all 32 codes
-* Only the acting blocks run here: the control chain with the varactor array as its load, and the detector.
+* Only the acting blocks run here: the control chain with a load that stands in for the varactor array, and the
+* detector. A tester enters test mode from normal mode and clocks TCLK through the sequencer.
 .include $ROOT/spice/tamps_ctrl.spice
 .option num_threads=1
-* A looser reltol and step halve the run time; two samples at tt agreed within 0.06 mV with the project-wide
-* reltol of 1e-4 and a 10 ns step.
-.option reltol=1e-3
-.option itl4=100
-.option klu method=trap
+* The project-wide reltol of 1e-4 with gear, on KLU
+.option klu
+
+* Stand-in for the varactor array (tamps_var), since with its 700 NQS fingers one run took about 6 CPU minutes and
+* the row asks for 30: each line node's bias resistor as drawn, with the node's fingers at their extracted mid-range
+* capacitance (2.99 fF plus 0.45 fF of strap, varactor bench at tt) as one capacitor, and each bias line's twelve
+* bypass cmims with their twelve 9.5 um feeds as one cmim of the same area behind one rppd twelve times as wide.
+* This bench judges ATEST against VCTL 0.58 us after each step; without mismatch it read the same error with the
+* extracted array within 0.003 mV at tt and slow_cold (see the design notes), and the settle bench runs the array.
+.subckt var_load vctl vsh vsm vsl vss
+xrb0 vctl n0 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb1 vctl n1 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb2 vctl n2 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb3 vctl n3 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb4 vctl n4 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb5 vctl n5 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb6 vctl n6 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb7 vctl n7 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb8 vctl n8 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb9 vctl n9 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb10 vctl n10 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+xrb11 vctl n11 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
+* 20, 44, 54, 65, 80, 87, 87, 80, 65, 54, 44 and 20 fingers at 3.44 fF
+cn0 n0 vss 68.8f
+cn1 n1 vss 151.4f
+cn2 n2 vss 185.8f
+cn3 n3 vss 223.6f
+cn4 n4 vss 275.2f
+cn5 n5 vss 299.3f
+cn6 n6 vss 299.3f
+cn7 n7 vss 275.2f
+cn8 n8 vss 223.6f
+cn9 n9 vss 185.8f
+cn10 n10 vss 151.4f
+cn11 n11 vss 68.8f
+* bypass cmims of 5504, 5546 and 5592 um2 in all on VSL, VSM and VSH
+xrsl vsl sl vss rppd w=6e-6 l=9.5e-6 m=1 b=0
+xrsm vsm sm vss rppd w=6e-6 l=9.5e-6 m=1 b=0
+xrsh vsh sh vss rppd w=6e-6 l=9.5e-6 m=1 b=0
+xcbl sl vss cap_cmim w=74.2e-6 l=74.2e-6 m=1
+xcbm sm vss cap_cmim w=74.5e-6 l=74.5e-6 m=1
+xcbh sh vss cap_cmim w=74.8e-6 l=74.8e-6 m=1
+.ends var_load
 
 * supply
 vdd vdd 0 {vdd}
 
-* control chain, varactor load and detector
+* control chain, array stand-in and detector
 xctrl vdd 0 c0 c1 c2 c3 c4 pd test tclk pdi pdb vctl vsh vsm vsl ib_det vdet atest tamps_ctrl
-xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm vsl 0 tamps_var
+xvar vctl vsh vsm vsl 0 var_load
 xdet vdd 0 pdi pdb ib_det rfout vdet tamps_det
 rout rfout 0 50
 cw_vctl vctl 0 25f
@@ -38,9 +77,13 @@ rc1 c1_s c1 100
 rc2 c2_s c2 100
 rc3 c3_s c3 100
 rc4 c4_s c4 100
-vtest test_s 0 pulse(0 {vdd} 0.99u 1n 1n 30u 60u)
+* TEST and TCLK are piecewise-linear ramps with a corner every 0.2 ns of each 1 ns edge, every corner written out
+* as its own point (TCLK from benches/tester_clock.py, by make netlist). With a periodic pulse or a pwl with r=,
+* the run stopped with "timestep too small" at random edges, where a Newton iterate of the kit's MOS model went to
+* NaN; with every corner written out, 30 of 30 runs ran through (see the design notes).
+vtest test_s 0 pwl(0 0 990n 0 990.2n {0.2*vdd} 990.4n {0.4*vdd} 990.6n {0.6*vdd} 990.8n {0.8*vdd} 991n {vdd})
 rtest test_s test 100
-vtclk tclk_s 0 pulse(0 {vdd} 0.4u 1n 1n 0.299u 0.6u)
+.include $ROOT/build/benches/testpin_clock.spice
 rtclk tclk_s tclk 100
 vpd pd 0 0
 
@@ -48,6 +91,12 @@ vpd pd 0 0
 set num_threads=1
 save v(vctl) v(atest)
 tran 20n 22u
+* a run that stopped early prints no figure, so that signoff fails it
+let reached = time[length(time) - 1]
+if reached < 21.99e-6
+  echo "testpin: the transient stopped at $&reached s"
+  quit 1
+end
 linearize v(vctl) v(atest)
 * code 0 ends at the fifth edge after TEST rises (1.0 us + 4 x 0.6 us), code N one period later each;
 * each is read 20 ns before its end, on the 20 ns grid

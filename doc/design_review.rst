@@ -129,12 +129,13 @@ before the fix.
      - ATEST leaves high impedance on test entry and needs about 0.7 us to reach code 0 at slow_cold, which the
        testpin bench never sees because TEST is high from the operating point.
      - serious
-     - Partly fixed. The sequencer holds code 0 until the fifth rising TCLK edge after TEST rises (at least 2.4 us
+     - Fixed. The sequencer holds code 0 until the fifth rising TCLK edge after TEST rises (at least 2.4 us
        at the tester's 0.6 us period), because a real test entry at slow_cold showed ATEST overshooting code 0 by
        about 120 mV and settling within 20 mV only after 1.4 us, so the 0.7 us estimate was short. The testpin bench
-       now enters test mode with a real TEST edge and clocks TCLK through the sequencer's gates, but it does not yet
-       run to its end (ngspice stops with a timestep too small at a clock edge).
-     - ``logic.failures`` (the hold and every step); ``testpin.err_max_mv``, open and listed in ``signoff/pending``.
+       enters test mode with a real TEST edge from normal mode and clocks TCLK through the sequencer's gates at
+       every corner with ten mismatch samples; it reads 10.76 mV at worst (fast_hot sample 5), with a stand-in for
+       the varactor array as VCTL's load (``signoff sim``, 30 of 30 runs; CI figure in the README).
+     - ``logic.failures`` (the hold and every step); ``testpin.err_max_mv``.
    * - 15
      - Magic does not pass rfmode, so an extracted array would run the quasi-static model and hide the channel loss.
      - serious

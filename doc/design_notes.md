@@ -272,13 +272,39 @@ holds code 0 for four periods (the count's reset is released on the fourth TCLK 
 
 ## Timestep failures in the test-pin transient
 With the sequencer's cells switching at every TCLK edge, the test-pin transient stopped with "timestep too small"
-at single edges, each time on a node of the extracted varactor array (for example xvar.sl11 at the TEST edge at
-slow_cold, xvar.sh1 at 8.8 us at tt). Where it stopped changed from run to run with KLU, without KLU, with
-reltol 1e-4 and with itl4=100 alone. KLU with itl4=100 and trapezoidal integration ran through in scratch runs
-to 5.6 us at slow_cold before the clock buffer went in, but with it the deck stopped at 9.40 us at tt and at 4.60 us
-at slow_cold. Eight further option sets at slow_cold (first-order gear, looser abstol and vntol, gmin of 1e-10,
-trtol of 3, with and without KLU) each stopped at an edge between 1 us and 9.4 us, so the bench is still open. Without
-KLU the run was far too slow for CI (5.6 us had not finished after 11 minutes).
+(step 2.5e-20 s) at random edges. The node that ngspice named changed from run to run (a node of the varactor
+array, the supply branch, pdb, a sequencer node), and nine option sets tried in the previous session each stopped
+at some edge. Two findings settled it:
+
+- With `set ngdebug`, ngspice reports that the solution is NaN ("non-convergence, node ... is nan"), and the node
+  it names is only the first one of the list. The kit's MOS model, run through OSDI, evaluates each Newton
+  iterate at the previous iterate, so once one iterate is NaN every smaller step starts from it and fails too.
+  The same stop came with a buf_8 and two kit flops alone on a repeating clock, at one edge in several hundred.
+- The stops came at or just after the corners of the clock's edges, and only with repeating sources. In scratch
+  runs of the bench (3 corners, 10 samples each), a periodic pulse for TCLK stopped 13 of 30 runs with trapezoidal
+  integration and `rshunt`, and 4 of the first 24 with `cshunt` of 1 fF; a pwl with `r=` and a corner every
+  0.2 ns stopped 3 of 30 with neither, 6 of 30 with `rshunt`, and 3 of 30 with `rshunt` and trapezoidal
+  integration. A pwl with every corner of every edge
+  written out ran 30 of 30 through with trapezoidal integration and `rshunt` (scratch run), and again 30 of 30
+  with neither, on the project's gear and reltol 1e-4 (`signoff sim ... testpin`, scratch run before the commit).
+  Repeating sources place their breakpoints by their own arithmetic, so the steps near a corner are not the
+  ones that a written-out corner gives; we did not find the exact step that produces the NaN.
+
+The bench's TCLK is now written out, one line a period, by `benches/tester_clock.py` at `make netlist`, and TEST
+has its single edge written the same way. The other transient benches already drive their pins with written-out
+pwl sources. In the same session the varactor array in this bench became a stand-in (its bias resistors as drawn
+and each node's fingers as one capacitor), because 30 transients of the 700 NQS fingers took about 6 CPU minutes
+each; the runs that compare the two are in the note below.
+
+## A stand-in for the array in the test-pin bench
+The test-pin row asks for 30 runs, and with the extracted array (700 NQS fingers) as VCTL's load one run took
+377 s at tt against 120 s with a stand-in (scratch runs, two at a time). The stand-in keeps each node's 24 kohm
+rppd R_b as drawn and puts the node's fingers at their extracted mid-range capacitance (3.44 fF each, with strap)
+as one capacitor; each bias line's twelve bypass cmims become one cmim of the same area behind one rppd twelve
+times as wide. Without mismatch the two read the same error: 0.96797 mV with the array and 0.96796 mV with the
+stand-in at tt, 1.2197 mV and 1.2176 mV at slow_cold, with the same VCTL span (571.26 and 508.33 mV), from the
+written-out TCLK deck (`signoff sim ... testpin --samples 0`, scratch runs before the commit). The settle,
+buffer_loop, ctrl_range and system benches keep the extracted array as VCTL's load.
 
 ## The count skipped codes in the transistor-level transient
 In the first test-pin run at tt that finished, the count stayed at code 5 over one TCLK edge, later moved from 16
