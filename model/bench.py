@@ -201,6 +201,14 @@ def write_sweep(path, rows):
                                   + [f"{value:.4f}" for value in row[5:]]) + "\n")
 
 
+def write_jitter(path, jitter):
+    """The jitter estimate of every code, for the datasheet."""
+    with open(path, "w") as handle:
+        handle.write("code,jitter_mdeg\n")
+        for code, value in enumerate(jitter):
+            handle.write(f"{code},{value * 1e3:.4f}\n")
+
+
 def run_sweep(corner, structure):
     """Model alone over the band at this corner, for the records: no transistor run of the macro, no noise."""
     levels, f, tap, block = run_control(corner)
@@ -269,6 +277,7 @@ def run_figures(corner, structure, own_levels):
     own_rms = noise.filtered_thermal_rms(resistance, node_c, corner.temp, NOISE_BAND)
     common_slope, node_slopes = phase_slopes(structure, f, array, vctl, tap, block)
     jitter = noise.jitter_deg(common_slope, common_rms, node_slopes, own_rms)
+    write_jitter(os.path.join(corner.folder, "model_jitter.csv"), jitter)
     figures.update({
         "vctl_noise_max_uv": float(np.max(vctl_noise)) * 1e6,
         "rb_noise_max_uv": float(np.max(own_rms)) * 1e6,
