@@ -4,6 +4,9 @@
 .include $ROOT/spice/tamps_ctrl.spice
 .include $ROOT/spice/tamps.spice
 .option num_threads=1
+* Each op goes straight to gmin stepping, which the macro's ops need anyway: a quarter less time a code, with the
+* same VCTL to 1 uV (three codes at tt, scratch run)
+.option noopiter
 
 * supply and 50 ohm ports
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
-* TAMPS varactor bank N0 over the control range: C and Q at 24 GHz from code 0 to code 31
+* TAMPS varactor bank N0 at the ends of the control range: C and Q at 24 GHz at code 0 and code 31
 .include $ROOT/spice/tamps_ctrl.spice
 .option num_threads=1
+.option noopiter
 
 * control chain sets the code range and the raised levels
 vdd vdd 0 {vdd}
@@ -48,9 +49,9 @@ let code31 = v(vctl)
 set high = "$&code31"
 destroy all
 
-* 15 steps from code 0 to code 31
+* the bank at code 0 and at code 31; the varactor bench of the array's own configuration sweeps its C(V)
 save n0 src
-let npts = 16
+let npts = 2
 let cap = vector(npts)
 let qual = vector(npts)
 let i = 0
@@ -66,20 +67,15 @@ while i < npts
   let i = i + 1
 end
 let ratio = cap[npts - 1] / cap[0]
-let qmin = qual[0]
-let j = 1
-while j < npts
-  if qual[j] < qmin
-    let qmin = qual[j]
-  end
-  let j = j + 1
-end
+let q0 = qual[0]
+let q31 = qual[npts - 1]
 let c0_ff = cap[0] * 1e15
 let c31_ff = cap[npts - 1] * 1e15
 echo "vctl_code0_v = $low"
 echo "vctl_code31_v = $high"
 echo "ratio = $&ratio"
-echo "q_min = $&qmin"
+echo "q_code0 = $&q0"
+echo "q_code31 = $&q31"
 echo "c_code0_ff = $&c0_ff"
 echo "c_code31_ff = $&c31_ff"
 .endc

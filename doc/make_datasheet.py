@@ -50,7 +50,8 @@ FURTHER = [
     ("power", "pd_ua", "Supply current in power-down", "uA"),
     ("varactor_range", "c_code0_ff", "N0 bank capacitance at 24 GHz, code 0", "fF"),
     ("varactor_range", "c_code31_ff", "N0 bank capacitance at 24 GHz, code 31", "fF"),
-    ("varactor_range", "q_min", "N0 bank lowest Q at 24 GHz over the codes", "-"),
+    ("varactor_range", "q_code0", "N0 bank Q at 24 GHz, code 0", "-"),
+    ("varactor_range", "q_code31", "N0 bank Q at 24 GHz, code 31", "-"),
     ("buffer_loop", "ugf_code16_mhz", "Buffer loop unity-gain frequency, code 16", "MHz"),
     ("follower_loop", "ugf_khz", "Follower loop unity-gain frequency, 50 pF tester load", "kHz"),
     ("detector", "vdet_span_mv", "VDET span over 12 dB of input (-16 to -4 dBm at 24 GHz)", "mV"),
@@ -224,7 +225,9 @@ def corner_folder(run, bench, corner):
 def log_figures(folder):
     """The 'name = number' lines of a run's logs; a name printed twice with two values is an error."""
     figures = {}
-    logs = [folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").exists() else [])
+    # a deck bench logs to run.log (and its script to post.log), a command bench to command.log
+    main_log = folder / "command.log" if (folder / "command.log").exists() else folder / "run.log"
+    logs = [main_log] + ([folder / "post.log"] if (folder / "post.log").exists() else [])
     for path in logs:
         need_file(path, "run log")
         for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
@@ -242,7 +245,7 @@ def log_figures(folder):
 def bench_source(run, bench, entry):
     """Which netlist a bench simulated: the extracted array, the schematic, the model or a logic tool."""
     if "command" in entry:
-        sources = {"model": "model", "logic": "Icarus", "flow": "OpenROAD"}
+        sources = {"model": "model", "model_dac": "model", "logic": "Icarus", "flow": "OpenROAD"}
         if bench not in sources:
             raise InputError(f"bench {bench}: a command bench of unknown kind")
         return sources[bench]
@@ -482,15 +485,17 @@ def supply_slopes(path):
         vdd = table["vdd_v"][rows]
         order = np.argsort(vdd)
         vdd = vdd[order]
-        if len(set(vdd.tolist())) != len(vdd) or len(vdd) < 2:
-            raise InputError(f"{path}: {process}, {temp} C, code {code}: two or more distinct supplies expected")
+        if len(set(vdd.tolist())) != len(vdd):
+            raise InputError(f"{path}: {process}, {temp} C, code {code}: a supply appears twice")
+        if len(vdd) < 2:
+            continue  # this condition was swept at one supply only
         lag = -np.unwrap(np.radians(table["s21_deg"][rows][order]))
         slopes[(process, temp, code)] = float(np.polyfit(vdd, np.degrees(lag), 1)[0])
     for process, temp in {k[:2] for k in slopes}:
         if {k[2] for k in slopes if k[:2] == (process, temp)} != set(range(CODES)):
             raise InputError(f"{path}: {process}, {temp:g} C: codes 0 to {CODES - 1} expected at 24 GHz")
     if not any(k[0] == "tt" for k in slopes):
-        raise InputError(f"{path}: no rows of process tt")
+        raise InputError(f"{path}: no process tt condition swept at two or more supplies")
     return slopes
 
 
@@ -721,9 +726,12 @@ def write(args):
                 + characteristics(args.var_config, var_run, var_values, var_items, label), values)
 
     def routed_areas():
-        figures = dict(read_report(run)[1])
-        figures.update(read_report(var_run)[1])
-        return {k: v for k, v in figures.items() if k.endswith(".area_um2") and not k.startswith("tamps_var.")}
+        """The routed sequencer's die and core, as the flow bench printed them."""
+        figures = log_figures(corner_folder(run, "flow", "tt"))
+        missing = [n for n in ("area_um2", "core_area_um2") if n not in figures]
+        if missing:
+            raise InputError(f"flow bench: no line for {', '.join(missing)} in its log")
+        return {"die": figures["area_um2"], "core": figures["core_area_um2"]}
 
     electrical, values = attempt(electrical_rows) or (None, {})
     sweeps = {c: attempt(sparam_corner, run, c) for c in CORNERS}
@@ -883,8 +891,9 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
         f"one. Its inductors take {ratio_ind:.2f} times the area, but its varactor array is "
         f"{area['area'] / area['plain_array']:.2f} times larger, because the middle cells carry more capacitance.",
         "",
-        ("The routed sequencer adds " + ", ".join(f"{v:.0f} um2 ({k})" for k, v in routed.items())
-         + " to both." if routed else "The routed sequencer's area is not in this run."),
+        (f"The routed sequencer from the kit's stock flow (flow bench, {label}) has a die of {routed['die']:.0f} um2 "
+         f"and a core of {routed['core']:.0f} um2, left out of both totals." if routed
+         else "The routed sequencer's area is not in this run."),
         "",
         f"![tamps_var layout]({layout})",
         "",

@@ -106,6 +106,23 @@ def test_supply_slope_across_the_wrap(tmp_path):
     assert slopes[("tt", 27.0, 31)] == pytest.approx(12.0, abs=1e-3)
 
 
+def test_supply_slope_skips_one_supply_and_needs_tt_at_two(tmp_path):
+    def sweep(conditions):
+        lines = ["process,temp_c,vdd_v,code,freq_ghz,s21_db,s21_deg,s11_db,s22_db"]
+        for process, temp, vdd in conditions:
+            for code in range(32):
+                lines.append(f"{process},{temp},{vdd},{code},24,-7,{-10 - 2 * code - 12 * vdd:.5f},-16,-16")
+        path = tmp_path / "sweep.csv"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    slopes = sheet.supply_slopes(sweep([("tt", 27, 1.08), ("tt", 27, 1.32), ("ss", -20, 1.08)]))
+    assert ("ss", -20.0, 0) not in slopes
+    assert slopes[("tt", 27.0, 5)] == pytest.approx(12.0, abs=1e-3)
+    with pytest.raises(sheet.InputError):
+        sheet.supply_slopes(sweep([("tt", 27, 1.2), ("ss", -20, 1.08), ("ss", -20, 1.32)]))
+
+
 def test_jitter_in_millidegrees(tmp_path):
     (tmp_path / "jitter.csv").write_text("code,jitter_mdeg\n" + "".join(f"{k},{10 + k}\n" for k in range(32)))
     jitter = sheet.jitter_per_code(tmp_path)

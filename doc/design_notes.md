@@ -243,6 +243,17 @@ gives each event 1 us instead of 1.5 us, the detector steps every 40 ns instead 
 20 mV steps (varactor) and 16 points over the code range (varactor_range). The varactor bench left the macro's
 configuration, where no row reads it, and stays in the array's own.
 
+## CI time after the test-pin fix
+The CI run of commit 3e60b38 (clean clone, empty HOME, 8 cores) took 1865 s, of which the macro's sign-off took
+1756 s and its planted faults 91 s. signoff starts the benches in the order of the locked rows, so the three sparam
+runs (985 to 1111 s each under the full load) held three cores from the start, the model bench could only start
+after 1100 s and ran to 1712 s, and the varactor_range bench, whose project row comes last, ran its three corners
+one after another to 1752 s. Two trims followed, with the same figures in scratch runs (`signoff sim`, all three
+corners): the sparam bench's ops skip the plain Newton try (`noopiter`) and go straight to the gmin stepping that
+every op of the macro needs, which took a quarter off each code (78 s to 60 s for three codes at tt, the same VCTL
+to 1 uV), and the varactor_range bench reads the N0 bank at code 0 and code 31 only, since its row is the ratio of
+the two; it took 35 to 44 s a corner instead of 215 to 265 s. The array's own varactor bench still sweeps C(V).
+
 ## Floating switch nodes in the test follower's dividers
 In normal mode the two series switches at the foot of the VCTL divider (SEL, TEN) and of the follower's feedback
 divider (TEN, TEN) are both off, so the node between them floats on leakage alone. Every operating point of the
