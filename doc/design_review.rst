@@ -75,9 +75,10 @@ table are quoted in the README with the run that made them.
    * - 9
      - A testpin bench that carries the whole macro costs about 2 CPU-hours.
      - minor
-     - The testpin bench carries only the control chain, the varactor array as its load and the detector, with no
-       inductors.
-     - ``testpin``; the CPU time of each bench is in the signoff report.
+     - The testpin bench carries only the control chain with the sequencer and the detector, with no inductors,
+       and a stand-in for the varactor array as VCTL's load (its bias resistors as drawn, each node's fingers as one
+       capacitor), which read the same error as the extracted array within 0.003 mV at tt and slow_cold.
+     - ``testpin``; its run time with the stand-in and with the extracted array is in the design notes.
    * - 10
      - Split banks need a terminal for their bias step, but every gate sits at VCTL through the line and every
        source, drain and bulk at VSS, so no step is possible; a single bank gives about 1 deg/mV.

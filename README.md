@@ -17,11 +17,14 @@ reads at DC, and a square-law detector reports the output power.
 ```
 
 ## Results
-The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of this version
-(commit 40f5df8, 71 minutes on 8 cores). The varactor array (tamps_var) is drawn, and every bench that holds it
-simulates its extraction, with rfmode=1 put back on each finger. The other blocks are simulated from their
-schematics, with the kit's models, junction areas from the kit's MOS subcircuit and estimated wire loads. "Worst" is the worst corner or mismatch sample; slow_cold is ss at
-1.08 V and -20 C with res and cap wcs, fast_hot is ff at 1.32 V and 85 C with res and cap bcs.
+The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit
+ca9546b, with an empty HOME (1484 s, under 25 minutes, on 8 cores): SIGNOFF PASS on `signoff/tamps.toml` and SIGNOFF PASS on
+`signoff/tamps_var.toml`. The varactor array (tamps_var) is drawn, and every bench that holds it simulates its
+extraction, with rfmode=1 put back on each finger. The other blocks are simulated from their schematics, with the
+kit's models, junction areas from the kit's MOS subcircuit and estimated wire loads, and the sequencer from its
+gate-level netlist as the kit cells' transistors. "Worst" is the worst corner or mismatch sample; slow_cold is ss at
+1.08 V and -20 C with res and cap wcs, fast_hot is ff at 1.32 V and 85 C with res and cap bcs. The datasheet,
+`doc/datasheet.md`, gives every corner of the same run.
 
 | Figure | Limit | tt | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -32,41 +35,34 @@ schematics, with the kit's models, junction areas from the kit's MOS subcircuit 
 | Steepest phase slope (project row) | <= 0.6 deg/mV | 0.4514 | 0.5203 | slow_cold | extracted array | sparam |
 | Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 219.5 | | tt only | extracted array | system |
 | Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.338 | | tt only | extracted array | system |
-| Varactor bias error 250 ns after a wake, every group | <= 5 mV | 1.084 | 1.518 | slow_cold | extracted array | settle |
-| Varactor bias error 250 ns after a full-scale step | <= 5 mV | 0.9121 | 1.413 | slow_cold | extracted array | settle |
+| Varactor bias error 250 ns after a wake, every group | <= 5 mV | 1.08 | 1.512 | slow_cold | extracted array | settle |
+| Varactor bias error 250 ns after a full-scale step | <= 5 mV | 0.9133 | 1.415 | slow_cold | extracted array | settle |
 | Buffer loop phase margin, codes 0, 16 and 31 | >= 45 deg | 73.52 | 73.13 | fast_hot | extracted array | buffer_loop |
 | Reference current 150 ns after ramp or wake | >= 5 uA | 10.84 | 7.266 | slow_cold | extracted array | startup |
-| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.12 | 96.7 | slow_cold | extracted array | startup |
+| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.12 | 96.67 | slow_cold | extracted array | startup |
 | Active power | <= 0.6 mW | 0.318 | | tt only | extracted array | power |
-| Power-down current | <= 5 uA | | 1.977 | fast_hot only | extracted array | power |
-| ATEST - VCTL, every code, 10 mismatch samples | <= 20 mV |  | 7.989 | fast_hot sample 8 | extracted array | testpin |
-| Follower loop phase margin, 50 pF tester load | >= 45 deg | 75.17 | 68.7 | fast_hot | schematic | follower_loop |
-| Follower error, DC sweep 0.1 V to VDD - 0.15 V (project row) | <= 20 mV | 1.482 | 7.846 | fast_hot | schematic | follower_dc |
+| Power-down current | <= 5 uA | | 2.335 | fast_hot only | extracted array | power |
+| ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 5.507 | 10.76 | fast_hot sample 5 | schematic, array stand-in | testpin |
+| Follower loop phase margin, 50 pF tester load | >= 45 deg | 75.23 | 68.78 | fast_hot | schematic | follower_loop |
+| Follower error, DC sweep 0.1 V to VDD - 0.15 V (project row) | <= 20 mV | 1.486 | 7.866 | fast_hot | schematic | follower_dc |
 | DAC tree settling to 1 mV (project row) | <= 20 ns | 8.75 | 10.05 | slow_cold | schematic | dac_settle |
 | Smallest DAC step (project row) | >= 0.5 mV | 7.513 | 6.733 | slow_cold | schematic | dac_settle |
+| DAC DNL from the model's control deck (project row) | <= 0.5 LSB | 0.1034 | 0.1121 | fast_hot | schematic | model_dac |
 | Varactor bank C ratio, code 0 to 31 (project row) | >= 1.85 | 1.937 | 1.917 | fast_hot | extracted array | varactor_range |
-| Headroom of code 31 to VDD - 0.15 V, 10 samples (project row) | >= 0 mV |  | 13.93 | slow_cold sample 10 (slow_cold only) | extracted array | ctrl_range |
+| Headroom of code 31 to VDD - 0.15 V, 10 samples (project row) | >= 0 mV |  | 7.515 | slow_cold sample 5 (slow_cold only) | extracted array | ctrl_range |
+| Model against transistors, relative phase at 24 GHz, every code | <= 5 deg | 0.2252 | 0.2525 | fast_hot | model and extracted array | model |
+| Sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | no corner | RTL and gates in Icarus | logic |
+| Routed sequencer: violations; slack slow and fast, 5% derate | 0; >= 0 ns | 0; 0.603; 0.134 | | the flow's corners | stock OpenROAD flow | flow |
 | Lowest varactor Q at 24 GHz, N0 bank (array row) | >= 7 | 11.39 | 11.14 | slow_cold | extracted array | varactor |
 | Input P1dB at 24 GHz, code 31 (stretch) | >= 0 dBm | >= 12 | | tt only | extracted array | p1db |
 | Detector steps not rising over 12 dB (stretch) | 0 | 0 | 0 | every corner | schematic | detector |
 
 The p1db bench drives the line alone, with VCTL from a source through 1 kohm set by a replica, and prints 12 dBm
-when it finds no 1 dB compression up to that level.
-
-The table above is from the design before the sequencer went in. The whole CI of the present version was started
-but did not finish within the session, so the figures below come from single `signoff sim` runs, as marked, and
-`signoff/pending` says what is still open. In the partial CI run of commit 8de3947 the system bench with the
-sequencer's gates read 219.5 deg at tt, and settle, startup, power and buffer_loop read the figures of the table
-within 0.01 mV, 0.01 uA, 0.01 mW and 0.01 deg.
-
-| Figure | Limit | tt | slow_cold | fast_hot | Source | Run |
-|---|---|---|---|---|---|---|
-| Model against transistors, relative phase at 24 GHz, every code | <= 5 deg | 0.225 | 0.189 | 0.253 | model and extracted array | `signoff sim ... model`, model branch, commits 3e8e880 to e8c7039 |
-| DAC DNL (project row) | <= 0.5 LSB | 0.103 | 0.095 | 0.112 | schematic | the same model runs |
-| Phase jitter estimate from .noise, 1 kHz to 10 MHz | (estimate) | 150 mdeg | 164 mdeg | 140 mdeg | model | the same model runs |
-| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 | | | RTL and gates in Icarus | partial CI run of commit 8de3947 (also `signoff sim`, commit 342f154) |
-| Routed sequencer: violations, slack slow and fast (5% derate) | 0, >= 0 ns | 0, 0.603 ns, 0.134 ns | | | stock OpenROAD flow | partial CI run of commit 8de3947 (also `signoff sim`, commit 342f154) |
-| ATEST - VCTL through the sequencer | <= 20 mV | open | open | open | extracted array | the test-pin transient stops at a TCLK edge (see `signoff/pending`) |
+when it finds no 1 dB compression up to that level. The testpin bench runs the control chain, the sequencer and the
+detector with a stand-in for the array as VCTL's load (its bias resistors as drawn and each node's fingers as one
+capacitor), which read the same error as the extracted array within 0.003 mV at tt and slow_cold without mismatch
+(see the design notes). The model's phase jitter estimate from .noise, 1 kHz to 10 MHz, is at most 150, 164 and
+140 mdeg at tt, slow_cold and fast_hot (model bench of the same run).
 
 The routed sequencer is 91 cells on a die of 10378 um2 (core 4256.6 um2, 20% utilisation, because the stock power
 grid needs a core about 55 um wide).
@@ -184,7 +180,7 @@ is on `signoff/pending`, which lists every row not met and every part not built 
 | `xschem/` | leaf cells drawn by hand (tamps_var, tamps_dcblk, tamps_dac, tamps_buf, tamps_bias, tamps_atest, tamps_det) |
 | `layout/` | the Magic script of the varactor array and its build steps (EXTBlock, rfmode, plot) |
 | `spice/` | hand-written levels: the inductor, tamps_line, tamps_ctrl and tamps |
-| `benches/` | ngspice testbenches and the S-parameter post-processor |
+| `benches/` | ngspice testbenches, the S-parameter post-processor and the writer of the test-pin bench's TCLK |
 | `rtl/` | the test sequencer in SystemVerilog, its synthesis script and the SPICE converter of its netlist |
 | `flow/` | the stock OpenROAD flow's configuration for the sequencer and its report script |
 | `model/` | the taper analysis, and the array-planning model with its block decks, cascade and noise estimate |
