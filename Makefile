@@ -153,7 +153,8 @@ datasheet:
 # spread benches to signoff/tamps.toml; temperature and supply move with --at on signoff's corners. A failed run
 # keeps its log and exit status, and the summary lists it as failed.
 MODEL_INPUTS := $(NETLISTS) $(wildcard model/*.py spice/*.spice signoff/*.toml) records/model_runs.toml
-SWEEP_RUNS := tt_m20c tt_27c tt_85c ss_m20c ss_27c ss_85c ff_m20c ff_27c ff_85c tt_27c_108v tt_27c_132v
+SWEEP_RUNS := tt_m20c tt_27c tt_85c ss_m20c ss_27c ss_85c ff_m20c ff_27c ff_85c tt_27c_108v tt_27c_132v \
+  ss_27c_132v ff_27c_108v
 SWEEP_LOGS := $(patsubst %,build/records/sweep_%.log,$(SWEEP_RUNS))
 
 tt_m20c_where := --corner tt --at temp=-20
@@ -167,6 +168,8 @@ ff_27c_where := --corner fast_hot --at temp=27
 ff_85c_where := --corner fast_hot
 tt_27c_108v_where := --corner tt --at vdd=1.08
 tt_27c_132v_where := --corner tt --at vdd=1.32
+ss_27c_132v_where := --corner slow_cold --at temp=27 --at vdd=1.32
+ff_27c_108v_where := --corner fast_hot --at temp=27 --at vdd=1.08
 
 sweep_sim = signoff sim -j 1 records/model_runs.toml model_sweep $($(1)_where) --out build/records/sweep_$(1)
 now = $$(date -u +%Y-%m-%dT%H:%MZ)

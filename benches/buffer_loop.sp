@@ -12,7 +12,7 @@ rpd pd_s pd 50
 xinv pdb pd vdd 0 sg13g2_inv_1
 
 * bias, with the detector and test consumers as diodes
-xbias vdd 0 pd pdb ib_buf ib_det ib_atest vsh vsm vsl tamps_bias
+xbias vdd 0 pd pdb ib_buf ib_det ib_atest vsh vsm vsl startup tamps_bias
 xdet_in ib_det ib_det 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xatest_in ib_atest ib_atest 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 cw_ibuf ib_buf 0 5f

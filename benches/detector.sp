@@ -14,7 +14,7 @@ vpdb pdbin 0 {vdd}
 rpdb pdbin pdb 1k
 
 * bias current from tamps_bias, its buffer output into the buffer's input diode
-xbias vdd 0 pd pdb ib_buf ib_det ib_atest vsh vsm vsl tamps_bias
+xbias vdd 0 pd pdb ib_buf ib_det ib_atest vsh vsm vsl startup tamps_bias
 xbuf_in ib_buf ib_buf 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 cw_idet ib_det 0 5f
 vmib ib_det ib 0

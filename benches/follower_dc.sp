@@ -21,7 +21,7 @@ xselbuf sel selb vdd 0 sg13g2_inv_1
 vpd pd_src 0 0
 rpd pd_src pd 50
 xpdinv pdb pd vdd 0 sg13g2_inv_1
-xbias vdd 0 pd pdb ib_buf ib_det ib vsh vsm vsl tamps_bias
+xbias vdd 0 pd pdb ib_buf ib_det ib vsh vsm vsl startup tamps_bias
 xbuf_in ib_buf ib_buf 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xdet_in ib_det ib_det 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 cw_ib ib 0 5f

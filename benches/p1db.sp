@@ -1,81 +1,141 @@
-* TAMPS line input P1dB at 24 GHz, code 31
+* TAMPS input P1dB at 24 GHz, codes 0, 16 and 31, whole macro
 * KLU takes about half the time of the default sparse solver in these transients
 .option klu
 .include $ROOT/spice/tamps_ind.spice
 .include $ROOT/spice/tamps_line.spice
+.include $ROOT/spice/tamps_ctrl.spice
+.include $ROOT/spice/tamps.spice
+.option num_threads=1
+.csparam dwell = 0.3n
+.csparam tstep = 1p
+.csparam window = 125p
+.csparam vsup = {vdd}
 
-xline rfin rfout vctl vsh vsm vsl 0 tamps_line
-rload rfout 0 50
+* supply and the code, set through 100 ohm; VCTL and the levels come from the control chain and bias block
+vdd vdd 0 {vdd}
+vlow low_s 0 0
+vtop top_s 0 0
+rc0 low_s c0 100
+rc1 low_s c1 100
+rc2 low_s c2 100
+rc3 low_s c3 100
+rc4 top_s c4 100
+rpd 0 pd 100
+rtest 0 test 100
+rtclk 0 tclk 100
+xdut rfin rfout vdd 0 c0 c1 c2 c3 c4 pd test tclk atest vdet tamps
+rout rfout 0 50
+cload_atest atest 0 50p
+rload_atest atest 0 1meg
+cload_vdet vdet 0 1p
 
-
-* control at code 31 through the buffer's output resistance, set from the replica below
-vctl ctl 0 0
-rctl ctl vctl 1k
-cctl vctl 0 25f
-* raised levels as the bias block sets them
-vvsh sh 0 {vdd / 3}
-rvsh sh vsh 1k
-vvsm sm 0 {vdd * 2 / 9}
-rvsm sm vsm 1k
-vvsl sl 0 {vdd / 9}
-rvsl sl vsl 1k
-rrep vrep_top rep 3meg
-vrep vrep_top 0 {vdd}
-xrep rep rep 0 0 sg13_lv_nmos w=2u l=0.19u ng=1 m=1
-
-* 24 GHz tone from 50 ohm: -8, 0, 4, 8, 12 dBm available, 0.6 ns each
+* 24 GHz tone from 50 ohm: -10, 0, 4, 8 and 12 dBm available, 0.3 ns each
 .func emf(p) {2 * sqrt(0.1 * pwr(10, p / 10))}
-.param dwell = 0.6n
-venv env 0 pwl(0 {emf(-8)} {dwell} {emf(-8)} {dwell + 1p} {emf(0)} {2 * dwell} {emf(0)}
-+ {2 * dwell + 1p} {emf(4)} {3 * dwell} {emf(4)} {3 * dwell + 1p} {emf(8)} {4 * dwell} {emf(8)}
-+ {4 * dwell + 1p} {emf(12)} {5 * dwell} {emf(12)})
+.param dw = 0.3n
+venv env 0 pwl(0 {emf(-10)} {dw} {emf(-10)} {dw + 1p} {emf(0)} {2 * dw} {emf(0)}
++ {2 * dw + 1p} {emf(4)} {3 * dw} {emf(4)} {3 * dw + 1p} {emf(8)} {4 * dw} {emf(8)}
++ {4 * dw + 1p} {emf(12)} {5 * dw} {emf(12)})
 vcar car 0 sin(0 1 24g)
 brf src 0 v = v(env) * v(car)
 rsrc src rfin 50
 
 .control
 set num_threads=1
-op
-let code31 = v(rep) + 31 * 0.016
-alter vctl dc = code31
-save rfout xline.n0 xline.n1 xline.n2
-tran 3p 3n 0 3p
-compose levels values -8 0 4 8 12
-let gain = vector(5)
-let k = 0
-while k < 5
-  let t1 = (k + 1) * 0.6n
-  let t0 = t1 - 0.25n
-  meas tran hi max v(rfout) from=$&t0 to=$&t1
-  meas tran lo min v(rfout) from=$&t0 to=$&t1
-  let vin = sqrt(0.1 * 10 ^ (levels[k] / 10))
-  let gain[k] = 20 * log10((hi - lo) / 2 / vin)
-  let k = k + 1
-end
-let drop = gain[0] - gain
-let gsmall = gain[0]
-echo "gain_small_db = $&gsmall"
-let found = 0
-let k = 1
-while k < 5
-  if found = 0
-    if drop[k] >= 1
-      let p1 = levels[k - 1] + (1 - drop[k - 1]) / (drop[k] - drop[k - 1]) * (levels[k] - levels[k - 1])
-      let found = 1
-    end
+compose levels values -10 0 4 8 12
+compose codes values 0 16 31
+let nlevels = length(levels)
+let p1db = vector(3)
+let peak_at = vector(3)
+* Thin-oxide gate limit of the kit's process specification (VGS <= 1.65 V at 125 C): the search ends at the
+* last level whose gate peak stays under it.
+let limit = 1.65
+let tstop = nlevels * dwell
+save rfout xdut.xline.n0 xdut.xline.n1 xdut.xline.n2 xdut.xline.n3 xdut.xline.n4 xdut.xline.n5 xdut.xline.n6
++ xdut.xline.n7 xdut.xline.n8 xdut.xline.n9 xdut.xline.n10 xdut.xline.n11
+let c = 0
+while c < 3
+  let low = 0
+  let top = 0
+  if codes[c] >= 16
+    let top = vsup
   end
-  let k = k + 1
+  if codes[c] = 31
+    let low = vsup
+  end
+  alter vlow dc = low
+  alter vtop dc = top
+  tran $&tstep $&tstop 0 3p
+  linearize
+  let gain = vector(nlevels)
+  let peak = vector(nlevels)
+  let k = 0
+  while k < nlevels
+    * RFOUT's amplitude by correlation with the carrier over the last three cycles of each level
+    let i1 = floor((k + 1) * dwell / tstep) - 1
+    let i0 = i1 - floor(window / tstep) + 1
+    let w0 = floor(k * dwell / tstep)
+    let span = time[i0,i1]
+    let out = v(rfout)[i0,i1]
+    let in_phase = mean(out * cos(2 * pi * 24e9 * span))
+    let quadrature = mean(out * sin(2 * pi * 24e9 * span))
+    let swing = 2 * sqrt(in_phase ^ 2 + quadrature ^ 2)
+    let gain[k] = 20 * log10(swing / sqrt(0.1 * 10 ^ (levels[k] / 10)))
+    let top_node = 0
+    foreach node n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11
+      let high = vecmax(abs(v(xdut.xline.$node)[w0,i1]))
+      if high > top_node
+        let top_node = high
+      end
+    end
+    let peak[k] = top_node
+    let k = k + 1
+  end
+
+  * compression against the -10 dBm gain, over the levels under the gate limit
+  let drop = gain[0] - gain
+  let found = 0
+  let last = 0
+  let k = 1
+  while k < nlevels
+    if found = 0
+      if peak[k] < limit
+        let last = k
+        if drop[k] >= 1
+          let p1db[c] = levels[k - 1] + (1 - drop[k - 1]) / (drop[k] - drop[k - 1]) * (levels[k] - levels[k - 1])
+          let peak_at[c] = peak[k]
+          let found = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let code = codes[c]
+  if found = 0
+    let p1db[c] = levels[last]
+    let peak_at[c] = peak[last]
+    let bound = p1db[c]
+    echo "code $&code: no 1 dB compression below the gate limit, so its P1dB is at least $&bound dBm"
+  end
+  let small = gain[0]
+  let point = p1db[c]
+  let gate = peak_at[c]
+  echo "code $&code: small-signal gain $&small dB, P1dB $&point dBm, gate peak $&gate V"
+  destroy all
+  let c = c + 1
 end
-if found = 1
-  echo "ip1db_dbm = $&p1"
-else
-  echo "no 1 dB compression up to 12 dBm; ip1db_dbm is the highest level tried"
-  echo "ip1db_dbm = 12"
+
+let worst = 0
+if p1db[1] < p1db[worst]
+  let worst = 1
 end
-meas tran g0 max v(xline.n0) from=0.8n to=1.2n
-meas tran g1 max v(xline.n1) from=0.8n to=1.2n
-meas tran g2 max v(xline.n2) from=0.8n to=1.2n
-let gpeak = max(max(g0, g1), g2)
+if p1db[2] < p1db[worst]
+  let worst = 2
+end
+let ip1 = p1db[worst]
+let wcode = codes[worst]
+let gpeak = peak_at[worst]
+echo "ip1db_dbm = $&ip1"
+echo "ip1db_code = $&wcode"
 echo "gate_peak_v = $&gpeak"
 .endc
 .end

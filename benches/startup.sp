@@ -5,6 +5,7 @@ TAMPS bias start-up: slow and fast supply ramps, power-down release
 
 .include $ROOT/spice/tamps_ind.spice
 .include $ROOT/spice/tamps_line.spice
+.csparam vsup = {vdd}
 
 * supplies: slow ramp, fast ramp, steady; the steady one also carries the wake copy's DAC, buffer and code cells
 vslow vdd1 0 pwl(0 0 10u {vdd})
@@ -22,10 +23,27 @@ xinv1 pdb1 pd1 vdd1 0 sg13g2_inv_1
 xinv2 pdb2 pd2 vdd2 0 sg13g2_inv_1
 xinv3 pdb3 pd3 vdd3 0 sg13g2_inv_1
 
+* Sequencer copies on the two ramps, powered up in test mode: TEST follows the supply and PD is low, so only the
+* bias block's start-up flag can reset the count. CODE is 21 and TCLK low.
+rtest1 vdd1 test1 100
+rtest2 vdd2 test2 100
+rclk1 0 tclk1 100
+rclk2 0 tclk2 100
+rhigh1 vdd1 high1 100
+rhigh2 vdd2 high2 100
+rlow1 0 low1 100
+rlow2 0 low2 100
+xseq1 vdd1 0 high1 low1 high1 low1 high1 test1 tclk1 pd1 startup1 d0_1 d1_1 d2_1 d3_1 d4_1 db0_1 db1_1 db2_1 db3_1
++ db4_1 ten1 tenb1 sel1 selb1 pdbs1 pdis1 tamps_seq
+xseq2 vdd2 0 high2 low2 high2 low2 high2 test2 tclk2 pd2 startup2 d0_2 d1_2 d2_2 d3_2 d4_2 db0_2 db1_2 db2_2 db3_2
++ db4_2 ten2 tenb2 sel2 selb2 pdbs2 pdis2 tamps_seq
+cw_startup1 startup1 0 5f
+cw_startup2 startup2 0 5f
+
 * bias copies; the ramp copies' outputs go into consumer diodes
-xb1 vdd1 0 pd1 pdb1 ibuf1 idet1 iat1 vsh1 vsm1 vsl1 tamps_bias
-xb2 vdd2 0 pd2 pdb2 ibuf2 idet2 iat2 vsh2 vsm2 vsl2 tamps_bias
-xb3 vdd3 0 pd3 pdb3 ibuf3 idet3 iat3 vsh3 vsm3 vsl3 tamps_bias
+xb1 vdd1 0 pd1 pdb1 ibuf1 idet1 iat1 vsh1 vsm1 vsl1 startup1 tamps_bias
+xb2 vdd2 0 pd2 pdb2 ibuf2 idet2 iat2 vsh2 vsm2 vsl2 startup2 tamps_bias
+xb3 vdd3 0 pd3 pdb3 ibuf3 idet3 iat3 vsh3 vsm3 vsl3 startup3 tamps_bias
 vm1 ibuf1 nbuf1 0
 vm2 ibuf2 nbuf2 0
 vm3 ibuf3 nbuf3 0
@@ -64,6 +82,7 @@ cw_vsl3 vsl3 0 10f
 .control
 set num_threads=1
 save i(vm1) i(vm2) i(vm3) i(vsteady) v(vsh3) v(vsm3) v(vctl3)
+save d0_1 d1_1 d2_1 d3_1 d4_1 sel1 d0_2 d1_2 d2_2 d3_2 d4_2 sel2
 * A 2 ns step limit keeps the run with the varactor array under ten minutes. At tt the current figures moved by
 * under 0.03% from the earlier 0.5 ns run with capacitor loads.
 tran 0.5n 11u 0 2n
@@ -100,5 +119,20 @@ echo "chain_pd_ua = $&pd_idd"
 echo "vsh_v = $&vsh_final"
 echo "vsm_v = $&vsm_final"
 echo "vctl_v = $&vctl_final"
+
+* sequencer state at the end of the run: tree at code 0, follower on VCTL
+let last = length(time) - 1
+let wrong = 0
+foreach node sel1 sel2
+  if v($node)[last] < vsup / 2
+    let wrong = wrong + 1
+  end
+end
+foreach node d0_1 d1_1 d2_1 d3_1 d4_1 d0_2 d1_2 d2_2 d3_2 d4_2
+  if v($node)[last] > vsup / 2
+    let wrong = wrong + 1
+  end
+end
+echo "seq_power_up_wrong = $&wrong"
 .endc
 .end

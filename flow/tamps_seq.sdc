@@ -13,8 +13,8 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# CODE is static in normal mode, and TEST and PD assert the reset asynchronously
-set_false_path -from [get_ports {CODE[*] TEST PD}]
+# CODE is static in normal mode, and TEST, PD and the bias start-up flag assert the reset asynchronously
+set_false_path -from [get_ports {CODE[*] TEST PD STARTUP}]
 
 # the tree levels and the select, read by the analog blocks within a period
 set_output_delay [expr {$clk_period * 0.5}] -clock tclk [get_ports {D[*] DB[*] SEL SELB}]

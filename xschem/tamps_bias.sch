@@ -19,6 +19,7 @@ C {opin.sym} 1600 260 0 0 {name=p7 lab=IB_ATEST}
 C {opin.sym} 1700 1040 0 0 {name=p8 lab=VSH}
 C {opin.sym} 1700 1080 0 0 {name=p9 lab=VSM}
 C {opin.sym} 1700 1120 0 0 {name=p10 lab=VSL}
+C {opin.sym} 1600 530 0 0 {name=p11 lab=STARTUP}
 N -100 0 1600 0 {lab=VDD}
 N -100 640 1600 640 {lab=VSS}
 
@@ -174,3 +175,28 @@ N 1000 1210 1000 1190 {lab=fbot}
 C {devices/lab_pin.sym} 1000 1190 0 1 {name=l23 lab=fbot}
 N 1000 1270 1000 1320 {lab=VSS}
 N 1000 1240 1000 1270 {lab=VSS}
+
+T {Start-up flag} 1120 420 0 0 0.4 0.4 {}
+T {Two small inverters, so that the kick node carries one
+small gate and the test sequencer a clean reset.} 1120 660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1140 530 0 0 {name=l40 lab=kick}
+N 1140 530 1160 530 {lab=kick}
+N 1160 480 1160 580 {lab=kick}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 480 0 0 {name=MK1 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1200 450 0 1 {name=l41 lab=VDD}
+N 1200 480 1200 450 {lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 580 0 0 {name=MK2 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1200 610 0 1 {name=l42 lab=VSS}
+N 1200 580 1200 610 {lab=VSS}
+N 1200 510 1200 550 {lab=startb}
+N 1200 530 1360 530 {lab=startb}
+C {devices/lab_wire.sym} 1280 530 0 0 {name=l45 lab=startb}
+N 1360 480 1360 580 {lab=startb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 480 0 0 {name=MK3 l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 450 0 1 {name=l43 lab=VDD}
+N 1400 480 1400 450 {lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 580 0 0 {name=MK4 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 610 0 1 {name=l44 lab=VSS}
+N 1400 580 1400 610 {lab=VSS}
+N 1400 510 1400 550 {lab=STARTUP}
+N 1400 530 1600 530 {lab=STARTUP}

@@ -3,13 +3,13 @@
 module tb_reset;
 
   logic [4:0] code = 5'bx;
-  logic test = 1'bx, tclk = 1'bx, pd = 1'bx;
+  logic test = 1'bx, tclk = 1'bx, pd = 1'bx, startup = 1'bx;
   wire  [4:0] d, db;
   wire  ten, tenb, sel, selb, pdb, pdi;
   int   unknowns = 0;
 
   tamps_seq dut (
-    .CODE(code), .TEST(test), .TCLK(tclk), .PD(pd),
+    .CODE(code), .TEST(test), .TCLK(tclk), .PD(pd), .STARTUP(startup),
     .D(d), .DB(db), .TEN(ten), .TENB(tenb), .SEL(sel), .SELB(selb), .PDB(pdb), .PDI(pdi)
   );
 
@@ -28,7 +28,26 @@ module tb_reset;
   initial begin
     $timeformat(-9, 0, " ns", 0);
 
-    // reset from the unknown start, TCLK still unknown
+    // power-up with TEST high and PD low throughout: only the bias block's start-up flag resets the count
+    #100 code = 5'd19;
+    test = 1'b1;
+    pd = 1'b0;
+    tclk = 1'b0;
+    startup = 1'b1;
+    #10 count_unknowns("start-up flag in test mode");
+    startup = 1'b0;
+    #10 count_unknowns("test mode after start-up");
+    repeat (6) begin
+      #300 tclk = 1'b1;
+      #300 tclk = 1'b0;
+    end
+    count_unknowns("test mode after six edges from start-up");
+
+    // reset from an unknown start, TCLK and the start-up flag unknown
+    #100 startup = 1'bx;
+    test = 1'bx;
+    pd = 1'bx;
+    tclk = 1'bx;
     #100 code = 5'd19;
     test = 1'b0;
     pd = 1'b1;
@@ -42,6 +61,7 @@ module tb_reset;
     count_unknowns("reset with TCLK running");
 
     // test mode straight from reset shows the reset state of the count
+    startup = 1'b0;
     pd = 1'b0;
     #10 count_unknowns("power-down released");
     test = 1'b1;

@@ -6,13 +6,13 @@ module tb_seq;
   localparam int HOLD_EDGES = 4;
 
   logic [4:0] code = 5'd0;
-  logic test = 1'b0, tclk = 1'b0, pd = 1'b0;
+  logic test = 1'b1, tclk = 1'b0, pd = 1'b0, startup = 1'bx;
   wire  [4:0] d, db;
   wire  ten, tenb, sel, selb, pdb, pdi;
   int   failures = 0, checks = 0;
 
   tamps_seq dut (
-    .CODE(code), .TEST(test), .TCLK(tclk), .PD(pd),
+    .CODE(code), .TEST(test), .TCLK(tclk), .PD(pd), .STARTUP(startup),
     .D(d), .DB(db), .TEN(ten), .TENB(tenb), .SEL(sel), .SELB(selb), .PDB(pdb), .PDI(pdi)
   );
 
@@ -60,6 +60,13 @@ module tb_seq;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
+
+    // power-up with TEST already high: the bias block's start-up flag resets the count
+    #1 startup = 1'b1;
+    #50 startup = 1'b0;
+    #1 expect_state(5'd0, 1'b1, 1'b1, "power-up in test mode");
+    whole_sequence();
+    test = 1'b0;
 
     // normal mode, every code, with TCLK running
     for (int level = 0; level < 32; level++) begin
@@ -124,6 +131,16 @@ module tb_seq;
     end
     clock();
     expect_state(5'd1, 1'b1, 1'b1, "late entry, first step");
+
+    // a start-up flag in test mode returns the count to code 0 and holds it
+    repeat (HOLD_EDGES + 3) clock();
+    expect_state(5'd8, 1'b1, 1'b1, "before start-up flag");
+    startup = 1'b1;
+    #1 expect_state(5'd0, 1'b1, 1'b1, "start-up flag in test mode");
+    clock();
+    expect_state(5'd0, 1'b1, 1'b1, "start-up flag, TCLK running");
+    startup = 1'b0;
+    #1 whole_sequence();
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
