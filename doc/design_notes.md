@@ -352,3 +352,34 @@ codes 0 and 31 agrees within 0.2 mV (it agreed within 4, 1 and 10 uV at tt, slow
 `.noise v(vctl) vdd` stopped with "ac input not found", because vdd carried no AC value. The noise deck's supply
 now has `ac 1`, which changes neither the op nor the output noise. A resistance read into an ngspice vector was
 also lost at `destroy all` before it was printed, so it is now kept in a string variable.
+
+## The sequencer started unknown when powered up in test mode
+The count and the detector select were reset only by TEST low or PD high. A part powered up with TEST already
+high and PD low started with both unknown, and a detector select of 1 would have put VDET on ATEST for the whole
+test. The bias block's kick node is high from the first millivolts of the supply until the reference runs, so it is
+now buffered by two small inverters in tamps_bias and brought out as STARTUP, which holds the sequencer's reset
+like TEST low does. The Icarus reset test now starts with TEST high and PD low and only STARTUP pulsing, and the
+self-checking bench starts the same way; on the old RTL (reset from TEST and PD alone) they read 34 unknown outputs
+and 76 failures (scratch runs). At transistor level the startup bench powers two copies of the sequencer from its
+slow and fast ramps with TEST following the supply and PD low, and prints the number of wrong tree and select
+bits at the end (`seq_power_up_wrong`, 0 at tt in a `signoff sim` run). The routed block keeps its slack (0.61 ns
+slow and 0.137 ns fast, flow bench, `signoff sim`).
+
+## P1dB through the control chain
+The first P1dB bench drove the line alone at code 31, with VCTL from a source through 1 kohm, and printed the top
+of its search (12 dBm) when it found no compression. It now runs the whole macro at codes 0, 16 and 31 with the
+code pins driven through 100 ohm, so VCTL and the levels come from the control chain and the bias block. Each code
+gets a 24 GHz tone stepped through -10, 0, 4, 8 and 12 dBm, 0.3 ns a level, and RFOUT's amplitude is read by
+correlation with the carrier over the last three cycles of each level. The search ends at the last level whose
+largest gate voltage on any line node stays below 1.65 V, the thin-oxide VGS limit of the kit's process
+specification (section 2.1). A code with no 1 dB compression below that level prints the level as a lower bound.
+On the RC-extracted first array at tt, code 0 compressed at 6.4 dBm with a gate peak of 1.12 V and code 16 reached
+the gate limit above 8 dBm without compressing (scratch run, which timed out at 30 minutes in code 31). Each code
+takes about 11 minutes on that netlist, so the bench has a time-out of its own.
+
+## Two operating points a code in the sparam bench
+On the RC-extracted array the sparam bench took 80 s a code at tt, and each code solved its operating point twice:
+once in `op`, to read VCTL, and again inside `sp`. With `.option keepopinfo` the sp analysis keeps its operating
+point as a plot, so VCTL is read there and the separate op is gone. Three codes took 147 s instead of 242 s, with
+the same VCTL and S-parameters to every printed digit (scratch runs at tt). KLU made the same three codes slower
+(368 s).
