@@ -103,13 +103,13 @@ signoff: netlist layout extracted
 # Corner crossings, outside CI: each block's shortest bench at the crossings its ranges allow.
 # Every run goes through crossings/tamps_crossings.toml, which adds the passive crossings' own corners and a
 # longer time-out to signoff/tamps.toml.
-CROSSINGS := ss_132v ss_res_bcs ss_85c ff_m20c_108v ff_res_wcs
+CROSSINGS := ss_132v ss_res_bcs ff_85c_108v ff_m20c_108v ff_res_wcs
 CROSSING_BENCHES := sparam varactor_range dac_settle buffer_loop startup follower_dc follower_loop detector
 CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(c)_$(b).log))
 CROSSING_INPUTS := $(NETLISTS) $(wildcard benches/*.sp benches/post/*.py spice/*.spice signoff/*.toml) \
   crossings/tamps_crossings.toml
 
-ss_85c_where := crossings/tamps_crossings.toml, --corner slow_cold --at temp=85
+ff_85c_108v_where := crossings/tamps_crossings.toml, --corner fast_hot --at vdd=1.08
 ff_m20c_108v_where := crossings/tamps_crossings.toml, --corner fast_hot --at temp=-20 --at vdd=1.08
 ss_132v_where := crossings/tamps_crossings.toml, --corner slow_cold --at vdd=1.32
 ss_res_bcs_where := crossings/tamps_crossings.toml, --corner slow_res_bcs

@@ -12,7 +12,7 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 VERDICT = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 
 CROSSINGS = {
-    "ss_85c": "ss, 1.08 V, 85 C",
+    "ff_85c_108v": "ff, 1.08 V, 85 C",
     "ff_m20c_108v": "ff, 1.08 V, -20 C",
     "ss_132v": "ss, 1.32 V, -20 C",
     "ss_res_bcs": "ss, res and cap bcs, 1.08 V, -20 C",

@@ -22,7 +22,7 @@ C {opin.sym} 1700 1120 0 0 {name=p10 lab=VSL}
 N -100 0 1600 0 {lab=VDD}
 N -100 640 1600 640 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=MS1 l=10e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=MS1 l=5e-6 w=0.15e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak pull-up,
 under 1 uA} 130 164 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 80 120 0 0 {name=l1 lab=PD}
@@ -32,9 +32,10 @@ N 120 150 120 410 {lab=kick}
 N 120 280 380 280 {lab=kick}
 C {devices/lab_wire.sym} 200 280 0 0 {name=l2 lab=kick}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=MS2 l=1e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ends the kick
-once ng is up} 130 484 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=MS2 l=4e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, so the kick
+lasts until ng is
+near its final value} 130 484 0 0 0.2 0.2 {}
 N 80 440 40 440 {lab=ng}
 C {devices/lab_pin.sym} 40 440 0 0 {name=l3 lab=ng}
 N 120 440 120 470 {lab=VSS}
