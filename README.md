@@ -95,8 +95,10 @@ The inductors are lumped models (`spice/tamps_ind.spice`, Q of 15 at 24 GHz) and
 The DAC is a 32-tap rppd string ratiometric to VDD (VDAC from VDD x 6/159 to VDD x 37/159) with a five-level NMOS
 tree. The buffer is non-inverting with its inputs at about 0.04 to 0.3 V, inside the range of its PMOS pair at every
 corner. A replica of the varactor device (sg13_lv_nmos of the same 0.19 um gate length), run as a source follower
-inside the feedback, gives VCTL = Vgs(replica) + 2 VDAC, a little more at the top because of the replica's body
-effect. This puts code 0 on the onset of the varactor's C(V) rise at every corner, and code 31 about 0.5 V above it,
+inside the feedback, gives VCTL = Vgs(replica) + G VDAC, a little more at the top because of the replica's body
+effect. The gain G = 1 + RD1/RD2 comes from an rppd RD1 over an rhigh RD2, so it rises with temperature, from 2.0
+at -20 C to 2.3 at 85 C with wcs passives. This puts code 0 on the onset of the varactor's C(V) rise at every
+corner, and code 31 about 0.5 V above it when cold and 0.6 V when hot, where the C(V) rise is wider. Code 31 stays
 below VDD - 0.15 V under mismatch at slow_cold.
 
 In test mode the follower reads VCTL (or VDET) through a matched 1/4 rppd divider into a PMOS-input amplifier whose
@@ -150,8 +152,8 @@ and the crossings table), with the same set-up:
 
     make test
 
-The corner crossings, outside CI: each block's shortest bench at ss and 85 C, ff at -20 C and 1.08 V, ss at
-1.32 V, and ss and ff against the opposite passive corners, on two cores. It writes `doc/crossings.md` from the logs:
+The corner crossings, outside CI: each block's shortest bench at ff with 85 C and 1.08 V, ff at -20 C and
+1.08 V, ss at 1.32 V, and ss and ff against the opposite passive corners, on two cores. It writes `doc/crossings.md` from the logs:
 
     make crossings
 
@@ -168,7 +170,7 @@ runs the sign-off of every configuration.
 
 ## Sign-off
 The project needs `signoff`, the sign-off command installed on the design machines. `signoff run
-signoff/tamps.toml` runs every bench at the three corners of the specification (tt, slow_cold and fast_hot), with
+signoff/tamps.toml` runs every bench at the four locked corners (tt, slow_cold, slow_hot and fast_hot), with
 ten fixed-seed mismatch samples for the test pin and for code 31's headroom, and holds each figure to its row.
 `signoff run signoff/tamps_var.toml` checks the drawn array: DRC, LVS, extraction, one row on the array alone and the
 planted layout fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed

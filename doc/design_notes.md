@@ -224,6 +224,12 @@ time-out after 8 of the 32 codes, where the steepest phase slope so far was 0.59
 and 0.596 deg/mV with bcs passives (codes 4 to 5). The crossings configuration now sets patience = 6, and the two
 runs were started again.
 
+Once ss, 1.08 V and 85 C became the locked corner slow_hot, it left the crossings, and ff at 85 C and 1.08 V, the
+fast and hot case at low supply, took its place (`--corner fast_hot --at vdd=1.08`). The old crossing's make
+variable had also been overwritten by the model sweep's variable of the same name (`ss_85c_where`), so its runs
+would have gone to signoff without the crossings configuration. A test of crossings/collect.py now expands every
+crossing's command through the Makefile and checks that it names that configuration.
+
 ## The drawn fingers carry less capacitance than the schematic's
 The schematic runs the kit's MOS model with its pre-layout fringe, about 3.9 fF per finger at mid-range with the
 bypass in series. The extracted array runs without it, and a finger then gives 2.99 fF plus 0.45 fF of strap wiring
@@ -352,3 +358,55 @@ codes 0 and 31 agrees within 0.2 mV (it agreed within 4, 1 and 10 uV at tt, slow
 `.noise v(vctl) vdd` stopped with "ac input not found", because vdd carried no AC value. The noise deck's supply
 now has `ac 1`, which changes neither the op nor the output noise. A resistance read into an ngspice vector was
 also lost at `destroy all` before it was printed, so it is now kept in a string variable.
+
+## The reference woke too slowly when hot
+At slow_hot (ss, 1.08 V, 85 C) the startup bench read 92.9% of the reference's final current 60 ns after PD
+release, against the 95% of bias_wake. The start-up kick (MS3) was cut by MS2 as soon as ng reached about 0.3 V,
+well short of its final 0.53 V, because a 1/1 um MS2 overpowers the weak pull-up MS1 about 0.2 V below ng's final
+value when hot. The constant-gm loop then closed the rest on its own, with a time constant of about 12 ns. MS2 is
+now a weak 0.5/4 um device and MS1 is twice as strong (0.15/5 um), so the kick lasts until ng is within about
+10 mV of its final value. In scratch runs of the bias block with the DAC and the buffer (3 pF on VCTL in place of
+the array) the reference reached 99.3, 99.6, 99.9 and 99.97% at 60 ns at slow_hot, slow_cold, tt and fast_hot. The
+final current did not move, and the kick node rests at 70 to 145 mV, where MS3 stays off.
+
+## The code range grows with temperature
+The varactor's C(V) rise is wider when hot, because its subthreshold part stretches with kT/q, while the replica in
+the buffer only moves code 0 along with the onset. A scratch sweep of the N0 bank (RC extraction, ideal levels at
+VDD/9, 2 VDD/9 and VDD/3) shows the problem:
+
+| VCTL (V) | C at slow_cold (fF) | C at slow_hot (fF) |
+|---|---|---|
+| 0.28 | 46.3 | 46.5 |
+| 0.38 | 47.0 | 49.7 |
+| 0.80 | 82.8 | 85.2 |
+| 0.84 | 86.6 | 88.7 |
+| 0.88 | 90.8 | 91.6 |
+| 0.90 | 92.7 | 92.8 |
+
+Code 0 sat at 0.384 V when cold and 0.268 V when hot, both near 46.4 fF. The span of 0.51 V put code 31 at 0.892 V
+and 0.790 V, which gave ratios of 1.957 and 1.819 (varactor_range bench). For a ratio of 1.90 when hot, code 31 must
+reach about 0.83 V, and for 1.95 about 0.86 V. When cold it cannot rise at all, because the worst of ten mismatch
+samples had only 13.9 mV left under VDD - 0.15 V. So the span must grow by 12 to 18% from -20 to 85 C.
+
+We take that growth from the buffer's feedback divider. The replica follower sets VCTL = Vgs(replica) +
+(1 + RD1/RD2) VDAC. RD1 stays an rppd (+170 ppm/K), and RD2 is now an rhigh (-2300 ppm/K). It is 2 um wide, with about twice
+RD1's area, because rhigh matches worse than rppd. Its length puts the gain at 1.99 at -20 C with wcs passives, where it was exactly 2, so code 31
+at slow_cold drops by about 2 mV. The gain of the two resistors alone (scratch op at each corner) is:
+
+| Corner | Gain 1 + RD1/RD2 |
+|---|---|
+| slow_cold | 1.99 |
+| tt | 2.26 |
+| slow_hot | 2.29 |
+| fast_hot | 2.75 |
+
+We looked at three other ways. An rsil RD1 (+3100 ppm/K) would follow rppd over the res corners within 4%, but at
+7 ohm/sq it needs about 6500 squares for the same slope. Lower levels would bring the top group on sooner when hot,
+but they bunch the groups when cold, where the phase slope is already 0.52 deg/mV against 0.6. An rhigh top leg in
+the DAC would work too, but it moves VDAC itself, up to about 0.46 V at fast_hot, outside the range that the
+buffer's input pair was sized for.
+
+Note that rhigh moves by 25% over the res corners and rppd by only 10%, so the gain also depends on the passive
+corner. The locked slow corners both run wcs, which is where the gain was set. At ss with bcs passives and -20 C (the
+ss_res_bcs crossing) the gain is about 2.35, so code 31 sits near 0.98 V there, above VDD - 0.15 V. The buffer's
+output device then runs with under 0.1 V across it and loses loop gain.
