@@ -194,10 +194,9 @@ N 2100 400 2100 460 {lab=fb}
 C {devices/lab_wire.sym} 2170 430 0 0 {name=l20 lab=fb}
 
 C {sg13g2_pr/rhigh.sym} 2100 490 0 0 {name=RD2 w=2e-6 l=54.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1 value=37.9k}
-T {rhigh against the rppd
-RD1, so the span grows
-with temperature: gain
-2.0 at -20 C, 2.3 at 85 C} 1890 470 0 0 0.2 0.2 {}
+T {rhigh against the
+rppd RD1: gain 2.0
+at -20 C, 2.3 at 85 C} 1960 470 0 0 0.2 0.2 {}
 N 2100 520 2100 600 {lab=VSS}
 
 C {sg13g2_pr/rppd.sym} 2240 490 0 0 {name=RL w=1e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=1.1k}

@@ -410,3 +410,32 @@ Note that rhigh moves by 25% over the res corners and rppd by only 10%, so the g
 corner. The locked slow corners both run wcs, which is where the gain was set. At ss with bcs passives and -20 C (the
 ss_res_bcs crossing) the gain is about 2.35, so code 31 sits near 0.98 V there, above VDD - 0.15 V. The buffer's
 output device then runs with under 0.1 V across it and loses loop gain.
+
+The runs after both changes (`signoff sim`, one corner each, on the RC extraction of the current array layout, the
+other leaves as schematics) read:
+
+| Bench | Corner | Figure | Before | After |
+|---|---|---|---|---|
+| startup | slow_hot | iref_60ns_pct | 92.9 | 99.36 |
+| startup | slow_cold, fast_hot | iref_60ns_pct | | 99.63, 99.98 |
+| varactor_range | slow_hot | ratio (code 31) | 1.819 (0.790 V) | 1.967 (0.879 V) |
+| varactor_range | slow_cold | ratio (code 31) | 1.957 (0.892 V) | 1.953 (0.890 V) |
+| varactor_range | tt, fast_hot | ratio (code 31) | | 2.039 (0.948 V), 2.078 (1.100 V) |
+| ctrl_range | slow_cold, 10 samples | headroom_mv, worst | | 10.4 (sample 5) |
+| settle | slow_hot, slow_cold, fast_hot | wake_err_mv, step_err_mv | | 2.01 and 1.73, 1.61 and 1.36, 0.72 and 1.19 |
+| buffer_loop | slow_hot, slow_cold, fast_hot | pm_deg | | 75.4, 73.0, 76.8 |
+| dac_settle | slow_hot | settle_max_ns, step_min_mv | | 10.05, 6.68 |
+| power | tt, fast_hot | active_mw, pd_ua | | 0.319, 2.34 |
+| sparam | slow_hot | phase range, IL mean | | 176.1 deg, 18.55 dB |
+
+The sparam run at slow_hot shows the array layout's own problem, not the code range's. On this layout's RC
+extraction the line loses 11.5 dB at code 0 and 27.6 dB at code 31, so the phase range misses 180 deg and the mean
+loss misses 12 dB, as the same layout did at tt. The phase was still rising by about 4.6 deg a code at code 31
+(0.879 V). Interpolated between this run's codes, the phase at 0.790 V, where code 31 used to be, is about
+152 deg, so the longer span added about 24 deg here. S11 was -16.85 dB, the steepest slope 0.357 deg/mV, and no code reversed. The phase range
+must be judged again on the redrawn array.
+
+At the new crossing, ff with 85 C and 1.08 V, every short bench met its rows: varactor_range 2.066, startup
+99.87%, buffer_loop 76.6 deg, dac_settle 8.1 ns and 6.77 mV, follower_dc 7.14 mV, follower_loop 68.2 deg and
+detector 0 reversals. Note that code 31 sits at 0.930 V there, right at VDD - 0.15 V, because the bcs passives give
+the highest gain (2.75) at the low supply.
