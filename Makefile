@@ -5,12 +5,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
-PACKAGES := numpy scipy scikit-rf pytest matplotlib
+PACKAGES := numpy scipy scikit-rf pytest matplotlib klayout
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all deps netlist logic logic-test flow sheets layout extracted plot main test signoff crossings \
+.PHONY: all deps netlist logic logic-test flow sheets layout extracted plot floorplan main test signoff crossings \
   crossing-runs datasheet sweep sweep-runs spread clean
 
 all: netlist layout extracted
@@ -69,6 +69,10 @@ extracted: build/gds/tamps_var.gds build/netlist/tamps_var.spice
 
 plot: build/gds/tamps_var.gds
 	klayout -zz -r layout/plot.py -rd gds=build/gds/tamps_var.gds -rd png=doc/tamps_var_layout.png
+
+# inductors, DC blocks and detector tap placed against the array's pins; prints the route table
+floorplan: build/gds/tamps_var.gds
+	$(PYTHON) layout/floorplan.py --gds build/gds/tamps_var.gds --line spice/tamps_line.spice --png doc/tamps_floorplan.png
 
 # sheets for the documentation, drawn on a white background
 SHEETS := tamps_buf tamps_bias
@@ -143,11 +147,12 @@ build/crossings/%.log: $(CROSSING_INPUTS)
 RUN ?= build/signoff/tamps
 VAR_RUN ?= build/signoff/tamps_var
 RECORDS ?= records
+GDS ?= build/gds/tamps_var.gds
 LABEL ?=
 
 datasheet:
 	@test -n "$(LABEL)" || { echo "datasheet: give LABEL, for example LABEL='CI run of commit abc1234'"; exit 1; }
-	$(PYTHON) doc/make_datasheet.py --run $(RUN) --var-run $(VAR_RUN) --records $(RECORDS) --label "$(LABEL)"
+	$(PYTHON) doc/make_datasheet.py --run $(RUN) --var-run $(VAR_RUN) --records $(RECORDS) --gds $(GDS) --label "$(LABEL)"
 
 # Model records, outside CI: each run goes through records/model_runs.toml, which adds the model's sweep and
 # spread benches to signoff/tamps.toml; temperature and supply move with --at on signoff's corners. A failed run

@@ -14,6 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "layout"))
+import floorplan  # noqa: E402
 import sparam_figures  # noqa: E402
 from model import taper  # noqa: E402
 
@@ -57,16 +59,6 @@ FURTHER = [
     ("detector", "vdet_span_mv", "VDET span over 12 dB of input (-16 to -4 dBm at 24 GHz)", "mV"),
     ("detector", "supply_ua", "Detector supply current", "uA"),
 ]
-
-# modified Wheeler expression for a square spiral, with the layout chosen for the estimate
-WHEELER_K1 = 2.34
-WHEELER_K2 = 2.75
-MU0 = 4e-7 * math.pi
-SPIRAL_TURNS = 2
-SPIRAL_WIDTH_UM = 6.0
-SPIRAL_SPACING_UM = 2.0
-SPIRAL_KEEPOUT_UM = 20.0
-
 
 class InputError(Exception):
     pass
@@ -538,18 +530,20 @@ def drawn_array(var_run):
 
 
 def line_of_run(run):
-    """Inductances and drawn finger count that the sparam bench simulated at tt."""
+    """Cell inductances (spiral and routes), route inductances and drawn finger count of the sparam bench at tt."""
     folder = corner_folder(run, "sparam", "tt")
     deck = need_file(folder / "run.sp", "deck of the run").read_text()
-    inductances = [float(v) * 1e-12 for v in re.findall(r"^x\d+ n\d+ n\d+ tamps_ind l=([\d.]+)p\s*$", deck, re.M)]
-    if len(inductances) != taper.CELLS:
-        raise InputError(f"{folder}/run.sp: {len(inductances)} line inductors found, expected {taper.CELLS}")
+    found = re.findall(r"^x\d+ n\d+ n\d+ tamps_ind l=([\d.]+)p(?: lr=([\d.]+)p)?\s*$", deck, re.M)
+    if len(found) != taper.CELLS:
+        raise InputError(f"{folder}/run.sp: {len(found)} line inductors found, expected {taper.CELLS}")
+    inductances = [(float(spiral) + float(route or 0)) * 1e-12 for spiral, route in found]
+    routes = [float(route or 0) * 1e-12 for _, route in found]
     cells = need_file(folder / "cells.spice", "cells of the run").read_text()
     body = re.search(r"^\.subckt tamps_var .*?^\.ends", cells, re.M | re.S)
     if not body or EXTRACTED_MARK not in cells:
         raise InputError(f"{folder}/cells.spice: no extracted tamps_var")
     fingers = len(re.findall(r"sg13_lv_nmos .*rfmode=1", body.group(0)))
-    return inductances, fingers
+    return inductances, routes, fingers
 
 
 def taper_of(inductances):
@@ -561,44 +555,39 @@ def taper_of(inductances):
     return m, k
 
 
-def spiral(inductance):
-    """Outer side in um of a square spiral of the stated turns, width and spacing, by the modified Wheeler formula."""
-    n, w, s = SPIRAL_TURNS, SPIRAL_WIDTH_UM, SPIRAL_SPACING_UM
-    span = 2 * n * w + 2 * (n - 1) * s
-    low, high = span + 1.0, 2000.0
-    for _ in range(100):
-        outer = (low + high) / 2
-        inner = outer - span
-        average = (outer + inner) / 2 * 1e-6
-        rho = (outer - inner) / (outer + inner)
-        if WHEELER_K1 * MU0 * n ** 2 * average / (1 + WHEELER_K2 * rho) > inductance:
-            high = outer
-        else:
-            low = outer
-    return outer
-
-
-def footprint(inductance):
-    return (spiral(inductance) + 2 * SPIRAL_KEEPOUT_UM) ** 2
-
-
-def area_comparison(run, var_run):
+def area_comparison(run, var_run, gds):
     width, height, area = drawn_array(var_run)
-    inductances, fingers = line_of_run(run)
+    inductances, routes, fingers = line_of_run(run)
     m, k = taper_of(np.array(inductances))
     tapered_l, tapered_c = taper.design_line(m, k, 1.0)
     drawn_fingers, _ = taper.quantise(tapered_c)
     if sum(drawn_fingers) != fingers:
         raise InputError(f"the run's array has {fingers} fingers, model/taper.py sizes {sum(drawn_fingers)}")
-    plain_l, plain_c = taper.design_line(1, 1.0, 1.0)
-    plain_fingers, _ = taper.quantise(plain_c)
-    plain_fingers = sum(plain_fingers)
-    plain_array = area * plain_fingers / fingers
-    tapered_ind = sum(footprint(L) for L in inductances)
-    plain_ind = sum(footprint(L) for L in plain_l)
+    try:
+        outline, pins = floorplan.read_layout(gds)
+        plan = floorplan.place(outline, pins, inductances)
+        plain, plain_fingers = floorplan.twin(fingers, outline, pins)
+    except (floorplan.FloorplanError, ValueError) as error:
+        raise InputError(f"floorplan: {error}")
+    gds_area = (outline[2] - outline[0]) * (outline[3] - outline[1])
+    if abs(gds_area - area) > 1e-3 * area:
+        raise InputError(f"{gds}: outline of {gds_area:.0f} um2, the tamps_var run reported {area:.0f} um2")
+    drift = max(abs(a - b) for a, b in zip(routes, plan["cell_inductance"]))
+    if drift > 0.5e-12:
+        raise InputError(f"the run's route inductances (lr) differ from the floorplan of {gds} by up to "
+                         f"{drift * 1e12:.1f} pH")
+    spirals = [L - r for L, r in zip(inductances, plan["cell_inductance"])]
+    plain_spirals = [L - r for L, r in zip(plain["cells"], plain["cell_inductance"])]
+    x0, y0, x1, y1 = plan["bound"]
+    px0, py0, px1, py1 = plain["bound"]
+    sx0, sy0, sx1, sy1 = plain["outline"]
     return dict(width=width, height=height, area=area, m=m, k=k, inductances=inductances, fingers=fingers,
-                plain_l=plain_l[0], plain_fingers=plain_fingers, plain_array=plain_array,
-                tapered_ind=tapered_ind, plain_ind=plain_ind,
+                spirals=spirals, plain_spirals=plain_spirals, plain_l=plain["cells"][0],
+                plain_fingers=plain_fingers, plain_array=(sx1 - sx0) * (sy1 - sy0), plain_strip=(sx1 - sx0, sy1 - sy0),
+                tapered_ind=sum(taper.footprint(L) for L in spirals),
+                plain_ind=sum(taper.footprint(L) for L in plain_spirals),
+                outline=(x1 - x0, y1 - y0), plain_outline=(px1 - px0, py1 - py0),
+                routes=plan["cell_length"], plain_routes=plain["cell_length"],
                 sum_ratio=taper.taper_area(m, k) / taper.CELLS)
 
 
@@ -737,7 +726,7 @@ def write(args):
     sweeps = {c: attempt(sparam_corner, run, c) for c in CORNERS}
     models = {c: attempt(model_corner, run, c) for c in CORNERS}
     settle = {c: {e: attempt(settle_trace, run, c, e) for e in ("wake", "step")} for c in CORNERS}
-    area = attempt(area_comparison, run, var_run)
+    area = attempt(area_comparison, run, var_run, args.gds)
     slopes = attempt(supply_slopes, records / "sweep.csv")
     sweep_origin = attempt(record_origin, records / "sweep.md")
     spread = attempt(spread_stats, records / "spread.csv")
@@ -748,6 +737,7 @@ def write(args):
     verdicts = (attempt(read_verdict, run), attempt(read_verdict, var_run))
     further = attempt(further_figures, args.config, run, label)
     layout = attempt(need_file, ROOT / "doc" / "tamps_var_layout.png", "layout plot of the array (make plot)")
+    plan_image = attempt(need_file, ROOT / "doc" / "tamps_floorplan.png", "floorplan plot (make floorplan)")
     if errors:
         raise InputError(f"{len(errors)} inputs missing or not readable:\n  " + "\n  ".join(errors))
     logic = values.get("logic_bench")
@@ -755,6 +745,7 @@ def write(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     images = plots(out.parent, sweeps, settle)
     layout = os.path.relpath(layout, out.parent.resolve())
+    images["floorplan"] = os.path.relpath(plan_image, out.parent.resolve())
     text = document(label, verdicts, corners, pins, layout, electrical, further, sweeps, models, area, slopes,
                     sweep_origin, spread, spread_origin, logic, routed, images)
     out.write_text(text)
@@ -854,42 +845,53 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
         "",
     ]
 
-    ratio_ind = area["tapered_ind"] / area["plain_ind"]
-    total = area["area"] + area["tapered_ind"]
-    plain_total = area["plain_array"] + area["plain_ind"]
-    distinct = sorted(set(round(L * 1e12) for L in area["inductances"]), reverse=True)
+    total = area["outline"][0] * area["outline"][1]
+    plain_total = area["plain_outline"][0] * area["plain_outline"][1]
+    smaller = "smaller" if total < plain_total else "larger"
     parts += [
         "## Area",
         f"The drawn varactor array measures {area['width']:.1f} um by {area['height']:.1f} um "
-        f"({area['area']:.0f} um2) in the tamps_var run of the {label}, with {area['fingers']} fingers. "
-        f"The line has m = {area['m']} tapered cells from each port and k_max = {area['k']:.2f}. An untapered line "
-        f"of equal phase at 24 GHz has eleven cells of {area['plain_l'] * 1e12:.0f} pH and, sized by the same "
-        f"model/taper.py rules, {area['plain_fingers']} fingers, which we place at the drawn array's finger density.",
+        f"({area['area']:.0f} um2) in the tamps_var run of the {label}, with {area['fingers']} fingers "
+        f"({area['area'] / area['fingers']:.1f} um2 per finger). The line has m = {area['m']} tapered cells from "
+        f"each port and k_max = {area['k']:.2f}.",
         "",
-        "The inductors' footprint is an estimate. Each inductor is taken as a square spiral on TopMetal2 of "
-        f"{SPIRAL_TURNS} turns, {SPIRAL_WIDTH_UM:.0f} um wide with {SPIRAL_SPACING_UM:.0f} um spacing, sized by the "
-        "modified Wheeler formula of \"Simple Accurate Expressions for Planar Spiral Inductances\" (K1 = 2.34, "
-        f"K2 = 2.75), with a {SPIRAL_KEEPOUT_UM:.0f} um keep-out on every side. Routing between the inductors and "
-        "the array is not counted.",
+        "The line's area is the outline of its floorplan (layout/floorplan.py, `make floorplan`). The eleven "
+        "inductors sit against the array's node pins, the odd cells above the strip and the even cells below it, "
+        "with the two DC blocks and the detector tap at the strip's ends. Each inductor is estimated as a square "
+        f"TopMetal2 spiral of {taper.SPIRAL_TURNS} turns, {taper.SPIRAL_WIDTH_UM:.0f} um wide with "
+        f"{taper.SPIRAL_SPACING_UM:.0f} um spacing, sized by the modified Wheeler formula of \"Simple Accurate "
+        f"Expressions for Planar Spiral Inductances\" (K1 = {taper.WHEELER_K1}, K2 = {taper.WHEELER_K2}), with a "
+        f"{taper.SPIRAL_KEEPOUT_UM:.0f} um keep-out on every side. The TopMetal2 routes between the spirals and the "
+        "pins carry part of each cell's inductance, so each spiral is that much smaller.",
         "",
-        table(["Inductance (pH)", "Outer side (um)", "Footprint with keep-out (um2)"],
-              [[str(L), f"{spiral(L * 1e-12):.0f}", f"{footprint(L * 1e-12):.0f}"] for L in distinct]),
+        "The untapered line of equal phase at 24 GHz has eleven cells of "
+        f"{area['plain_l'] * 1e12:.0f} pH and, sized by the same model/taper.py rules, {area['plain_fingers']} "
+        "fingers. We draw its array at the drawn array's area per finger, as a strip whose pins sit where its "
+        f"inductors want them ({area['plain_strip'][0]:.0f} um by {area['plain_strip'][1]:.1f} um), and place it "
+        "by the same script with the same footprints.",
         "",
         table(["Item", "Tapered (this design)", "Untapered, equal phase", "Ratio"], [
-            ["Summed inductance (pH)", f"{sum(area['inductances']) * 1e12:.0f}",
+            ["Summed cell inductance (pH)", f"{sum(area['inductances']) * 1e12:.0f}",
              f"{area['plain_l'] * taper.CELLS * 1e12:.0f}", f"{area['sum_ratio']:.2f}"],
+            ["Spirals after the routes (pH)", f"{min(area['spirals']) * 1e12:.0f} to {max(area['spirals']) * 1e12:.0f}",
+             f"{area['plain_spirals'][0] * 1e12:.0f}", "-"],
+            ["Route length per cell (um)", f"{min(area['routes']):.0f} to {max(area['routes']):.0f}",
+             f"{min(area['plain_routes']):.0f} to {max(area['plain_routes']):.0f}", "-"],
             ["Varactor fingers", str(area["fingers"]), str(area["plain_fingers"]),
              f"{area['fingers'] / area['plain_fingers']:.2f}"],
-            ["Varactor array (um2)", f"{area['area']:.0f}", f"{area['plain_array']:.0f} (estimate)",
+            ["Varactor array (um2)", f"{area['area']:.0f}", f"{area['plain_array']:.0f}",
              f"{area['area'] / area['plain_array']:.2f}"],
-            ["Eleven inductors (um2, estimate)", f"{area['tapered_ind']:.0f}", f"{area['plain_ind']:.0f}",
-             f"{ratio_ind:.2f}"],
-            ["Total (um2, estimate)", f"{total:.0f}", f"{plain_total:.0f}", f"{total / plain_total:.2f}"],
+            ["Eleven spiral footprints (um2)", f"{area['tapered_ind']:.0f}", f"{area['plain_ind']:.0f}",
+             f"{area['tapered_ind'] / area['plain_ind']:.2f}"],
+            ["Floorplan outline (um)", f"{area['outline'][0]:.0f} x {area['outline'][1]:.0f}",
+             f"{area['plain_outline'][0]:.0f} x {area['plain_outline'][1]:.0f}", "-"],
+            ["Floorplan outline (um2)", f"{total:.0f}", f"{plain_total:.0f}", f"{total / plain_total:.2f}"],
         ]),
         "",
-        f"With these estimates the tapered line takes {total / plain_total:.2f} times the area of the untapered "
-        f"one. Its inductors take {ratio_ind:.2f} times the area, but its varactor array is "
-        f"{area['area'] / area['plain_array']:.2f} times larger, because the middle cells carry more capacitance.",
+        f"The tapered line's outline is {total / plain_total:.2f} times the untapered line's, so it is {smaller}. "
+        "The outlines are estimates, because the spirals are not drawn.",
+        "",
+        f"![Floorplan of the line]({images['floorplan']})",
         "",
         (f"The routed sequencer from the kit's stock flow (flow bench, {label}) has a die of {routed['die']:.0f} um2 "
          f"and a core of {routed['core']:.0f} um2, left out of both totals." if routed
@@ -954,6 +956,8 @@ def main(argv=None):
     parser.add_argument("--config", default=str(ROOT / "signoff" / "tamps.toml"))
     parser.add_argument("--var-config", default=str(ROOT / "signoff" / "tamps_var.toml"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "tamps_var.gds"),
+                        help="layout of the run's tamps_var, for the floorplan")
     args = parser.parse_args(argv)
     if not args.label.strip():
         parser.error("the run label is empty")

@@ -28,19 +28,25 @@ def _read(path):
         return [line.split("*")[0].strip() if line.lstrip().startswith("*") else line.strip() for line in handle]
 
 
-def line_inductances(path):
-    """Cell inductances in line order, from the tamps_ind instances x1 to x11 of tamps_line."""
+def line_cells(path):
+    """Spiral and route inductance of each cell in line order, from the tamps_ind instances x1 to x11 of tamps_line."""
     cells = {}
     for line in _read(path):
-        match = re.fullmatch(r"x(\d+)\s+n(\d+)\s+n(\d+)\s+tamps_ind\s+l=(\S+)", line, re.IGNORECASE)
+        match = re.fullmatch(r"x(\d+)\s+n(\d+)\s+n(\d+)\s+tamps_ind\s+l=(\S+)(?:\s+lr=(\S+))?", line,
+                             re.IGNORECASE)
         if match:
             index, left, right = (int(match.group(k)) for k in (1, 2, 3))
             if right != left + 1 or index != right:
                 raise DesignError(f"{path}: inductor x{index} on n{left} n{right} is out of line order")
-            cells[index] = spice_number(match.group(4))
+            cells[index] = (spice_number(match.group(4)), spice_number(match.group(5) or "0"))
     if sorted(cells) != list(range(1, NODES)):
         raise DesignError(f"{path}: inductors {sorted(cells)} found, expected 1 to {NODES - 1}")
     return [cells[k] for k in range(1, NODES)]
+
+
+def line_inductances(path):
+    """Series inductance of each cell (spiral and routes) in line order."""
+    return [spiral + route for spiral, route in line_cells(path)]
 
 
 def route_caps(path):
@@ -58,7 +64,8 @@ def route_caps(path):
 def inductor_loss(path):
     """Q and its reference frequency from the series resistor R = 2 pi f_ref L / Q of tamps_ind."""
     for line in _read(path):
-        match = re.fullmatch(r"R\w*\s+\S+\s+\S+\s+\{2\*3\.14159\d*\*(\S+?)\*l/(\S+?)\}", line, re.IGNORECASE)
+        match = re.fullmatch(r"R\w*\s+\S+\s+\S+\s+\{2\*3\.14159\d*\*(\S+?)\*(?:l|\(l\+lr\))/(\S+?)\}", line,
+                             re.IGNORECASE)
         if match:
             return spice_number(match.group(2)), spice_number(match.group(1))
     raise DesignError(f"{path}: no series resistor of the form 2*pi*f*l/Q")

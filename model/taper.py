@@ -3,6 +3,8 @@
 Equation numbers refer to "A 16.5-31 GHz Area-Efficient Tapered Tunable Transmission Line Phase
 Shifter", Sections III and IV.
 """
+import argparse
+
 import numpy as np
 import skrf
 
@@ -15,6 +17,7 @@ BAND = (20e9, 30e9)
 GAMMA_MAX = 0.2          # small-reflections target, leaves room for the corners under -10 dB
 PARTIAL_MAX = 0.1        # bound (52)
 S11_CHOICE_DB = -16.0    # full cascade, leaves 6 dB for corners, quantisation and wiring
+BUILT = (4, 2.2)         # m and k_max of the line in spice/tamps_line.spice
 
 # unit varactor: sg13_lv_nmos rfmode=1, l=0.19u w=2u ng=1, tt, 24 GHz, codes 0 and 31 of a 16 mV step from the
 # varactor bench (then split in thirds; the four-group split changes the mean C by under 1%)
@@ -29,6 +32,19 @@ CMIM_DENSITY = 1.5e-15   # per um2
 UNIT_MID_DRAWN = 2.99e-15
 WIRE_PER_FINGER = 0.45e-15
 GROUPS = 4               # S/D on VSS, VSL, VSM and VSH
+
+# the drawn array's area per finger, everything included (tamps_var.area_um2 over its 700 fingers)
+ARRAY_AREA_PER_FINGER_UM2 = 112.0
+
+# inductor footprint: a square TopMetal2 spiral sized by the modified Wheeler expression of "Simple Accurate
+# Expressions for Planar Spiral Inductances", with a keep-out on every side
+WHEELER_K1 = 2.34
+WHEELER_K2 = 2.75
+MU0 = 4e-7 * np.pi
+SPIRAL_TURNS = 2
+SPIRAL_WIDTH_UM = 6.0
+SPIRAL_SPACING_UM = 2.0
+SPIRAL_KEEPOUT_UM = 20.0
 
 # port blocks and taps
 DCBLK_C = 1.018e-12      # cmim 26 um x 26 um
@@ -82,6 +98,37 @@ def taper_area(m, k_max, cells=CELLS):
     """Summed inductance relative to the end cell's, eq. (54)."""
     k = k_max ** (1.0 / m)
     return 2 + 2 * sum(k ** -i for i in range(1, m)) + (cells - 2 * m) / k_max
+
+
+def spiral(inductance):
+    """Outer side in um of the square spiral that gives the inductance."""
+    n, w, s = SPIRAL_TURNS, SPIRAL_WIDTH_UM, SPIRAL_SPACING_UM
+    span = 2 * n * w + 2 * (n - 1) * s
+    if not inductance > 0:
+        raise ValueError(f"no spiral for {inductance} H")
+    low, high = span + 1.0, 2000.0
+    for _ in range(100):
+        outer = (low + high) / 2
+        inner = outer - span
+        average = (outer + inner) / 2 * 1e-6
+        rho = (outer - inner) / (outer + inner)
+        if WHEELER_K1 * MU0 * n ** 2 * average / (1 + WHEELER_K2 * rho) > inductance:
+            high = outer
+        else:
+            low = outer
+    return outer
+
+
+def footprint(inductance):
+    """Area in um2 of the spiral with its keep-out."""
+    return (spiral(inductance) + 2 * SPIRAL_KEEPOUT_UM) ** 2
+
+
+def line_area(m, k_max, per_finger=ARRAY_AREA_PER_FINGER_UM2):
+    """Inductor footprints plus varactor array, in um2."""
+    inductances, node_mid = design_line(m, k_max, 1.0)
+    fingers, _ = quantise(node_mid)
+    return sum(footprint(L) for L in inductances) + sum(fingers) * per_finger
 
 
 def attenuation(theta, q_cap, q_ind=Q_IND):
@@ -198,15 +245,18 @@ def max_k(m, ratio, q_cap, target=GAMMA_MAX):
     return round(float(best), 2)
 
 
-def taper_table(ratio, q_cap, ms=range(1, CELLS // 2 + 1)):
+def taper_table(ratio, q_cap, ms=range(1, CELLS // 2 + 1), per_finger=ARRAY_AREA_PER_FINGER_UM2):
+    """Per m: largest k_max, reflections, and the line's area against the untapered line's (eq. (55) with area)."""
     rows = []
     theta = eta_theta(1.0, F_REF)
     il_atn = np.exp(CELLS * attenuation(theta, q_cap))
+    plain = line_area(1, 1.0, per_finger)
     for m in ms:
         k = max_k(m, ratio, q_cap)
-        area = taper_area(m, k)
+        area = line_area(m, k, per_finger) / plain
         rows.append(dict(m=m, k_max=k, gamma_in=gamma_in_max(m, k, ratio, q_cap),
-                         partial=abs(partial_reflection(m, k)), area=area / CELLS, fom=area * il_atn))
+                         partial=abs(partial_reflection(m, k)), inductance=taper_area(m, k) / CELLS,
+                         area=area, fom=area * CELLS * il_atn))
     return rows
 
 
@@ -237,23 +287,30 @@ def bypass_side(fingers):
     return round(max(area, 49.0) ** 0.5 * 2) / 2
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="small-reflections taper choice of the TAMPS line")
+    parser.add_argument("--area-per-finger", type=float, default=ARRAY_AREA_PER_FINGER_UM2,
+                        help="varactor array area per finger in um2, everything included")
+    args = parser.parse_args(argv)
     ratio, q_cap = 1.90, 8.5
     print(f"end cell at {F_REF / 1e9:.0f} GHz, theta0 {THETA0_DEG} deg: L0 = {end_cell()[0] * 1e12:.1f} pH,"
-          f" C0 = {end_cell()[1] * 1e15:.1f} fF; node ratio {ratio}, varactor Q {q_cap}")
-    print("m  k_max  |Gin|max  |G|(52)  FOM(55)  area/untapered  S11max_dB  range_deg  IL_dB")
-    rows = taper_table(ratio, q_cap)
+          f" C0 = {end_cell()[1] * 1e15:.1f} fF; node ratio {ratio}, varactor Q {q_cap}; "
+          f"array {args.area_per_finger:g} um2 per finger")
+    print("m  k_max  |Gin|max  |G|(52)  FOM(55)  L/untapered  area/untapered  S11max_dB  range_deg  IL_dB")
+    rows = taper_table(ratio, q_cap, per_finger=args.area_per_finger)
     for r in rows:
         fig = line_figures(r["m"], r["k_max"], ratio, q_cap)
         r.update(fig)
         print(f"{r['m']}  {r['k_max']:.2f}   {r['gamma_in']:.3f}     {r['partial']:.3f}    {r['fom']:6.2f}"
-              f"   {r['area']:.3f}           {fig['s11_max_db']:6.1f}    {fig['phase_range_deg']:6.1f}"
-              f"    {fig['il_mean_db']:5.2f}")
+              f"   {r['inductance']:.3f}        {r['area']:.3f}           {fig['s11_max_db']:6.1f}"
+              f"    {fig['phase_range_deg']:6.1f}    {fig['il_mean_db']:5.2f}")
     chosen = min((r for r in rows if r["s11_max_db"] <= S11_CHOICE_DB), key=lambda r: r["fom"])
-    m, k = chosen["m"], chosen["k_max"]
+    m, k = BUILT
+    verdict = "the same" if (chosen["m"], chosen["k_max"]) == BUILT else "not the line as built"
+    print(f"\nlowest FOM with S11 <= {S11_CHOICE_DB:g} dB: m = {chosen['m']}, k_max = {chosen['k_max']:.2f} ({verdict})")
     inductances, node_mid = design_line(m, k, 1.0)
     fingers, groups = quantise(node_mid)
-    print(f"\nchosen: m = {m}, k_max = {k:.2f} (k per cell {k ** (1 / m):.4f})")
+    print(f"as built: m = {m}, k_max = {k:.2f} (k per cell {k ** (1 / m):.4f})")
     print("cell  L_pH")
     for i, L in enumerate(inductances):
         print(f"{i + 1:4d}  {L * 1e12:5.0f}")

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -82,17 +83,6 @@ def test_worst_sample_either_order():
         assert sheet.characteristic(row, values, {}, "schematic")[3] == "13.9"
 
 
-def test_spiral_by_modified_wheeler():
-    # 2 turns of 6 um at 2 um spacing: 57.4 um outside gives 270 pH (worked by hand)
-    outer = sheet.spiral(270e-12)
-    assert outer == pytest.approx(57.4, abs=0.3)
-    inner = outer - 28
-    average = (outer + inner) / 2 * 1e-6
-    rho = (outer - inner) / (outer + inner)
-    assert 2.34 * 4e-7 * math.pi * 4 * average / (1 + 2.75 * rho) == pytest.approx(270e-12, rel=1e-4)
-    assert sheet.spiral(123e-12) < outer
-
-
 def test_supply_slope_across_the_wrap(tmp_path):
     lines = ["process,temp_c,vdd_v,code,freq_ghz,s21_db,s21_deg,s11_db,s22_db"]
     for vdd in (1.08, 1.2, 1.32):
@@ -150,3 +140,55 @@ def test_jitter_printed_per_code(tmp_path):
     (tmp_path / "run.log").write_text("".join(f"jitter_code{k}_deg = 0.02\n" for k in range(31)))
     with pytest.raises(sheet.InputError, match="every code"):
         sheet.jitter_per_code(tmp_path)
+
+
+def line_runs(top, gds_size, routes, fingers=700):
+    """A tamps run with the sparam deck and extracted cells, and a tamps_var run with its size."""
+    from model import taper
+    run, var_run = top / "run", top / "var_run"
+    folder = run / "spec" / "sparam" / "tt"
+    folder.mkdir(parents=True)
+    cells = taper.design_line(4, 2.2, 1.0)[0]
+    deck = [f"x{c + 1} n{c} n{c + 1} tamps_ind l={(L - r) * 1e12:.1f}p lr={r * 1e12:.1f}p"
+            for c, (L, r) in enumerate(zip(cells, routes))]
+    (folder / "run.sp").write_text("* sparam\n" + "\n".join(deck) + "\n")
+    fingers_text = [f"XM{i} N0 N0 VSS VSS sg13_lv_nmos w=2u l=0.19u rfmode=1" for i in range(fingers)]
+    (folder / "cells.spice").write_text("\n".join([sheet.EXTRACTED_MARK, ".subckt tamps_var N0 VSS"]
+                                                  + fingers_text + [".ends"]) + "\n")
+    (var_run / "drc").mkdir(parents=True)
+    width, height = gds_size
+    (var_run / "report.json").write_text(json.dumps({"checks": {"spec": {"items": []}},
+                                                     "figures": {"tamps_var.area_um2": width * height}}))
+    (var_run / "drc" / "front.log").write_text(f"design dimensions are {width} um * {height} um\n")
+    return run, var_run
+
+
+def test_area_from_the_floorplan(tmp_path):
+    sys.path.insert(0, str(ROOT / "layout"))
+    import floorplan
+    from model import taper
+    from test_floorplan import strip_gds
+    xs = [8.0, 56.8, 101.6, 144.1, 184.3, 222.8, 261.2, 299.7, 340.0, 382.4, 427.3, 476.0]
+    gds = strip_gds(tmp_path / "strip.gds", 484, 43.4, xs)
+    outline, pins = floorplan.read_layout(gds)
+    plan = floorplan.place(outline, pins, taper.design_line(4, 2.2, 1.0)[0])
+    run, var_run = line_runs(tmp_path, (484, 43.4), plan["cell_inductance"])
+
+    area = sheet.area_comparison(run, var_run, gds)
+    assert area["fingers"] == 700 and area["plain_fingers"] == 440
+    assert area["plain_array"] == pytest.approx(484 * 43.4 * 440 / 700, rel=1e-6)
+    assert area["outline"][0] * area["outline"][1] == pytest.approx(floorplan.bound_area(plan), rel=1e-6)
+    assert area["outline"][0] * area["outline"][1] < area["plain_outline"][0] * area["plain_outline"][1]
+    assert max(area["spirals"]) < taper.design_line(4, 2.2, 1.0)[0][0]
+
+    # routes typed in for another layout, and a layout that is not the run's
+    stale = list(plan["cell_inductance"])
+    stale[5] += 2e-12
+    run, var_run = line_runs(tmp_path / "stale", (484, 43.4), stale)
+    with pytest.raises(sheet.InputError, match="differ"):
+        sheet.area_comparison(run, var_run, gds)
+    run, var_run = line_runs(tmp_path / "other", (460.6, 170.16), plan["cell_inductance"])
+    with pytest.raises(sheet.InputError, match="reported"):
+        sheet.area_comparison(run, var_run, gds)
+    with pytest.raises(sheet.InputError, match="no such file"):
+        sheet.area_comparison(run, var_run, tmp_path / "none.gds")

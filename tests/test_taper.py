@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -78,3 +80,34 @@ def test_dc_block_and_end_cell_at_cap_bcs():
     for caps in taper.code_caps(nodes, 1.85)[[0, -1]]:
         net = taper.line_network([20e9], inductances, caps, [8.0] * 12, dcblk=block)
         assert 20 * np.log10(abs(net.s[0, 0, 0])) <= -10
+
+
+def test_spiral_by_modified_wheeler():
+    # 2 turns of 6 um at 2 um spacing: 57.4 um outside gives 270 pH (worked by hand)
+    outer = taper.spiral(270e-12)
+    assert outer == pytest.approx(57.4, abs=0.3)
+    inner = outer - 28
+    average = (outer + inner) / 2 * 1e-6
+    rho = (outer - inner) / (outer + inner)
+    assert 2.34 * 4e-7 * math.pi * 4 * average / (1 + 2.75 * rho) == pytest.approx(270e-12, rel=1e-4)
+    assert taper.spiral(123e-12) < outer
+    assert taper.footprint(270e-12) == pytest.approx((outer + 40) ** 2)
+    with pytest.raises(ValueError):
+        taper.spiral(0.0)
+
+
+def test_area_counts_footprints_and_fingers():
+    # untapered: eleven 270 pH footprints (97.34 um square) and 440 fingers
+    assert taper.line_area(1, 1.0, per_finger=30.0) == pytest.approx(11 * 97.34 ** 2 + 440 * 30.0, rel=1e-3)
+    # the tapered line carries 700 fingers, so each um2 per finger costs it 700 um2
+    step = taper.line_area(4, 2.2, per_finger=31.0) - taper.line_area(4, 2.2, per_finger=30.0)
+    assert step == pytest.approx(700.0)
+
+
+def test_area_decides_whether_the_taper_pays():
+    # a dense array lets the taper's smaller inductors win, a sparse one (the first drawn array) does not
+    rows = {d: {r["m"]: r for r in taper.taper_table(1.9, 8.5, ms=[1, 4], per_finger=d)} for d in (30.0, 112.0)}
+    assert rows[30.0][4]["area"] < 1.0 < rows[112.0][4]["area"]
+    assert rows[30.0][4]["area"] < rows[30.0][1]["area"]
+    assert rows[112.0][4]["area"] > rows[112.0][1]["area"]
+    assert rows[30.0][4]["inductance"] == pytest.approx(taper.taper_area(4, 2.2) / 11)
