@@ -202,3 +202,31 @@ def test_inductors_out_of_line_order_are_refused(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SimulationError):
         design.line_inductances(str(path))
+
+
+def test_cells_with_routes(tmp_path):
+    from model import design
+    lines = [f"x{i} n{i - 1} n{i} tamps_ind l={100 + i}p lr={i}p" for i in range(1, 12)]
+    lines[2] = "x3 n2 n3 tamps_ind l=103p"
+    path = tmp_path / "line.spice"
+    path.write_text("\n".join(lines) + "\n")
+    assert design.line_cells(str(path))[0] == pytest.approx((101e-12, 1e-12))
+    assert design.line_cells(str(path))[2] == pytest.approx((103e-12, 0.0))
+    assert design.line_inductances(str(path)) == pytest.approx([(100 + 2 * i) * 1e-12 for i in range(1, 12)][:2]
+                                                               + [103e-12]
+                                                               + [(100 + 2 * i) * 1e-12 for i in range(4, 12)])
+    lines[4] = "x5 n4 n5 tamps_ind l=105p lr=5pH?"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        design.line_inductances(str(path))
+
+
+def test_inductor_loss_on_spiral_and_routes(tmp_path):
+    from pathlib import Path
+    from model import design
+    root = Path(__file__).resolve().parents[1]
+    assert design.inductor_loss(str(root / "spice" / "tamps_ind.spice")) == pytest.approx((15.0, 24e9))
+    path = tmp_path / "ind.spice"
+    path.write_text(".subckt tamps_ind A B l=270p lr=0\nL1 A mid {l+lr}\nR1 mid B {2*3.14159265*24e9*lr/15}\n.ends\n")
+    with pytest.raises(SimulationError):
+        design.inductor_loss(str(path))
