@@ -71,7 +71,7 @@ plot: build/gds/tamps_var.gds
 	klayout -zz -r layout/plot.py -rd gds=build/gds/tamps_var.gds -rd png=doc/tamps_var_layout.png
 
 # inductors, DC blocks and detector tap placed against the array's pins; prints the route table
-floorplan: build/gds/tamps_var.gds
+floorplan: deps build/gds/tamps_var.gds
 	$(PYTHON) layout/floorplan.py --gds build/gds/tamps_var.gds --line spice/tamps_line.spice --png doc/tamps_floorplan.png
 
 # sheets for the documentation, drawn on a white background

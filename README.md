@@ -91,6 +91,9 @@ the summed C(V) is spread and the steepest phase slope stays near 0.5 deg/mV whe
 bias block: a 1.2 Mohm rppd string holds them through power-down, and a 15 kohm string of the same ratio is switched
 in during normal operation, so that the gate charge that a code step dumps into their bypass is gone within 250 ns.
 The inductors are lumped models (`spice/tamps_ind.spice`, Q of 15 at 24 GHz) and sit outside the drawn core.
+The floorplan (`layout/floorplan.py`) places them around the array, the odd cells above it and the even cells below,
+each against the pins of the two nodes it joins. Each cell's inductance is split between its spiral (l) and the two
+TopMetal2 routes to the pins (lr), and the routes' capacitance stands on each node in tamps_line (croute).
 
 The DAC is a 32-tap rppd string ratiometric to VDD (VDAC from VDD x 6/159 to VDD x 37/159) with a five-level NMOS
 tree. The buffer is non-inverting with its inputs at about 0.04 to 0.3 V, inside the range of its PMOS pair at every
@@ -145,8 +148,8 @@ extraction:
 
     make main
 
-The project's tests (the taper model, the array-planning model, the S-parameter measurement, the datasheet generator
-and the crossings table), with the same set-up:
+The project's tests (the taper model, the array-planning model, the S-parameter measurement, the floorplan, the
+datasheet generator and the crossings table), with the same set-up:
 
     make test
 
@@ -163,7 +166,7 @@ sign-off run (LABEL names that run in the datasheet):
 
 `make logic` synthesises the sequencer, `make logic-test` runs its Icarus benches and `make flow` takes it through
 the kit's stock OpenROAD flow. `make layout` draws the array with Magic, `make extracted` extracts it and restores rfmode, `make plot` renders it,
-and `make sheets` renders the two sheets above. `.ci/run` installs what it needs, builds, runs the tests, and then
+`make floorplan` places the inductors around it and prints the route table, and `make sheets` renders the two sheets above. `.ci/run` installs what it needs, builds, runs the tests, and then
 runs the sign-off of every configuration.
 
 ## Sign-off
@@ -178,7 +181,7 @@ is on `signoff/pending`, which lists every row not met and every part not built 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells drawn by hand (tamps_var, tamps_dcblk, tamps_dac, tamps_buf, tamps_bias, tamps_atest, tamps_det) |
-| `layout/` | the Magic script of the varactor array and its build steps (EXTBlock, rfmode, plot) |
+| `layout/` | the Magic script of the varactor array, its build steps (EXTBlock, rfmode, plot) and the line's floorplan |
 | `spice/` | hand-written levels: the inductor, tamps_line, tamps_ctrl and tamps |
 | `benches/` | ngspice testbenches, the S-parameter post-processor and the writer of the test-pin bench's TCLK |
 | `rtl/` | the test sequencer in SystemVerilog, its synthesis script and the SPICE converter of its netlist |

@@ -33,7 +33,8 @@ slower. The noise deck holds the line, and its ops at codes 0 and 31 must give t
 The chain from RFIN to RFOUT is the input DC block (port to line), node N0, inductor 1, and so on to node N11, the
 output DC block turned end for end, and the detector tap as a shunt on RFOUT. Each inductor is a series L with the
 constant R = 2 pi f_ref L / Q of `spice/tamps_ind.spice`, with L, Q and f_ref read from the line and inductor
-netlists. Each node adds its 3 fF route capacitance. scikit-rf turns the ABCD matrices into S-parameters in 50 ohm.
+netlists. L is the cell's whole series inductance, the spiral (l) plus its two routes (lr), and Q applies to both as
+in the netlist. Each node adds its route capacitance from tamps_line, which the floorplan sets. scikit-rf turns the ABCD matrices into S-parameters in 50 ohm.
 A pi cell here is shunt C, series L, shunt C, so that a lossless cell has cos(theta) = 1 - L C w^2 and a node
 between two cells carries both halves.
 
