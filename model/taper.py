@@ -33,8 +33,8 @@ UNIT_MID_DRAWN = 2.99e-15
 WIRE_PER_FINGER = 0.45e-15
 GROUPS = 4               # S/D on VSS, VSL, VSM and VSH
 
-# the drawn array's area per finger, everything included (tamps_var.area_um2 over its 700 fingers)
-ARRAY_AREA_PER_FINGER_UM2 = 112.0
+# the drawn array's area per finger, everything included: the RF strip, 504.2 um x 49 um over 700 fingers
+ARRAY_AREA_PER_FINGER_UM2 = 35.3
 
 # inductor footprint: a square TopMetal2 spiral sized by the modified Wheeler expression of "Simple Accurate
 # Expressions for Planar Spiral Inductances", with a keep-out on every side
