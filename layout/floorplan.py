@@ -325,7 +325,9 @@ def plot(plan, png, title):
             label = item["name"]
         axes.text(item["cx"], item["cy"], label, ha="center", va="center", fontsize=7)
     tx0, ty0, tx1, ty1 = plan["tap"]
-    axes.add_patch(Rectangle((tx0, ty0), tx1 - tx0, ty1 - ty0, facecolor="#e0c0e0", edgecolor="#704070"))
+    axes.add_patch(Rectangle((tx0, ty0), tx1 - tx0, ty1 - ty0, fill=False, edgecolor="#999999", linestyle="--"))
+    axes.add_patch(Rectangle(((tx0 + tx1 - TAP_SIDE_UM) / 2, (ty0 + ty1 - TAP_SIDE_UM) / 2), TAP_SIDE_UM, TAP_SIDE_UM,
+                             facecolor="#e0c0e0", edgecolor="#704070"))
     axes.text(tx1 + 2, (ty0 + ty1) / 2, "detector tap", va="center", fontsize=7)
     for route in plan["routes"]:
         xs, ys = zip(*route["points"])
