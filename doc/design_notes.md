@@ -358,26 +358,27 @@ The eleven inductor footprints (spiral plus 20 um keep-out, 80 to 97 um square) 
 the array's length, so the 50 um of route that tamps_line assumed could not be drawn. The floorplan script
 (layout/floorplan.py, `make floorplan`) now places the odd cells above the array and the even cells below it, each
 footprint against the array's edge and as near the middle of its two nodes' pins as its neighbours allow (least
-squares over the row), and runs each route straight
-across the keep-out and then along the edge to the pin. On the first drawn array, with every node pin on the top
-edge, it stops: the routes of the lower row cross 170 um of array, and L6's two routes alone would be 203 pH against
-its 123 pH. The redrawn strip has each node's pin on both long edges.
+squares over the row), and runs each route straight across the keep-out and then along the edge to the pin. On the
+first drawn array, with every node pin on the top edge, it stops: the routes of the lower row cross 170 um of array,
+and L6's two routes alone would be 203 pH against its 123 pH. The redrawn strip has each node's pin on both long
+edges.
 
 The routes are 6 um TopMetal2. We take 81.7 aF/um from the kit's Magic extraction rules (3.233 aF/um2 of area and
-31.175 aF/um per edge to substrate, nominal style) and 0.473 pH/um from the narrow-microstrip expression
-mu0/2pi ln(8h/w + w/4h), with h = 11.63 um from the kit's ITF stack and w widened for the 3 um thickness. At
-24 GHz that is about 100 pH for 200 um, a third of an end cell, so each spiral is drawn smaller by its routes'
-share and the cell's series inductance stays as the taper needs it.
+31.175 aF/um per edge to substrate, nominal style) and 0.473 pH/um from the narrow-microstrip expression mu0/2pi
+ln(8h/w + w/4h), with h = 11.63 um from the kit's ITF stack and w widened for the 3 um thickness. At 24 GHz that is
+about 100 pH for 200 um, a third of an end cell, so each spiral is drawn smaller by its routes' share and the cell's
+series inductance stays as the taper needs it.
 
 On the drawn RF strip (504.2 um by 49 um, pins on both long edges) the routes are 42 to 70 um per cell, so the
 spirals come out at 250 pH (L1, L11) down to 90 pH (L5, L7), and the routes add 2.9 fF (N0, N11) to 5.1 fF (N4, N7)
 to each node. The floorplan's outline is 560 um by 234 um (130935 um2). The plot is doc/tamps_floorplan.png.
 
-Pins at the bank middles do not suit the inductors. The banks widen toward the middle while the inductors shrink,
-so an earlier cut of the strip with every pin at its bank's middle had N5 and N6 77 um apart where the inductors
-want 38 um, and N0 and N1 24 um apart where they want 49 um. A pin placed off its bank's middle (the strap runs the whole bank) fixes that. A scan with uniform banks,
-contiguous from the N5/N6 line and each pin inside its own bank, gave the smallest outline for a strip 50 to 55 um
-tall, about 126300 um2 at 35.6 um2 per finger and 121400 um2 at 30 um2 per finger.
+Pins at the bank middles do not suit the inductors. The banks widen toward the middle while the inductors shrink, so
+an earlier cut of the strip with every pin at its bank's middle had N5 and N6 77 um apart where the inductors want
+38 um, and N0 and N1 24 um apart where they want 49 um. A pin placed off its bank's middle (the strap runs the whole
+bank) fixes that. A scan with uniform banks, contiguous from the N5/N6 line and each pin inside its own bank, gave
+the smallest outline for a strip 50 to 55 um tall, about 126300 um2 at 35.6 um2 per finger and 121400 um2 at 30 um2
+per finger.
 
 ## tamps_line with the floorplan's routes
 Each tamps_ind instance now carries its spiral (l) and its two routes (lr). Their sum is the cell's inductance as
@@ -396,29 +397,28 @@ floorplan's figures below.
 | croute (fF), was 3 | 2.89 | 3.68 | 4.26 | 4.33 | 5.07 | 5.00 |
 
 A sparam run at tt (`signoff sim`, RC extraction of the first drawn array, the other blocks as schematics) with the
-routes of a strip laid out to the pins the inductors want (about 20 to 24 um per route, 2.0 to 3.9 fF per node)
-read 173.3 deg, -17.09 dB of S11 and 18.83 dB of mean loss, against 173.4 deg and 18.86 dB with the old 3 fF and
-no route inductance. The routes cost almost nothing once their inductance is taken out of the spirals. No sparam
-run was made on the redrawn strip with these values.
+routes of a strip laid out to the pins the inductors want (about 20 to 24 um per route, 2.0 to 3.9 fF per node) read
+173.3 deg, -17.09 dB of S11 and 18.83 dB of mean loss, against 173.4 deg and 18.86 dB in the review's run of the
+same netlist with 3 fF on every node. The routes cost almost nothing once their inductance is taken out of the
+spirals. No sparam run was made on the redrawn strip with these values.
 
 ## Area against the untapered line
 The datasheet now takes the line's area as its floorplan outline (array, footprints, DC blocks, detector tap and
-routes). The untapered twin (eleven 270 pH cells, 440 fingers) gets a strip at the drawn array's area per finger,
-as long as its pins need, with each pin where its inductors want it. Its 40-finger banks are almost exactly one
-pin pitch wide, so for the twin a pin at its bank's middle and a pin where the inductors want it coincide.
+routes). The untapered twin (eleven 270 pH cells, 440 fingers) gets a strip at the drawn array's area per finger, as
+long as its pins need, with each pin where its inductors want it. Its 40-finger banks are almost exactly one pin
+pitch wide, so for the twin a pin at its bank's middle and a pin where the inductors want it coincide.
 
 On the drawn strip the tapered line's outline is 130935 um2 and the twin's is 125200 um2 (572 um by 219 um, its
 strip 550 um by 28.2 um at the same 35.3 um2 per finger), so the tapered line comes out 4.6% larger. Its eleven
 spiral footprints take 78319 um2 against the twin's 99814 um2, and its array 24706 um2 against 15529 um2, but its
-rows cannot close up, because the drawn pins sit 20 to 30 um further out than the inductors want between N7 and
-N10 (and N1 to N4). With the pins where the inductors want them, at the same density, the same script gives about
-121000 um2, 3% smaller than the twin. Packing each row edge to edge instead of placing each footprint nearest its
-pins would give 117137 um2 on the drawn strip (6% smaller than the twin), but with routes up to 79 um per node and
-up to 6.5 fF of fixed capacitance on a node, which dilutes the tuning ratio, so the datasheet keeps the nearest
-placement.
+rows cannot close up, because the drawn pins sit 20 to 30 um further out than the inductors want between N7 and N10
+(and N1 to N4). With the pins where the inductors want them, at the same density, the same script gives about 121000
+um2, 3% smaller than the twin. Packing each row edge to edge instead of placing each footprint nearest its pins
+would give 117137 um2 on the drawn strip (6% smaller than the twin), but with routes up to 79 um per node and up to
+6.5 fF of fixed capacitance on a node, which dilutes the tuning ratio, so the datasheet keeps the nearest placement.
 
 The taper analysis (model/taper.py) now counts the footprints and the array at its area per finger instead of the
 summed inductance alone. Only m = 1 and m = 4 keep the full cascade under -16 dB, and m = 4 with k_max = 2.2 stays
-the lowest area-loss figure below about 61 um2 per finger, so the line is unchanged at the drawn array's density.
-At the first array's 112 um2 per finger the same analysis would have chosen m = 1 (k_max = 1.2), and the taper pays
-for its larger array only below about 77 um2 per finger.
+the lowest area-loss figure below about 61 um2 per finger, so the line is unchanged at the drawn array's density. At
+the first array's 112 um2 per finger the same analysis would have chosen m = 1 (k_max = 1.2), and by this figure the
+taper pays for its larger array only below about 77 um2 per finger.
