@@ -400,7 +400,9 @@ A sparam run at tt (`signoff sim`, RC extraction of the first drawn array, the o
 routes of a strip laid out to the pins the inductors want (about 20 to 24 um per route, 2.0 to 3.9 fF per node) read
 173.3 deg, -17.09 dB of S11 and 18.83 dB of mean loss, against 173.4 deg and 18.86 dB in the review's run of the
 same netlist with 3 fF on every node. The routes cost almost nothing once their inductance is taken out of the
-spirals. No sparam run was made on the redrawn strip with these values.
+spirals. A sparam run at tt on the redrawn strip's RC extraction (the layout's commit eb004fd, the other blocks as
+schematics) with the values above read 198.8 deg, -14.55 dB of S11, 9.58 dB of mean loss and 0.41 deg/mV of steepest
+slope. That run holds the new array and the routes together, so it does not separate their effects.
 
 ## Area against the untapered line
 The datasheet now takes the line's area as its floorplan outline (array, footprints, DC blocks, detector tap and
