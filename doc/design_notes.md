@@ -408,8 +408,12 @@ buffer's input pair was sized for.
 
 Note that rhigh moves by 25% over the res corners and rppd by only 10%, so the gain also depends on the passive
 corner. The locked slow corners both run wcs, which is where the gain was set. At ss with bcs passives and -20 C (the
-ss_res_bcs crossing) the gain is about 2.35, so code 31 sits near 0.98 V there, above VDD - 0.15 V. The buffer's
-output device then runs with under 0.1 V across it and loses loop gain.
+ss_res_bcs crossing) the gain is about 2.35, and the varactor_range bench put code 31 at 1.011 V there, 81 mV above
+VDD - 0.15 V (ratio 2.048). The buffer still regulates, because its output device only has to source the replica's
+few microamps. The buffer_loop bench at that crossing read 73.5 deg, and the unity-gain frequency at code 31 fell to
+8.8 MHz against 12.1 MHz at code 16. A scratch netlist with three quarters of RD2 in rhigh and the rest in rppd read
+1.931 at slow_hot and 0.979 V at that crossing, so it buys only 32 mV there for 0.036 of ratio when hot, and we kept
+RD2 all rhigh.
 
 The runs after both changes (`signoff sim`, one corner each, on the RC extraction of the current array layout, the
 other leaves as schematics) read:
@@ -417,12 +421,13 @@ other leaves as schematics) read:
 | Bench | Corner | Figure | Before | After |
 |---|---|---|---|---|
 | startup | slow_hot | iref_60ns_pct | 92.9 | 99.36 |
-| startup | slow_cold, fast_hot | iref_60ns_pct | | 99.63, 99.98 |
+| startup | slow_cold, tt, fast_hot | iref_60ns_pct | | 99.63, 99.94, 99.98 |
 | varactor_range | slow_hot | ratio (code 31) | 1.819 (0.790 V) | 1.967 (0.879 V) |
 | varactor_range | slow_cold | ratio (code 31) | 1.957 (0.892 V) | 1.953 (0.890 V) |
 | varactor_range | tt, fast_hot | ratio (code 31) | | 2.039 (0.948 V), 2.078 (1.100 V) |
 | ctrl_range | slow_cold, 10 samples | headroom_mv, worst | | 10.4 (sample 5) |
-| settle | slow_hot, slow_cold, fast_hot | wake_err_mv, step_err_mv | | 2.01 and 1.73, 1.61 and 1.36, 0.72 and 1.19 |
+| settle | slow_hot, slow_cold, tt, fast_hot | wake_err_mv, step_err_mv | | 2.01 and 1.73, 1.61 and 1.36, 1.19 and 1.25, 0.72 and 1.19 |
+| testpin | slow_hot, 3 samples | err_max_mv, worst | | 2.52 |
 | buffer_loop | slow_hot, slow_cold, fast_hot | pm_deg | | 75.4, 73.0, 76.8 |
 | dac_settle | slow_hot | settle_max_ns, step_min_mv | | 10.05, 6.68 |
 | power | tt, fast_hot | active_mw, pd_ua | | 0.319, 2.34 |
