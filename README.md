@@ -153,7 +153,8 @@ and the crossings table), with the same set-up:
     make test
 
 The corner crossings, outside CI: each block's shortest bench at ff with 85 C and 1.08 V, ff at -20 C and
-1.08 V, ss at 1.32 V, and ss and ff against the opposite passive corners, on two cores. It writes `doc/crossings.md` from the logs:
+1.08 V, ss at 1.32 V, and ss and ff against the opposite passive corners, on two cores. It writes
+`doc/crossings.md` from the logs:
 
     make crossings
 

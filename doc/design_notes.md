@@ -389,9 +389,10 @@ reach about 0.83 V, and for 1.95 about 0.86 V. When cold it cannot rise at all, 
 samples had only 13.9 mV left under VDD - 0.15 V. So the span must grow by 12 to 18% from -20 to 85 C.
 
 We take that growth from the buffer's feedback divider. The replica follower sets VCTL = Vgs(replica) +
-(1 + RD1/RD2) VDAC. RD1 stays an rppd (+170 ppm/K), and RD2 is now an rhigh (-2300 ppm/K). It is 2 um wide, with about twice
-RD1's area, because rhigh matches worse than rppd. Its length puts the gain at 1.99 at -20 C with wcs passives, where it was exactly 2, so code 31
-at slow_cold drops by about 2 mV. The gain of the two resistors alone (scratch op at each corner) is:
+(1 + RD1/RD2) VDAC. RD1 stays an rppd (+170 ppm/K), and RD2 is now an rhigh
+(-2300 ppm/K). It is 2 um wide, with about twice RD1's area, because rhigh matches worse than rppd. Its length puts
+the gain at 1.99 at -20 C with wcs passives, where it was exactly 2, so code 31 at slow_cold drops by about 2 mV.
+The gain of the two resistors alone (scratch op at each corner) is:
 
 | Corner | Gain 1 + RD1/RD2 |
 |---|---|
@@ -403,7 +404,7 @@ at slow_cold drops by about 2 mV. The gain of the two resistors alone (scratch o
 We looked at three other ways. An rsil RD1 (+3100 ppm/K) would follow rppd over the res corners within 4%, but at
 7 ohm/sq it needs about 6500 squares for the same slope. Lower levels would bring the top group on sooner when hot,
 but they bunch the groups when cold, where the phase slope is already 0.52 deg/mV against 0.6. An rhigh top leg in
-the DAC would work too, but it moves VDAC itself, up to about 0.46 V at fast_hot, outside the range that the
+the DAC would work too, but it moves VDAC itself, by hand up to about 0.46 V at fast_hot, outside the range that the
 buffer's input pair was sized for.
 
 Note that rhigh moves by 25% over the res corners and rppd by only 10%, so the gain also depends on the passive
@@ -416,7 +417,8 @@ few microamps. The buffer_loop bench at that crossing read 73.5 deg, and the uni
 RD2 all rhigh.
 
 The runs after both changes (`signoff sim`, one corner each, on the RC extraction of the current array layout, the
-other leaves as schematics) read:
+other leaves as schematics) read as below.
+Before is the same bench on the design as it stood before these changes.
 
 | Bench | Corner | Figure | Before | After |
 |---|---|---|---|---|
@@ -437,8 +439,8 @@ The sparam run at slow_hot shows the array layout's own problem, not the code ra
 extraction the line loses 11.5 dB at code 0 and 27.6 dB at code 31, so the phase range misses 180 deg and the mean
 loss misses 12 dB, as the same layout did at tt. The phase was still rising by about 4.6 deg a code at code 31
 (0.879 V). Interpolated between this run's codes, the phase at 0.790 V, where code 31 used to be, is about
-152 deg, so the longer span added about 24 deg here. S11 was -16.85 dB, the steepest slope 0.357 deg/mV, and no code reversed. The phase range
-must be judged again on the redrawn array.
+152 deg, so the longer span added about 24 deg here. S11 was -16.85 dB, the steepest slope 0.357 deg/mV, and no
+code reversed. The phase range must be judged again on the redrawn array.
 
 At the new crossing, ff with 85 C and 1.08 V, every short bench met its rows: varactor_range 2.066, startup
 99.87%, buffer_loop 76.6 deg, dac_settle 8.1 ns and 6.77 mV, follower_dc 7.14 mV, follower_loop 68.2 deg and
