@@ -386,7 +386,7 @@ VDD/9, 2 VDD/9 and VDD/3) shows the problem:
 Code 0 sat at 0.384 V when cold and 0.268 V when hot, both near 46.4 fF. The span of 0.51 V put code 31 at 0.892 V
 and 0.790 V, which gave ratios of 1.957 and 1.819 (varactor_range bench). For a ratio of 1.90 when hot, code 31 must
 reach about 0.83 V, and for 1.95 about 0.86 V. When cold it cannot rise at all, because the worst of ten mismatch
-samples had only 13.9 mV left under VDD - 0.15 V. So the span must grow by 12 to 18% from -20 to 85 C.
+samples had only 7.5 mV left under VDD - 0.15 V (ctrl_range bench). So the span must grow by 12 to 18% from -20 to 85 C.
 
 We take that growth from the buffer's feedback divider. The replica follower sets VCTL = Vgs(replica) +
 (1 + RD1/RD2) VDAC. RD1 stays an rppd (+170 ppm/K), and RD2 is now an rhigh
@@ -427,7 +427,7 @@ Before is the same bench on the design as it stood before these changes.
 | varactor_range | slow_hot | ratio (code 31) | 1.819 (0.790 V) | 1.967 (0.879 V) |
 | varactor_range | slow_cold | ratio (code 31) | 1.957 (0.892 V) | 1.953 (0.890 V) |
 | varactor_range | tt, fast_hot | ratio (code 31) | | 2.039 (0.948 V), 2.078 (1.100 V) |
-| ctrl_range | slow_cold, 10 samples | headroom_mv, worst | | 10.4 (sample 5) |
+| ctrl_range | slow_cold, 10 samples | headroom_mv, worst | 7.5 (sample 5) | 10.4 (sample 5) |
 | settle | slow_hot, slow_cold, tt, fast_hot | wake_err_mv, step_err_mv | | 2.01 and 1.73, 1.61 and 1.36, 1.19 and 1.25, 0.72 and 1.19 |
 | testpin | slow_hot, 3 samples | err_max_mv, worst | | 2.52 |
 | buffer_loop | slow_hot, slow_cold, fast_hot | pm_deg | | 75.4, 73.0, 76.8 |
@@ -443,6 +443,6 @@ loss misses 12 dB, as the same layout did at tt. The phase was still rising by a
 code reversed. The phase range must be judged again on the redrawn array.
 
 At the new crossing, ff with 85 C and 1.08 V, every short bench met its rows: varactor_range 2.066, startup
-99.87%, buffer_loop 76.6 deg, dac_settle 8.1 ns and 6.77 mV, follower_dc 7.14 mV, follower_loop 68.2 deg and
+99.87%, buffer_loop 76.6 deg, dac_settle 8.1 ns and 6.77 mV, settle 0.59 and 0.92 mV, follower_dc 7.14 mV, follower_loop 68.2 deg and
 detector 0 reversals. Note that code 31 sits at 0.930 V there, right at VDD - 0.15 V, because the bcs passives give
 the highest gain (2.75) at the low supply.
