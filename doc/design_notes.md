@@ -417,12 +417,13 @@ VDD/9, 2 VDD/9 and VDD/3) shows the problem:
 Code 0 sat at 0.384 V when cold and 0.268 V when hot, both near 46.4 fF. The span of 0.51 V put code 31 at 0.892 V
 and 0.790 V, which gave ratios of 1.957 and 1.819 (varactor_range bench). For a ratio of 1.90 when hot, code 31 must
 reach about 0.83 V, and for 1.95 about 0.86 V. When cold it cannot rise at all, because the worst of ten mismatch
-samples had only 13.9 mV left under VDD - 0.15 V. So the span must grow by 12 to 18% from -20 to 85 C.
+samples had only 7.5 mV left under VDD - 0.15 V (ctrl_range bench). So the span must grow by 12 to 18% from -20 to 85 C.
 
 We take that growth from the buffer's feedback divider. The replica follower sets VCTL = Vgs(replica) +
-(1 + RD1/RD2) VDAC. RD1 stays an rppd (+170 ppm/K), and RD2 is now an rhigh (-2300 ppm/K). It is 2 um wide, with about twice
-RD1's area, because rhigh matches worse than rppd. Its length puts the gain at 1.99 at -20 C with wcs passives, where it was exactly 2, so code 31
-at slow_cold drops by about 2 mV. The gain of the two resistors alone (scratch op at each corner) is:
+(1 + RD1/RD2) VDAC. RD1 stays an rppd (+170 ppm/K), and RD2 is now an rhigh
+(-2300 ppm/K). It is 2 um wide, with about twice RD1's area, because rhigh matches worse than rppd. Its length puts
+the gain at 1.99 at -20 C with wcs passives, where it was exactly 2, so code 31 at slow_cold drops by about 2 mV.
+The gain of the two resistors alone (scratch op at each corner) is:
 
 | Corner | Gain 1 + RD1/RD2 |
 |---|---|
@@ -434,26 +435,32 @@ at slow_cold drops by about 2 mV. The gain of the two resistors alone (scratch o
 We looked at three other ways. An rsil RD1 (+3100 ppm/K) would follow rppd over the res corners within 4%, but at
 7 ohm/sq it needs about 6500 squares for the same slope. Lower levels would bring the top group on sooner when hot,
 but they bunch the groups when cold, where the phase slope is already 0.52 deg/mV against 0.6. An rhigh top leg in
-the DAC would work too, but it moves VDAC itself, up to about 0.46 V at fast_hot, outside the range that the
+the DAC would work too, but it moves VDAC itself, by hand up to about 0.46 V at fast_hot, outside the range that the
 buffer's input pair was sized for.
 
 Note that rhigh moves by 25% over the res corners and rppd by only 10%, so the gain also depends on the passive
 corner. The locked slow corners both run wcs, which is where the gain was set. At ss with bcs passives and -20 C (the
-ss_res_bcs crossing) the gain is about 2.35, so code 31 sits near 0.98 V there, above VDD - 0.15 V. The buffer's
-output device then runs with under 0.1 V across it and loses loop gain.
+ss_res_bcs crossing) the gain is about 2.35, and the varactor_range bench put code 31 at 1.011 V there, 81 mV above
+VDD - 0.15 V (ratio 2.048). The buffer still regulates, because its output device only has to source the replica's
+few microamps. The buffer_loop bench at that crossing read 73.5 deg, and the unity-gain frequency at code 31 fell to
+8.8 MHz against 12.1 MHz at code 16. A scratch netlist with three quarters of RD2 in rhigh and the rest in rppd read
+1.931 at slow_hot and 0.979 V at that crossing, so it buys only 32 mV there for 0.036 of ratio when hot, and we kept
+RD2 all rhigh.
 
 The runs after both changes (`signoff sim`, one corner each, on the RC extraction of the current array layout, the
-other leaves as schematics) read:
+other leaves as schematics) read as below.
+Before is the same bench on the design as it stood before these changes.
 
 | Bench | Corner | Figure | Before | After |
 |---|---|---|---|---|
 | startup | slow_hot | iref_60ns_pct | 92.9 | 99.36 |
-| startup | slow_cold, fast_hot | iref_60ns_pct | | 99.63, 99.98 |
+| startup | slow_cold, tt, fast_hot | iref_60ns_pct | | 99.63, 99.94, 99.98 |
 | varactor_range | slow_hot | ratio (code 31) | 1.819 (0.790 V) | 1.967 (0.879 V) |
 | varactor_range | slow_cold | ratio (code 31) | 1.957 (0.892 V) | 1.953 (0.890 V) |
 | varactor_range | tt, fast_hot | ratio (code 31) | | 2.039 (0.948 V), 2.078 (1.100 V) |
-| ctrl_range | slow_cold, 10 samples | headroom_mv, worst | | 10.4 (sample 5) |
-| settle | slow_hot, slow_cold, fast_hot | wake_err_mv, step_err_mv | | 2.01 and 1.73, 1.61 and 1.36, 0.72 and 1.19 |
+| ctrl_range | slow_cold, 10 samples | headroom_mv, worst | 7.5 (sample 5) | 10.4 (sample 5) |
+| settle | slow_hot, slow_cold, tt, fast_hot | wake_err_mv, step_err_mv | | 2.01 and 1.73, 1.61 and 1.36, 1.19 and 1.25, 0.72 and 1.19 |
+| testpin | slow_hot, 3 samples | err_max_mv, worst | | 2.52 |
 | buffer_loop | slow_hot, slow_cold, fast_hot | pm_deg | | 75.4, 73.0, 76.8 |
 | dac_settle | slow_hot | settle_max_ns, step_min_mv | | 10.05, 6.68 |
 | power | tt, fast_hot | active_mw, pd_ua | | 0.319, 2.34 |
@@ -463,11 +470,11 @@ The sparam run at slow_hot shows the array layout's own problem, not the code ra
 extraction the line loses 11.5 dB at code 0 and 27.6 dB at code 31, so the phase range misses 180 deg and the mean
 loss misses 12 dB, as the same layout did at tt. The phase was still rising by about 4.6 deg a code at code 31
 (0.879 V). Interpolated between this run's codes, the phase at 0.790 V, where code 31 used to be, is about
-152 deg, so the longer span added about 24 deg here. S11 was -16.85 dB, the steepest slope 0.357 deg/mV, and no code reversed. The phase range
-must be judged again on the redrawn array.
+152 deg, so the longer span added about 24 deg here. S11 was -16.85 dB, the steepest slope 0.357 deg/mV, and no
+code reversed. The phase range must be judged again on the redrawn array.
 
 At the new crossing, ff with 85 C and 1.08 V, every short bench met its rows: varactor_range 2.066, startup
-99.87%, buffer_loop 76.6 deg, dac_settle 8.1 ns and 6.77 mV, follower_dc 7.14 mV, follower_loop 68.2 deg and
+99.87%, buffer_loop 76.6 deg, dac_settle 8.1 ns and 6.77 mV, settle 0.59 and 0.92 mV, follower_dc 7.14 mV, follower_loop 68.2 deg and
 detector 0 reversals. Note that code 31 sits at 0.930 V there, right at VDD - 0.15 V, because the bcs passives give
 the highest gain (2.75) at the low supply.
 
