@@ -116,7 +116,9 @@ rising edge steps one code up to 31, and the next one switches the follower from
 TCLK with a period of at least 0.6 us and read ATEST just before each rising edge: code 0 before the fifth edge,
 code n before edge n + 5, and VDET after edge 36. The hold gives ATEST at least 2.4 us to settle from high
 impedance, because at slow_cold it overshoots code 0 by about 120 mV and is within 20 mV only after 1.4 us. TEST
-low or PD high returns the sequencer to reset.
+low or PD high returns the sequencer to reset, and so does the bias block's STARTUP flag, which is high from the
+first millivolts of a supply ramp until the reference runs. A part powered up with TEST already high therefore
+starts at code 0 with the follower on VCTL.
 
 The array-planning model (`model/`, described in `doc/model.md`) simulates the varactor banks' C(V) and loss for each
 bias group and the control chain's VCTL at every code, cascades lossy ABCD matrices of the line, and compares its
@@ -177,8 +179,14 @@ The project needs `signoff`, the sign-off command installed on the design machin
 signoff/tamps.toml` runs every bench at the four locked corners (tt, slow_cold, slow_hot and fast_hot), with
 ten fixed-seed mismatch samples for the test pin and for code 31's headroom, and holds each figure to its row.
 `signoff run signoff/tamps_var.toml` checks the drawn array: DRC, LVS, extraction, one row on the array alone and the
-planted layout fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+planted layout faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on `signoff/pending`, which lists every row not met and every part not built yet with its reason.
+
+signoff names the netlist behind each verdict. In `signoff/tamps.toml` a row reads "met on the schematic" whenever
+any block of its bench is still simulated from its schematic, even if the bench also holds the drawn array. Only
+tamps_var is drawn so far, so every row of the macro reads that way: the array in those benches is its RC
+extraction, and the DC blocks, detector, DAC, buffer, bias block and test path are their schematics with estimated
+wire loads. The row of `signoff/tamps_var.toml` runs on the array alone and reads "met" on the layout.
 
 ## Layout of the repository
 | Folder | Contents |
