@@ -1,37 +1,38 @@
 # tamps_var: varactor array of the tapered line, drawn with the kit's device generators
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tamps_var.tcl
 
-# fingers per bank (VSS, VSL, VSM, VSH) and bypass cmim sides in um (VSL, VSM, VSH)
+# fingers per bank (VSS, VSL, VSM, VSH) and the width in um of each bypass half (VSL, VSM, VSH)
+# Every bypass is two cmims of height cmim_l, one above and one below the fingers, with the area of the
+# square it replaced (8x its group's C at code 31).
 set banks {
-    {5  5  5  5  12.5 12.5 12.5}
-    {11 11 11 11 18.5 18.5 18.5}
-    {13 13 14 14 20.5 21.0 21.0}
-    {16 16 16 17 22.5 22.5 23.0}
-    {20 20 20 20 25.0 25.0 25.0}
-    {21 22 22 22 26.5 26.5 26.5}
-    {21 22 22 22 26.5 26.5 26.5}
-    {20 20 20 20 25.0 25.0 25.0}
-    {16 16 16 17 22.5 22.5 23.0}
-    {13 13 14 14 20.5 21.0 21.0}
-    {11 11 11 11 18.5 18.5 18.5}
-    {5  5  5  5  12.5 12.5 12.5}
+    {5  5  5  5   3.8  3.8  3.8}
+    {11 11 11 11  8.4  8.4  8.4}
+    {13 13 14 14 10.3 10.8 10.8}
+    {16 16 16 17 12.3 12.3 12.9}
+    {20 20 20 20 15.2 15.2 15.2}
+    {21 22 22 22 17.1 17.1 17.1}
+    {21 22 22 22 17.1 17.1 17.1}
+    {20 20 20 20 15.2 15.2 15.2}
+    {16 16 16 17 12.3 12.3 12.9}
+    {13 13 14 14 10.3 10.8 10.8}
+    {11 11 11 11  8.4  8.4  8.4}
+    {5  5  5  5   3.8  3.8  3.8}
 }
+set cmim_l 20.6
 
-# Finger pitch, opened up in the small banks so that the three bypass cmims stacked beside them still end
-# above the bank's bottom, where their top-plate vias land on the group straps
-set pitch 1.2
-proc bank_pitch {bank} {
-    global pitch
-    set n [expr {[lindex $bank 0] + [lindex $bank 1] + [lindex $bank 2] + [lindex $bank 3]}]
-    set stack [expr {[lindex $bank 4] + [lindex $bank 5] + [lindex $bank 6] + 7.0}]
-    return [expr {max($pitch, ceil(10.0 * $stack / ($n - 1)) / 10.0)}]
-}
+# strip height; the four finger rows sit about its middle, two below and two above the collectors
+set height 52.0
+set mid [expr {$height / 2.0}]
+set rows [list [expr {$mid - 6.4}] [expr {$mid - 3.0}] [expr {$mid + 3.0}] [expr {$mid + 6.4}]]
+# rows filled first, so that a short column keeps its fingers next to the collectors
+set fill_order {2 1 3 0}
+set column_pitch 1.2
 
-# strap columns across a bank, in um from the finger centre: line node, VSH, VSM, VSL, VSS
-set line_strap {-3.6 -1.3}
-set group_strap {vss {6.5 10.3} sl {4.9 5.9} sm {3.3 4.3} sh {1.7 2.7}}
-set group_via {vss {6.65 7.05} sl {5.05 5.75} sm {3.45 4.15} sh {1.85 2.55}}
-set mim_left 11.9
+# raised-group collectors on Metal4 between the rows, each under its own cmim column's opening
+set collector [dict create sl [expr {$mid - 1.3}] sm $mid sh [expr {$mid + 1.3}]]
+
+# supply buses on Metal4 along the bottom edge, under the plane
+set buses [dict create VCTL 1.8 VSL 2.7 VSM 3.6 VSH 4.5]
 
 # devices
 proc makecell {generator params} {
@@ -42,14 +43,14 @@ proc makecell {generator params} {
     set bbox [box values]
     return [list $cell $bbox]
 }
-set finger [makecell sg13_lv_nmos {w 2 l 0.19 nf 1 m 1 topc 1 botc 0 guard 0}]
+set finger [makecell sg13_lv_nmos {w 2 l 0.19 nf 1 m 1 topc 1 botc 1 guard 0}]
 set rbias [makecell rppd {w 0.5 l 47 guard 0 bar 0}]
 set rlevel [makecell rppd {w 0.5 l 9.5 guard 0 bar 0}]
 array set mim {}
 foreach bank $banks {
-    foreach side [lrange $bank 4 6] {
-        if {![info exists mim($side)]} {
-            set mim($side) [makecell cap_cmim [list w $side l $side]]
+    foreach width [lrange $bank 4 6] {
+        if {![info exists mim($width)]} {
+            set mim($width) [makecell cap_cmim [list w $width l $cmim_l]]
         }
     }
 }
@@ -57,173 +58,248 @@ foreach bank $banks {
 load tamps_var -silent
 box values 0 0 0 0
 
-# bank-local u (away from the line strap) and v (up) to global x and y
+# bank-local u to global x; the right half of the line is mirrored
 set x0 0
 set sense 1
 proc gx {u} { global x0 sense; return [expr {$x0 + $sense * $u}] }
-proc rect {layer u0 v0 u1 v1} {
+proc rect {layer u0 y0 u1 y1} {
     set xa [gx $u0]; set xb [gx $u1]
-    box values [expr {min($xa, $xb)}] [expr {min($v0, $v1)}] [expr {max($xa, $xb)}] [expr {max($v0, $v1)}]
+    box values [expr {min($xa, $xb)}] [expr {min($y0, $y1)}] [expr {max($xa, $xb)}] [expr {max($y0, $y1)}]
     paint $layer
 }
+proc hole {layer u0 y0 u1 y1} {
+    set xa [gx $u0]; set xb [gx $u1]
+    box values [expr {min($xa, $xb)}] [expr {min($y0, $y1)}] [expr {max($xa, $xb)}] [expr {max($y0, $y1)}]
+    erase $layer
+}
 
-# place a generated cell with its origin at bank-local (u, v)
-proc place {device u v {orient 0}} {
-    global sense
+# generated cell centred at bank-local (u, y)
+proc place {device u y} {
     lassign $device cell bbox
     lassign $bbox bx0 by0 bx1 by1
-    set x [gx $u]
-    set y [expr {$v + $by0}]
-    if {$orient ne "finger"} {
-        set x [expr {$x + $bx0}]
-    } elseif {$sense > 0} {
-        # gate contact toward the line strap: native y runs against u
-        set orient 270
-        set x [expr {$x - $by1}]
-        set y [expr {$v + $bx0}]
-    } else {
-        set orient 90v
-        set x [expr {$x + $by0}]
-        set y [expr {$v + $bx0}]
-    }
-    box values $x $y $x $y
-    getcell $cell $orient
+    set x [expr {[gx $u] + $bx0}]
+    box values $x [expr {$y + $by0}] $x [expr {$y + $by0}]
+    getcell $cell
 }
 
-# net label on a bank-local rectangle, for probes of the local nets
-proc tag {name layer u0 v0 u1 v1} {
+proc label_on {name layer u0 y0 u1 y1 {port 0}} {
     set xa [gx $u0]; set xb [gx $u1]
-    box values [expr {min($xa, $xb)}] $v0 [expr {max($xa, $xb)}] $v1
+    box values [expr {min($xa, $xb)}] $y0 [expr {max($xa, $xb)}] $y1
     label $name c $layer
+    if {$port} { port make }
 }
 
-# port label on a bank-local rectangle
-proc pin {name layer u0 v0 u1 v1} {
-    set xa [gx $u0]; set xb [gx $u1]
-    box values [expr {min($xa, $xb)}] $v0 [expr {max($xa, $xb)}] $v1
-    label $name c $layer
-    port make
-}
-
-# lowest resistor end over all banks sets the supply buses
-set lowest 0
-set rb_length [expr {[lindex $rbias 1 3] - [lindex $rbias 1 1]}]
-foreach bank $banks {
-    set n [expr {[lindex $bank 0] + [lindex $bank 1] + [lindex $bank 2] + [lindex $bank 3]}]
-    set lowest [expr {min($lowest, -1.5 - ($n - 1) * [bank_pitch $bank] - 1.6 - $rb_length)}]
-}
-set bus_top [expr {$lowest - 2.0}]
-set buses [dict create VSS 0 VSL 1 VSM 2 VSH 3 VCTL 4]
-proc bus_v {name} {
-    global bus_top buses
-    set k [dict get $buses $name]
-    return [list [expr {$bus_top - 3.0 * $k - 2.0}] [expr {$bus_top - 3.0 * $k}]]
-}
-
-# resistor centred at (u, v) with via2 on both end pads; its lower end drops on M3 to a bus
-proc resistor {device u v net} {
+# vertical rppd centred at (u, y); returns the y of its two end pads, each with a Metal3 landing
+proc resistor {device u y} {
     set half [lindex $device 1 3]
-    place $device $u $v
-    foreach end {1 -1} {
-        set pad [expr {$v + $end * $half}]
+    place $device $u $y
+    set ends {}
+    foreach end {-1 1} {
+        set pad [expr {$y + $end * $half}]
         rect m2 [expr {$u - 0.25}] $pad [expr {$u + 0.25}] [expr {$pad - $end * 0.48}]
         rect via2 [expr {$u - 0.15}] [expr {$pad - $end * 0.09}] [expr {$u + 0.15}] [expr {$pad - $end * 0.39}]
+        rect m3 [expr {$u - 0.3}] [expr {$pad - $end * 0.02}] [expr {$u + 0.3}] [expr {$pad - $end * 0.46}]
+        lappend ends [expr {$pad - $end * 0.24}]
     }
-    lassign [bus_v $net] b0 b1
-    rect m3 [expr {$u - 0.3}] $b0 [expr {$u + 0.3}] [expr {$v - $half + 0.63}]
-    rect via3 [expr {$u - 0.2}] [expr {$b0 + 0.3}] [expr {$u + 0.2}] [expr {$b1 - 0.3}]
-    return [expr {$v + $half - 0.63}]
+    return $ends
 }
+
+# bank widths: cmim columns, or finger columns either side of the spine, whichever is wider
+set spine_half 2.0
+set first_column 5.5
+proc columns_of {bank} {
+    set sequence {}
+    set left [dict create vss [lindex $bank 0] sl [lindex $bank 1] sm [lindex $bank 2] sh [lindex $bank 3]]
+    dict for {group count} $left { dict set left $group [expr {($count + 3) / 4}] }
+    set k 0
+    while {[tcl::mathop::+ {*}[dict values $left]] > 0} {
+        set group [lindex {vss sl sm sh} [expr {$k % 4}]]
+        if {[dict get $left $group] > 0} {
+            lappend sequence $group
+            dict incr left $group -1
+        }
+        incr k
+    }
+    return $sequence
+}
+proc bank_width {bank} {
+    global first_column column_pitch
+    set mims [expr {[lindex $bank 4] + [lindex $bank 5] + [lindex $bank 6] + 3 * 1.4}]
+    set side [expr {([llength [columns_of $bank]] + 1) / 2}]
+    set fingers [expr {2.0 * ($first_column + ($side - 1) * $column_pitch + 0.9)}]
+    return [expr {ceil(10.0 * max($mims, $fingers)) / 10.0}]
+}
+
+set length 0
+foreach bank $banks { set length [expr {$length + [bank_width $bank]}] }
+
+# VSS plane on Metal5 over the whole strip; it is also every cmim's bottom plate
+set sense 1
+set x0 0
+rect m5 0 0 $length $height
 
 set xleft 0
 for {set j 0} {$j < 12} {incr j} {
-    lassign [lindex $banks $j] nvss nvsl nvsm nvsh side_sl side_sm side_sh
-    set n [expr {$nvss + $nvsl + $nvsm + $nvsh}]
-    set step [bank_pitch [lindex $banks $j]]
-    set umin -4.2
-    set umax [expr {$mim_left + max($side_sl, $side_sm, $side_sh) + 1.2}]
-    # the right half of the line mirrors the left one about the N5/N6 pair
+    set bank [lindex $banks $j]
+    lassign $bank nvss nvsl nvsm nvsh
+    set width [bank_width $bank]
     if {$j < 6} {
         set sense 1
-        set x0 [expr {$xleft - $umin}]
+        set x0 $xleft
     } else {
         set sense -1
-        set x0 [expr {$xleft + $umax}]
+        set x0 [expr {$xleft + $width}]
     }
+    set centre [expr {$width / 2.0}]
 
-    # fingers, groups interleaved VSS, VSL, VSM, VSH
+    # finger columns either side of the spine, groups interleaved column by column
+    set sequence [columns_of $bank]
+    set nleft [expr {([llength $sequence] + 1) / 2}]
+    set places {}
+    for {set c 0} {$c < [llength $sequence]} {incr c} {
+        if {$c < $nleft} {
+            lappend places [expr {$centre - $first_column - ($nleft - 1 - $c) * $column_pitch}]
+        } else {
+            lappend places [expr {$centre + $first_column + ($c - $nleft) * $column_pitch}]
+        }
+    }
     set left [dict create vss $nvss sl $nvsl sm $nvsm sh $nvsh]
-    set order {vss sl sm sh}
-    set k 0
-    for {set i 0} {$i < $n} {incr i} {
-        while {[dict get $left [lindex $order [expr {$k % 4}]]] == 0} { incr k }
-        set group [lindex $order [expr {$k % 4}]]
-        dict incr left $group -1
-        incr k
-        set v [expr {-1.5 - $i * $step}]
-        place $finger 0 $v finger
-        rect m2 -2.0 [expr {$v - 0.1}] -0.98 [expr {$v + 0.1}]
-        rect via2 -1.9 [expr {$v - 0.2}] -1.5 [expr {$v + 0.2}]
-        lassign [dict get $group_via $group] a b
-        rect m2 0.5 [expr {$v - 0.385}] [expr {$b + 0.15}] [expr {$v + 0.385}]
-        rect via2 $a [expr {$v - 0.2}] $b [expr {$v + 0.2}]
+    set y_low [expr {[lindex $rows 0] - 0.8}]
+    set y_high [expr {[lindex $rows 3] + 0.8}]
+    set ties [list [expr {[lindex $rows 0] - 3.1}] [expr {[lindex $rows 3] + 3.1}]]
+    foreach group $sequence u $places {
+        set count [expr {min(4, [dict get $left $group])}]
+        dict incr left $group -$count
+        foreach r [lrange $fill_order 0 [expr {$count - 1}]] {
+            set y [lindex $rows $r]
+            place $finger $u $y
+            foreach side {-0.285 0.285} {
+                rect via2 [expr {$u + $side - 0.15}] [expr {$y - 0.7}] [expr {$u + $side + 0.15}] [expr {$y + 0.7}]
+            }
+        }
+
+        # Metal3 column over the source/drain strips
+        if {$group eq "vss"} {
+            rect m3 [expr {$u - 0.4}] [expr {[lindex $ties 0] - 0.4}] [expr {$u + 0.4}] [expr {[lindex $ties 1] + 0.4}]
+            foreach y $rows {
+                rect via3 [expr {$u - 0.2}] [expr {$y - 0.6}] [expr {$u + 0.2}] [expr {$y + 0.6}]
+            }
+            # substrate tie contacts up to the column
+            foreach y $ties {
+                rect m2 [expr {$u - 0.3}] [expr {$y - 0.3}] [expr {$u + 0.3}] [expr {$y + 0.3}]
+                rect via1 [expr {$u - 0.2}] [expr {$y - 0.2}] [expr {$u + 0.2}] [expr {$y + 0.2}]
+                rect via2 [expr {$u - 0.2}] [expr {$y - 0.2}] [expr {$u + 0.2}] [expr {$y + 0.2}]
+            }
+        } else {
+            rect m3 [expr {$u - 0.4}] $y_low [expr {$u + 0.4}] $y_high
+            set yc [dict get $collector $group]
+            rect via3 [expr {$u - 0.2}] [expr {$yc - 0.3}] [expr {$u + 0.2}] [expr {$yc + 0.3}]
+        }
     }
-    set bottom [expr {-1.5 - ($n - 1) * $step - 0.6}]
+    set u_first [expr {[lindex $places 0] - 0.9}]
+    set u_last [expr {[lindex $places end] + 0.9}]
+    set u_in [expr {$centre - $first_column + 0.9}]
+    set u_out [expr {$centre + $first_column - 0.9}]
 
-    # line node strap, R_b below it, down to VCTL
-    set top [resistor $rbias -2.45 [expr {$bottom - 1.0 - [lindex $rbias 1 3]}] VCTL]
-    lassign $line_strap a b
-    rect m3 $a $top $b 0
-    pin N$j m3 $a -1.0 $b 0
-
-    # raised groups: strap, rppd from the level, bypass cmim
-    set vmim -1.0
-    foreach group {sl sm sh} net {VSL VSM VSH} side [list $side_sl $side_sm $side_sh] {
-        lassign [dict get $group_strap $group] a b
-        set uc [expr {($a + $b) / 2.0}]
-        set top [resistor $rlevel $uc [expr {$bottom - 1.0 - [lindex $rlevel 1 3]}] $net]
-        rect m3 $a $top $b -0.5
-        tag $group$j m3 $a -1.5 $b -0.5
-
-        place $mim($side) [expr {$mim_left + $side / 2.0}] [expr {$vmim - $side / 2.0}]
-        # top plate out on TopMetal1, down a via stair to the strap
-        set c [expr {$vmim - 1.2}]
-        rect m6 [expr {$uc - 1.0}] [expr {$c - 1.0}] [expr {$mim_left + 2.0}] [expr {$c + 1.0}]
-        rect via5 [expr {$uc - 0.31}] [expr {$c - 0.31}] [expr {$uc + 0.31}] [expr {$c + 0.31}]
-        rect m5 $a [expr {$c - 1.1}] $b [expr {$c + 0.41}]
-        rect via4 [expr {$uc - 0.2}] [expr {$c - 1.0}] [expr {$uc + 0.2}] [expr {$c - 0.6}]
-        rect m4 $a [expr {$c - 1.9}] $b [expr {$c - 0.5}]
-        rect via3 [expr {$uc - 0.2}] [expr {$c - 1.8}] [expr {$uc + 0.2}] [expr {$c - 1.4}]
-        set vmim [expr {$vmim - $side - 3.0}]
+    # gate straps on Metal1 and Metal2 above and below every row, both ends of each gate
+    foreach y [list [expr {[lindex $rows 0] - 1.7}] [expr {[lindex $rows 1] - 1.7}] \
+                   [expr {[lindex $rows 1] + 1.7}] [expr {[lindex $rows 2] - 1.7}] \
+                   [expr {[lindex $rows 2] + 1.7}] [expr {[lindex $rows 3] + 1.7}]] {
+        rect m1 $u_first [expr {$y - 0.585}] $u_last [expr {$y + 0.585}]
+        rect m2 $u_first [expr {$y - 0.625}] $u_last [expr {$y + 0.625}]
     }
-    set mim_bottom [expr {$vmim + 3.0}]
 
-    # VSS strap with the substrate ties, down to the VSS bus, and the cmim bottom plates on Metal5
-    lassign [dict get $group_strap vss] a b
-    lassign [bus_v VSS] b0 b1
-    rect m3 $a $b0 $b -0.5
-    rect via3 [expr {$a + 0.2}] [expr {$b0 + 0.3}] [expr {$b - 0.2}] [expr {$b1 - 0.3}]
-    rect ptap 7.9 [expr {$bottom - 0.2}] 8.8 -0.8
-    rect ptapc 8.1 $bottom 8.6 -1.0
-    rect m1 8.1 [expr {$bottom - 0.2}] 9.3 -0.8
-    rect via1 8.9 $bottom 9.3 -1.0
-    rect m2 8.9 $bottom 10.0 -1.0
-    rect via2 9.6 $bottom 10.0 -1.0
-    rect m5 8.8 [expr {$mim_bottom - 0.6}] [expr {$umax - 0.6}] -0.4
-    rect via3 7.6 [expr {$mim_bottom - 0.4}] 8.0 -0.6
-    rect m4 7.5 [expr {$mim_bottom - 0.6}] 9.5 -0.4
-    rect via4 9.0 [expr {$mim_bottom - 0.4}] 9.4 -0.6
+    # line node spine on Metal1 to Metal3 across the strip, pins on Metal5 at both long edges
+    set s0 [expr {$centre - $spine_half}]
+    set s1 [expr {$centre + $spine_half}]
+    rect m1 $s0 0 $s1 $height
+    rect m2 $s0 0 $s1 $height
+    rect m3 $s0 0 $s1 $height
+    rect via1 [expr {$s0 + 0.2}] 0.2 [expr {$s1 - 0.2}] [expr {$height - 0.2}]
+    rect via2 [expr {$s0 + 0.2}] 0.2 [expr {$s1 - 0.2}] [expr {$height - 0.2}]
+    foreach edge [list 0 [expr {$height - 1.5}]] {
+        hole m5 [expr {$s0 - 0.6}] [expr {$edge - 0.35}] [expr {$s1 + 0.6}] [expr {$edge + 1.85}]
+        rect m4 $s0 $edge $s1 [expr {$edge + 1.5}]
+        rect m5 $s0 $edge $s1 [expr {$edge + 1.5}]
+        rect via3 [expr {$s0 + 0.2}] [expr {$edge + 0.2}] [expr {$s1 - 0.2}] [expr {$edge + 1.3}]
+        rect via4 [expr {$s0 + 0.2}] [expr {$edge + 0.2}] [expr {$s1 - 0.2}] [expr {$edge + 1.3}]
+        label_on N$j m5 $s0 $edge $s1 [expr {$edge + 1.5}] 1
+    }
 
-    set xleft [expr {$xleft + $umax - $umin}]
+    # R_b from the VCTL bus to the top of the spine
+    set ub [expr {$centre - 2.9}]
+    lassign [resistor $rbias $ub [expr {1.75 + [lindex $rbias 1 3]}]] lower upper
+    rect via3 [expr {$ub - 0.2}] [expr {$lower - 0.2}] [expr {$ub + 0.2}] [expr {$lower + 0.2}]
+    rect m3 $ub [expr {$upper - 0.22}] $s0 [expr {$upper + 0.22}]
+
+    # level resistors from each bus up to the group's collector
+    foreach group {sl sm sh} net {VSL VSM VSH} u [list [expr {$centre - 4.1}] [expr {$centre + 2.9}] [expr {$centre + 4.1}]] {
+        set bus [dict get $buses $net]
+        lassign [resistor $rlevel $u [expr {$bus - 0.05 + [lindex $rlevel 1 3]}]] lower upper
+        rect via3 [expr {$u - 0.2}] [expr {$lower - 0.2}] [expr {$u + 0.2}] [expr {$lower + 0.2}]
+        set yc [dict get $collector $group]
+        rect m3 [expr {$u - 0.3}] $upper [expr {$u + 0.3}] [expr {$yc + 0.3}]
+        rect via3 [expr {$u - 0.2}] [expr {$yc - 0.3}] [expr {$u + 0.2}] [expr {$yc + 0.3}]
+    }
+
+    # collectors across the bank
+    foreach group {sl sm sh} {
+        set yc [dict get $collector $group]
+        rect m4 0.4 [expr {$yc - 0.5}] [expr {$width - 0.4}] [expr {$yc + 0.5}]
+        label_on $group$j m4 0.4 [expr {$yc - 0.5}] 1.4 [expr {$yc + 0.5}]
+    }
+
+    # VSS strips over the rows and the ties, stitched to the plane, clear of the spine
+    foreach y [concat $rows $ties] {
+        foreach span [list [list $u_first $u_in] [list $u_out $u_last]] {
+            lassign $span a b
+            rect m4 $a [expr {$y - 0.9}] $b [expr {$y + 0.9}]
+            rect via4 [expr {$a + 0.2}] [expr {$y - 0.7}] [expr {$b - 0.2}] [expr {$y + 0.7}]
+        }
+    }
+
+    # substrate ties along the outer rows
+    foreach y $ties {
+        foreach span [list [list $u_first $u_in] [list $u_out $u_last]] {
+            lassign $span a b
+            rect ptap [expr {$a + 0.2}] [expr {$y - 0.25}] [expr {$b - 0.2}] [expr {$y + 0.25}]
+            rect ptapc [expr {$a + 0.3}] [expr {$y - 0.1}] [expr {$b - 0.3}] [expr {$y + 0.1}]
+            rect m1 [expr {$a + 0.2}] [expr {$y - 0.3}] [expr {$b - 0.2}] [expr {$y + 0.3}]
+        }
+    }
+
+    # bypass cmims over the fingers, one column per raised group, tied through an opening in the plane
+    set gap [expr {($width - [tcl::mathop::+ {*}[lrange $bank 4 6]]) / 3.0}]
+    set uc [expr {$gap / 2.0}]
+    foreach group {sl sm sh} cw [lrange $bank 4 6] {
+        set uc [expr {$uc + $cw / 2.0}]
+        place $mim($cw) $uc [expr {$mid - 2.95 - $cmim_l / 2.0}]
+        place $mim($cw) $uc [expr {$mid + 2.95 + $cmim_l / 2.0}]
+        set a [expr {$uc - $cw / 2.0 + 0.2}]
+        set b [expr {$uc + $cw / 2.0 - 0.2}]
+        rect m6 $a [expr {$mid - 3.2}] $b [expr {$mid + 3.2}]
+        set yc [dict get $collector $group]
+        hole m5 [expr {$a - 0.4}] [expr {$yc - 1.05}] [expr {$b + 0.4}] [expr {$yc + 1.05}]
+        rect m5 [expr {$a + 0.2}] [expr {$yc - 0.45}] [expr {$b - 0.2}] [expr {$yc + 0.45}]
+        rect via4 [expr {$a + 0.3}] [expr {$yc - 0.3}] [expr {$b - 0.3}] [expr {$yc + 0.3}]
+        rect via5 [expr {$a + 0.42}] [expr {$yc - 0.35}] [expr {$b - 0.42}] [expr {$yc + 0.35}]
+        set uc [expr {$uc + $cw / 2.0 + $gap}]
+    }
+
+    # VSS pins on the plane along both long edges
+    foreach edge [list 0 [expr {$height - 1.0}]] {
+        label_on VSS m5 0.6 $edge 2.0 [expr {$edge + 1.0}] 1
+    }
+
+    set xleft [expr {$xleft + $width}]
 }
 
-# supply buses along the bottom edge
+# supply buses with their pins at the left end
 set sense 1
 set x0 0
-foreach net {VSS VSL VSM VSH VCTL} {
-    lassign [bus_v $net] b0 b1
-    rect m4 0 $b0 $xleft $b1
-    pin $net m4 0 $b0 2.0 $b1
+dict for {net y} $buses {
+    rect m4 0 $y $length [expr {$y + 0.5}]
+    label_on $net m4 0 $y 2.0 [expr {$y + 0.5}] 1
 }
 
 select top cell

@@ -1,0 +1,154 @@
+"""Resistance of the varactor array's nets, read from its RC extraction.
+
+Each bank's gates, VSS-group sources and drains, bypass cmim bottom plates and bulk terminals are tied together as
+one sink, and the resistance from the net's port node to that sink is solved on the netlist's own R elements.
+"""
+import re
+import sys
+
+import numpy as np
+import scipy.sparse as sparse
+import scipy.sparse.linalg as sparse_linalg
+from scipy.sparse import csgraph
+
+OPEN_OHM = 1e9
+
+
+def read_netlist(path):
+    """The R elements and the devices of a flat extracted subcircuit."""
+    lines = []
+    for raw in open(path):
+        raw = raw.rstrip("\n")
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    ports, resistors, devices = None, [], []
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = words[2:]
+        elif head[0] == "r":
+            if len(words) < 4:
+                raise ValueError(f"{path}: short resistor line: {line}")
+            value = float(re.sub(r"[a-zA-Z]+$", "", words[3]))
+            if value <= 0:
+                raise ValueError(f"{path}: resistor of {value} ohm: {line}")
+            if value < OPEN_OHM:
+                resistors.append((words[1], words[2], value))
+        elif head[0] == "x":
+            nodes = [w for w in words[1:] if "=" not in w]
+            devices.append((nodes[-1], nodes[:-1]))
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt line")
+    if not resistors:
+        raise ValueError(f"{path}: no resistor, so it is no RC extraction")
+    return ports, resistors, devices
+
+
+def resistance(resistors, port, sinks):
+    """Ohms from node port to every node of sinks tied together (0 if the port is a sink)."""
+    sinks = set(sinks)
+    if not sinks:
+        raise ValueError(f"no sink node for {port}")
+    if port in sinks:
+        return 0.0
+    index = {}
+    for a, b, _ in resistors:
+        index.setdefault(a, len(index))
+        index.setdefault(b, len(index))
+    missing = [n for n in [port, *sinks] if n not in index]
+    if missing:
+        raise ValueError(f"nodes with no resistor: {missing[:3]}")
+
+    # keep the port's own net, then merge the sinks into one grounded node
+    count = len(index)
+    ends = np.array([(index[a], index[b]) for a, b, _ in resistors])
+    graph = sparse.csr_matrix((np.ones(len(ends)), (ends[:, 0], ends[:, 1])), shape=(count, count))
+    _, label = csgraph.connected_components(graph, directed=False)
+    net = label == label[index[port]]
+    reached = [n for n in sinks if net[index[n]]]
+    if len(reached) != len(sinks):
+        raise ValueError(f"{port} has no path to {len(sinks) - len(reached)} of its sinks")
+    for name in sinks:
+        net[index[name]] = False
+    ground = int(net.sum())
+    node = np.where(net, np.cumsum(net) - 1, -1)
+    for name in sinks:
+        node[index[name]] = ground
+    rows, cols, values = [], [], []
+    for a, b, ohm in resistors:
+        i, j = node[index[a]], node[index[b]]
+        if i < 0 or j < 0 or i == j:
+            continue
+        g = 1.0 / ohm
+        rows += [i, j, i, j]
+        cols += [i, j, j, i]
+        values += [g, g, -g, -g]
+    matrix = sparse.csr_matrix((values, (rows, cols)), shape=(ground + 1, ground + 1))
+
+    # port at 1 V, sink at 0 V
+    source = node[index[port]]
+    free = np.array([k for k in range(ground) if k != source], dtype=int)
+    inner = matrix[free][:, free].tocsc()
+    drive = -matrix[free][:, [source]].toarray().ravel()
+    full = np.zeros(ground + 1)
+    if len(free):
+        full[free] = sparse_linalg.spsolve(inner, drive)
+    full[source] = 1.0
+    current = matrix[[source]].toarray().ravel() @ full
+    if not np.isfinite(current) or current <= 0:
+        raise ValueError(f"{port} has no path to its sinks")
+    return 1.0 / current
+
+
+def bank_terminals(ports, devices):
+    """Gate, VSS-group S/D, cmim bottom plate and bulk nodes of each bank, keyed by its line node's number."""
+    banks = {}
+    local = {}
+    for model, nodes in devices:
+        if model == "sg13_lv_nmos":
+            drain, gate, source, bulk = nodes
+            number = int(re.match(r"N(\d+)", gate).group(1))
+            bank = banks.setdefault(number, {"gate": set(), "vss": set(), "cmim": set(), "bulk": set()})
+            bank["gate"].add(gate)
+            bank["bulk"].add(bulk)
+            if drain.startswith("VSS") and source.startswith("VSS"):
+                bank["vss"] |= {drain, source}
+        elif model == "cap_cmim":
+            top, bottom = nodes
+            match = re.match(r"s[lmh](\d+)", top)
+            if match:
+                local.setdefault(int(match.group(1)), set()).add(bottom)
+    for number, plates in local.items():
+        banks[number]["cmim"] = plates
+    if sorted(banks) != list(range(len(banks))) or not banks:
+        raise ValueError(f"banks found: {sorted(banks)}")
+    return banks
+
+
+def table(path):
+    ports, resistors, devices = read_netlist(path)
+    rows = []
+    for number, bank in sorted(bank_terminals(ports, devices).items()):
+        rows.append({
+            "bank": f"N{number}",
+            "vss_sd": resistance(resistors, "VSS", bank["vss"]),
+            "cmim": resistance(resistors, "VSS", bank["cmim"]),
+            "bulk": resistance(resistors, "VSS", bank["bulk"]),
+            "gate": resistance(resistors, f"N{number}", bank["gate"]),
+        })
+    return rows
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: net_resistance.py EXTRACTED.spice")
+    print(f"{'bank':5} {'vss_sd':>8} {'cmim':>8} {'bulk':>8} {'gate':>8}   ohm, from the port node")
+    for row in table(argv[1]):
+        print(f"{row['bank']:5} {row['vss_sd']:8.3f} {row['cmim']:8.3f} {row['bulk']:8.3f} {row['gate']:8.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
