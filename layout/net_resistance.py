@@ -23,7 +23,7 @@ def read_netlist(path):
             lines[-1] += " " + raw[1:]
         elif raw.strip() and not raw.startswith("*"):
             lines.append(raw)
-    ports, resistors, devices = None, [], []
+    ports, resistors, capacitors, devices = None, [], [], []
     for line in lines:
         words = line.split()
         head = words[0].lower()
@@ -37,6 +37,10 @@ def read_netlist(path):
                 raise ValueError(f"{path}: resistor of {value} ohm: {line}")
             if value < OPEN_OHM:
                 resistors.append((words[1], words[2], value))
+        elif head[0] == "c":
+            if len(words) < 4:
+                raise ValueError(f"{path}: short capacitor line: {line}")
+            capacitors.append((words[1], words[2], float(re.sub(r"[a-zA-Z]+$", "", words[3]))))
         elif head[0] == "x":
             nodes = [w for w in words[1:] if "=" not in w]
             devices.append((nodes[-1], nodes[:-1]))
@@ -44,7 +48,7 @@ def read_netlist(path):
         raise ValueError(f"{path}: no .subckt line")
     if not resistors:
         raise ValueError(f"{path}: no resistor, so it is no RC extraction")
-    return ports, resistors, devices
+    return ports, resistors, capacitors, devices
 
 
 def resistance(resistors, port, sinks):
@@ -103,6 +107,24 @@ def resistance(resistors, port, sinks):
     return 1.0 / current
 
 
+def net_of(node):
+    """Net of an extracted node: Magic names a net's nodes NET__labelKxtM or NET__labelKxnM."""
+    return node.split("__")[0]
+
+
+def wiring_ff(capacitors, net):
+    """Extracted wiring capacitance in fF from every node of net to any other net."""
+    return 1e15 * sum(farad for a, b, farad in capacitors if (net_of(a) == net) != (net_of(b) == net))
+
+
+def own_resistance(resistors, node):
+    """Ohms from node to its neighbours with every neighbour held at 0 V: a gate terminal's own poly."""
+    conductance = sum(1.0 / ohm for a, b, ohm in resistors if node in (a, b) and a != b)
+    if conductance == 0:
+        raise ValueError(f"{node} has no resistor")
+    return 1.0 / conductance
+
+
 def bank_terminals(ports, devices):
     """Gate, VSS-group S/D, cmim bottom plate and bulk nodes of each bank, keyed by its line node's number."""
     banks = {}
@@ -129,7 +151,7 @@ def bank_terminals(ports, devices):
 
 
 def table(path):
-    ports, resistors, devices = read_netlist(path)
+    ports, resistors, capacitors, devices = read_netlist(path)
     rows = []
     for number, bank in sorted(bank_terminals(ports, devices).items()):
         rows.append({
@@ -138,6 +160,8 @@ def table(path):
             "cmim": resistance(resistors, "VSS", bank["cmim"]),
             "bulk": resistance(resistors, "VSS", bank["bulk"]),
             "gate": resistance(resistors, f"N{number}", bank["gate"]),
+            "poly": float(np.mean([own_resistance(resistors, gate) for gate in bank["gate"]])),
+            "wiring_ff": wiring_ff(capacitors, f"N{number}"),
         })
     return rows
 
@@ -145,9 +169,11 @@ def table(path):
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: net_resistance.py EXTRACTED.spice")
-    print(f"{'bank':5} {'vss_sd':>8} {'cmim':>8} {'bulk':>8} {'gate':>8}   ohm, from the port node")
+    print(f"{'bank':5} {'vss_sd':>8} {'cmim':>8} {'bulk':>8} {'gate':>8} {'poly':>8} {'wiring':>8}")
+    print(f"{'':5} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'fF':>8}")
     for row in table(argv[1]):
-        print(f"{row['bank']:5} {row['vss_sd']:8.3f} {row['cmim']:8.3f} {row['bulk']:8.3f} {row['gate']:8.3f}")
+        print(f"{row['bank']:5} {row['vss_sd']:8.3f} {row['cmim']:8.3f} {row['bulk']:8.3f} {row['gate']:8.3f}"
+              f" {row['poly']:8.2f} {row['wiring_ff']:8.2f}")
 
 
 if __name__ == "__main__":

@@ -21,9 +21,9 @@ set banks {
 set cmim_l 20.6
 
 # strip height; the four finger rows sit about its middle, two below and two above the collectors
-set height 52.0
+set height 49.0
 set mid [expr {$height / 2.0}]
-set rows [list [expr {$mid - 6.4}] [expr {$mid - 3.0}] [expr {$mid + 3.0}] [expr {$mid + 6.4}]]
+set rows [list [expr {$mid - 6.0}] [expr {$mid - 3.0}] [expr {$mid + 3.0}] [expr {$mid + 6.0}]]
 # rows filled first, so that a short column keeps its fingers next to the collectors
 set fill_order {2 1 3 0}
 set column_pitch 1.2
@@ -32,7 +32,7 @@ set column_pitch 1.2
 set collector [dict create sl [expr {$mid - 1.3}] sm $mid sh [expr {$mid + 1.3}]]
 
 # supply buses on Metal4 along the bottom edge, under the plane
-set buses [dict create VCTL 1.8 VSL 2.7 VSM 3.6 VSH 4.5]
+set buses [dict create VCTL 0.5 VSL 1.4 VSM 2.3 VSH 3.2]
 
 # devices
 proc makecell {generator params} {
@@ -104,9 +104,11 @@ proc resistor {device u y} {
     return $ends
 }
 
-# bank widths: cmim columns, or finger columns either side of the spine, whichever is wider
-set spine_half 2.0
-set first_column 5.5
+# Bank widths: the finger columns sit either side of the spine, and the cmim columns leave a lane over
+# the spine for the line's via stack (VSL cmim left of it, VSM and VSH right of it).
+set spine_half 1.5
+set first_column 3.6
+set lane_half 2.6
 proc columns_of {bank} {
     set sequence {}
     set left [dict create vss [lindex $bank 0] sl [lindex $bank 1] sm [lindex $bank 2] sh [lindex $bank 3]]
@@ -122,12 +124,20 @@ proc columns_of {bank} {
     }
     return $sequence
 }
-proc bank_width {bank} {
+proc finger_half {bank} {
     global first_column column_pitch
-    set mims [expr {[lindex $bank 4] + [lindex $bank 5] + [lindex $bank 6] + 3 * 1.4}]
     set side [expr {([llength [columns_of $bank]] + 1) / 2}]
-    set fingers [expr {2.0 * ($first_column + ($side - 1) * $column_pitch + 0.9)}]
-    return [expr {ceil(10.0 * max($mims, $fingers)) / 10.0}]
+    return [expr {$first_column + ($side - 1) * $column_pitch + 0.9}]
+}
+proc bank_spine {bank} {
+    global lane_half
+    return [expr {ceil(10.0 * max([finger_half $bank], 0.7 + [lindex $bank 4] + $lane_half)) / 10.0}]
+}
+proc bank_width {bank} {
+    global lane_half
+    set spine [bank_spine $bank]
+    set mims [expr {$spine + $lane_half + [lindex $bank 5] + 1.4 + [lindex $bank 6] + 0.7}]
+    return [expr {ceil(10.0 * max($mims, $spine + [finger_half $bank] + 3.5)) / 10.0}]
 }
 
 set length 0
@@ -150,7 +160,7 @@ for {set j 0} {$j < 12} {incr j} {
         set sense -1
         set x0 [expr {$xleft + $width}]
     }
-    set centre [expr {$width / 2.0}]
+    set centre [bank_spine $bank]
 
     # finger columns either side of the spine, groups interleaved column by column
     set sequence [columns_of $bank]
@@ -166,7 +176,7 @@ for {set j 0} {$j < 12} {incr j} {
     set left [dict create vss $nvss sl $nvsl sm $nvsm sh $nvsh]
     set y_low [expr {[lindex $rows 0] - 0.8}]
     set y_high [expr {[lindex $rows 3] + 0.8}]
-    set ties [list [expr {[lindex $rows 0] - 3.1}] [expr {[lindex $rows 3] + 3.1}]]
+    set ties [list [expr {[lindex $rows 0] - 2.6}] [expr {[lindex $rows 3] + 2.6}]]
     foreach group $sequence u $places {
         set count [expr {min(4, [dict get $left $group])}]
         dict incr left $group -$count
@@ -178,9 +188,12 @@ for {set j 0} {$j < 12} {incr j} {
             }
         }
 
-        # Metal3 column over the source/drain strips
+        # Metal3 column, narrowed where it crosses the gate straps to keep the line node's capacitance down
+        foreach y $rows {
+            rect m3 [expr {$u - 0.4}] [expr {$y - 0.9}] [expr {$u + 0.4}] [expr {$y + 0.9}]
+        }
         if {$group eq "vss"} {
-            rect m3 [expr {$u - 0.4}] [expr {[lindex $ties 0] - 0.4}] [expr {$u + 0.4}] [expr {[lindex $ties 1] + 0.4}]
+            rect m3 [expr {$u - 0.2}] [expr {[lindex $ties 0] - 0.3}] [expr {$u + 0.2}] [expr {[lindex $ties 1] + 0.3}]
             foreach y $rows {
                 rect via3 [expr {$u - 0.2}] [expr {$y - 0.6}] [expr {$u + 0.2}] [expr {$y + 0.6}]
             }
@@ -191,8 +204,9 @@ for {set j 0} {$j < 12} {incr j} {
                 rect via2 [expr {$u - 0.2}] [expr {$y - 0.2}] [expr {$u + 0.2}] [expr {$y + 0.2}]
             }
         } else {
-            rect m3 [expr {$u - 0.4}] $y_low [expr {$u + 0.4}] $y_high
+            rect m3 [expr {$u - 0.2}] $y_low [expr {$u + 0.2}] $y_high
             set yc [dict get $collector $group]
+            rect m3 [expr {$u - 0.4}] [expr {$yc - 0.5}] [expr {$u + 0.4}] [expr {$yc + 0.5}]
             rect via3 [expr {$u - 0.2}] [expr {$yc - 0.3}] [expr {$u + 0.2}] [expr {$yc + 0.3}]
         }
     }
@@ -201,39 +215,59 @@ for {set j 0} {$j < 12} {incr j} {
     set u_in [expr {$centre - $first_column + 0.9}]
     set u_out [expr {$centre + $first_column - 0.9}]
 
-    # gate straps on Metal1 and Metal2 above and below every row, both ends of each gate
-    foreach y [list [expr {[lindex $rows 0] - 1.7}] [expr {[lindex $rows 1] - 1.7}] \
-                   [expr {[lindex $rows 1] + 1.7}] [expr {[lindex $rows 2] - 1.7}] \
-                   [expr {[lindex $rows 2] + 1.7}] [expr {[lindex $rows 3] + 1.7}]] {
-        rect m1 $u_first [expr {$y - 0.585}] $u_last [expr {$y + 0.585}]
-        rect m2 $u_first [expr {$y - 0.625}] $u_last [expr {$y + 0.625}]
+    # gate straps on Metal2 only, above and below every row, both ends of each gate; a strap between two
+    # rows serves both. They overlap only the outer part of each gate pad, to keep them off the
+    # source/drain strips' ends.
+    set r0 [lindex $rows 0]; set r1 [lindex $rows 1]; set r2 [lindex $rows 2]; set r3 [lindex $rows 3]
+    foreach {a b} [list [expr {$r0 - 1.85}] [expr {$r0 - 1.25}] [expr {$r0 + 1.25}] [expr {$r1 - 1.25}] \
+                        [expr {$r1 + 1.25}] [expr {$r1 + 1.85}] [expr {$r2 - 1.85}] [expr {$r2 - 1.25}] \
+                        [expr {$r2 + 1.25}] [expr {$r3 - 1.25}] [expr {$r3 + 1.25}] [expr {$r3 + 1.85}]] {
+        rect m2 $u_first $a $u_last $b
     }
 
-    # line node spine on Metal1 to Metal3 across the strip, pins on Metal5 at both long edges
+    # line node spine on Metal2 and Metal3 over the rows, for the bank's own current
     set s0 [expr {$centre - $spine_half}]
     set s1 [expr {$centre + $spine_half}]
-    rect m1 $s0 0 $s1 $height
-    rect m2 $s0 0 $s1 $height
-    rect m3 $s0 0 $s1 $height
-    rect via1 [expr {$s0 + 0.2}] 0.2 [expr {$s1 - 0.2}] [expr {$height - 0.2}]
-    rect via2 [expr {$s0 + 0.2}] 0.2 [expr {$s1 - 0.2}] [expr {$height - 0.2}]
-    foreach edge [list 0 [expr {$height - 1.5}]] {
-        hole m5 [expr {$s0 - 0.6}] [expr {$edge - 0.35}] [expr {$s1 + 0.6}] [expr {$edge + 1.85}]
-        rect m4 $s0 $edge $s1 [expr {$edge + 1.5}]
-        rect m5 $s0 $edge $s1 [expr {$edge + 1.5}]
-        rect via3 [expr {$s0 + 0.2}] [expr {$edge + 0.2}] [expr {$s1 - 0.2}] [expr {$edge + 1.3}]
-        rect via4 [expr {$s0 + 0.2}] [expr {$edge + 0.2}] [expr {$s1 - 0.2}] [expr {$edge + 1.3}]
-        label_on N$j m5 $s0 $edge $s1 [expr {$edge + 1.5}] 1
+    # the small banks take two stacks and a shorter spine, because their wiring dilutes their C ratio most
+    if {$nvss + $nvsl + $nvsm + $nvsh < 50} {
+        set stacks [list [expr {$mid - 4.3}] [expr {$mid + 4.3}]]
+        set reach 7.9
+    } else {
+        set stacks [list [expr {$mid - 9.9}] [expr {$mid - 4.3}] [expr {$mid + 4.3}] [expr {$mid + 9.9}]]
+        set reach 12.0
+    }
+    rect m2 $s0 [expr {$mid - $reach}] $s1 [expr {$mid + $reach}]
+    rect m3 $s0 [expr {$mid - $reach}] $s1 [expr {$mid + $reach}]
+    rect via2 [expr {$s0 + 0.2}] [expr {$mid - $reach + 0.2}] [expr {$s1 - 0.2}] [expr {$mid + $reach - 0.2}]
+
+    # The line current passes from one long edge to the other, so it gets a TopMetal2 bar of its own,
+    # with the pins at its ends. Via stacks in the lane drop from it to the spine: Magic gives each
+    # Via3 or Via4 cut 9 ohm, so every level carries 30 cuts or more.
+    rect m7 $s0 0 $s1 $height
+    foreach edge [list 0 [expr {$height - 2.0}]] {
+        label_on N$j m7 $s0 $edge $s1 [expr {$edge + 2.0}] 1
+    }
+    foreach y $stacks {
+        hole m5 [expr {$centre - 1.4}] [expr {$y - 2.4}] [expr {$centre + 1.4}] [expr {$y + 2.4}]
+        rect m4 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
+        rect via3 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
+        rect via4 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
+        rect via5 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
+        rect m6 [expr {$centre - 1.1}] [expr {$y - 1.95}] [expr {$centre + 1.1}] [expr {$y + 1.95}]
+        rect via6 [expr {$centre - 1.1}] [expr {$y - 1.95}] [expr {$centre + 1.1}] [expr {$y + 1.95}]
     }
 
     # R_b from the VCTL bus to the top of the spine
-    set ub [expr {$centre - 2.9}]
-    lassign [resistor $rbias $ub [expr {1.75 + [lindex $rbias 1 3]}]] lower upper
+    set ub [expr {$centre - 2.3}]
+    lassign [resistor $rbias $ub [expr {[dict get $buses VCTL] - 0.05 + [lindex $rbias 1 3]}]] lower upper
     rect via3 [expr {$ub - 0.2}] [expr {$lower - 0.2}] [expr {$ub + 0.2}] [expr {$lower + 0.2}]
-    rect m3 $ub [expr {$upper - 0.22}] $s0 [expr {$upper + 0.22}]
+    rect m3 [expr {$ub - 0.2}] [expr {$mid + 7.2}] [expr {$ub + 0.2}] $upper
+    rect m3 $ub [expr {$mid + 7.2}] $s0 [expr {$mid + 7.8}]
 
-    # level resistors from each bus up to the group's collector
-    foreach group {sl sm sh} net {VSL VSM VSH} u [list [expr {$centre - 4.1}] [expr {$centre + 2.9}] [expr {$centre + 4.1}]] {
+    # level resistors beyond the fingers, from each bus up to the group's collector, so that the gate
+    # straps need not cross them
+    set ur [expr {$centre + [finger_half $bank] + 0.5}]
+    foreach group {sl sm sh} net {VSL VSM VSH} u [list $ur [expr {$ur + 1.2}] [expr {$ur + 2.4}]] {
         set bus [dict get $buses $net]
         lassign [resistor $rlevel $u [expr {$bus - 0.05 + [lindex $rlevel 1 3]}]] lower upper
         rect via3 [expr {$u - 0.2}] [expr {$lower - 0.2}] [expr {$u + 0.2}] [expr {$lower + 0.2}]
@@ -262,17 +296,17 @@ for {set j 0} {$j < 12} {incr j} {
     foreach y $ties {
         foreach span [list [list $u_first $u_in] [list $u_out $u_last]] {
             lassign $span a b
-            rect ptap [expr {$a + 0.2}] [expr {$y - 0.25}] [expr {$b - 0.2}] [expr {$y + 0.25}]
-            rect ptapc [expr {$a + 0.3}] [expr {$y - 0.1}] [expr {$b - 0.3}] [expr {$y + 0.1}]
-            rect m1 [expr {$a + 0.2}] [expr {$y - 0.3}] [expr {$b - 0.2}] [expr {$y + 0.3}]
+            rect ptap [expr {$a + 0.2}] [expr {$y - 0.25}] [expr {$b - 0.6}] [expr {$y + 0.25}]
+            rect ptapc [expr {$a + 0.3}] [expr {$y - 0.1}] [expr {$b - 0.7}] [expr {$y + 0.1}]
+            rect m1 [expr {$a + 0.2}] [expr {$y - 0.3}] [expr {$b - 0.6}] [expr {$y + 0.3}]
         }
     }
 
     # bypass cmims over the fingers, one column per raised group, tied through an opening in the plane
-    set gap [expr {($width - [tcl::mathop::+ {*}[lrange $bank 4 6]]) / 3.0}]
-    set uc [expr {$gap / 2.0}]
-    foreach group {sl sm sh} cw [lrange $bank 4 6] {
-        set uc [expr {$uc + $cw / 2.0}]
+    lassign [lrange $bank 4 6] w_sl w_sm w_sh
+    set centres [list [expr {$centre - $lane_half - $w_sl / 2.0}] [expr {$centre + $lane_half + $w_sm / 2.0}] \
+                     [expr {$width - 0.7 - $w_sh / 2.0}]]
+    foreach group {sl sm sh} cw [lrange $bank 4 6] uc $centres {
         place $mim($cw) $uc [expr {$mid - 2.95 - $cmim_l / 2.0}]
         place $mim($cw) $uc [expr {$mid + 2.95 + $cmim_l / 2.0}]
         set a [expr {$uc - $cw / 2.0 + 0.2}]
@@ -283,7 +317,6 @@ for {set j 0} {$j < 12} {incr j} {
         rect m5 [expr {$a + 0.2}] [expr {$yc - 0.45}] [expr {$b - 0.2}] [expr {$yc + 0.45}]
         rect via4 [expr {$a + 0.3}] [expr {$yc - 0.3}] [expr {$b - 0.3}] [expr {$yc + 0.3}]
         rect via5 [expr {$a + 0.42}] [expr {$yc - 0.35}] [expr {$b - 0.42}] [expr {$yc + 0.35}]
-        set uc [expr {$uc + $cw / 2.0 + $gap}]
     }
 
     # VSS pins on the plane along both long edges
