@@ -149,6 +149,7 @@ set x0 0
 rect m5 0 0 $length $height
 
 set xleft 0
+set pin_banks {}
 for {set j 0} {$j < 12} {incr j} {
     set bank [lindex $banks $j]
     lassign $bank nvss nvsl nvsm nvsh
@@ -319,12 +320,19 @@ for {set j 0} {$j < 12} {incr j} {
         rect via5 [expr {$a + 0.42}] [expr {$yc - 0.35}] [expr {$b - 0.42}] [expr {$yc + 0.35}]
     }
 
-    # VSS pins on the plane along both long edges
-    foreach edge [list 0 [expr {$height - 1.0}]] {
-        label_on VSS m5 0.6 $edge 2.0 [expr {$edge + 1.0}] 1
-    }
-
+    lappend pin_banks [list $xleft $width]
     set xleft [expr {$xleft + $width}]
+}
+
+# VSS pins on the plane along both long edges, one pair per bank. They are labelled from the ends of
+# the strip inwards because Magic's RC netlist puts the port node at the last one: it then falls at the
+# N5/N6 pair, and no bank is more than half the strip from it.
+set sense 1
+foreach k {0 11 1 10 2 9 3 8 4 7 6 5} {
+    lassign [lindex $pin_banks $k] x0 width
+    foreach edge [list 0 [expr {$height - 1.0}]] {
+        label_on VSS m5 [expr {$width / 2.0 + 3.0}] $edge [expr {$width / 2.0 + 4.4}] [expr {$edge + 1.0}] 1
+    }
 }
 
 # supply buses with their pins at the left end
