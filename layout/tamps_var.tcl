@@ -154,12 +154,14 @@ for {set j 0} {$j < 12} {incr j} {
     set bank [lindex $banks $j]
     lassign $bank nvss nvsl nvsm nvsh
     set width [bank_width $bank]
+    # Each bank's spine sits toward the N5/N6 pair, so that the pins of the middle banks come close
+    # to the inductors' pitch; the right half of the line mirrors the left one.
     if {$j < 6} {
-        set sense 1
-        set x0 $xleft
-    } else {
         set sense -1
         set x0 [expr {$xleft + $width}]
+    } else {
+        set sense 1
+        set x0 $xleft
     }
     set centre [bank_spine $bank]
 
