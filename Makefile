@@ -10,7 +10,7 @@ PACKAGES := numpy scipy scikit-rf pytest matplotlib
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all deps netlist logic logic-test flow sheets layout extracted plot main test signoff crossings \
+.PHONY: all deps netlist logic logic-test flow sheets layout extracted resistance plot main test signoff crossings \
   crossing-runs datasheet sweep sweep-runs spread clean
 
 all: netlist layout extracted
@@ -66,6 +66,10 @@ build/gds/tamps_var.gds: layout/tamps_var.tcl layout/extblock.py
 extracted: build/gds/tamps_var.gds build/netlist/tamps_var.spice
 	signoff extract signoff/tamps_var.toml -D rf= tamps_var
 	$(PYTHON) layout/rfmode.py build/extracted/tamps_var.spice build/netlist/tamps_var.spice build/extracted/tamps_var_rf.spice
+
+# resistance from each port to every bank's terminals, and each line node's wiring capacitance
+resistance: build/extracted/tamps_var_rf.spice
+	$(PYTHON) layout/net_resistance.py $<
 
 plot: build/gds/tamps_var.gds
 	klayout -zz -r layout/plot.py -rd gds=build/gds/tamps_var.gds -rd png=doc/tamps_var_layout.png

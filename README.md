@@ -67,8 +67,11 @@ capacitor), which read the same error as the extracted array within 0.003 mV at 
 The routed sequencer is 91 cells on a die of 10378 um2 (core 4256.6 um2, 20% utilisation, because the stock power
 grid needs a core about 55 um wide).
 
-The drawn array is 460.6 um by 170.2 um (78376 um2, `tamps_var.area_um2` of the same run), with the twelve
-banks in line order along the top edge, where the inductors connect, and the bias buses along the bottom:
+The drawn array is now a strip of 504.2 um by 49 um (24706 um2, 35.3 um2 per finger, `tamps_var.area_um2` of
+`signoff run signoff/tamps_var.toml --only drc,lvs,pex`; the CI run above had the first layout of 78376 um2). The
+twelve banks lie in line order along it, each line node is pinned on TopMetal2 at both long edges so that the
+inductors can sit above and below it, and a Metal5 VSS plane, which is also the bypass cmims' bottom plate, covers
+it (see the design notes):
 
 ![tamps_var layout](doc/tamps_var_layout.png)
 

@@ -352,3 +352,90 @@ codes 0 and 31 agrees within 0.2 mV (it agreed within 4, 1 and 10 uV at tt, slow
 `.noise v(vctl) vdd` stopped with "ac input not found", because vdd carried no AC value. The noise deck's supply
 now has `ac 1`, which changes neither the op nor the output noise. A resistance read into an ngspice vector was
 also lost at `destroy all` before it was printed, so it is now kept in a string variable.
+
+## The array as an RF strip
+The first drawn array was DC wiring: one 2 um Metal4 VSS bus with its pin at the left end carried every bank's RF
+return, cmim bottom plates included, and its RC extraction read 4 to 25 ohm from the VSS pin to a bank's VSS-group
+sources and drains (q_min 5.0 at tt, varactor bench on the RC netlist). We redrew it as a strip of 504.2 um by 49 um
+(24706 um2, 35.3 um2 per finger), with the banks in line order along x and the return drawn first.
+
+- A Metal5 plane covers the whole strip and is also every cmim's bottom plate. It opens only where a cmim's top
+  plate or a line node's via stack must pass.
+- Each bank has four rows of fingers, two below and two above three Metal4 collectors (one each for VSL, VSM and
+  VSH). The groups are interleaved column by column, so every column of up to four fingers belongs to one group.
+  A VSS column drops through Metal4 strips over the rows and their Via4 arrays straight into the plane. A raised
+  column runs on Metal3 to its collector, and each collector rises through an opening in the plane to its cmim.
+- Two rows of substrate ties (ptap) sit just outside the rows of every bank and are tied to the VSS columns.
+- Every gate is contacted at both ends. Metal2 gate straps above and below each row (one strap serves two rows where
+  they meet) join a Metal2 and Metal3 spine at the middle of the bank's fingers.
+- The line current crosses the strip from one long edge to the other, so each node has a TopMetal2 bar from pin
+  to pin (N0 to N11 are labelled at both ends of it). Two via stacks (four on the banks of 50 fingers or more) drop
+  from the bar to the spine in a lane that the cmim columns leave free.
+- Each bypass is now two cmims 20.6 um high with the area of the square it replaced, one over the two lower rows
+  and one over the two upper rows, joined by TopMetal1 across the collectors. The schematic carries them as
+  `CBL0[1:0]` and so on.
+- R_b sits beside the spine, and the three level resistors sit beyond the fingers, so that the gate straps need not
+  cross them. The VCTL, VSL, VSM and VSH buses run on Metal4 along the bottom edge under the plane.
+- The banks are mirrored about the N5/N6 pair, and each spine sits toward that pair.
+
+The table gives the resistance from the port node to each bank's terminals, tied together as one sink, solved on
+the R elements of Magic's RC netlist (`python3 layout/net_resistance.py build/extracted/tamps_var_rf.spice`).
+"Before" is the first layout at commit b770422, "after" is this one. The gate column includes the gate poly.
+
+| Bank | VSS S/D before | VSS S/D after | cmim plates before | after | bulk before | after | gates before | after |
+|---|---|---|---|---|---|---|---|---|
+| N0 | 6.32 | 1.75 | 4.17 | 0.39 | 147.0 | 6.75 | 2.23 | 1.60 |
+| N1 | 5.89 | 1.00 | 5.19 | 0.33 | 106.9 | 4.62 | 1.47 | 1.26 |
+| N2 | 7.17 | 0.82 | 6.67 | 0.27 | 115.1 | 3.44 | 1.39 | 0.80 |
+| N3 | 8.59 | 0.67 | 8.29 | 0.20 | 118.9 | 3.41 | 1.28 | 0.76 |
+| N4 | 9.86 | 0.50 | 9.97 | 0.12 | 122.1 | 2.67 | 1.26 | 0.74 |
+| N5 | 11.60 | 0.44 | 11.78 | 0.02 | 125.3 | 2.19 | 1.26 | 0.73 |
+| N6 | 14.34 | 0.56 | 14.50 | 0.19 | 128.8 | 2.32 | 1.26 | 0.73 |
+| N7 | 16.31 | 0.72 | 16.41 | 0.33 | 129.3 | 2.89 | 1.26 | 0.74 |
+| N8 | 18.58 | 0.89 | 18.28 | 0.42 | 129.6 | 3.63 | 1.28 | 0.76 |
+| N9 | 20.53 | 1.05 | 20.03 | 0.50 | 129.2 | 3.67 | 1.39 | 0.80 |
+| N10 | 22.39 | 1.23 | 21.67 | 0.56 | 124.1 | 4.86 | 1.47 | 1.26 |
+| N11 | 25.42 | 1.99 | 23.25 | 0.62 | 166.1 | 6.99 | 2.23 | 1.60 |
+
+All values are in ohm. The VSS port node of the RC netlist falls at the last VSS label that the script writes, so
+the labels are written from the ends of the strip inwards and the port node sits at the N5/N6 pair. The level
+above joins VSS along both edges at every bank, so the far banks' figures (N0 and N11 most) are pessimistic by up
+to about 0.6 ohm of plane.
+
+Magic's netlist puts gate poly on every finger, which the kit's RF model already holds (rshg and rgo), so that part
+of the RC netlist is a pessimistic bound. Read as the resistance from a finger's gate terminal to its neighbours
+with them held at 0 V, it is 33.2 ohm a finger with one contact and 12.1 to 12.4 ohm with contacts at both ends,
+that is 0.14 ohm of N5's 0.73 ohm and 0.61 ohm of N0's 1.60 ohm.
+
+## Wiring capacitance of the strip
+The line nodes' extracted wiring capacitance rose from 10.6 fF (N0) to 36.1 fF (N5) on the first layout to 37.8 fF
+(N0), 51.1 (N1), 65.4 (N2), 70.3 (N3), 79.1 (N4) and 86.1 fF (N5) on the strip, symmetric about the middle (Magic's
+RC netlist, every capacitor between a node of Ni and another net). Trials with parts of the layout taken out showed
+where it sits. The gate straps cost about 0.25 fF per um under the plane, because the cmims' bottom plates sit over
+them and the contacts at both ends double their number: about 17 fF on N0 and 59 fF on N5. The TopMetal2 bar, its
+via stacks and the spine cost about 20 to 27 fF on every node. We dropped Metal1 from the straps (from 141 to
+103 fF on N5), kept the straps off the ends of the source and drain strips, moved the level resistors out of the
+straps' span, and gave the small banks two stacks and a shorter spine. This dilutes each node's C ratio: a drawn
+N0 finger gives about 2.2 fF at the onset and 4.3 fF at the top of the range (first layout), so on N0 the ratio
+falls from about 1.8 to about 1.6. The finger counts were sized for 0.45 fF of wiring a finger, so every node now
+also sits above its design C. This is open: the taper analysis needs the new wiring per node, or the end banks a
+layout with less fixed wiring.
+
+## Via cuts in the RC netlist
+Magic's extraction gives each Via1 to Via4 cut 9 ohm, each TopVia1 cut 2.2 ohm and each TopVia2 cut 1.1 ohm. The
+first via stacks from the TopMetal2 bar to the spine had one to four cuts a level, and the N5 gates then read
+4.3 ohm from the pin. The stacks now carry 30 cuts or more on Via3 and Via4, eight TopVia1 and two TopVia2 cuts,
+and the large banks have four of them (0.73 ohm on N5). Per-finger vias matter far less, because each finger
+carries only its share of the bank's current.
+
+## A plane in pieces is joined by the substrate
+We tried one plane piece per bank, each with its own VSS pins and `joined = ["VSS"]`. Magic joins the pieces
+through the substrate ties into one net, and the RC netlist then had one port node with 0.5 to 13 kohm of substrate
+from it to every other bank. The plane stays one piece.
+
+## The first planted layout fault was caught by LVS
+The first candidate for the layout fault left the Via4 stitching of N0's VSS strips out, so that its VSS-group
+fingers reached VSS only through their ties (445 ohm in the RC netlist). signoff's LVS refuses a device that
+reaches its net only through the well or substrate, so the fault is now N0's two via stacks drawn with one cut a
+level (`tests/faults/layout_n0_stack_single_cut.patch`). LVS matches on the patched copy, and the N0 gates then
+read 11.2 ohm from the pin instead of 1.6.
