@@ -17,6 +17,10 @@ rprobe0 src0 n0 50
 vprobe5 src5 0 dc 0 ac 0
 rprobe5 src5 n5 50
 
+* KLU solves the RC-extracted array about six times faster than the default solver, with the same figures to
+* five digits (tt, one run each)
+.option klu
+
 .control
 set num_threads=1
 save n0 src0 n5 src5

@@ -28,8 +28,10 @@ set rows [list [expr {$mid - 6.0}] [expr {$mid - 3.0}] [expr {$mid + 3.0}] [expr
 set fill_order {2 1 3 0}
 set column_pitch 1.2
 
-# raised-group collectors on Metal4 between the rows, each under its own cmim column's opening
-set collector [dict create sl [expr {$mid - 1.3}] sm $mid sh [expr {$mid + 1.3}]]
+# raised-group collectors on Metal4 between the rows, and the openings in the plane over them that
+# lead to each group's cmim column
+set collector [dict create sl [expr {$mid - 1.45}] sm $mid sh [expr {$mid + 1.45}]]
+set opening [dict create sl [expr {$mid - 1.3}] sm $mid sh [expr {$mid + 1.3}]]
 
 # supply buses on Metal4 along the bottom edge, under the plane
 set buses [dict create VCTL 0.5 VSL 1.4 VSM 2.3 VSH 3.2]
@@ -198,7 +200,7 @@ for {set j 0} {$j < 12} {incr j} {
         if {$group eq "vss"} {
             rect m3 [expr {$u - 0.2}] [expr {[lindex $ties 0] - 0.3}] [expr {$u + 0.2}] [expr {[lindex $ties 1] + 0.3}]
             foreach y $rows {
-                rect via3 [expr {$u - 0.2}] [expr {$y - 0.6}] [expr {$u + 0.2}] [expr {$y + 0.6}]
+                rect via3 [expr {$u - 0.2}] [expr {$y - 0.5}] [expr {$u + 0.2}] [expr {$y + 0.5}]
             }
             # substrate tie contacts up to the column
             foreach y $ties {
@@ -209,8 +211,10 @@ for {set j 0} {$j < 12} {incr j} {
         } else {
             rect m3 [expr {$u - 0.2}] $y_low [expr {$u + 0.2}] $y_high
             set yc [dict get $collector $group]
-            rect m3 [expr {$u - 0.4}] [expr {$yc - 0.5}] [expr {$u + 0.4}] [expr {$yc + 0.5}]
-            rect via3 [expr {$u - 0.2}] [expr {$yc - 0.3}] [expr {$u + 0.2}] [expr {$yc + 0.3}]
+            # the outer collectors' pads run on into the nearest row's pad, leaving no notch
+            set reach [dict get {sl {0.65 0.6} sm {0.6 0.6} sh {0.6 0.65}} $group]
+            rect m3 [expr {$u - 0.4}] [expr {$yc - [lindex $reach 0]}] [expr {$u + 0.4}] [expr {$yc + [lindex $reach 1]}]
+            rect via3 [expr {$u - 0.35}] [expr {$yc - 0.5}] [expr {$u + 0.35}] [expr {$yc + 0.5}]
         }
     }
     set u_first [expr {[lindex $places 0] - 0.9}]
@@ -222,9 +226,9 @@ for {set j 0} {$j < 12} {incr j} {
     # rows serves both. They overlap only the outer part of each gate pad, to keep them off the
     # source/drain strips' ends.
     set r0 [lindex $rows 0]; set r1 [lindex $rows 1]; set r2 [lindex $rows 2]; set r3 [lindex $rows 3]
-    foreach {a b} [list [expr {$r0 - 1.85}] [expr {$r0 - 1.25}] [expr {$r0 + 1.25}] [expr {$r1 - 1.25}] \
-                        [expr {$r1 + 1.25}] [expr {$r1 + 1.85}] [expr {$r2 - 1.85}] [expr {$r2 - 1.25}] \
-                        [expr {$r2 + 1.25}] [expr {$r3 - 1.25}] [expr {$r3 + 1.25}] [expr {$r3 + 1.85}]] {
+    foreach {a b} [list [expr {$r0 - 2.05}] [expr {$r0 - 1.25}] [expr {$r0 + 1.25}] [expr {$r1 - 1.25}] \
+                        [expr {$r1 + 1.25}] [expr {$r1 + 2.05}] [expr {$r2 - 2.05}] [expr {$r2 - 1.25}] \
+                        [expr {$r2 + 1.25}] [expr {$r3 - 1.25}] [expr {$r3 + 1.25}] [expr {$r3 + 2.05}]] {
         rect m2 $u_first $a $u_last $b
     }
 
@@ -282,16 +286,16 @@ for {set j 0} {$j < 12} {incr j} {
     # collectors across the bank
     foreach group {sl sm sh} {
         set yc [dict get $collector $group]
-        rect m4 0.4 [expr {$yc - 0.5}] [expr {$width - 0.4}] [expr {$yc + 0.5}]
-        label_on $group$j m4 0.4 [expr {$yc - 0.5}] 1.4 [expr {$yc + 0.5}]
+        rect m4 0.4 [expr {$yc - 0.6}] [expr {$width - 0.4}] [expr {$yc + 0.6}]
+        label_on $group$j m4 0.4 [expr {$yc - 0.6}] 1.4 [expr {$yc + 0.6}]
     }
 
     # VSS strips over the rows and the ties, stitched to the plane, clear of the spine
     foreach y [concat $rows $ties] {
         foreach span [list [list $u_first $u_in] [list $u_out $u_last]] {
             lassign $span a b
-            rect m4 $a [expr {$y - 0.9}] $b [expr {$y + 0.9}]
-            rect via4 [expr {$a + 0.2}] [expr {$y - 0.7}] [expr {$b - 0.2}] [expr {$y + 0.7}]
+            rect m4 $a [expr {$y - 0.7}] $b [expr {$y + 0.7}]
+            rect via4 [expr {$a + 0.2}] [expr {$y - 0.5}] [expr {$b - 0.2}] [expr {$y + 0.5}]
         }
     }
 
@@ -315,7 +319,7 @@ for {set j 0} {$j < 12} {incr j} {
         set a [expr {$uc - $cw / 2.0 + 0.2}]
         set b [expr {$uc + $cw / 2.0 - 0.2}]
         rect m6 $a [expr {$mid - 3.2}] $b [expr {$mid + 3.2}]
-        set yc [dict get $collector $group]
+        set yc [dict get $opening $group]
         hole m5 [expr {$a - 0.4}] [expr {$yc - 1.05}] [expr {$b + 0.4}] [expr {$yc + 1.05}]
         rect m5 [expr {$a + 0.2}] [expr {$yc - 0.45}] [expr {$b - 0.2}] [expr {$yc + 0.45}]
         rect via4 [expr {$a + 0.3}] [expr {$yc - 0.3}] [expr {$b - 0.3}] [expr {$yc + 0.3}]
