@@ -1,7 +1,8 @@
 """Resistance of the varactor array's nets, read from its RC extraction.
 
 Each bank's gates, VSS-group sources and drains, bypass cmim bottom plates and bulk terminals are tied together as
-one sink, and the resistance from the net's port node to that sink is solved on the netlist's own R elements.
+one sink, and the resistance from the net's port node to that sink is solved on the netlist's own R elements. A
+raised group is read from its cmims' top plates to its own sources and drains, and the worst group is printed.
 """
 import re
 import sys
@@ -117,6 +118,13 @@ def wiring_ff(capacitors, net):
     return 1e15 * sum(farad for a, b, farad in capacitors if (net_of(a) == net) != (net_of(b) == net))
 
 
+def group_resistance(resistors, tops, terminals):
+    """Ohms from a raised group's cmim top plates, tied together, to its sources and drains."""
+    tops = sorted(tops)
+    tied = resistors + [(tops[0], other, 1e-9) for other in tops[1:]]
+    return resistance(tied, tops[0], terminals)
+
+
 def own_resistance(resistors, node):
     """Ohms from node to its neighbours with every neighbour held at 0 V: a gate terminal's own poly."""
     conductance = sum(1.0 / ohm for a, b, ohm in resistors if node in (a, b) and a != b)
@@ -133,18 +141,23 @@ def bank_terminals(ports, devices):
         if model == "sg13_lv_nmos":
             drain, gate, source, bulk = nodes
             number = int(re.match(r"N(\d+)", gate).group(1))
-            bank = banks.setdefault(number, {"gate": set(), "vss": set(), "cmim": set(), "bulk": set()})
+            bank = banks.setdefault(number, {"gate": set(), "vss": set(), "cmim": set(), "bulk": set(),
+                                             "raised": {}, "tops": {}})
             bank["gate"].add(gate)
             bank["bulk"].add(bulk)
             if drain.startswith("VSS") and source.startswith("VSS"):
                 bank["vss"] |= {drain, source}
+            elif re.match(r"s[lmh]\d+__", drain):
+                bank["raised"].setdefault(net_of(drain), set()).update({drain, source})
         elif model == "cap_cmim":
             top, bottom = nodes
             match = re.match(r"s[lmh](\d+)", top)
             if match:
-                local.setdefault(int(match.group(1)), set()).add(bottom)
+                local.setdefault(int(match.group(1)), []).append((top, bottom))
     for number, plates in local.items():
-        banks[number]["cmim"] = plates
+        banks[number]["cmim"] = {bottom for _, bottom in plates}
+        for top, _ in plates:
+            banks[number]["tops"].setdefault(net_of(top), set()).add(top)
     if sorted(banks) != list(range(len(banks))) or not banks:
         raise ValueError(f"banks found: {sorted(banks)}")
     return banks
@@ -160,6 +173,8 @@ def table(path):
             "cmim": resistance(resistors, "VSS", bank["cmim"]),
             "bulk": resistance(resistors, "VSS", bank["bulk"]),
             "gate": resistance(resistors, f"N{number}", bank["gate"]),
+            "raised": max(group_resistance(resistors, bank["tops"][net], terminals)
+                          for net, terminals in bank["raised"].items()),
             "poly": float(np.mean([own_resistance(resistors, gate) for gate in bank["gate"]])),
             "wiring_ff": wiring_ff(capacitors, f"N{number}"),
         })
@@ -169,11 +184,11 @@ def table(path):
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: net_resistance.py EXTRACTED.spice")
-    print(f"{'bank':5} {'vss_sd':>8} {'cmim':>8} {'bulk':>8} {'gate':>8} {'poly':>8} {'wiring':>8}")
-    print(f"{'':5} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'fF':>8}")
+    print(f"{'bank':5} {'vss_sd':>8} {'cmim':>8} {'bulk':>8} {'raised':>8} {'gate':>8} {'poly':>8} {'wiring':>8}")
+    print(f"{'':5} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'ohm':>8} {'fF':>8}")
     for row in table(argv[1]):
-        print(f"{row['bank']:5} {row['vss_sd']:8.3f} {row['cmim']:8.3f} {row['bulk']:8.3f} {row['gate']:8.3f}"
-              f" {row['poly']:8.2f} {row['wiring_ff']:8.2f}")
+        print(f"{row['bank']:5} {row['vss_sd']:8.3f} {row['cmim']:8.3f} {row['bulk']:8.3f} {row['raised']:8.3f}"
+              f" {row['gate']:8.3f} {row['poly']:8.2f} {row['wiring_ff']:8.2f}")
 
 
 if __name__ == "__main__":

@@ -14,11 +14,13 @@ def test_two_banks_known_answer():
     assert first["bulk"] == pytest.approx(10 * 12 / 22)
     assert first["gate"] == pytest.approx(8 / 3)
     assert first["poly"] == pytest.approx(2.0)
+    assert first["raised"] == pytest.approx(1.0)
     assert first["wiring_ff"] == pytest.approx(3.0)
     assert second["vss_sd"] == pytest.approx(3.0, rel=1e-2)
     assert second["cmim"] == pytest.approx(0.5)
     assert second["bulk"] == pytest.approx(1.0)
     assert second["gate"] == pytest.approx(1.0)
+    assert second["raised"] == pytest.approx(5.0)
     assert second["wiring_ff"] == pytest.approx(7.0)
 
 
@@ -53,3 +55,12 @@ def test_capacitance_only_netlist_fails(tmp_path):
 def test_missing_file_fails():
     with pytest.raises(OSError):
         net_resistance.table("tests/cases/no_such_netlist.spice")
+
+
+def test_worst_raised_group_in_either_order(tmp_path):
+    text = open(CASE).read()
+    text = text.replace("Rw17 sh1__label5xt1 sh1__label5xt2 3", "Rw17 sh1__label5xt1 sh1__label5xt2 5")
+    text = text.replace("Rw18 sm1__label6xt1 sm1__label6xt2 5", "Rw18 sm1__label6xt1 sm1__label6xt2 3")
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text)
+    assert net_resistance.table(str(swapped))[1]["raised"] == pytest.approx(5.0)
