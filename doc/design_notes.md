@@ -379,23 +379,24 @@ sources and drains (q_min 5.0 at tt, varactor bench on the RC netlist). We redre
 - The banks are mirrored about the N5/N6 pair, and each spine sits toward that pair.
 
 The table gives the resistance from the port node to each bank's terminals, tied together as one sink, solved on
-the R elements of Magic's RC netlist (`python3 layout/net_resistance.py build/extracted/tamps_var_rf.spice`).
-"Before" is the first layout at commit b770422, "after" is this one. The gate column includes the gate poly.
+the R elements of Magic's RC netlist (`make resistance`). "Before" is the first layout at commit b770422, "after"
+is this one. A raised group is read from its cmims' top plates to its own sources and drains (the worst of the
+three is given), and the gate column includes the gate poly.
 
-| Bank | VSS S/D before | VSS S/D after | cmim plates before | after | bulk before | after | gates before | after |
-|---|---|---|---|---|---|---|---|---|
-| N0 | 6.32 | 1.75 | 4.17 | 0.39 | 147.0 | 6.75 | 2.23 | 1.60 |
-| N1 | 5.89 | 1.00 | 5.19 | 0.33 | 106.9 | 4.62 | 1.47 | 1.26 |
-| N2 | 7.17 | 0.82 | 6.67 | 0.27 | 115.1 | 3.44 | 1.39 | 0.80 |
-| N3 | 8.59 | 0.67 | 8.29 | 0.20 | 118.9 | 3.41 | 1.28 | 0.76 |
-| N4 | 9.86 | 0.50 | 9.97 | 0.12 | 122.1 | 2.67 | 1.26 | 0.74 |
-| N5 | 11.60 | 0.44 | 11.78 | 0.02 | 125.3 | 2.19 | 1.26 | 0.73 |
-| N6 | 14.34 | 0.56 | 14.50 | 0.19 | 128.8 | 2.32 | 1.26 | 0.73 |
-| N7 | 16.31 | 0.72 | 16.41 | 0.33 | 129.3 | 2.89 | 1.26 | 0.74 |
-| N8 | 18.58 | 0.89 | 18.28 | 0.42 | 129.6 | 3.63 | 1.28 | 0.76 |
-| N9 | 20.53 | 1.05 | 20.03 | 0.50 | 129.2 | 3.67 | 1.39 | 0.80 |
-| N10 | 22.39 | 1.23 | 21.67 | 0.56 | 124.1 | 4.86 | 1.47 | 1.26 |
-| N11 | 25.42 | 1.99 | 23.25 | 0.62 | 166.1 | 6.99 | 2.23 | 1.60 |
+| Bank | VSS S/D before | after | cmim plates before | after | bulk before | after | raised group before | after | gates before | after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| N0 | 6.32 | 2.00 | 4.17 | 0.39 | 147.0 | 6.96 | 22.8 | 4.84 | 2.23 | 1.59 |
+| N1 | 5.89 | 1.14 | 5.19 | 0.33 | 106.9 | 4.76 | 22.2 | 2.74 | 1.47 | 1.26 |
+| N2 | 7.17 | 0.94 | 6.67 | 0.27 | 115.1 | 3.54 | 22.1 | 2.52 | 1.39 | 0.79 |
+| N3 | 8.59 | 0.77 | 8.29 | 0.20 | 118.9 | 3.51 | 22.0 | 2.36 | 1.28 | 0.76 |
+| N4 | 9.86 | 0.58 | 9.97 | 0.12 | 122.1 | 2.75 | 22.0 | 2.40 | 1.26 | 0.73 |
+| N5 | 11.60 | 0.51 | 11.78 | 0.02 | 125.3 | 2.26 | 22.0 | 2.42 | 1.26 | 0.72 |
+| N6 | 14.34 | 0.64 | 14.50 | 0.19 | 128.8 | 2.39 | 22.0 | 2.42 | 1.26 | 0.72 |
+| N7 | 16.31 | 0.80 | 16.41 | 0.33 | 129.3 | 2.97 | 22.0 | 2.40 | 1.26 | 0.73 |
+| N8 | 18.58 | 1.00 | 18.28 | 0.42 | 129.6 | 3.74 | 22.0 | 2.36 | 1.28 | 0.76 |
+| N9 | 20.53 | 1.17 | 20.03 | 0.50 | 129.2 | 3.77 | 22.1 | 2.52 | 1.39 | 0.79 |
+| N10 | 22.39 | 1.38 | 21.67 | 0.56 | 124.1 | 5.00 | 22.2 | 2.74 | 1.47 | 1.26 |
+| N11 | 25.41 | 2.24 | 23.25 | 0.62 | 166.1 | 7.20 | 22.8 | 4.84 | 2.23 | 1.59 |
 
 All values are in ohm. The VSS port node of the RC netlist falls at the last VSS label that the script writes, so
 the labels are written from the ends of the strip inwards and the port node sits at the N5/N6 pair. The level
@@ -405,11 +406,11 @@ to about 0.6 ohm of plane.
 Magic's netlist puts gate poly on every finger, which the kit's RF model already holds (rshg and rgo), so that part
 of the RC netlist is a pessimistic bound. Read as the resistance from a finger's gate terminal to its neighbours
 with them held at 0 V, it is 33.2 ohm a finger with one contact and 12.1 to 12.4 ohm with contacts at both ends,
-that is 0.14 ohm of N5's 0.73 ohm and 0.61 ohm of N0's 1.60 ohm.
+that is 0.14 ohm of N5's 0.72 ohm and 0.61 ohm of N0's 1.59 ohm.
 
 ## Wiring capacitance of the strip
-The line nodes' extracted wiring capacitance rose from 10.6 fF (N0) to 36.1 fF (N5) on the first layout to 37.8 fF
-(N0), 51.1 (N1), 65.4 (N2), 70.3 (N3), 79.1 (N4) and 86.1 fF (N5) on the strip, symmetric about the middle (Magic's
+The line nodes' extracted wiring capacitance rose from 10.6 fF (N0) to 36.1 fF (N5) on the first layout to 39.1 fF
+(N0), 52.9 (N1), 67.7 (N2), 72.7 (N3), 81.9 (N4) and 89.3 fF (N5) on the strip, symmetric about the middle (Magic's
 RC netlist, every capacitor between a node of Ni and another net). Trials with parts of the layout taken out showed
 where it sits. The gate straps cost about 0.25 fF per um under the plane, because the cmims' bottom plates sit over
 them and the contacts at both ends double their number: about 17 fF on N0 and 59 fF on N5. The TopMetal2 bar, its
@@ -439,3 +440,17 @@ fingers reached VSS only through their ties (445 ohm in the RC netlist). signoff
 reaches its net only through the well or substrate, so the fault is now N0's two via stacks drawn with one cut a
 level (`tests/faults/layout_n0_stack_single_cut.patch`). LVS matches on the patched copy, and the N0 gates then
 read 11.2 ohm from the pin instead of 1.6.
+
+## The raised groups' own path
+With the strip's first collectors (Metal4, 1 um wide, one or two Via3 cuts a column) a raised group of N5 read 2.5
+to 3.9 ohm from its cmims' top plates to its own sources and drains, and N5's lowest Q was 6.87 at tt (varactor
+bench, RC netlist, commit e67a433). Each group carries about a quarter of the bank's current, so
+its path counts about a sixteenth, three times over. The collectors are now 1.2 um wide with four-cut drops from
+every column, and the outer gate straps 0.8 um wide: the worst group of N5 reads 2.4 ohm, and N5's lowest Q 7.38.
+
+## Varactor bench time on the RC netlist
+On the default solver the varactor bench took about 25 minutes at tt on the strip's RC netlist (10,000 R elements,
+against 5,600 on the first layout), because the sweep now reads N0 and N5. With `.option klu` the same run took
+255 s and printed the same figures to five digits, so the bench now runs on KLU. The sweep also stops 25 steps
+above the onset, where the old one ran on to 1 V.
+
