@@ -454,3 +454,16 @@ against 5,600 on the first layout), because the sweep now reads N0 and N5. With 
 255 s and printed the same figures to five digits, so the bench now runs on KLU. The sweep also stops 25 steps
 above the onset, where the old one ran on to 1 V.
 
+## Figures of the strip
+The varactor bench on the strip's RC netlist (commit 960f47b, rfmode restored on all 700 fingers) read:
+
+| Corner | q_min | N0 lowest Q | N5 lowest Q | N0 C at onset | N0 C 0.5 V above | N0 ratio | N5 ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 7.38 | 10.20 | 7.38 | 81.3 fF | 124.1 fF | 1.525 | 1.694 |
+| slow_hot | 7.46 | 10.31 | 7.46 | 80.2 fF | 122.7 fF | 1.530 | 1.704 |
+
+On the first layout's RC netlist N0's lowest Q was 5.0 at tt. On its capacitance-only extraction N0 read 42.7 fF at
+the onset and 83.5 fF 0.5 V above it, so the strip's added wiring (about 39 fF on N0) takes N0's ratio from about
+1.96 to 1.53. The planted layout fault, applied to a copy of this commit, still passed LVS and read q_min = 4.40 at
+tt (N0), so varactor_q fails as it should.
+
