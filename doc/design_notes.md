@@ -464,6 +464,6 @@ The varactor bench on the strip's RC netlist (commit 960f47b, rfmode restored on
 
 On the first layout's RC netlist N0's lowest Q was 5.0 at tt. On its capacitance-only extraction N0 read 42.7 fF at
 the onset and 83.5 fF 0.5 V above it, so the strip's added wiring (about 39 fF on N0) takes N0's ratio from about
-1.96 to 1.53. The planted layout fault, applied to a copy of this commit, still passed LVS and read q_min = 4.40 at
+1.96 to 1.53. The planted layout fault, applied to a copy of commit 724c1d6 (the same layout script), still passed LVS and read q_min = 4.40 at
 tt (N0), so varactor_q fails as it should.
 
