@@ -464,6 +464,28 @@ The varactor bench on the strip's RC netlist (commit 960f47b, rfmode restored on
 
 On the first layout's RC netlist N0's lowest Q was 5.0 at tt. On its capacitance-only extraction N0 read 42.7 fF at
 the onset and 83.5 fF 0.5 V above it, so the strip's added wiring (about 39 fF on N0) takes N0's ratio from about
-1.96 to 1.53. The planted layout fault, applied to a copy of commit 724c1d6 (the same layout script), still passed LVS and read q_min = 4.40 at
-tt (N0), so varactor_q fails as it should.
+1.96 to 1.53. The planted layout fault, applied to a copy of commit 724c1d6 (the same layout script), still
+passed LVS and read q_min = 4.40 at tt (N0), so varactor_q fails as it should.
+
+The sparam bench at tt on the RC netlist of commit e67a433 (the strip before the wider collectors; the other
+blocks from their schematics) read a phase range of 199.2 deg, a worst S11 of -14.52 dB, a mean insertion loss of
+9.58 dB and a steepest slope of 0.410 deg/mV. The first layout's RC netlist had read 173.4 deg and 18.86 dB.
+
+## Where the strip's wiring capacitance sits
+Trials with Magic's capacitance extraction of the final script, each with one part taken out, split the wiring of
+N0 (39.1 fF) and N5 (89.4 fF) as follows.
+
+| Part | N0 | N5 |
+|---|---|---|
+| TopMetal2 bar, pin to pin | 4.6 fF | 3.3 fF |
+| via stacks from the bar to the spine | 5.7 fF (two) | 10.7 fF (four) |
+| R_b's Metal3 lead to the spine | 2.2 fF | 1.9 fF |
+| gate straps under the plane and the cmims | about 17 fF | about 59 fF |
+| spine, gate pads and the rest | about 10 fF | about 15 fF |
+
+The straps are the bulk on every bank but the smallest, so a bar or stacks trimmed on the end banks alone buy
+little: one stack, a 2 um bar and a 2 um spine on the banks under 50 fingers took N0 from 39.1 to 35.3 fF and its
+gates from 1.6 to 2.6 ohm (RC netlist, not committed), about 0.02 on N0's ratio. Bringing N0 near 12 to 15 fF needs
+the straps out from under the Metal5 plates, for example fingers in the gap between the cmim rows with the plane
+slotted over the straps, or fewer straps per finger.
 
