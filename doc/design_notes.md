@@ -480,8 +480,8 @@ N0 (39.1 fF) and N5 (89.4 fF) as follows.
 | TopMetal2 bar, pin to pin | 4.6 fF | 3.3 fF |
 | via stacks from the bar to the spine | 5.7 fF (two) | 10.7 fF (four) |
 | R_b's Metal3 lead to the spine | 2.2 fF | 1.9 fF |
-| gate straps under the plane and the cmims | about 17 fF | about 59 fF |
-| spine, gate pads and the rest | about 10 fF | about 15 fF |
+| gate straps under the plane and the cmims | 18.7 fF | 62.2 fF |
+| spine, gate pads and the rest | 7.9 fF | 11.3 fF |
 
 The straps are the bulk on every bank but the smallest, so a bar or stacks trimmed on the end banks alone buy
 little: one stack, a 2 um bar and a 2 um spine on the banks under 50 fingers took N0 from 39.1 to 35.3 fF and its
