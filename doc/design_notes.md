@@ -461,6 +461,7 @@ The varactor bench on the strip's RC netlist (commit 960f47b, rfmode restored on
 |---|---|---|---|---|---|---|---|
 | tt | 7.38 | 10.20 | 7.38 | 81.3 fF | 124.1 fF | 1.525 | 1.694 |
 | slow_hot | 7.46 | 10.31 | 7.46 | 80.2 fF | 122.7 fF | 1.530 | 1.704 |
+| slow_cold | 7.32 | 10.12 | 7.32 | 80.5 fF | 126.9 fF | 1.577 | 1.765 |
 
 On the first layout's RC netlist N0's lowest Q was 5.0 at tt. On its capacitance-only extraction N0 read 42.7 fF at
 the onset and 83.5 fF 0.5 V above it, so the strip's added wiring (about 39 fF on N0) takes N0's ratio from about
@@ -489,3 +490,10 @@ gates from 1.6 to 2.6 ohm (RC netlist, not committed), about 0.02 on N0's ratio.
 the straps out from under the Metal5 plates, for example fingers in the gap between the cmim rows with the plane
 slotted over the straps, or fewer straps per finger.
 
+
+## Node pins against the inductors
+Each node's pins sit at the ends of its TopMetal2 bar, which is at the middle of the bank's fingers. From N0 they
+lie at 0, 29.6, 67.7, 111.2, 161.9, 219.3, 260.3, 317.7, 368.4, 411.9, 450.0 and 479.6 um. The N5/N6 pair is 41 um
+apart, close to the inductors' 38.4 um, but at a height of 49 um the middle banks (53 to 59 um wide) are wider than
+the inductors' pitch of 38 to 40 um, so N2 to N4 and N7 to N9 sit 15 to 26 um further out than the footprints would
+like. A taller strip (55 to 60 um, with taller cmims) would narrow the banks, since R_b already spans the height.
