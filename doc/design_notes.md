@@ -462,6 +462,7 @@ The varactor bench on the strip's RC netlist (commit 960f47b, rfmode restored on
 | tt | 7.38 | 10.20 | 7.38 | 81.3 fF | 124.1 fF | 1.525 | 1.694 |
 | slow_hot | 7.46 | 10.31 | 7.46 | 80.2 fF | 122.7 fF | 1.530 | 1.704 |
 | slow_cold | 7.32 | 10.12 | 7.32 | 80.5 fF | 126.9 fF | 1.577 | 1.765 |
+| fast_hot | 7.43 | 10.17 | 7.43 | 81.6 fF | 119.8 fF | 1.469 | 1.618 |
 
 On the first layout's RC netlist N0's lowest Q was 5.0 at tt. On its capacitance-only extraction N0 read 42.7 fF at
 the onset and 83.5 fF 0.5 V above it, so the strip's added wiring (about 39 fF on N0) takes N0's ratio from about
