@@ -20,7 +20,8 @@ set banks {
 }
 set cmim_l 20.6
 
-# strip height; the four finger rows sit about its middle, two below and two above the collectors
+# Strip height, set by R_b's length from the VCTL bus; the four finger rows sit about its middle, two
+# below and two above the collectors.
 set height 49.0
 set mid [expr {$height / 2.0}]
 set rows [list [expr {$mid - 6.0}] [expr {$mid - 3.0}] [expr {$mid + 3.0}] [expr {$mid + 6.0}]]
@@ -45,8 +46,11 @@ proc makecell {generator params} {
     set bbox [box values]
     return [list $cell $bbox]
 }
+# unit finger as in the schematic, the best ratio against Q at 24 GHz among single fingers
 set finger [makecell sg13_lv_nmos {w 2 l 0.19 nf 1 m 1 topc 1 botc 1 guard 0}]
+# R_b, 24 kohm: loss under 0.1 dB and its RC out of the settling budget
 set rbias [makecell rppd {w 0.5 l 47 guard 0 bar 0}]
+# level resistor, 5 kohm: keeps the RF current on the local bypass
 set rlevel [makecell rppd {w 0.5 l 9.5 guard 0 bar 0}]
 array set mim {}
 foreach bank $banks {
