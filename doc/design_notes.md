@@ -497,4 +497,4 @@ Each node's pins sit at the ends of its TopMetal2 bar, which is at the middle of
 lie at 0, 29.6, 67.7, 111.2, 161.9, 219.3, 260.3, 317.7, 368.4, 411.9, 450.0 and 479.6 um. The N5/N6 pair is 41 um
 apart, close to the inductors' 38.4 um, but at a height of 49 um the middle banks (53 to 59 um wide) are wider than
 the inductors' pitch of 38 to 40 um, so N1 to N4 and N7 to N10 sit 20 to 32 um further from the middle than the
-footprints would like. A taller strip (55 to 60 um, with taller cmims) would narrow the banks, since R_b already spans the height.
+footprints would like. A taller strip (55 to 60 um, with taller cmims) would narrow the banks.
