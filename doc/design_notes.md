@@ -471,7 +471,17 @@ passed LVS and read q_min = 4.40 at tt (N0), so varactor_q fails as it should.
 
 The sparam bench at tt on the RC netlist of commit e67a433 (the strip before the wider collectors; the other
 blocks from their schematics) read a phase range of 199.2 deg, a worst S11 of -14.52 dB, a mean insertion loss of
-9.58 dB and a steepest slope of 0.410 deg/mV. The first layout's RC netlist had read 173.4 deg and 18.86 dB.
+9.58 dB and a steepest slope of 0.410 deg/mV. The first layout's RC netlist had read 173.4 deg and 18.86 dB. On
+the final strip (commit baf65d5, same netlist as 960f47b) the sparam bench read:
+
+| Corner | Phase range | Worst S11 | Mean IL | Steepest slope |
+|---|---|---|---|---|
+| tt | 199.5 deg | -14.32 dB | 9.41 dB | 0.412 deg/mV |
+| slow_hot | 171.7 deg | -14.58 dB | 8.68 dB | 0.419 deg/mV |
+
+The phase range at slow_hot misses the specification's 180 deg (189.5 deg on the first layout's capacitance-only
+extraction), because the strip's wiring capacitance dilutes every node's C ratio. The sparam bench was not run at
+slow_cold or fast_hot on the strip.
 
 ## Where the strip's wiring capacitance sits
 Trials with Magic's capacitance extraction of the final script, each with one part taken out, split the wiring of
