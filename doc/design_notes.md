@@ -549,3 +549,159 @@ summed inductance alone. Only m = 1 and m = 4 keep the full cascade under -16 dB
 the lowest area-loss figure below about 61 um2 per finger, so the line is unchanged at the drawn array's density. At
 the first array's 112 um2 per finger the same analysis would have chosen m = 1 (k_max = 1.2), and by this figure the
 taper pays for its larger array only below about 77 um2 per finger.
+
+## The array as an RF strip
+The first drawn array was DC wiring: one 2 um Metal4 VSS bus with its pin at the left end carried every bank's RF
+return, cmim bottom plates included, and its RC extraction read 4 to 25 ohm from the VSS pin to a bank's VSS-group
+sources and drains (q_min 5.0 at tt, varactor bench on the RC netlist). We redrew it as a strip of 504.2 um by 49 um
+(24706 um2, 35.3 um2 per finger), with the banks in line order along x and the return drawn first.
+
+- A Metal5 plane covers the whole strip and is also every cmim's bottom plate. It opens only where a cmim's top
+  plate or a line node's via stack must pass.
+- Each bank has four rows of fingers, two below and two above three Metal4 collectors (one each for VSL, VSM and
+  VSH). The groups are interleaved column by column, so every column of up to four fingers belongs to one group.
+  A VSS column drops through Metal4 strips over the rows and their Via4 arrays straight into the plane. A raised
+  column runs on Metal3 to its collector, and each collector rises through an opening in the plane to its cmim.
+- Two rows of substrate ties (ptap) sit just outside the rows of every bank and are tied to the VSS columns.
+- Every gate is contacted at both ends. Metal2 gate straps above and below each row (one strap serves two rows where
+  they meet) join a Metal2 and Metal3 spine at the middle of the bank's fingers.
+- The line current crosses the strip from one long edge to the other, so each node has a TopMetal2 bar from pin
+  to pin (N0 to N11 are labelled at both ends of it). Two via stacks (four on the banks of 50 fingers or more) drop
+  from the bar to the spine in a lane that the cmim columns leave free.
+- Each bypass is now two cmims 20.6 um high with the area of the square it replaced, one over the two lower rows
+  and one over the two upper rows, joined by TopMetal1 across the collectors. The schematic carries them as
+  `CBL0[1:0]` and so on.
+- R_b sits beside the spine, and the three level resistors sit beyond the fingers, so that the gate straps need not
+  cross them. The VCTL, VSL, VSM and VSH buses run on Metal4 along the bottom edge under the plane.
+- The banks are mirrored about the N5/N6 pair, and each spine sits toward that pair.
+
+The table gives the resistance from the port node to each bank's terminals, tied together as one sink, solved on
+the R elements of Magic's RC netlist (`make resistance`). "Before" is the first layout at commit b770422, "after"
+is this one. A raised group is read from its cmims' top plates to its own sources and drains (the worst of the
+three is given), and the gate column includes the gate poly.
+
+| Bank | VSS S/D before | after | cmim plates before | after | bulk before | after | raised group before | after | gates before | after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| N0 | 6.32 | 2.00 | 4.17 | 0.39 | 147.0 | 6.96 | 22.8 | 4.84 | 2.23 | 1.59 |
+| N1 | 5.89 | 1.14 | 5.19 | 0.33 | 106.9 | 4.76 | 22.2 | 2.74 | 1.47 | 1.26 |
+| N2 | 7.17 | 0.94 | 6.67 | 0.27 | 115.1 | 3.54 | 22.1 | 2.52 | 1.39 | 0.79 |
+| N3 | 8.59 | 0.77 | 8.29 | 0.20 | 118.9 | 3.51 | 22.0 | 2.36 | 1.28 | 0.76 |
+| N4 | 9.86 | 0.58 | 9.97 | 0.12 | 122.1 | 2.75 | 22.0 | 2.40 | 1.26 | 0.73 |
+| N5 | 11.60 | 0.51 | 11.78 | 0.02 | 125.3 | 2.26 | 22.0 | 2.42 | 1.26 | 0.72 |
+| N6 | 14.34 | 0.64 | 14.50 | 0.19 | 128.8 | 2.39 | 22.0 | 2.42 | 1.26 | 0.72 |
+| N7 | 16.31 | 0.80 | 16.41 | 0.33 | 129.3 | 2.97 | 22.0 | 2.40 | 1.26 | 0.73 |
+| N8 | 18.58 | 1.00 | 18.28 | 0.42 | 129.6 | 3.74 | 22.0 | 2.36 | 1.28 | 0.76 |
+| N9 | 20.53 | 1.17 | 20.03 | 0.50 | 129.2 | 3.77 | 22.1 | 2.52 | 1.39 | 0.79 |
+| N10 | 22.39 | 1.38 | 21.67 | 0.56 | 124.1 | 5.00 | 22.2 | 2.74 | 1.47 | 1.26 |
+| N11 | 25.41 | 2.24 | 23.25 | 0.62 | 166.1 | 7.20 | 22.8 | 4.84 | 2.23 | 1.59 |
+
+All values are in ohm. The VSS port node of the RC netlist falls at the last VSS label that the script writes, so
+the labels are written from the ends of the strip inwards and the port node sits at the N5/N6 pair. The level
+above joins VSS along both edges at every bank, so the far banks' figures (N0 and N11 most) are pessimistic by up
+to about 0.6 ohm of plane.
+
+Magic's netlist puts gate poly on every finger, which the kit's RF model already holds (rshg and rgo), so that part
+of the RC netlist is a pessimistic bound. Read as the resistance from a finger's gate terminal to its neighbours
+with them held at 0 V, it is 33.2 ohm a finger with one contact and 12.1 to 12.4 ohm with contacts at both ends,
+that is 0.14 ohm of N5's 0.72 ohm and 0.61 ohm of N0's 1.59 ohm.
+
+## Wiring capacitance of the strip
+The line nodes' extracted wiring capacitance rose from 10.6 fF (N0) to 36.1 fF (N5) on the first layout to 39.1 fF
+(N0), 52.9 (N1), 67.7 (N2), 72.7 (N3), 81.9 (N4) and 89.3 fF (N5) on the strip, symmetric about the middle (Magic's
+RC netlist, every capacitor between a node of Ni and another net). Trials with parts of the layout taken out showed
+where it sits. The gate straps cost about 0.25 fF per um under the plane, because the cmims' bottom plates sit over
+them and the contacts at both ends double their number: about 17 fF on N0 and 59 fF on N5. The TopMetal2 bar, its
+via stacks and the spine cost about 20 to 27 fF on every node. We dropped Metal1 from the straps (from 141 to
+103 fF on N5), kept the straps off the ends of the source and drain strips, moved the level resistors out of the
+straps' span, and gave the small banks two stacks and a shorter spine. This dilutes each node's C ratio: a drawn
+N0 finger gives about 2.2 fF at the onset and 4.3 fF at the top of the range (first layout), so on N0 the ratio
+falls from about 1.8 to about 1.6. The finger counts were sized for 0.45 fF of wiring a finger, so every node now
+also sits above its design C. This is open: the taper analysis needs the new wiring per node, or the end banks a
+layout with less fixed wiring.
+
+## Via cuts in the RC netlist
+Magic's extraction gives each Via1 to Via4 cut 9 ohm, each TopVia1 cut 2.2 ohm and each TopVia2 cut 1.1 ohm. The
+first via stacks from the TopMetal2 bar to the spine had one to four cuts a level, and the N5 gates then read
+4.3 ohm from the pin. The stacks now carry 30 cuts or more on Via3 and Via4, eight TopVia1 and two TopVia2 cuts,
+and the large banks have four of them (0.73 ohm on N5). Per-finger vias matter far less, because each finger
+carries only its share of the bank's current.
+
+## A plane in pieces is joined by the substrate
+We tried one plane piece per bank, each with its own VSS pins and `joined = ["VSS"]`. Magic joins the pieces
+through the substrate ties into one net, and the RC netlist then had one port node with 0.5 to 13 kohm of substrate
+from it to every other bank. The plane stays one piece.
+
+## The first planted layout fault was caught by LVS
+The first candidate for the layout fault left the Via4 stitching of N0's VSS strips out, so that its VSS-group
+fingers reached VSS only through their ties (445 ohm in the RC netlist). signoff's LVS refuses a device that
+reaches its net only through the well or substrate, so the fault is now N0's two via stacks drawn with one cut a
+level (`tests/faults/layout_n0_stack_single_cut.patch`). LVS matches on the patched copy, and the N0 gates then
+read 11.2 ohm from the pin instead of 1.6.
+
+## The raised groups' own path
+With the strip's first collectors (Metal4, 1 um wide, one or two Via3 cuts a column) a raised group of N5 read 2.5
+to 3.9 ohm from its cmims' top plates to its own sources and drains, and N5's lowest Q was 6.87 at tt (varactor
+bench, RC netlist, commit e67a433). Each group carries about a quarter of the bank's current, so
+its path counts about a sixteenth, three times over. The collectors are now 1.2 um wide with four-cut drops from
+every column, and the outer gate straps 0.8 um wide: the worst group of N5 reads 2.4 ohm, and N5's lowest Q 7.38.
+
+## Varactor bench time on the RC netlist
+On the default solver the varactor bench took about 25 minutes at tt on the strip's RC netlist (10,000 R elements,
+against 5,600 on the first layout), because the sweep now reads N0 and N5. With `.option klu` the same run took
+255 s and printed the same figures to five digits, so the bench now runs on KLU. The sweep also stops 25 steps
+above the onset, where the old one ran on to 1 V.
+
+## Figures of the strip
+The varactor bench on the strip's RC netlist (commit 960f47b, rfmode restored on all 700 fingers) read:
+
+| Corner | q_min | N0 lowest Q | N5 lowest Q | N0 C at onset | N0 C 0.5 V above | N0 ratio | N5 ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 7.38 | 10.20 | 7.38 | 81.3 fF | 124.1 fF | 1.525 | 1.694 |
+| slow_hot | 7.46 | 10.31 | 7.46 | 80.2 fF | 122.7 fF | 1.530 | 1.704 |
+| slow_cold | 7.32 | 10.12 | 7.32 | 80.5 fF | 126.9 fF | 1.577 | 1.765 |
+| fast_hot | 7.43 | 10.17 | 7.43 | 81.6 fF | 119.8 fF | 1.469 | 1.618 |
+
+On the first layout's RC netlist N0's lowest Q was 5.0 at tt. On its capacitance-only extraction N0 read 42.7 fF at
+the onset and 83.5 fF 0.5 V above it, so the strip's added wiring (about 39 fF on N0) takes N0's ratio from about
+1.96 to 1.53. The planted layout fault, applied to a copy of commit 724c1d6 (the same layout script), still
+passed LVS and read q_min = 4.40 at tt (N0), so varactor_q fails as it should.
+
+The sparam bench at tt on the RC netlist of commit e67a433 (the strip before the wider collectors; the other
+blocks from their schematics) read a phase range of 199.2 deg, a worst S11 of -14.52 dB, a mean insertion loss of
+9.58 dB and a steepest slope of 0.410 deg/mV. The first layout's RC netlist had read 173.4 deg and 18.86 dB. On
+the final strip (commit baf65d5, same netlist as 960f47b) the sparam bench read:
+
+| Corner | Phase range | Worst S11 | Mean IL | Steepest slope |
+|---|---|---|---|---|
+| tt | 199.5 deg | -14.32 dB | 9.41 dB | 0.412 deg/mV |
+| slow_hot | 171.7 deg | -14.58 dB | 8.68 dB | 0.419 deg/mV |
+
+The phase range at slow_hot misses the specification's 180 deg (189.5 deg on the first layout's capacitance-only
+extraction), because the strip's wiring capacitance dilutes every node's C ratio. The sparam bench was not run at
+slow_cold or fast_hot on the strip.
+
+## Where the strip's wiring capacitance sits
+Trials with Magic's capacitance extraction of the final script, each with one part taken out, split the wiring of
+N0 (39.1 fF) and N5 (89.4 fF) as follows.
+
+| Part | N0 | N5 |
+|---|---|---|
+| TopMetal2 bar, pin to pin | 4.6 fF | 3.3 fF |
+| via stacks from the bar to the spine | 5.7 fF (two) | 10.7 fF (four) |
+| R_b's Metal3 lead to the spine | 2.2 fF | 1.9 fF |
+| gate straps under the plane and the cmims | 18.7 fF | 62.2 fF |
+| spine, gate pads and the rest | 7.9 fF | 11.3 fF |
+
+The straps are the bulk on every bank but the smallest, so a bar or stacks trimmed on the end banks alone buy
+little: one stack, a 2 um bar and a 2 um spine on the banks under 50 fingers took N0 from 39.1 to 35.3 fF and its
+gates from 1.6 to 2.6 ohm (RC netlist, not committed), about 0.02 on N0's ratio. Bringing N0 near 12 to 15 fF needs
+the straps out from under the Metal5 plates, for example fingers in the gap between the cmim rows with the plane
+slotted over the straps, or fewer straps per finger.
+
+
+## Node pins against the inductors
+Each node's pins sit at the ends of its TopMetal2 bar, which is at the middle of the bank's fingers. From N0 they
+lie at 0, 29.6, 67.7, 111.2, 161.9, 219.3, 260.3, 317.7, 368.4, 411.9, 450.0 and 479.6 um. The N5/N6 pair is 41 um
+apart, close to the inductors' 38.4 um, but at a height of 49 um the middle banks (53 to 59 um wide) are wider than
+the inductors' pitch of 38 to 40 um, so N1 to N4 and N7 to N10 sit 20 to 32 um further from the middle than the
+footprints would like. A taller strip (55 to 60 um, with taller cmims) would narrow the banks.
