@@ -174,3 +174,71 @@ before the fix.
      - Each block is fed from the bias block or loaded by its real neighbour, and the buffer loop is read at codes
        0, 16 and 31.
      - ``follower_dc``, ``follower_loop``, ``startup``, ``detector``, ``buffer_loop`` at every corner.
+
+Review of the line as a drawn RF structure
+------------------------------------------
+
+Once everything signed off, the project was read again for faults between the parts: the array's extraction, the
+corners that the ranges allow, the floorplan and the test modes. Rows 21, 24 and 25 were checked with scratch runs
+of the project's benches on the design as it stood, the others by arithmetic from its files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The RF rows ran on a capacitance-only extraction. With resistance, the first array (one 2 um Metal4 VSS bus
+       with its pin at one end carrying every bank's return) read a lowest Q of 5.0 on N0, 173.4 deg of phase range
+       and 18.86 dB of mean loss at tt.
+     - serious
+     - The array is redrawn as an RF strip: a Metal5 VSS plane that is also every bypass cmim's bottom plate, ties
+       in every bank, gates contacted at both ends on the large banks, a TopMetal2 bar and via stacks per node fed
+       at the bank's middle, VSS labelled so that the port node falls at the N5/N6 pair. Both configurations sign
+       off on the RC extraction with rfmode restored. Return resistance fell from 4 to 25 ohm to 0.5 to 2.3 ohm
+       (design notes).
+     - ``varactor.q_min`` (N0 and N5, worst printed) at every corner; ``sparam`` at every corner; planted fault
+       ``layout_n0_stack_single_cut.patch``.
+   * - 22
+     - The tapered line was larger than its untapered twin (1.06), because the array cost 112 um2 per finger.
+     - serious
+     - The bypass cmims sit over the finger rows, and the strip is 35.3 um2 per finger. The taper analysis now
+       counts footprints and array area, and keeps m = 4 and k_max = 2.2 below about 61 um2 per finger.
+     - ``tamps_var.area_um2``; the datasheet's area table from ``layout/floorplan.py``.
+   * - 23
+     - The eleven inductor footprints make a row about twice the array's length, so the 50 um routes of
+       ``tamps_line`` were too short, and 200 um of TopMetal2 is a third of an end cell's inductance.
+     - serious
+     - ``layout/floorplan.py`` places the footprints above and below the strip against the node pins. Its route
+       lengths give each node's route capacitance and each cell's route inductance (``lr``), which is taken out of
+       the spiral's value in ``tamps_line``.
+     - ``sparam`` with the floorplan's routes; ``tests/test_floorplan.py``.
+   * - 24
+     - ss, 1.08 V and 85 C lies inside the ranges and was judged nowhere: 189.5 deg, a varactor ratio of 1.815 and
+       a reference at 93.2% 60 ns after a wake.
+     - serious
+     - slow_hot is a locked corner. The start-up kick lasts until the core is near its current, and the buffer's
+       feedback gain rises with temperature (rhigh under rppd), so the code range widens as the C(V) rise does.
+       ff, 85 C and 1.08 V joins the crossings.
+     - Every bench at slow_hot; ``doc/crossings.md``.
+   * - 25
+     - P1dB was read at code 31 only, with VCTL from a source, and 12 dBm was the top of the search.
+     - minor
+     - The p1db bench runs the whole macro at codes 0, 16 and 31, and ends each search where a line node's gate
+       voltage reaches the kit's thin-oxide limit of 1.65 V.
+     - ``p1db.ip1db_dbm`` and ``p1db.gate_peak_v`` at tt.
+   * - 26
+     - With TEST high and PD low through a supply ramp the sequencer's count and detector select started unknown.
+     - minor
+     - The bias block's start-up kick, buffered, resets the sequencer as STARTUP until the reference runs.
+     - ``logic.reset_unknowns`` (the reset test starts with TEST high and PD low); ``startup.seq_power_up_wrong``
+       on both supply ramps at every corner.
+   * - 27
+     - The datasheet's phase against supply had equal least and greatest values, because only tt was swept in supply.
+     - minor
+     - ``make sweep`` also runs ss at 1.32 V and ff at 1.08 V.
+     - ``records/sweep.csv``; the datasheet's supply table.
