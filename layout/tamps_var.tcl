@@ -48,6 +48,9 @@ proc makecell {generator params} {
 }
 # unit finger as in the schematic, the best ratio against Q at 24 GHz among single fingers
 set finger [makecell sg13_lv_nmos {w 2 l 0.19 nf 1 m 1 topc 1 botc 1 guard 0}]
+# the same finger contacted at one end, for the small banks' rows below and above a shared strap
+set finger_top [makecell sg13_lv_nmos {w 2 l 0.19 nf 1 m 1 topc 1 botc 0 guard 0}]
+set finger_bottom [makecell sg13_lv_nmos {w 2 l 0.19 nf 1 m 1 topc 0 botc 1 guard 0}]
 # R_b, 24 kohm: loss under 0.1 dB and its RC out of the settling budget
 set rbias [makecell rppd {w 0.5 l 47 guard 0 bar 0}]
 # level resistor, 5 kohm: keeps the RF current on the local bypass
@@ -183,6 +186,15 @@ for {set j 0} {$j < 12} {incr j} {
         }
     }
     set left [dict create vss $nvss sl $nvsl sm $nvsm sh $nvsh]
+    set small [expr {$nvss + $nvsl + $nvsm + $nvsh < 50}]
+    # The one-end fingers are generated centred on their own outline, 0.095 um off the device.
+    if {$small} {
+        set row_cells [list $finger_top $finger_bottom $finger_top $finger_bottom]
+        set row_shift {0.095 -0.095 0.095 -0.095}
+    } else {
+        set row_cells [list $finger $finger $finger $finger]
+        set row_shift {0 0 0 0}
+    }
     set y_low [expr {[lindex $rows 0] - 0.8}]
     set y_high [expr {[lindex $rows 3] + 0.8}]
     set ties [list [expr {[lindex $rows 0] - 2.6}] [expr {[lindex $rows 3] + 2.6}]]
@@ -191,7 +203,7 @@ for {set j 0} {$j < 12} {incr j} {
         dict incr left $group -$count
         foreach r [lrange $fill_order 0 [expr {$count - 1}]] {
             set y [lindex $rows $r]
-            place $finger $u $y
+            place [lindex $row_cells $r] $u [expr {$y + [lindex $row_shift $r]}]
             foreach side {-0.285 0.285} {
                 rect via2 [expr {$u + $side - 0.15}] [expr {$y - 0.7}] [expr {$u + $side + 0.15}] [expr {$y + 0.7}]
             }
@@ -230,26 +242,38 @@ for {set j 0} {$j < 12} {incr j} {
     # rows serves both. They overlap only the outer part of each gate pad, to keep them off the
     # source/drain strips' ends.
     set r0 [lindex $rows 0]; set r1 [lindex $rows 1]; set r2 [lindex $rows 2]; set r3 [lindex $rows 3]
-    foreach {a b} [list [expr {$r0 - 2.05}] [expr {$r0 - 1.25}] [expr {$r0 + 1.25}] [expr {$r1 - 1.25}] \
-                        [expr {$r1 + 1.25}] [expr {$r1 + 2.05}] [expr {$r2 - 2.05}] [expr {$r2 - 1.25}] \
-                        [expr {$r2 + 1.25}] [expr {$r3 - 1.25}] [expr {$r3 + 1.25}] [expr {$r3 + 2.05}]] {
+    set shared [list [expr {$r0 + 1.25}] [expr {$r1 - 1.25}] [expr {$r2 + 1.25}] [expr {$r3 - 1.25}]]
+    set outer [list [expr {$r0 - 2.05}] [expr {$r0 - 1.25}] [expr {$r1 + 1.25}] [expr {$r1 + 2.05}] \
+                    [expr {$r2 - 2.05}] [expr {$r2 - 1.25}] [expr {$r3 + 1.25}] [expr {$r3 + 2.05}]]
+    # The small banks keep only the straps shared by two rows, so each of their gates is contacted at one
+    # end. A strap costs the node about 5 fF, which on N0 weighs more on the C ratio than the gate
+    # resistance does on its Q.
+    if {$small} {
+        set straps $shared
+    } else {
+        set straps [concat $shared $outer]
+    }
+    foreach {a b} $straps {
         rect m2 $u_first $a $u_last $b
     }
 
     # line node spine on Metal2 and Metal3 over the rows, for the bank's own current
     set s0 [expr {$centre - $spine_half}]
     set s1 [expr {$centre + $spine_half}]
-    # the small banks take two stacks and a shorter spine, because their wiring dilutes their C ratio most
-    if {$nvss + $nvsl + $nvsm + $nvsh < 50} {
-        set stacks [list [expr {$mid - 4.3}] [expr {$mid + 4.3}]]
-        set reach 7.9
+    # The small banks take one stack and a spine from their lower strap to R_b's lead, because their
+    # wiring dilutes their C ratio most.
+    if {$small} {
+        set stacks [list [expr {$mid + 4.3}]]
+        set spine_low [expr {$mid - 5.0}]
+        set spine_high [expr {$mid + 7.9}]
     } else {
         set stacks [list [expr {$mid - 9.9}] [expr {$mid - 4.3}] [expr {$mid + 4.3}] [expr {$mid + 9.9}]]
-        set reach 12.0
+        set spine_low [expr {$mid - 12.0}]
+        set spine_high [expr {$mid + 12.0}]
     }
-    rect m2 $s0 [expr {$mid - $reach}] $s1 [expr {$mid + $reach}]
-    rect m3 $s0 [expr {$mid - $reach}] $s1 [expr {$mid + $reach}]
-    rect via2 [expr {$s0 + 0.2}] [expr {$mid - $reach + 0.2}] [expr {$s1 - 0.2}] [expr {$mid + $reach - 0.2}]
+    rect m2 $s0 $spine_low $s1 $spine_high
+    rect m3 $s0 $spine_low $s1 $spine_high
+    rect via2 [expr {$s0 + 0.2}] [expr {$spine_low + 0.2}] [expr {$s1 - 0.2}] [expr {$spine_high - 0.2}]
 
     # The line current passes from one long edge to the other, so it gets a TopMetal2 bar of its own,
     # with the pins at its ends. Via stacks in the lane drop from it to the spine: Magic gives each
@@ -258,6 +282,9 @@ for {set j 0} {$j < 12} {incr j} {
     foreach edge [list 0 [expr {$height - 2.0}]] {
         label_on N$j m7 $s0 $edge $s1 [expr {$edge + 2.0}] 1
     }
+    # The plane is opened over the lane between the cmim columns, clear of both edges, so that the bar,
+    # the stacks and the spine do not face it.
+    hole m5 [expr {$centre - 2.0}] 4.2 [expr {$centre + 2.0}] [expr {$height - 2.5}]
     foreach y $stacks {
         hole m5 [expr {$centre - 1.4}] [expr {$y - 2.4}] [expr {$centre + 1.4}] [expr {$y + 2.4}]
         rect m4 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
