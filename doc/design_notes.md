@@ -652,13 +652,15 @@ against 5,600 on the first layout), because the sweep now reads N0 and N5. With 
 above the onset, where the old one ran on to 1 V.
 
 ## Figures of the strip
-The varactor bench on the strip's RC netlist (commit 960f47b, rfmode restored on all 700 fingers) read:
+The varactor bench on the strip's RC netlist (rfmode restored on all 700 fingers) read as below. The tt and
+slow_cold rows are from commit a1632c7 (lane openings, one-end contacts on the small banks). The slow_hot and
+fast_hot rows are from commit 960f47b and were not run again.
 
 | Corner | q_min | N0 lowest Q | N5 lowest Q | N0 C at onset | N0 C 0.5 V above | N0 ratio | N5 ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 7.38 | 10.20 | 7.38 | 81.3 fF | 124.1 fF | 1.525 | 1.694 |
+| tt | 7.36 | 7.42 | 7.36 | 65.6 fF | 107.8 fF | 1.644 | 1.716 |
 | slow_hot | 7.46 | 10.31 | 7.46 | 80.2 fF | 122.7 fF | 1.530 | 1.704 |
-| slow_cold | 7.32 | 10.12 | 7.32 | 80.5 fF | 126.9 fF | 1.577 | 1.765 |
+| slow_cold | 7.29 | 7.38 | 7.29 | 64.5 fF | 111.1 fF | 1.723 | 1.807 |
 | fast_hot | 7.43 | 10.17 | 7.43 | 81.6 fF | 119.8 fF | 1.469 | 1.618 |
 
 On the first layout's RC netlist N0's lowest Q was 5.0 at tt. On its capacitance-only extraction N0 read 42.7 fF at
@@ -698,6 +700,59 @@ gates from 1.6 to 2.6 ohm (RC netlist, not committed), about 0.02 on N0's ratio.
 the straps out from under the Metal5 plates, for example fingers in the gap between the cmim rows with the plane
 slotted over the straps, or fewer straps per finger.
 
+
+## Line node wiring of the strip, second pass
+The wiring on the line nodes was not where the first trials put it. We slotted the Metal5 plane over every gate
+strap and moved the cmims clear of the rows (a strip 60.4 um high), and the extracted wiring of N5 went from
+89.3 to 90.2 fF. Magic's extraction gives every edge about 30 to 45 aF per um to the substrate whatever lies
+above it, so a strap costs the node by its length, not by the plate over it. Taking two straps out of a large
+bank saved about 5 fF a strap. A single finger extracted on its own carries 0.37 fF of gate wiring with both
+contacts (0.27 fF to the substrate, 0.10 fF to its source and drain) and 0.26 fF with one, so N5's 87 fingers
+hold about 33 fF that no drawing of the straps removes. We dropped the slots and the taller strip and kept
+three changes:
+
+- The plane is opened over each bank's lane, between the cmim columns and clear of both edges, so that the bar,
+  the stacks, the spine and R_b's lead no longer face it. This took about 5 fF off the large banks and changed
+  neither VSS nor cmim resistance on N5.
+- The banks under 50 fingers (N0, N1, N10, N11) keep only the two straps shared by two rows, and their fingers
+  come from the generator with the one gate contact they use. The one-end fingers are generated centred on
+  their own outline, so they are placed 0.095 um off the row to keep the device where it was.
+- Those banks also take one via stack and a spine from the lower strap to R_b's lead.
+
+The table gives each node's wiring (Magic's RC netlist, every capacitor between a node of Ni and another net, from
+`make resistance`). "Before" is commit aac1b34 and "after" is commit a1632c7. The right half mirrors the left.
+
+| Node | Before | After | Gates before | Gates after |
+|---|---|---|---|---|
+| N0 | 39.1 fF | 24.5 fF | 1.60 ohm | 3.16 ohm |
+| N1 | 52.9 fF | 32.0 fF | 1.26 ohm | 2.48 ohm |
+| N2 | 67.7 fF | 62.9 fF | 0.79 ohm | 0.79 ohm |
+| N3 | 72.7 fF | 67.9 fF | 0.76 ohm | 0.76 ohm |
+| N4 | 81.9 fF | 77.1 fF | 0.73 ohm | 0.73 ohm |
+| N5 | 89.3 fF | 84.5 fF | 0.72 ohm | 0.72 ohm |
+
+On N0 the VSS resistance rose from 2.00 to 2.29 ohm and the cmim plates from 0.39 to 0.68 ohm, because the lane
+opening sits where the plane joined the bank's two halves. The N5 figures are unchanged.
+
+The one-end contacts cost N0 its Q margin. N0's lowest Q fell from 10.2 to 7.42 at tt and to 7.38 at slow_cold
+(varactor bench, RC netlist, commit a1632c7), close to N5's 7.36 and 7.29, so any further loss on N0's gate path
+will set q_min.
+
+varactor_range (RC netlist of tamps_var, the other blocks from their schematics) read:
+
+| Corner | N0 ratio | C at code 0 | C at code 31 | Run |
+|---|---|---|---|---|
+| tt | 1.799 | 63.2 fF | 113.7 fF | commit a1632c7 |
+| slow_hot | 1.737 | 61.6 fF | 106.9 fF | N0 as in a1632c7, lane opened on the small banks only |
+| slow_hot, before | 1.601 | 75.9 fF | 121.5 fF | commit aac1b34 |
+| fast_hot | 1.836 | 65.2 fF | 119.7 fF | commit a1632c7 |
+| slow_cold | 1.732 | 61.9 fF | 107.2 fF | commit a1632c7 |
+
+The ratio still misses 1.85 at every corner. At slow_hot the N0 bank's own swing is 45.4 fF, so 1.85 needs about
+16 fF of wiring on N0 and 1.9 about 13 fF. Of N0's 24.5 fF, 5.2 fF sits in the fingers themselves, and the bar
+(crossing the full 49 um), its stack, the spine and R_b's 16 um lead hold most of the rest. This is still open.
+Reaching it by layout would take a shorter bar or lead on the end banks (a lower strip, or R_b placed
+beside the spine), and otherwise the N0 bank's sizing must allow for about 25 fF of fixed wiring.
 
 ## Node pins against the inductors
 Each node's pins sit at the ends of its TopMetal2 bar, which is at the middle of the bank's fingers. From N0 they
