@@ -743,16 +743,21 @@ varactor_range (RC netlist of tamps_var, the other blocks from their schematics)
 | Corner | N0 ratio | C at code 0 | C at code 31 | Run |
 |---|---|---|---|---|
 | tt | 1.799 | 63.2 fF | 113.7 fF | commit a1632c7 |
-| slow_hot | 1.737 | 61.6 fF | 106.9 fF | N0 as in a1632c7, lane opened on the small banks only |
+| slow_hot | 1.736 | 61.5 fF | 106.9 fF | commit a1632c7 |
 | slow_hot, before | 1.601 | 75.9 fF | 121.5 fF | commit aac1b34 |
 | fast_hot | 1.836 | 65.2 fF | 119.7 fF | commit a1632c7 |
 | slow_cold | 1.732 | 61.9 fF | 107.2 fF | commit a1632c7 |
 
 The ratio still misses 1.85 at every corner. At slow_hot the N0 bank's own swing is 45.4 fF, so 1.85 needs about
-16 fF of wiring on N0 and 1.9 about 13 fF. Of N0's 24.5 fF, 5.2 fF sits in the fingers themselves, and the bar
-(crossing the full 49 um), its stack, the spine and R_b's 16 um lead hold most of the rest. This is still open.
-Reaching it by layout would take a shorter bar or lead on the end banks (a lower strip, or R_b placed
-beside the spine), and otherwise the N0 bank's sizing must allow for about 25 fF of fixed wiring.
+16 fF of wiring on N0 and 1.9 about 13 fF. Of N0's 24.5 fF, 5.2 fF sits in the fingers themselves. Trials on
+commit a1632c7 (capacitance-only extraction, one part taken out) put 2.0 fF on R_b's 16 um lead and about 6 fF
+on the bar with its pins, and the stack, the spine and the two straps hold the rest. This is still open.
+Reaching it by layout would take a shorter bar and R_b lead on the end banks (a lower strip), and otherwise
+the N0 bank's sizing must allow for about 25 fF of fixed wiring.
+
+N0 now has one via stack, and the planted layout fault draws it with one cut a level (patch offsets refreshed,
+its first lines kept). On a patched copy of commit a1632c7 LVS matched, the N0 gates read 22.3 ohm from the pin
+instead of 3.16, and the varactor bench at tt read q_min = 2.18 (N0), so varactor_q fails as it should.
 
 ## Node pins against the inductors
 Each node's pins sit at the ends of its TopMetal2 bar, which is at the middle of the bank's fingers. From N0 they
