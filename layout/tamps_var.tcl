@@ -286,7 +286,6 @@ for {set j 0} {$j < 12} {incr j} {
     # the stacks and the spine do not face it.
     hole m5 [expr {$centre - 2.0}] 4.2 [expr {$centre + 2.0}] [expr {$height - 2.5}]
     foreach y $stacks {
-        hole m5 [expr {$centre - 1.4}] [expr {$y - 2.4}] [expr {$centre + 1.4}] [expr {$y + 2.4}]
         rect m4 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
         rect via3 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
         rect via4 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]

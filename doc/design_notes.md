@@ -652,16 +652,18 @@ against 5,600 on the first layout), because the sweep now reads N0 and N5. With 
 above the onset, where the old one ran on to 1 V.
 
 ## Figures of the strip
-The varactor bench on the strip's RC netlist (rfmode restored on all 700 fingers) read as below. The tt and
-slow_cold rows are from commit a1632c7 (lane openings, one-end contacts on the small banks). The slow_hot and
-fast_hot rows are from commit 960f47b and were not run again.
+The varactor bench on the strip's RC netlist (commit a1632c7, lane openings and one-end contacts on the small
+banks, rfmode restored on all 700 fingers) read:
 
 | Corner | q_min | N0 lowest Q | N5 lowest Q | N0 C at onset | N0 C 0.5 V above | N0 ratio | N5 ratio |
 |---|---|---|---|---|---|---|---|
 | tt | 7.36 | 7.42 | 7.36 | 65.6 fF | 107.8 fF | 1.644 | 1.716 |
-| slow_hot | 7.46 | 10.31 | 7.46 | 80.2 fF | 122.7 fF | 1.530 | 1.704 |
+| slow_hot | 7.42 | 7.52 | 7.42 | 64.6 fF | 106.9 fF | 1.655 | 1.731 |
 | slow_cold | 7.29 | 7.38 | 7.29 | 64.5 fF | 111.1 fF | 1.723 | 1.807 |
-| fast_hot | 7.43 | 10.17 | 7.43 | 81.6 fF | 119.8 fF | 1.469 | 1.618 |
+| fast_hot | 7.39 | 7.41 | 7.39 | 67.2 fF | 105.3 fF | 1.567 | 1.629 |
+
+On commit 960f47b (both-end contacts everywhere, plane over the lanes) the same bench read q_min 7.32 to 7.46
+with N0's lowest Q at 10.1 to 10.3, and N0 ratios of 1.47 to 1.58.
 
 On the first layout's RC netlist N0's lowest Q was 5.0 at tt. On its capacitance-only extraction N0 read 42.7 fF at
 the onset and 83.5 fF 0.5 V above it, so the strip's added wiring (about 39 fF on N0) takes N0's ratio from about
