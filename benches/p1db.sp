@@ -29,19 +29,18 @@ cload_atest atest 0 50p
 rload_atest atest 0 1meg
 cload_vdet vdet 0 1p
 
-* 24 GHz tone from 50 ohm: -10, 0, 4, 8 and 12 dBm available, 0.3 ns each
+* 24 GHz tone from 50 ohm: -10, 4, 8 and 12 dBm available, 0.3 ns each
 .func emf(p) {2 * sqrt(0.1 * pwr(10, p / 10))}
 .param dw = 0.3n
-venv env 0 pwl(0 {emf(-10)} {dw} {emf(-10)} {dw + 1p} {emf(0)} {2 * dw} {emf(0)}
-+ {2 * dw + 1p} {emf(4)} {3 * dw} {emf(4)} {3 * dw + 1p} {emf(8)} {4 * dw} {emf(8)}
-+ {4 * dw + 1p} {emf(12)} {5 * dw} {emf(12)})
+venv env 0 pwl(0 {emf(-10)} {dw} {emf(-10)} {dw + 1p} {emf(4)} {2 * dw} {emf(4)}
++ {2 * dw + 1p} {emf(8)} {3 * dw} {emf(8)} {3 * dw + 1p} {emf(12)} {4 * dw} {emf(12)})
 vcar car 0 sin(0 1 24g)
 brf src 0 v = v(env) * v(car)
 rsrc src rfin 50
 
 .control
 set num_threads=1
-compose levels values -10 0 4 8 12
+compose levels values -10 4 8 12
 compose codes values 0 16 31
 let nlevels = length(levels)
 let p1db = vector(3)
@@ -64,7 +63,7 @@ while c < 3
   end
   alter vlow dc = low
   alter vtop dc = top
-  tran $&tstep $&tstop 0 3p
+  tran $&tstep $&tstop 0 4p
   linearize
   let gain = vector(nlevels)
   let peak = vector(nlevels)

@@ -8,10 +8,11 @@
 
 * Stand-in for the varactor array (tamps_var), since with its 700 NQS fingers one run took about 6 CPU minutes and
 * the row asks for 30: each line node's bias resistor as drawn, with the node's fingers at their extracted mid-range
-* capacitance (2.99 fF plus 0.45 fF of strap, varactor bench at tt) as one capacitor, and each bias line's twelve
-* bypass cmims with their twelve 9.5 um feeds as one cmim of the same area behind one rppd twelve times as wide.
-* This bench judges ATEST against VCTL 0.58 us after each step; without mismatch it read the same error with the
-* extracted array within 0.003 mV at tt and slow_cold (see the design notes), and the settle bench runs the array.
+* capacitance (2.99 fF a finger, varactor bench at tt, plus the strip's extracted wiring of that node) as one
+* capacitor, and each bias line's twelve bypass cmims with their twelve 9.5 um feeds as one cmim of the same area
+* behind one rppd twelve times as wide. This bench judges ATEST against VCTL 0.58 us after each step; without
+* mismatch the stand-in of the first layout read the same error as that extracted array within 0.003 mV at tt and
+* slow_cold (see the design notes), and the settle bench runs the array.
 .subckt var_load vctl vsh vsm vsl vss
 xrb0 vctl n0 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
 xrb1 vctl n1 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
@@ -25,19 +26,19 @@ xrb8 vctl n8 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
 xrb9 vctl n9 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
 xrb10 vctl n10 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
 xrb11 vctl n11 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
-* 20, 44, 54, 65, 80, 87, 87, 80, 65, 54, 44 and 20 fingers at 3.44 fF
-cn0 n0 vss 68.8f
-cn1 n1 vss 151.4f
-cn2 n2 vss 185.8f
-cn3 n3 vss 223.6f
-cn4 n4 vss 275.2f
-cn5 n5 vss 299.3f
-cn6 n6 vss 299.3f
-cn7 n7 vss 275.2f
-cn8 n8 vss 223.6f
-cn9 n9 vss 185.8f
-cn10 n10 vss 151.4f
-cn11 n11 vss 68.8f
+* 20, 44, 54, 65, 80 and 87 fingers from each end, with 24.5, 32.0, 62.9, 67.9, 77.1 and 84.5 fF of wiring
+cn0 n0 vss 84.3f
+cn1 n1 vss 163.6f
+cn2 n2 vss 224.4f
+cn3 n3 vss 262.2f
+cn4 n4 vss 316.3f
+cn5 n5 vss 344.6f
+cn6 n6 vss 344.6f
+cn7 n7 vss 316.3f
+cn8 n8 vss 262.2f
+cn9 n9 vss 224.4f
+cn10 n10 vss 163.6f
+cn11 n11 vss 84.3f
 * bypass cmims of 5504, 5546 and 5592 um2 in all on VSL, VSM and VSH
 xrsl vsl sl vss rppd w=6e-6 l=9.5e-6 m=1 b=0
 xrsm vsm sm vss rppd w=6e-6 l=9.5e-6 m=1 b=0

@@ -57,8 +57,10 @@ gate-level netlist as the kit cells' transistors. "Worst" is the worst corner or
 | Input P1dB at 24 GHz, code 31 (stretch) | >= 0 dBm | >= 12 | | tt only | extracted array | p1db |
 | Detector steps not rising over 12 dB (stretch) | 0 | 0 | 0 | every corner | schematic | detector |
 
-The p1db bench drives the line alone, with VCTL from a source through 1 kohm set by a replica, and prints 12 dBm
-when it finds no 1 dB compression up to that level. The testpin bench runs the control chain, the sequencer and the
+The p1db bench runs the whole macro at codes 0, 16 and 31 and steps a 24 GHz tone through -10, 4, 8 and 12 dBm. Each
+search ends at the last level whose largest gate voltage on a line node stays under 1.65 V, the thin-oxide limit of
+the kit's process specification, and a code that does not compress before that level prints the level as a lower
+bound. The testpin bench runs the control chain, the sequencer and the
 detector with a stand-in for the array as VCTL's load (its bias resistors as drawn and each node's fingers as one
 capacitor), which read the same error as the extracted array within 0.003 mV at tt and slow_cold without mismatch
 (see the design notes). The model's phase jitter estimate from .noise, 1 kHz to 10 MHz, is at most 150, 164 and

@@ -375,7 +375,7 @@ slow and 0.137 ns fast, flow bench, `signoff sim`).
 The first P1dB bench drove the line alone at code 31, with VCTL from a source through 1 kohm, and printed the top
 of its search (12 dBm) when it found no compression. It now runs the whole macro at codes 0, 16 and 31 with the
 code pins driven through 100 ohm, so VCTL and the levels come from the control chain and the bias block. Each code
-gets a 24 GHz tone stepped through -10, 0, 4, 8 and 12 dBm, 0.3 ns a level, and RFOUT's amplitude is read by
+gets a 24 GHz tone stepped through -10, 4, 8 and 12 dBm, 0.3 ns a level and 4 ps steps at most, and RFOUT's amplitude is read by
 correlation with the carrier over the last three cycles of each level. The search ends at the last level whose
 largest gate voltage on any line node stays below 1.65 V, the thin-oxide VGS limit of the kit's process
 specification (section 2.1). A code with no 1 dB compression below that level prints the level as a lower bound.
