@@ -77,6 +77,14 @@ it (see the design notes):
 
 ![tamps_var layout](doc/tamps_var_layout.png)
 
+The floorplan (`make floorplan`) places the eleven inductor footprints above and below the strip against the node
+pins, with the two DC blocks and the detector tap, and gives each route's length. Its outline is 560 um by 234 um
+(130935 um2). The untapered line of equal phase, drawn by the same script and rules at the same area per finger,
+comes to 125200 um2, so the tapered line is still 4.6% larger: its middle banks are wider than the middle inductors'
+pitch, so their pins sit 20 to 32 um away from where the footprints want them (see the pending list).
+
+![line floorplan](doc/tamps_floorplan.png)
+
 ## How it works
 The line is eleven pi cells (C-L-C), so it has twelve shunt nodes. The end cells are matched to 50 ohm at 24 GHz
 with an electrical length of 54.5 deg (270 pH, 68 fF). Toward the middle, each of the first four cells from either
@@ -88,8 +96,9 @@ whose partial reflection stays within its bound (52), and m = 4 gives the lowest
 cascade keeps S11 below -16 dB. The summed inductance is 68% of an untapered line of equal phase.
 
 Each node carries whole 2 um x 0.19 um varactor fingers in the kit's RF mode (the non-quasi-static channel with gate
-and substrate resistance), 700 fingers in all. The count per node comes from the drawn finger: 2.99 fF at mid-range
-plus 0.45 fF of strap wiring, from the extraction. The gate is the line node and sits at VCTL through a 24 kohm rppd
+and substrate resistance), 700 fingers in all. The count per node came from the first drawn array: 2.99 fF a finger at mid-range
+plus 0.45 fF of strap wiring, from its extraction. The RF strip carries more fixed wiring, 24.5 fF on N0 up to
+84.5 fF on N5 (0.7 to 1.2 fF a finger), which dilutes each bank's C ratio (see the pending list). The gate is the line node and sits at VCTL through a 24 kohm rppd
 R_b. A quarter of each bank has source and drain on VSS, and a quarter each on VSL (VDD/9), VSM (2 VDD/9) and VSH
 (VDD/3), each raised group behind a local cmim bypass. The four groups reach their C(V) rise at four VCTL levels, so
 the summed C(V) is spread and the steepest phase slope stays near 0.5 deg/mV when cold. The levels come from the

@@ -767,3 +767,15 @@ lie at 0, 29.6, 67.7, 111.2, 161.9, 219.3, 260.3, 317.7, 368.4, 411.9, 450.0 and
 apart, close to the inductors' 38.4 um, but at a height of 49 um the middle banks (53 to 59 um wide) are wider than
 the inductors' pitch of 38 to 40 um, so N1 to N4 and N7 to N10 sit 20 to 32 um further from the middle than the
 footprints would like. A taller strip (55 to 60 um, with taller cmims) would narrow the banks.
+
+## The varactor ratio on the strip
+The row varactor_ratio reads the N0 bank between the control chain's code 0 and code 31, and the N0 bank has the
+most fixed wiring for its size. On the first strip (39.1 fF on N0) varactor_range read 1.601 at slow_hot and 1.689
+at fast_hot (`signoff sim`, RC extraction, retuned chain, commit aac1b34). The second pass took N0 to 24.5 fF and
+the ratio to 1.732 to 1.836 over the four corners, still under 1.85. At slow_hot N0's own swing is about 45 fF, so
+1.85 needs about 16 fF of wiring and 1.9 about 13 fF, while 5.2 fF of it sits in the generator's fingers. Two ideas
+were worked by arithmetic and not run: more fingers on N0 (about 30 would meet 1.85, but the end node would then sit
+about twice above its matched 68 fF and spoil S11), and lower raised levels (worth about 0.04 on the ratio at
+slow_cold from the slope of the bank's C(V) near code 31). The row stays open with its best figures, and the next
+step is a lower strip with a shorter bar and R_b lead on the end banks. The phase range that the row protects holds
+(201.9 deg at slow_hot on the first strip, sparam bench, `signoff sim`).
