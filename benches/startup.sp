@@ -24,18 +24,21 @@ xinv2 pdb2 pd2 vdd2 0 sg13g2_inv_1
 xinv3 pdb3 pd3 vdd3 0 sg13g2_inv_1
 
 * Sequencer copies on the two ramps, powered up in test mode: TEST follows the supply and PD is low, so only the
-* bias block's start-up flag can reset the count. CODE is 21 and TCLK low.
+* bias block's start-up flag can reset the count. CODE is 21 and TCLK low. Each copy has its own PD pin resistor,
+* because with the bias copy's PD node shared, the fast ramp stopped at 9.95 us with "timestep too small" on it.
 rtest1 vdd1 test1 100
 rtest2 vdd2 test2 100
+rpds1 pdin1 pds1 100
+rpds2 pdin2 pds2 100
 rclk1 0 tclk1 100
 rclk2 0 tclk2 100
 rhigh1 vdd1 high1 100
 rhigh2 vdd2 high2 100
 rlow1 0 low1 100
 rlow2 0 low2 100
-xseq1 vdd1 0 high1 low1 high1 low1 high1 test1 tclk1 pd1 startup1 d0_1 d1_1 d2_1 d3_1 d4_1 db0_1 db1_1 db2_1 db3_1
+xseq1 vdd1 0 high1 low1 high1 low1 high1 test1 tclk1 pds1 startup1 d0_1 d1_1 d2_1 d3_1 d4_1 db0_1 db1_1 db2_1 db3_1
 + db4_1 ten1 tenb1 sel1 selb1 pdbs1 pdis1 tamps_seq
-xseq2 vdd2 0 high2 low2 high2 low2 high2 test2 tclk2 pd2 startup2 d0_2 d1_2 d2_2 d3_2 d4_2 db0_2 db1_2 db2_2 db3_2
+xseq2 vdd2 0 high2 low2 high2 low2 high2 test2 tclk2 pds2 startup2 d0_2 d1_2 d2_2 d3_2 d4_2 db0_2 db1_2 db2_2 db3_2
 + db4_2 ten2 tenb2 sel2 selb2 pdbs2 pdis2 tamps_seq
 cw_startup1 startup1 0 5f
 cw_startup2 startup2 0 5f
