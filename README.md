@@ -17,60 +17,56 @@ reads at DC, and a square-law detector reports the output power.
 ```
 
 ## Results
-The figures below come from the `signoff run` of both configurations in `.ci/run` on a clean clone of commit
-ca9546b, with an empty HOME (1484 s, under 25 minutes, on 8 cores): SIGNOFF PASS on `signoff/tamps.toml` and SIGNOFF PASS on
-`signoff/tamps_var.toml`. The varactor array (tamps_var) is drawn, and every bench that holds it simulates its
-extraction, with rfmode=1 put back on each finger. The other blocks are simulated from their schematics, with the
-kit's models, junction areas from the kit's MOS subcircuit and estimated wire loads, and the sequencer from its
-gate-level netlist as the kit cells' transistors. "Worst" is the worst corner or mismatch sample; slow_cold is ss at
-1.08 V and -20 C with res and cap wcs, fast_hot is ff at 1.32 V and 85 C with res and cap bcs. The datasheet,
-`doc/datasheet.md`, gives every corner of the same run.
+The figures below come from the benches of `.ci/run` on a clean clone of commit 777eab9 with an empty HOME, at the
+four locked corners, read from each bench's log before that run had ended (it had not reached the model bench's
+figures after 60 minutes on 8 cores, see the pending list). The startup row is from `signoff sim` runs of the
+bench as committed after that run, because the run's own startup bench stopped at tt and slow_hot (design notes,
+"The fast ramp stopped on a shared PD node"). The varactor array (tamps_var) is drawn, and every bench that holds it
+simulates its RC extraction, with rfmode=1 put back on each finger ("RC array" below). The other blocks are
+simulated from their schematics, with the kit's models, junction areas from the kit's MOS subcircuit and estimated
+wire loads, and the sequencer from its gate-level netlist as the kit cells' transistors; that is why signoff reports
+the macro's rows as "met on the schematic". "Worst" is the worst corner or mismatch sample; slow_cold is ss at
+1.08 V and -20 C and slow_hot ss at 1.08 V and 85 C, both with res and cap wcs; fast_hot is ff at 1.32 V and 85 C
+with res and cap bcs. The datasheet, `doc/datasheet.md`, still gives the CI run of commit ca9546b on the first array.
 
 | Figure | Limit | tt | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Phase range at 24 GHz, codes 0 to 31 | >= 180 deg | 219.2 | 217.4 | fast_hot | extracted array | sparam |
-| Worst S11, 20 to 30 GHz, every code | <= -10 dB | -16.46 | -16.25 | slow_cold | extracted array | sparam |
-| Insertion loss at 24 GHz, mean over codes | <= 12 dB | 7.346 | 7.472 | fast_hot | extracted array | sparam |
-| Phase reversals between adjacent codes | 0 | 0 | 0 | every corner | extracted array | sparam |
-| Steepest phase slope (project row) | <= 0.6 deg/mV | 0.4514 | 0.5203 | slow_cold | extracted array | sparam |
-| Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 219.5 | | tt only | extracted array | system |
-| Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.338 | | tt only | extracted array | system |
-| Varactor bias error 250 ns after a wake, every group | <= 5 mV | 1.08 | 1.512 | slow_cold | extracted array | settle |
-| Varactor bias error 250 ns after a full-scale step | <= 5 mV | 0.9133 | 1.415 | slow_cold | extracted array | settle |
-| Buffer loop phase margin, codes 0, 16 and 31 | >= 45 deg | 73.52 | 73.13 | fast_hot | extracted array | buffer_loop |
-| Reference current 150 ns after ramp or wake | >= 5 uA | 10.84 | 7.266 | slow_cold | extracted array | startup |
-| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.12 | 96.67 | slow_cold | extracted array | startup |
-| Active power | <= 0.6 mW | 0.318 | | tt only | extracted array | power |
-| Power-down current | <= 5 uA | | 2.335 | fast_hot only | extracted array | power |
-| ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 5.507 | 10.76 | fast_hot sample 5 | schematic, array stand-in | testpin |
+| Phase range at 24 GHz, codes 0 to 31 | >= 180 deg | 224.2 | 204.0 | slow_cold | RC array | sparam |
+| Worst S11, 20 to 30 GHz, every code | <= -10 dB | -14.41 | -14.00 | slow_hot | RC array | sparam |
+| Insertion loss at 24 GHz, mean over codes | <= 12 dB | 10.39 | 11.43 | fast_hot | RC array | sparam |
+| Phase reversals between adjacent codes | 0 | 0 | 0 | every corner | RC array | sparam |
+| Steepest phase slope (project row) | <= 0.6 deg/mV | 0.417 | 0.479 | slow_cold | RC array | sparam |
+| Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 225.1 | | tt only | RC array | system |
+| Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.271 | | tt only | RC array | system |
+| Varactor bias error 250 ns after a wake, every group | <= 5 mV | 1.383 | 2.286 | slow_hot | RC array | settle |
+| Varactor bias error 250 ns after a full-scale step | <= 5 mV | 1.554 | 2.114 | slow_hot | RC array | settle |
+| Buffer loop phase margin, codes 0, 16 and 31 | >= 45 deg | 75.04 | 73.20 | slow_cold | RC array | buffer_loop |
+| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.92 | 99.07 | slow_hot | RC array | startup (signoff sim) |
+| Sequencer bits wrong after a ramp with TEST high | 0 (printed) | 0 | 0 | every corner | schematic | startup (signoff sim) |
+| Active power | <= 0.6 mW | 0.319 | | tt only | RC array | power |
+| Power-down current | <= 5 uA | | 2.356 | fast_hot only | RC array | power |
+| ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 5.373 | 8.482 | fast_hot sample 3 | schematic, array stand-in | testpin |
 | Follower loop phase margin, 50 pF tester load | >= 45 deg | 75.23 | 68.78 | fast_hot | schematic | follower_loop |
-| Follower error, DC sweep 0.1 V to VDD - 0.15 V (project row) | <= 20 mV | 1.486 | 7.866 | fast_hot | schematic | follower_dc |
-| DAC tree settling to 1 mV (project row) | <= 20 ns | 8.75 | 10.05 | slow_cold | schematic | dac_settle |
-| Smallest DAC step (project row) | >= 0.5 mV | 7.513 | 6.733 | slow_cold | schematic | dac_settle |
-| DAC DNL from the model's control deck (project row) | <= 0.5 LSB | 0.1034 | 0.1121 | fast_hot | schematic | model_dac |
-| Varactor bank C ratio, code 0 to 31 (project row) | >= 1.85 | 1.937 | 1.917 | fast_hot | extracted array | varactor_range |
-| Headroom of code 31 to VDD - 0.15 V, 10 samples (project row) | >= 0 mV |  | 7.515 | slow_cold sample 5 (slow_cold only) | extracted array | ctrl_range |
-| Model against transistors, relative phase at 24 GHz, every code | <= 5 deg | 0.2252 | 0.2525 | fast_hot | model and extracted array | model |
+| Varactor bank C ratio, N0, code 0 to 31 (project row) | >= 1.85 | 1.799 | 1.732 | slow_cold | RC array | varactor_range (signoff sim), **missed** |
+| Lowest varactor Q at 24 GHz, N0 and N5 banks (array row) | >= 7 | | 7.287 | slow_cold | RC array | varactor |
+| Model against transistors, relative phase at 24 GHz | <= 5 deg | 9.96 | | tt (first strip) | model and RC array | model (signoff sim), **missed** |
 | Sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | no corner | RTL and gates in Icarus | logic |
-| Routed sequencer: violations; slack slow and fast, 5% derate | 0; >= 0 ns | 0; 0.603; 0.134 | | the flow's corners | stock OpenROAD flow | flow |
-| Lowest varactor Q at 24 GHz, N0 bank (array row) | >= 7 | 11.39 | 11.14 | slow_cold | extracted array | varactor |
-| Input P1dB at 24 GHz, code 31 (stretch) | >= 0 dBm | >= 12 | | tt only | extracted array | p1db |
-| Detector steps not rising over 12 dB (stretch) | 0 | 0 | 0 | every corner | schematic | detector |
+| Routed sequencer: violations; slack slow and fast, 5% derate | 0; >= 0 ns | 0; 0.610; 0.137 | | the flow's corners | stock OpenROAD flow | flow |
 
 The p1db bench runs the whole macro at codes 0, 16 and 31 and steps a 24 GHz tone through -10, 4, 8 and 12 dBm. Each
 search ends at the last level whose largest gate voltage on a line node stays under 1.65 V, the thin-oxide limit of
 the kit's process specification, and a code that does not compress before that level prints the level as a lower
-bound. The testpin bench runs the control chain, the sequencer and the
-detector with a stand-in for the array as VCTL's load (its bias resistors as drawn and each node's fingers as one
-capacitor), which read the same error as the extracted array within 0.003 mV at tt and slow_cold without mismatch
-(see the design notes). The model's phase jitter estimate from .noise, 1 kHz to 10 MHz, is at most 150, 164 and
-140 mdeg at tt, slow_cold and fast_hot (model bench of the same run).
+bound. Its figures on the strip were not in hand when this was written (a scratch run on the first array's RC
+extraction read 6.4 dBm at code 0 with a gate peak of 1.12 V, and at least 8 dBm at code 16). The testpin bench runs
+the control chain, the sequencer and the detector with a stand-in for the array as VCTL's load (its bias resistors as
+drawn and each node's fingers, with the strip's wiring, as one capacitor); the stand-in of the first array read the
+same error as that extracted array within 0.003 mV at tt and slow_cold without mismatch (see the design notes).
 
-The routed sequencer is 91 cells on a die of 10378 um2 (core 4256.6 um2, 20% utilisation, because the stock power
-grid needs a core about 55 um wide).
+The routed sequencer is 92 cells on a die of 10434 um2 (core 4287.4 um2, 20% utilisation, because the stock power
+grid needs a core about 55 um wide; flow bench, `signoff sim`).
 
 The drawn array is now a strip of 504.2 um by 49 um (24706 um2, 35.3 um2 per finger, `tamps_var.area_um2` of
-`signoff run signoff/tamps_var.toml --only drc,lvs,pex`; the CI run above had the first layout of 78376 um2). The
+the CI run of commit 777eab9, against 78376 um2 for the first array). The
 twelve banks lie in line order along it, each line node is pinned on TopMetal2 at both long edges so that the
 inductors can sit above and below it, and a Metal5 VSS plane, which is also the bypass cmims' bottom plate, covers
 it (see the design notes):

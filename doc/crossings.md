@@ -5,49 +5,34 @@ Each block's shortest bench was run once at every crossing with `signoff sim`, o
 signoff/tamps.toml gives it (the varactor array extracted, the other leaves as schematics). The verdicts
 are signoff's, on every row of signoff/tamps.toml and its limits that names the bench. A row without a
 verdict, or whose figure could not be read, counts as missed.
-The runs were made on commit a6871f2.
+The runs were made on commit bcb495a (dac_settle, detector, follower_dc and follower_loop, whose circuits the later commits leave unchanged) and 469d5a7 (varactor_range); the sparam, buffer_loop and startup benches were not run at the crossings on this design.
 
 | Crossing | Bench | Figures | Verdict | Command |
 |---|---|---|---|---|
-| ff, 1.08 V, -20 C | buffer_loop | pm_code0_deg 73.98, pm_code16_deg 72.53, pm_code31_deg 72.63, pm_deg 72.53, ugf_code0_mhz 14.02, ugf_code16_mhz 15.4, ugf_code31_mhz 15.04, vctl_code0_v 0.2788, vctl_code16_v 0.5526, vctl_code31_v 0.7976, vdac_code0_v 0.04101, vdac_code16_v 0.1504, vdac_code31_v 0.2529 | met buffer_stability: 72.5348 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_buffer_loop` |
+| ff, 1.08 V, 85 C | dac_settle | idd_ua 20.22, vdac0_mv 40.66, vdac31_mv 250.7, step_min_mv 6.774, settle_max_ns 8.1 | met dac_tree_settle: 8.1 ns (at most 20)<br>met dac_monotonic: 6.77429 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_dac_settle` |
+| ff, 1.08 V, 85 C | detector | reversals 0, vdet_span_mv 125.2, vdet_low_v 0.3476, supply_ua 42.79, ib_ua 15.49 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_detector` |
+| ff, 1.08 V, 85 C | follower_dc | err_max_mv 7.139, err_full_mv 37.04, ib_ua 15.4 | met follower_range: 7.13946 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_follower_dc` |
+| ff, 1.08 V, 85 C | follower_loop | pm_deg 68.2, ugf_khz 754.3, loop_gain_db 48.16, ib_ua 15.4 | met follower_stability: 68.1952 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_follower_loop` |
+| ff, 1.08 V, 85 C | varactor_range | vctl_code0_v 0.2102, vctl_code31_v 0.9299, ratio 1.821, q_code0 12.92, q_code31 7.471, c_code0_ff 64.39, c_code31_ff 117.2 | missed varactor_ratio: 1.82053 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_varactor_range` |
 | ff, 1.08 V, -20 C | dac_settle | idd_ua 20.48, vdac0_mv 41.01, vdac31_mv 252.9, step_min_mv 6.835, settle_max_ns 7.95 | met dac_tree_settle: 7.95 ns (at most 20)<br>met dac_monotonic: 6.83545 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_dac_settle` |
 | ff, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 132.3, vdet_low_v 0.2142, supply_ua 27.2, ib_ua 10.08 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_detector` |
 | ff, 1.08 V, -20 C | follower_dc | err_max_mv 1.198, err_full_mv 3.126, ib_ua 10.04 | met follower_range: 1.19838 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_follower_dc` |
 | ff, 1.08 V, -20 C | follower_loop | pm_deg 70.83, ugf_khz 790.1, loop_gain_db 59.02, ib_ua 10.04 | met follower_stability: 70.8303 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_follower_loop` |
-| ff, 1.08 V, -20 C | sparam | phase_range_deg 229.5, s11_max_db -16.77, il_mean_db 7.803, phase_reversals 0, slope_max_deg_per_mv 0.511 | met phase_slope: 0.511 deg/mV (at most 0.6)<br>met phase_range: 229.5 deg (at least 180)<br>met s11: -16.77 dB (at most -10)<br>met insertion_loss: 7.803 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_sparam` |
-| ff, 1.08 V, -20 C | startup | iref_ua 10.11, iref_60ns_ua 10.05, iref_final_ua 10.11, iref_60ns_pct 99.49, chain_idd_ua 247.1, chain_pd_ua 1.322, vsh_v 0.3594, vsm_v 0.2405, vctl_v 0.5528 | met bias_wake: 99.4907 % (at least 95)<br>met bias_startup: 10.1051 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_startup` |
-| ff, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.279, vctl_code31_v 0.7979, ratio 1.965, q_min 10.89, c_code0_ff 51.37, c_code31_ff 100.9 | met varactor_ratio: 1.96492 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_varactor_range` |
-| ff, res and cap wcs, 1.32 V, 85 C | buffer_loop | pm_code0_deg 77.49, pm_code16_deg 74.95, pm_code31_deg 75.04, pm_deg 74.95, ugf_code0_mhz 10.64, ugf_code16_mhz 12.65, ugf_code31_mhz 12.58, vctl_code0_v 0.1744, vctl_code16_v 0.5053, vctl_code31_v 0.8004, vdac_code0_v 0.04924, vdac_code16_v 0.1805, vdac_code31_v 0.3036 | met buffer_stability: 74.9483 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_res_wcs --out build/crossings/ff_res_wcs_buffer_loop` |
+| ff, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.3004, vctl_code31_v 0.9067, ratio 1.819, q_code0 12.78, q_code31 7.371, c_code0_ff 65.02, c_code31_ff 118.3 | missed varactor_ratio: 1.8193 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_varactor_range` |
 | ff, res and cap wcs, 1.32 V, 85 C | dac_settle | idd_ua 20.82, vdac0_mv 49.24, vdac31_mv 303.6, step_min_mv 8.204, settle_max_ns 9.55 | met dac_tree_settle: 9.55 ns (at most 20)<br>met dac_monotonic: 8.20381 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_res_wcs --out build/crossings/ff_res_wcs_dac_settle` |
 | ff, res and cap wcs, 1.32 V, 85 C | detector | reversals 0, vdet_span_mv 185.6, vdet_low_v 0.467, supply_ua 40.53, ib_ua 12.33 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_res_wcs --out build/crossings/ff_res_wcs_detector` |
-| ff, res and cap wcs, 1.32 V, 85 C | follower_dc | err_max_mv 7.096, err_full_mv 23.25, ib_ua 12.3 | met follower_range: 7.0961 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_res_wcs --out build/crossings/ff_res_wcs_follower_dc` |
+| ff, res and cap wcs, 1.32 V, 85 C | follower_dc | err_max_mv 7.096, err_full_mv 23.25, ib_ua 12.3 | met follower_range: 7.09611 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_res_wcs --out build/crossings/ff_res_wcs_follower_dc` |
 | ff, res and cap wcs, 1.32 V, 85 C | follower_loop | pm_deg 79.71, ugf_khz 631.8, loop_gain_db 49.31, ib_ua 12.3 | met follower_stability: 79.7095 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_res_wcs --out build/crossings/ff_res_wcs_follower_loop` |
-| ff, res and cap wcs, 1.32 V, 85 C | sparam | phase_range_deg 215.1, s11_max_db -16.81, il_mean_db 7.377, phase_reversals 0, slope_max_deg_per_mv 0.4114 | met phase_slope: 0.4114 deg/mV (at most 0.6)<br>met phase_range: 215.1 deg (at least 180)<br>met s11: -16.81 dB (at most -10)<br>met insertion_loss: 7.377 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_res_wcs --out build/crossings/ff_res_wcs_sparam` |
-| ff, res and cap wcs, 1.32 V, 85 C | startup | iref_ua 12.36, iref_60ns_ua 12.28, iref_final_ua 12.36, iref_60ns_pct 99.38, chain_idd_ua 292.3, chain_pd_ua 1.632, vsh_v 0.4396, vsm_v 0.2939, vctl_v 0.5055 | met bias_wake: 99.3835 % (at least 95)<br>met bias_startup: 12.3587 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_res_wcs --out build/crossings/ff_res_wcs_startup` |
-| ff, res and cap wcs, 1.32 V, 85 C | varactor_range | vctl_code0_v 0.1745, vctl_code31_v 0.8006, ratio 1.906, q_min 11.21, c_code0_ff 50.73, c_code31_ff 96.68 | met varactor_ratio: 1.9057 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_res_wcs --out build/crossings/ff_res_wcs_varactor_range` |
-| ss, 1.32 V, -20 C | buffer_loop | pm_code0_deg 74.99, pm_code16_deg 74.11, pm_code31_deg 74.15, pm_deg 74.11, ugf_code0_mhz 11.07, ugf_code16_mhz 11.89, ugf_code31_mhz 11.67, vctl_code0_v 0.4042, vctl_code16_v 0.7254, vctl_code31_v 1.014, vdac_code0_v 0.04949, vdac_code16_v 0.1815, vdac_code31_v 0.3052 | met buffer_stability: 74.1054 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_buffer_loop` |
+| ff, res and cap wcs, 1.32 V, 85 C | varactor_range | vctl_code0_v 0.1957, vctl_code31_v 0.9074, ratio 1.798, q_code0 13.44, q_code31 7.296, c_code0_ff 64.08, c_code31_ff 115.2 | missed varactor_ratio: 1.79827 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_res_wcs --out build/crossings/ff_res_wcs_varactor_range` |
 | ss, 1.32 V, -20 C | dac_settle | idd_ua 20.89, vdac0_mv 49.49, vdac31_mv 305.2, step_min_mv 8.248, settle_max_ns 9.45 | met dac_tree_settle: 9.45 ns (at most 20)<br>met dac_monotonic: 8.24833 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_dac_settle` |
-| ss, 1.32 V, -20 C | detector | reversals 0, vdet_span_mv 182.9, vdet_low_v 0.1927, supply_ua 20.35, ib_ua 7.963 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_detector` |
-| ss, 1.32 V, -20 C | follower_dc | err_max_mv 0.801, err_full_mv 1.718, ib_ua 7.938 | met follower_range: 0.801 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_dc` |
-| ss, 1.32 V, -20 C | follower_loop | pm_deg 81.7, ugf_khz 626, loop_gain_db 62.16, ib_ua 7.938 | met follower_stability: 81.6979 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_loop` |
-| ss, 1.32 V, -20 C | sparam | phase_range_deg 236.8, s11_max_db -16.51, il_mean_db 7.509, phase_reversals 0, slope_max_deg_per_mv 0.4746 | met phase_slope: 0.4746 deg/mV (at most 0.6)<br>met phase_range: 236.8 deg (at least 180)<br>met s11: -16.51 dB (at most -10)<br>met insertion_loss: 7.509 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_sparam` |
-| ss, 1.32 V, -20 C | startup | iref_ua 7.973, iref_60ns_ua 7.936, iref_final_ua 7.973, iref_60ns_pct 99.54, chain_idd_ua 220.4, chain_pd_ua 1.318, vsh_v 0.4388, vsm_v 0.2932, vctl_v 0.7256 | met bias_wake: 99.5398 % (at least 95)<br>met bias_startup: 7.97304 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_startup` |
-| ss, 1.32 V, -20 C | varactor_range | vctl_code0_v 0.4043, vctl_code31_v 1.014, ratio 2.025, q_min 11.59, c_code0_ff 49.32, c_code31_ff 99.9 | met varactor_ratio: 2.02538 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_varactor_range` |
-| ss, 1.08 V, 85 C | buffer_loop | pm_code0_deg 76.78, pm_code16_deg 73.96, pm_code31_deg 73.7, pm_deg 73.7, ugf_code0_mhz 8.551, ugf_code16_mhz 10.14, ugf_code31_mhz 9.9, vctl_code0_v 0.2676, vctl_code16_v 0.5446, vctl_code31_v 0.7895, vdac_code0_v 0.04009, vdac_code16_v 0.147, vdac_code31_v 0.2473 | met buffer_stability: 73.6984 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_cold --at temp=85 --out build/crossings/ss_85c_buffer_loop` |
-| ss, 1.08 V, 85 C | dac_settle | idd_ua 16.76, vdac0_mv 40.09, vdac31_mv 247.3, step_min_mv 6.682, settle_max_ns 10.05 | met dac_tree_settle: 10.05 ns (at most 20)<br>met dac_monotonic: 6.68201 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner slow_cold --at temp=85 --out build/crossings/ss_85c_dac_settle` |
-| ss, 1.08 V, 85 C | detector | reversals 0, vdet_span_mv 142.5, vdet_low_v 0.2272, supply_ua 26.49, ib_ua 11.17 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_cold --at temp=85 --out build/crossings/ss_85c_detector` |
-| ss, 1.08 V, 85 C | follower_dc | err_max_mv 2.474, err_full_mv 20.11, ib_ua 11.04 | met follower_range: 2.47362 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_cold --at temp=85 --out build/crossings/ss_85c_follower_dc` |
-| ss, 1.08 V, 85 C | follower_loop | pm_deg 77.54, ugf_khz 543, loop_gain_db 54.47, ib_ua 11.04 | met follower_stability: 77.5377 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_cold --at temp=85 --out build/crossings/ss_85c_follower_loop` |
-| ss, 1.08 V, 85 C | sparam | phase_range_deg 189.5, s11_max_db -16.06, il_mean_db 6.896, phase_reversals 0, slope_max_deg_per_mv 0.4585 | met phase_slope: 0.4585 deg/mV (at most 0.6)<br>met phase_range: 189.5 deg (at least 180)<br>met s11: -16.06 dB (at most -10)<br>met insertion_loss: 6.896 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner slow_cold --at temp=85 --out build/crossings/ss_85c_sparam` |
-| ss, 1.08 V, 85 C | startup | iref_ua 11.2, iref_60ns_ua 10.44, iref_final_ua 11.2, iref_60ns_pct 93.17, chain_idd_ua 234.3, chain_pd_ua 1.082, vsh_v 0.3588, vsm_v 0.2401, vctl_v 0.5448 | missed bias_wake: 93.1736 % (at least 95)<br>met bias_startup: 11.2016 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_cold --at temp=85 --out build/crossings/ss_85c_startup` |
-| ss, 1.08 V, 85 C | varactor_range | vctl_code0_v 0.2678, vctl_code31_v 0.7899, ratio 1.815, q_min 11.05, c_code0_ff 48.31, c_code31_ff 87.68 | missed varactor_ratio: 1.81467 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_cold --at temp=85 --out build/crossings/ss_85c_varactor_range` |
-| ss, res and cap bcs, 1.08 V, -20 C | buffer_loop | pm_code0_deg 73.33, pm_code16_deg 71.69, pm_code31_deg 71.75, pm_deg 71.69, ugf_code0_mhz 12.84, ugf_code16_mhz 13.91, ugf_code31_mhz 13.23, vctl_code0_v 0.3911, vctl_code16_v 0.6619, vctl_code31_v 0.9046, vdac_code0_v 0.04086, vdac_code16_v 0.1498, vdac_code31_v 0.252 | met buffer_stability: 71.6892 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_res_bcs --out build/crossings/ss_res_bcs_buffer_loop` |
+| ss, 1.32 V, -20 C | detector | reversals 0, vdet_span_mv 183.1, vdet_low_v 0.1933, supply_ua 20.43, ib_ua 7.998 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_detector` |
+| ss, 1.32 V, -20 C | follower_dc | err_max_mv 0.7967, err_full_mv 1.725, ib_ua 7.973 | met follower_range: 0.796701 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_dc` |
+| ss, 1.32 V, -20 C | follower_loop | pm_deg 81.74, ugf_khz 627.9, loop_gain_db 62.2, ib_ua 7.973 | met follower_stability: 81.7375 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_loop` |
+| ss, 1.32 V, -20 C | varactor_range | vctl_code0_v 0.4039, vctl_code31_v 1.012, ratio 1.78, q_code0 14.2, q_code31 7.493, c_code0_ff 62.35, c_code31_ff 111 | missed varactor_ratio: 1.77998 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_varactor_range` |
 | ss, res and cap bcs, 1.08 V, -20 C | dac_settle | idd_ua 20.3, vdac0_mv 40.86, vdac31_mv 252, step_min_mv 6.811, settle_max_ns 8.8 | met dac_tree_settle: 8.8 ns (at most 20)<br>met dac_monotonic: 6.81051 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner slow_res_bcs --out build/crossings/ss_res_bcs_dac_settle` |
 | ss, res and cap bcs, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 119, vdet_low_v 0.1301, supply_ua 20.86, ib_ua 9.727 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_res_bcs --out build/crossings/ss_res_bcs_detector` |
 | ss, res and cap bcs, 1.08 V, -20 C | follower_dc | err_max_mv 1.322, err_full_mv 2.281, ib_ua 8.57 | met follower_range: 1.32175 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_res_bcs --out build/crossings/ss_res_bcs_follower_dc` |
 | ss, res and cap bcs, 1.08 V, -20 C | follower_loop | pm_deg 69.35, ugf_khz 668.7, loop_gain_db 56.73, ib_ua 8.57 | met follower_stability: 69.3473 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_res_bcs --out build/crossings/ss_res_bcs_follower_loop` |
-| ss, res and cap bcs, 1.08 V, -20 C | sparam | phase_range_deg 223.9, s11_max_db -15.94, il_mean_db 7.496, phase_reversals 0, slope_max_deg_per_mv 0.5093 | met phase_slope: 0.5093 deg/mV (at most 0.6)<br>met phase_range: 223.9 deg (at least 180)<br>met s11: -15.94 dB (at most -10)<br>met insertion_loss: 7.496 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner slow_res_bcs --out build/crossings/ss_res_bcs_sparam` |
-| ss, res and cap bcs, 1.08 V, -20 C | startup | iref_ua 9.746, iref_60ns_ua 9.51, iref_final_ua 9.746, iref_60ns_pct 97.59, chain_idd_ua 230, chain_pd_ua 1.317, vsh_v 0.3585, vsm_v 0.2399, vctl_v 0.6622 | met bias_wake: 97.5864 % (at least 95)<br>met bias_startup: 9.74563 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_res_bcs --out build/crossings/ss_res_bcs_startup` |
-| ss, res and cap bcs, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.3913, vctl_code31_v 0.9049, ratio 1.971, q_min 11.07, c_code0_ff 48.9, c_code31_ff 96.39 | met varactor_ratio: 1.97124 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_res_bcs --out build/crossings/ss_res_bcs_varactor_range` |
+| ss, res and cap bcs, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.4123, vctl_code31_v 1.011, ratio 1.809, q_code0 13.5, q_code31 7.782, c_code0_ff 62.62, c_code31_ff 113.3 | missed varactor_ratio: 1.80884 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_res_bcs --out build/crossings/ss_res_bcs_varactor_range` |
 
-Missed verdicts: 2.
+Missed verdicts: 5.

@@ -779,3 +779,12 @@ about twice above its matched 68 fF and spoil S11), and lower raised levels (wor
 slow_cold from the slope of the bank's C(V) near code 31). The row stays open with its best figures, and the next
 step is a lower strip with a shorter bar and R_b lead on the end banks. The phase range that the row protects holds
 (201.9 deg at slow_hot on the first strip, sparam bench, `signoff sim`).
+
+## The fast ramp stopped on a shared PD node
+In the first whole run with the sequencer copies in the startup bench (CI run of commit 777eab9 on a clean clone),
+the bench stopped at tt and slow_hot with "timestep too small" at 9.95 us, in the middle of the fast supply ramp, on
+node pd2, which the bias copy's PD pin and the sequencer copy's PD input shared behind one 50 ohm resistor. It had
+run through at tt, slow_hot and fast_hot before the strip was merged (`signoff sim`), so the stop depends on the
+time steps that the rest of the deck sets. Each sequencer copy now has its own 100 ohm PD resistor from the same
+source, and the bench ran through at all four corners with the same figures as before (`signoff sim` runs: bias_wake
+99.92% at tt and 99.07% at slow_hot, seq_power_up_wrong 0).
