@@ -788,3 +788,22 @@ run through at tt, slow_hot and fast_hot before the strip was merged (`signoff s
 time steps that the rest of the deck sets. Each sequencer copy now has its own 100 ohm PD resistor from the same
 source, and the bench ran through at all four corners with the same figures as before (`signoff sim` runs: bias_wake
 99.92% at tt and 99.07% at slow_hot, seq_power_up_wrong 0).
+
+## The model on the RC-extracted strip
+On the RC extraction of the first strip the model bench read 9.96 deg of disagreement at tt (phase range 211.5
+against the macro's 221.5 deg, mean loss 12.57 against 9.98 dB; `signoff sim` at commit bcb495a), where the first
+array's capacitance-only extraction had given 0.225 deg. The model's array deck drives all twelve line nodes with
+the same AC voltage and reads each node's current, so each bank's admittance also carries the return current of the
+other eleven banks through the shared VSS plane, which the line itself never drives in phase. On the first array's
+capacitance-only netlist the banks shared no resistance, so the two ways agreed. The next step is a deck that makes
+every node an sp port with the others at AC ground, which gives each node's own admittance in one analysis a point;
+it was written but not run through at the corners in this session, so the row stands in the pending list.
+
+## CI time with four corners and the RC-extracted strip
+The CI run of commit 777eab9 (clean clone, empty HOME, 8 cores, all benches at once under signoff's scheduling)
+took these wall-clock times a run, read from its run folders: sparam 33 to 43 minutes a corner, system 27 minutes,
+settle 8 to 10, startup 9 to 11, buffer_loop 6 to 11, power 3 to 6, testpin at most 4 to 5 minutes a sample (ten a
+corner), the flow 2 minutes, and the detector, follower and logic benches under a minute; tamps_var's own run (DRC,
+LVS, extraction, varactor at four corners and its faults) took about 16 minutes beside it. The model bench started
+only after about 60 minutes and takes about 36 minutes a corner alone (25 of them in its whole-macro sp run), so the
+whole run is well over the 50 minutes aimed at. It stands in the pending list.
