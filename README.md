@@ -56,8 +56,9 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, still gives the CI run 
 The p1db bench runs the whole macro at codes 0, 16 and 31 and steps a 24 GHz tone through -10, 4, 8 and 12 dBm. Each
 search ends at the last level whose largest gate voltage on a line node stays under 1.65 V, the thin-oxide limit of
 the kit's process specification, and a code that does not compress before that level prints the level as a lower
-bound. Its figures on the strip were not in hand when this was written (a scratch run on the first array's RC
-extraction read 6.4 dBm at code 0 with a gate peak of 1.12 V, and at least 8 dBm at code 16). The testpin bench runs
+bound. In the CI run of commit 777eab9 code 0 compressed at 7.8 dBm on the strip, with a gate peak of 1.13 V and
+-6.6 dB of small-signal gain; codes 16 and 31 had not finished when this was written, so the row's figure (the worst
+of the three) is not in hand. The testpin bench runs
 the control chain, the sequencer and the detector with a stand-in for the array as VCTL's load (its bias resistors as
 drawn and each node's fingers, with the strip's wiring, as one capacitor); the stand-in of the first array read the
 same error as that extracted array within 0.003 mV at tt and slow_cold without mismatch (see the design notes).
