@@ -807,3 +807,15 @@ corner), the flow 2 minutes, and the detector, follower and logic benches under 
 LVS, extraction, varactor at four corners and its faults) took about 16 minutes beside it. The model bench started
 only after about 60 minutes and takes about 36 minutes a corner alone (25 of them in its whole-macro sp run), so the
 whole run is well over the 50 minutes aimed at. It stands in the pending list.
+
+## Source stepping for the whole macro's operating points
+On the RC-extracted strip the sparam bench took 33 to 43 minutes a corner in CI, and the time went into the
+operating points, not the 41 frequency points. Plain Newton fails on the whole macro, and dynamic gmin stepping
+then crawls near 5e-8 S, where the bias block's start-up loop and the sequencer's idle flops make the path fold:
+code 0 needed 302 iterations, codes 10 and 21 about 1800, and code 10 once fell through true gmin stepping to
+source stepping. Source stepping alone took 96 iterations at code 10 (5 s against 75 s, KLU, scratch run at tt) and
+gave the same VCTL and S-parameters to 1e-10. The deck now sets `gminsteps=0` beside `noopiter`, so every op goes
+straight to source stepping, and it runs on KLU (one code at tt: 10.8 s against 31.9 s, S to 4e-9). A whole bench
+run took 6.6 minutes at tt and slow_hot side by side with six other runs, against 40 and 33 minutes in the CI run of
+commit 777eab9, with the same figures (tt: 224.2 deg, -14.41 dB, 10.39 dB, 0.417 deg/mV; slow_hot: 204.6 deg against
+204.7, the rest equal) and VCTL within 2 uV at every code (`signoff sim` runs at commit ac2faac with the deck change).
