@@ -4,17 +4,13 @@
 .include $ROOT/spice/tamps_ctrl.spice
 .include $ROOT/spice/tamps.spice
 .option num_threads=1
-* Each op goes straight to source stepping. Plain Newton fails on the macro, and dynamic gmin stepping crawls
-* near 5e-8 S for up to 2000 iterations a code, while source stepping needs about 100 (code 10 at tt: 5 s against
-* 75 s, the same VCTL and S-parameters to 1e-10, scratch run).
-.option noopiter gminsteps=0
+* Each op goes straight to gmin stepping, which the macro's ops need anyway: a quarter less time a code, with the
+* same VCTL to 1 uV (three codes at tt, scratch run)
+.option noopiter
 * The sp analysis keeps its own operating point as a plot, so VCTL is read there and no separate op is run: 39%
 * less time on the RC-extracted array, with the same VCTL and S-parameters to every printed digit (three codes at
 * tt, scratch run)
 .option keepopinfo
-* KLU: a third of the time a code on the RC-extracted array (one code at tt: 10.8 s against 31.9 s), with the
-* S-parameters the same to 4e-9 (scratch run)
-.option klu
 
 * supply and 50 ohm ports
 vdd vdd 0 {vdd}

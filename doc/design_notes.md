@@ -808,14 +808,13 @@ LVS, extraction, varactor at four corners and its faults) took about 16 minutes 
 only after about 60 minutes and takes about 36 minutes a corner alone (25 of them in its whole-macro sp run), so the
 whole run is well over the 50 minutes aimed at. It stands in the pending list.
 
-## Source stepping for the whole macro's operating points
-On the RC-extracted strip the sparam bench took 33 to 43 minutes a corner in CI, and the time went into the
-operating points, not the 41 frequency points. Plain Newton fails on the whole macro, and dynamic gmin stepping
-then crawls near 5e-8 S, where the bias block's start-up loop and the sequencer's idle flops make the path fold:
-code 0 needed 302 iterations, codes 10 and 21 about 1800, and code 10 once fell through true gmin stepping to
-source stepping. Source stepping alone took 96 iterations at code 10 (5 s against 75 s, KLU, scratch run at tt) and
-gave the same VCTL and S-parameters to 1e-10. The deck now sets `gminsteps=0` beside `noopiter`, so every op goes
-straight to source stepping, and it runs on KLU (one code at tt: 10.8 s against 31.9 s, S to 4e-9). A whole bench
-run took 6.6 minutes at tt and slow_hot side by side with six other runs, against 40 and 33 minutes in the CI run of
-commit 777eab9, with the same figures (tt: 224.2 deg, -14.41 dB, 10.39 dB, 0.417 deg/mV; slow_hot: 204.6 deg against
-204.7, the rest equal) and VCTL within 2 uV at every code (`signoff sim` runs at commit ac2faac with the deck change).
+## Faster operating points for the whole macro, tried and dropped
+On the RC-extracted strip the sparam bench took 33 to 43 minutes a corner in the CI run of commit 777eab9, and the
+time goes into the operating points, not the 41 frequency points. Plain Newton fails on the whole macro, and
+dynamic gmin stepping crawls near 5e-8 S: code 0 needed 302 iterations at tt, codes 10 and 21 about 1800. Source
+stepping alone (`gminsteps=0`) on KLU took 96 iterations at code 10 (5 s against 75 s, the same VCTL and
+S-parameters to 1e-10), and whole bench runs at tt, slow_hot and fast_hot took 6.6 minutes each with the CI run's
+figures (`signoff sim` at commit 13e8a9a). At slow_cold, though, source stepping ended in NaN at code 7 on both
+solvers, and so did KLU with gmin stepping, and a 1e12 ohm rshunt on every node did not help (scratch runs of that
+code). Only the default solver with gmin stepping, as in CI, reaches every code at every corner, so the deck keeps
+it, and the sparam bench stays the longest part of a CI run.
