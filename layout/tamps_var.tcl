@@ -118,10 +118,10 @@ proc resistor {device u y} {
 set spine_half 1.5
 set first_column 3.6
 set lane_half 2.6
-proc columns_of {bank} {
+proc columns_of {bank {depth 4}} {
     set sequence {}
     set left [dict create vss [lindex $bank 0] sl [lindex $bank 1] sm [lindex $bank 2] sh [lindex $bank 3]]
-    dict for {group count} $left { dict set left $group [expr {($count + 3) / 4}] }
+    dict for {group count} $left { dict set left $group [expr {($count + $depth - 1) / $depth}] }
     set k 0
     while {[tcl::mathop::+ {*}[dict values $left]] > 0} {
         set group [lindex {vss sl sm sh} [expr {$k % 4}]]
@@ -149,8 +149,33 @@ proc bank_width {bank} {
     return [expr {ceil(10.0 * max($mims, $spine + [finger_half $bank] + 3.5)) / 10.0}]
 }
 
+# The end banks (N0, N11) weigh their fixed wiring most, so they are drawn apart. Their fingers sit in
+# two rows above the collectors, both rows contacted on one shared strap, and the columns run from the
+# level resistors to a lane at the strip's end. There one via stack drops the bar onto the strap, and
+# R_b lies under the bar and meets it at the top edge. The bar runs only from the stack to the top
+# edge, where the inductor's route lands; the DC block's route meets the bar's lower end at the lane.
+set end_column 5.0
+set end_rows [list [expr {$mid + 6.0}] [expr {$mid + 9.5}]]
+proc end_cmims {bank} {
+    return [expr {0.7 + [lindex $bank 4] + 1.4 + [lindex $bank 5] + 1.4 + [lindex $bank 6]}]
+}
+proc end_last {bank} {
+    global end_column column_pitch
+    return [expr {$end_column + ([llength [columns_of $bank 2]] - 1) * $column_pitch + 0.9}]
+}
+proc end_lane {bank} {
+    return [expr {ceil(10.0 * max([end_last $bank] + 1.4, [end_cmims $bank] + 3.0)) / 10.0}]
+}
+proc is_end {j} { return [expr {$j == 0 || $j == 11}] }
+proc width_of {j} {
+    global banks
+    set bank [lindex $banks $j]
+    if {[is_end $j]} { return [expr {[end_lane $bank] + 1.7}] }
+    return [bank_width $bank]
+}
+
 set length 0
-foreach bank $banks { set length [expr {$length + [bank_width $bank]}] }
+for {set j 0} {$j < 12} {incr j} { set length [expr {$length + [width_of $j]}] }
 
 # VSS plane on Metal5 over the whole strip; it is also every cmim's bottom plate
 set sense 1
@@ -162,7 +187,8 @@ set pin_banks {}
 for {set j 0} {$j < 12} {incr j} {
     set bank [lindex $banks $j]
     lassign $bank nvss nvsl nvsm nvsh
-    set width [bank_width $bank]
+    set width [width_of $j]
+    set end [is_end $j]
     # Each bank's spine sits toward the N5/N6 pair, so that the pins of the middle banks come close
     # to the inductors' pitch; the right half of the line mirrors the left one.
     if {$j < 6} {
@@ -172,14 +198,26 @@ for {set j 0} {$j < 12} {incr j} {
         set sense 1
         set x0 $xleft
     }
-    set centre [bank_spine $bank]
 
-    # finger columns either side of the spine, groups interleaved column by column
-    set sequence [columns_of $bank]
-    set nleft [expr {([llength $sequence] + 1) / 2}]
+    # finger columns, groups interleaved column by column; either side of the spine, or on the end
+    # banks in one run up to the lane
     set places {}
+    if {$end} {
+        set sequence [columns_of $bank 2]
+        set centre [end_lane $bank]
+        set bank_rows $end_rows
+        set order {0 1}
+    } else {
+        set sequence [columns_of $bank]
+        set centre [bank_spine $bank]
+        set bank_rows $rows
+        set order $fill_order
+    }
+    set nleft [expr {([llength $sequence] + 1) / 2}]
     for {set c 0} {$c < [llength $sequence]} {incr c} {
-        if {$c < $nleft} {
+        if {$end} {
+            lappend places [expr {$end_column + $c * $column_pitch}]
+        } elseif {$c < $nleft} {
             lappend places [expr {$centre - $first_column - ($nleft - 1 - $c) * $column_pitch}]
         } else {
             lappend places [expr {$centre + $first_column + ($c - $nleft) * $column_pitch}]
@@ -195,14 +233,14 @@ for {set j 0} {$j < 12} {incr j} {
         set row_cells [list $finger $finger $finger $finger]
         set row_shift {0 0 0 0}
     }
-    set y_low [expr {[lindex $rows 0] - 0.8}]
-    set y_high [expr {[lindex $rows 3] + 0.8}]
-    set ties [list [expr {[lindex $rows 0] - 2.6}] [expr {[lindex $rows 3] + 2.6}]]
+    set y_low [expr {$end ? [dict get $collector sl] - 0.6 : [lindex $bank_rows 0] - 0.8}]
+    set y_high [expr {[lindex $bank_rows end] + 0.8}]
+    set ties [list [expr {[lindex $bank_rows 0] - 2.6}] [expr {[lindex $bank_rows end] + 2.6}]]
     foreach group $sequence u $places {
-        set count [expr {min(4, [dict get $left $group])}]
+        set count [expr {min([llength $bank_rows], [dict get $left $group])}]
         dict incr left $group -$count
-        foreach r [lrange $fill_order 0 [expr {$count - 1}]] {
-            set y [lindex $rows $r]
+        foreach r [lrange $order 0 [expr {$count - 1}]] {
+            set y [lindex $bank_rows $r]
             place [lindex $row_cells $r] $u [expr {$y + [lindex $row_shift $r]}]
             foreach side {-0.285 0.285} {
                 rect via2 [expr {$u + $side - 0.15}] [expr {$y - 0.7}] [expr {$u + $side + 0.15}] [expr {$y + 0.7}]
@@ -210,12 +248,12 @@ for {set j 0} {$j < 12} {incr j} {
         }
 
         # Metal3 column, narrowed where it crosses the gate straps to keep the line node's capacitance down
-        foreach y $rows {
+        foreach y $bank_rows {
             rect m3 [expr {$u - 0.4}] [expr {$y - 0.9}] [expr {$u + 0.4}] [expr {$y + 0.9}]
         }
         if {$group eq "vss"} {
             rect m3 [expr {$u - 0.2}] [expr {[lindex $ties 0] - 0.3}] [expr {$u + 0.2}] [expr {[lindex $ties 1] + 0.3}]
-            foreach y $rows {
+            foreach y $bank_rows {
                 rect via3 [expr {$u - 0.2}] [expr {$y - 0.5}] [expr {$u + 0.2}] [expr {$y + 0.5}]
             }
             # substrate tie contacts up to the column
@@ -235,8 +273,12 @@ for {set j 0} {$j < 12} {incr j} {
     }
     set u_first [expr {[lindex $places 0] - 0.9}]
     set u_last [expr {[lindex $places end] + 0.9}]
-    set u_in [expr {$centre - $first_column + 0.9}]
-    set u_out [expr {$centre + $first_column - 0.9}]
+    if {$end} {
+        set spans [list [list $u_first $u_last]]
+    } else {
+        set spans [list [list $u_first [expr {$centre - $first_column + 0.9}]] \
+                        [list [expr {$centre + $first_column - 0.9}] $u_last]]
+    }
 
     # gate straps on Metal2 only, above and below every row, both ends of each gate; a strap between two
     # rows serves both. They overlap only the outer part of each gate pad, to keep them off the
@@ -246,15 +288,19 @@ for {set j 0} {$j < 12} {incr j} {
     set outer [list [expr {$r0 - 2.05}] [expr {$r0 - 1.25}] [expr {$r1 + 1.25}] [expr {$r1 + 2.05}] \
                     [expr {$r2 - 2.05}] [expr {$r2 - 1.25}] [expr {$r3 + 1.25}] [expr {$r3 + 2.05}]]
     # The small banks keep only the straps shared by two rows, so each of their gates is contacted at one
-    # end. A strap costs the node about 5 fF, which on N0 weighs more on the C ratio than the gate
-    # resistance does on its Q.
-    if {$small} {
+    # end. A strap costs the node about 5 fF, which on these banks weighs more on the C ratio than the
+    # gate resistance does on their Q.
+    if {$end} {
+        lassign $end_rows ra rb
+        set straps [list [expr {$ra + 1.25}] [expr {$rb - 1.25}]]
+    } elseif {$small} {
         set straps $shared
     } else {
         set straps [concat $shared $outer]
     }
+    set strap_end [expr {$end ? $centre : $u_last}]
     foreach {a b} $straps {
-        rect m2 $u_first $a $u_last $b
+        rect m2 $u_first $a $strap_end $b
     }
 
     # line node spine on Metal2 and Metal3 over the rows, for the bank's own current
@@ -262,7 +308,9 @@ for {set j 0} {$j < 12} {incr j} {
     set s1 [expr {$centre + $spine_half}]
     # The small banks take one stack and a spine from their lower strap to R_b's lead, because their
     # wiring dilutes their C ratio most.
-    if {$small} {
+    if {$end} {
+        set stacks [list [expr {([lindex $end_rows 0] + [lindex $end_rows 1]) / 2.0}]]
+    } elseif {$small} {
         set stacks [list [expr {$mid + 4.3}]]
         set spine_low [expr {$mid - 5.0}]
         set spine_high [expr {$mid + 7.9}]
@@ -271,39 +319,76 @@ for {set j 0} {$j < 12} {incr j} {
         set spine_low [expr {$mid - 12.0}]
         set spine_high [expr {$mid + 12.0}]
     }
-    rect m2 $s0 $spine_low $s1 $spine_high
-    rect m3 $s0 $spine_low $s1 $spine_high
-    rect via2 [expr {$s0 + 0.2}] [expr {$spine_low + 0.2}] [expr {$s1 - 0.2}] [expr {$spine_high - 0.2}]
+    if {$end} {
+        set stack_half 3.0
+        set bar_half 1.0
+        set bar_low [expr {[lindex $stacks 0] - $stack_half - 0.15}]
+        foreach y $stacks {
+            rect m2 [expr {$centre - 0.8}] [expr {$y - $stack_half}] [expr {$centre + 0.8}] [expr {$y + $stack_half}]
+            rect via2 [expr {$centre - 0.8}] [expr {$y - $stack_half}] [expr {$centre + 0.8}] [expr {$y + $stack_half}]
+        }
+    } else {
+        set bar_low 0
+        set stack_half 1.8
+        set bar_half $spine_half
+        rect m2 $s0 $spine_low $s1 $spine_high
+        rect m3 $s0 $spine_low $s1 $spine_high
+        rect via2 [expr {$s0 + 0.2}] [expr {$spine_low + 0.2}] [expr {$s1 - 0.2}] [expr {$spine_high - 0.2}]
+    }
 
     # The line current passes from one long edge to the other, so it gets a TopMetal2 bar of its own,
     # with the pins at its ends. Via stacks in the lane drop from it to the spine: Magic gives each
     # Via3 or Via4 cut 9 ohm, so every level carries 30 cuts or more.
-    rect m7 $s0 0 $s1 $height
-    foreach edge [list 0 [expr {$height - 2.0}]] {
-        label_on N$j m7 $s0 $edge $s1 [expr {$edge + 2.0}] 1
+    set b0 [expr {$centre - $bar_half}]
+    set b1 [expr {$centre + $bar_half}]
+    rect m7 $b0 $bar_low $b1 $height
+    foreach edge [list $bar_low [expr {$height - 2.0}]] {
+        label_on N$j m7 $b0 $edge $b1 [expr {$edge + 2.0}] 1
     }
     # The plane is opened over the lane between the cmim columns, clear of both edges, so that the bar,
-    # the stacks and the spine do not face it.
-    hole m5 [expr {$centre - 2.0}] 4.2 [expr {$centre + 2.0}] [expr {$height - 2.5}]
+    # the stacks and the spine do not face it. On the end banks it is opened from edge to edge, and
+    # below the bar it is also cleared up to the cmims, for the DC block's route.
+    if {$end} {
+        hole m5 [expr {$centre - 2.0}] 0 [expr {$centre + 2.0}] $height
+        hole m5 [expr {[end_cmims $bank] + 0.6}] 0 [expr {$centre + 2.0}] [expr {[lindex $ties 0] - 1.0}]
+    } else {
+        hole m5 [expr {$centre - 2.0}] 4.2 [expr {$centre + 2.0}] [expr {$height - 2.5}]
+    }
     foreach y $stacks {
-        rect m4 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
-        rect via3 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
-        rect via4 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
-        rect via5 [expr {$centre - 0.8}] [expr {$y - 1.8}] [expr {$centre + 0.8}] [expr {$y + 1.8}]
-        rect m6 [expr {$centre - 1.1}] [expr {$y - 1.95}] [expr {$centre + 1.1}] [expr {$y + 1.95}]
-        rect via6 [expr {$centre - 1.1}] [expr {$y - 1.95}] [expr {$centre + 1.1}] [expr {$y + 1.95}]
+        set y0 [expr {$y - $stack_half}]
+        set y1 [expr {$y + $stack_half}]
+        rect m4 [expr {$centre - 0.8}] $y0 [expr {$centre + 0.8}] $y1
+        rect via3 [expr {$centre - 0.8}] $y0 [expr {$centre + 0.8}] $y1
+        rect via4 [expr {$centre - 0.8}] $y0 [expr {$centre + 0.8}] $y1
+        rect via5 [expr {$centre - 0.8}] $y0 [expr {$centre + 0.8}] $y1
+        rect m6 [expr {$centre - 1.1}] [expr {$y0 - 0.15}] [expr {$centre + 1.1}] [expr {$y1 + 0.15}]
+        rect via6 [expr {$centre - 1.1}] [expr {$y0 - 0.15}] [expr {$centre + 1.1}] [expr {$y1 + 0.15}]
     }
 
-    # R_b from the VCTL bus to the top of the spine
-    set ub [expr {$centre - 2.3}]
+    # R_b from the VCTL bus to the top of the spine; on the end banks it lies under the bar and rises
+    # into it at the top edge
+    set ub [expr {$end ? $centre : $centre - 2.3}]
     lassign [resistor $rbias $ub [expr {[dict get $buses VCTL] - 0.05 + [lindex $rbias 1 3]}]] lower upper
     rect via3 [expr {$ub - 0.2}] [expr {$lower - 0.2}] [expr {$ub + 0.2}] [expr {$lower + 0.2}]
-    rect m3 [expr {$ub - 0.2}] [expr {$mid + 7.2}] [expr {$ub + 0.2}] $upper
-    rect m3 $ub [expr {$mid + 7.2}] $s0 [expr {$mid + 7.8}]
+    if {$end} {
+        set top [expr {$height - 1.1}]
+        rect via3 [expr {$centre - 0.8}] [expr {$top - 0.8}] [expr {$centre + 0.8}] [expr {$top + 0.8}]
+        rect via4 [expr {$centre - 0.8}] [expr {$top - 0.8}] [expr {$centre + 0.8}] [expr {$top + 0.8}]
+        rect via5 [expr {$centre - 0.8}] [expr {$top - 0.8}] [expr {$centre + 0.8}] [expr {$top + 0.8}]
+        rect m6 [expr {$centre - 1.1}] [expr {$top - 1.1}] [expr {$centre + 1.1}] [expr {$top + 1.1}]
+        rect via6 [expr {$centre - 1.1}] [expr {$top - 1.1}] [expr {$centre + 1.1}] [expr {$top + 1.1}]
+    } else {
+        rect m3 [expr {$ub - 0.2}] [expr {$mid + 7.2}] [expr {$ub + 0.2}] $upper
+        rect m3 $ub [expr {$mid + 7.2}] $s0 [expr {$mid + 7.8}]
+    }
 
-    # level resistors beyond the fingers, from each bus up to the group's collector, so that the gate
-    # straps need not cross them
-    set ur [expr {$centre + [finger_half $bank] + 0.5}]
+    # level resistors beyond the fingers (before them on the end banks), from each bus up to the group's
+    # collector, so that the gate straps need not cross them
+    if {$end} {
+        set ur 1.0
+    } else {
+        set ur [expr {$centre + [finger_half $bank] + 0.5}]
+    }
     foreach group {sl sm sh} net {VSL VSM VSH} u [list $ur [expr {$ur + 1.2}] [expr {$ur + 2.4}]] {
         set bus [dict get $buses $net]
         lassign [resistor $rlevel $u [expr {$bus - 0.05 + [lindex $rlevel 1 3]}]] lower upper
@@ -316,13 +401,13 @@ for {set j 0} {$j < 12} {incr j} {
     # collectors across the bank
     foreach group {sl sm sh} {
         set yc [dict get $collector $group]
-        rect m4 0.4 [expr {$yc - 0.6}] [expr {$width - 0.4}] [expr {$yc + 0.6}]
+        rect m4 0.4 [expr {$yc - 0.6}] [expr {$end ? max([end_cmims $bank], $u_last - 0.5) : $width - 0.4}] [expr {$yc + 0.6}]
         label_on $group$j m4 0.4 [expr {$yc - 0.6}] 1.4 [expr {$yc + 0.6}]
     }
 
     # VSS strips over the rows and the ties, stitched to the plane, clear of the spine
-    foreach y [concat $rows $ties] {
-        foreach span [list [list $u_first $u_in] [list $u_out $u_last]] {
+    foreach y [concat $bank_rows $ties] {
+        foreach span $spans {
             lassign $span a b
             rect m4 $a [expr {$y - 0.7}] $b [expr {$y + 0.7}]
             rect via4 [expr {$a + 0.2}] [expr {$y - 0.5}] [expr {$b - 0.2}] [expr {$y + 0.5}]
@@ -331,7 +416,7 @@ for {set j 0} {$j < 12} {incr j} {
 
     # substrate ties along the outer rows
     foreach y $ties {
-        foreach span [list [list $u_first $u_in] [list $u_out $u_last]] {
+        foreach span $spans {
             lassign $span a b
             rect ptap [expr {$a + 0.2}] [expr {$y - 0.25}] [expr {$b - 0.6}] [expr {$y + 0.25}]
             rect ptapc [expr {$a + 0.3}] [expr {$y - 0.1}] [expr {$b - 0.7}] [expr {$y + 0.1}]
@@ -341,8 +426,13 @@ for {set j 0} {$j < 12} {incr j} {
 
     # bypass cmims over the fingers, one column per raised group, tied through an opening in the plane
     lassign [lrange $bank 4 6] w_sl w_sm w_sh
-    set centres [list [expr {$centre - $lane_half - $w_sl / 2.0}] [expr {$centre + $lane_half + $w_sm / 2.0}] \
-                     [expr {$width - 0.7 - $w_sh / 2.0}]]
+    if {$end} {
+        set centres [list [expr {0.7 + $w_sl / 2.0}] [expr {2.1 + $w_sl + $w_sm / 2.0}] \
+                         [expr {3.5 + $w_sl + $w_sm + $w_sh / 2.0}]]
+    } else {
+        set centres [list [expr {$centre - $lane_half - $w_sl / 2.0}] [expr {$centre + $lane_half + $w_sm / 2.0}] \
+                         [expr {$width - 0.7 - $w_sh / 2.0}]]
+    }
     foreach group {sl sm sh} cw [lrange $bank 4 6] uc $centres {
         place $mim($cw) $uc [expr {$mid - 2.95 - $cmim_l / 2.0}]
         place $mim($cw) $uc [expr {$mid + 2.95 + $cmim_l / 2.0}]
