@@ -5,24 +5,25 @@
 # Every bypass is two cmims of height cmim_l, one above and one below the fingers, with the area of the
 # square it replaced (8x its group's C at code 31).
 set banks {
-    {5  5  5  5   3.8  3.8  3.8}
-    {11 11 11 11  8.4  8.4  8.4}
-    {13 13 14 14 10.3 10.8 10.8}
-    {16 16 16 17 12.3 12.3 12.9}
-    {20 20 20 20 15.2 15.2 15.2}
-    {21 22 22 22 17.1 17.1 17.1}
-    {21 22 22 22 17.1 17.1 17.1}
-    {20 20 20 20 15.2 15.2 15.2}
-    {16 16 16 17 12.3 12.3 12.9}
-    {13 13 14 14 10.3 10.8 10.8}
-    {11 11 11 11  8.4  8.4  8.4}
-    {5  5  5  5   3.8  3.8  3.8}
+    {5  5  5  5   3.00  3.00  3.00}
+    {11 11 11 11  6.63  6.63  6.63}
+    {13 13 14 14  8.13  8.52  8.52}
+    {16 16 16 17  9.71  9.71 10.18}
+    {20 20 20 20 12.00 12.00 12.00}
+    {21 22 22 22 13.50 13.50 13.50}
+    {21 22 22 22 13.50 13.50 13.50}
+    {20 20 20 20 12.00 12.00 12.00}
+    {16 16 16 17  9.71  9.71 10.18}
+    {13 13 14 14  8.13  8.52  8.52}
+    {11 11 11 11  6.63  6.63  6.63}
+    {5  5  5  5   3.00  3.00  3.00}
 }
-set cmim_l 20.6
+set cmim_l 26.1
 
-# Strip height, set by R_b's length from the VCTL bus; the four finger rows sit about its middle, two
+# Strip height, set by the cmims: the taller they are, the narrower the banks, and the middle banks
+# must come near the inductors' pitch of about 38 um. The four finger rows sit about its middle, two
 # below and two above the collectors.
-set height 49.0
+set height 60.0
 set mid [expr {$height / 2.0}]
 set rows [list [expr {$mid - 6.0}] [expr {$mid - 3.0}] [expr {$mid + 3.0}] [expr {$mid + 6.0}]]
 # rows filled first, so that a short column keeps its fingers next to the collectors
@@ -140,7 +141,7 @@ proc finger_half {bank} {
 }
 proc bank_spine {bank} {
     global lane_half
-    return [expr {ceil(10.0 * max([finger_half $bank], 0.7 + [lindex $bank 4] + $lane_half)) / 10.0}]
+    return [expr {ceil(10.0 * max([finger_half $bank] + 1.0, 0.7 + [lindex $bank 4] + $lane_half)) / 10.0}]
 }
 proc bank_width {bank} {
     global lane_half
@@ -152,7 +153,7 @@ proc bank_width {bank} {
 # The end banks (N0, N11) weigh their fixed wiring most, so they are drawn apart. Their fingers sit in
 # two rows above the collectors, both rows contacted on one shared strap, and the columns run from the
 # level resistors to a lane at the strip's end. There one via stack drops the bar onto the strap, and
-# R_b lies under the bar and meets it at the top edge. The bar runs only from the stack to the top
+# R_b lies under the bar and rises into it at its upper end. The bar runs only from the stack to the top
 # edge, where the inductor's route lands; the DC block's route meets the bar's lower end at the lane.
 set end_column 5.0
 set end_rows [list [expr {$mid + 6.0}] [expr {$mid + 9.5}]]
@@ -366,12 +367,12 @@ for {set j 0} {$j < 12} {incr j} {
     }
 
     # R_b from the VCTL bus to the top of the spine; on the end banks it lies under the bar and rises
-    # into it at the top edge
+    # into it at its upper end
     set ub [expr {$end ? $centre : $centre - 2.3}]
     lassign [resistor $rbias $ub [expr {[dict get $buses VCTL] - 0.05 + [lindex $rbias 1 3]}]] lower upper
     rect via3 [expr {$ub - 0.2}] [expr {$lower - 0.2}] [expr {$ub + 0.2}] [expr {$lower + 0.2}]
     if {$end} {
-        set top [expr {$height - 1.1}]
+        set top [expr {min($upper, $height - 1.1)}]
         rect via3 [expr {$centre - 0.8}] [expr {$top - 0.8}] [expr {$centre + 0.8}] [expr {$top + 0.8}]
         rect via4 [expr {$centre - 0.8}] [expr {$top - 0.8}] [expr {$centre + 0.8}] [expr {$top + 0.8}]
         rect via5 [expr {$centre - 0.8}] [expr {$top - 0.8}] [expr {$centre + 0.8}] [expr {$top + 0.8}]
@@ -441,9 +442,18 @@ for {set j 0} {$j < 12} {incr j} {
         rect m6 $a [expr {$mid - 3.2}] $b [expr {$mid + 3.2}]
         set yc [dict get $opening $group]
         hole m5 [expr {$a - 0.4}] [expr {$yc - 1.05}] [expr {$b + 0.4}] [expr {$yc + 1.05}]
-        rect m5 [expr {$a + 0.2}] [expr {$yc - 0.45}] [expr {$b - 0.2}] [expr {$yc + 0.45}]
-        rect via4 [expr {$a + 0.3}] [expr {$yc - 0.3}] [expr {$b - 0.3}] [expr {$yc + 0.3}]
-        rect via5 [expr {$a + 0.42}] [expr {$yc - 0.35}] [expr {$b - 0.42}] [expr {$yc + 0.35}]
+        # A narrow bypass gets two rows of cuts on each level, because it has few cuts a row. A wide one
+        # keeps one row, since Metal5 needs 0.6 um of space beside an island longer than 10 um.
+        if {$b - $a < 9.6} {
+            set yv [dict get $collector $group]
+            rect m5 [expr {$a + 0.2}] [expr {$yc - 0.75}] [expr {$b - 0.2}] [expr {$yc + 0.75}]
+            rect via4 [expr {$a + 0.3}] [expr {$yv - 0.5}] [expr {$b - 0.3}] [expr {$yv + 0.5}]
+            rect via5 [expr {$a + 0.42}] [expr {$yc - 0.65}] [expr {$b - 0.42}] [expr {$yc + 0.65}]
+        } else {
+            rect m5 [expr {$a + 0.2}] [expr {$yc - 0.45}] [expr {$b - 0.2}] [expr {$yc + 0.45}]
+            rect via4 [expr {$a + 0.3}] [expr {$yc - 0.3}] [expr {$b - 0.3}] [expr {$yc + 0.3}]
+            rect via5 [expr {$a + 0.42}] [expr {$yc - 0.35}] [expr {$b - 0.42}] [expr {$yc + 0.35}]
+        }
     }
 
     lappend pin_banks [list $xleft $width]
@@ -456,8 +466,10 @@ for {set j 0} {$j < 12} {incr j} {
 set sense 1
 foreach k {0 11 1 10 2 9 3 8 4 7 6 5} {
     lassign [lindex $pin_banks $k] x0 width
+    # on N11 they sit on its inner half, clear of the opening at the strip's end
+    set side [expr {$k == 11 ? -1 : 1}]
     foreach edge [list 0 [expr {$height - 1.0}]] {
-        label_on VSS m5 [expr {$width / 2.0 + 3.0}] $edge [expr {$width / 2.0 + 4.4}] [expr {$edge + 1.0}] 1
+        label_on VSS m5 [expr {$width / 2.0 + $side * 3.0}] $edge [expr {$width / 2.0 + $side * 4.4}] [expr {$edge + 1.0}] 1
     }
 }
 

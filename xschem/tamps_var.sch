@@ -25,7 +25,7 @@ T {tamps_var: varactor banks of the tapered line, one bank per shunt node, N0 to
 T {Finger counts from the taper analysis table, model/taper.py (python3 -m model.taper): the mid-range C of each node in whole drawn fingers, each with its share of the extracted strap wiring} -200 -700 0 0 0.4 0.4 {}
 T {Unit finger l=0.19u w=2u ng=1 rfmode=1: the best ratio against Q at 24 GHz among single fingers} -200 -650 0 0 0.4 0.4 {}
 T {A quarter of each bank has S/D on VSS, a quarter each on VSL, VSM and VSH (the odd fingers on the raised groups), so the summed C(V) is spread over VCTL} -200 -600 0 0 0.4 0.4 {}
-T {RB (R_b, 24 kohm) feeds VCTL to its node. RS (5 kohm) keeps the RF current on the local bypass CB, sized at 8x the group's C at code 31 (1.5 fF/um2). CB is two cmims 20.6 um high, one above and one below the fingers in the layout, each with half the area} -200 -550 0 0 0.4 0.4 {}
+T {RB (R_b, 24 kohm) feeds VCTL to its node. RS (5 kohm) keeps the RF current on the local bypass CB, sized at 8x the group's C at code 31 (1.5 fF/um2). CB is two cmims 26.1 um high, one above and one below the fingers in the layout, each with half the area; the height sets the strip's and with it the banks' width} -200 -550 0 0 0.4 0.4 {}
 N -200 -400 16990 -400 {lab=VCTL}
 N -200 300 16990 300 {lab=VSL}
 N -200 360 16990 360 {lab=VSM}
@@ -35,13 +35,13 @@ N -200 440 16990 440 {lab=VSS}
 C {sg13g2_pr/rppd.sym} 60 -320 0 0 {name=RB0 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 180 0 0 0 {name=MA0[4:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 460 0 0 0 {name=ML0[4:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 480 130 0 0 {name=CBL0[1:0] model=cap_cmim w=3.8e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 130 0 0 {name=CBL0[1:0] model=cap_cmim w=3.00e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 630 230 2 0 {name=RSL0 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 560 -60 0 0 {name=l_sl0 lab=sl0}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 780 0 0 0 {name=MM0[4:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1100 0 0 0 {name=MH0[4:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 800 130 0 0 {name=CBM0[1:0] model=cap_cmim w=3.8e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1120 130 0 0 {name=CBH0[1:0] model=cap_cmim w=3.8e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 130 0 0 {name=CBM0[1:0] model=cap_cmim w=3.00e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 130 0 0 {name=CBH0[1:0] model=cap_cmim w=3.00e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 950 230 2 0 {name=RSM0 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 1270 230 2 0 {name=RSH0 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 880 -60 0 0 {name=l_sm0 lab=sm0}
@@ -107,18 +107,18 @@ T {5 fingers, S/D on VSL} 395 -150 0 0 0.25 0.25 {}
 T {5 fingers, S/D on VSM} 715 -150 0 0 0.25 0.25 {}
 T {5 fingers, S/D on VSH} 1035 -150 0 0 0.25 0.25 {}
 T {N0: 68.3 fF at mid-range, 20 fingers} 0 470 0 0 0.3 0.3 {}
-T {CBL0 2 x 3.8 um, CBM0 2 x 3.8 um, CBH0 2 x 3.8 um wide, 20.6 um high} 0 510 0 0 0.3 0.3 {}
+T {CBL0 2 x 3.00 um, CBM0 2 x 3.00 um, CBH0 2 x 3.00 um wide, 26.1 um high} 0 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 1480 -320 0 0 {name=RB1 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 0 0 0 {name=MA1[10:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1880 0 0 0 {name=ML1[10:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1900 130 0 0 {name=CBL1[1:0] model=cap_cmim w=8.4e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 130 0 0 {name=CBL1[1:0] model=cap_cmim w=6.63e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2050 230 2 0 {name=RSL1 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 1980 -60 0 0 {name=l_sl1 lab=sl1}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 0 0 0 {name=MM1[10:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2520 0 0 0 {name=MH1[10:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2220 130 0 0 {name=CBM1[1:0] model=cap_cmim w=8.4e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2540 130 0 0 {name=CBH1[1:0] model=cap_cmim w=8.4e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2220 130 0 0 {name=CBM1[1:0] model=cap_cmim w=6.63e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2540 130 0 0 {name=CBH1[1:0] model=cap_cmim w=6.63e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2370 230 2 0 {name=RSM1 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 2690 230 2 0 {name=RSH1 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 2300 -60 0 0 {name=l_sm1 lab=sm1}
@@ -184,18 +184,18 @@ T {11 fingers, S/D on VSL} 1815 -150 0 0 0.25 0.25 {}
 T {11 fingers, S/D on VSM} 2135 -150 0 0 0.25 0.25 {}
 T {11 fingers, S/D on VSH} 2455 -150 0 0 0.25 0.25 {}
 T {N1: 151.5 fF at mid-range, 44 fingers} 1420 470 0 0 0.3 0.3 {}
-T {CBL1 2 x 8.4 um, CBM1 2 x 8.4 um, CBH1 2 x 8.4 um wide, 20.6 um high} 1420 510 0 0 0.3 0.3 {}
+T {CBL1 2 x 6.63 um, CBM1 2 x 6.63 um, CBH1 2 x 6.63 um wide, 26.1 um high} 1420 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 2900 -320 0 0 {name=RB2 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3020 0 0 0 {name=MA2[12:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3300 0 0 0 {name=ML2[12:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3320 130 0 0 {name=CBL2[1:0] model=cap_cmim w=10.3e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3320 130 0 0 {name=CBL2[1:0] model=cap_cmim w=8.13e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3470 230 2 0 {name=RSL2 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 3400 -60 0 0 {name=l_sl2 lab=sl2}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3620 0 0 0 {name=MM2[13:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3940 0 0 0 {name=MH2[13:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3640 130 0 0 {name=CBM2[1:0] model=cap_cmim w=10.8e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3960 130 0 0 {name=CBH2[1:0] model=cap_cmim w=10.8e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3640 130 0 0 {name=CBM2[1:0] model=cap_cmim w=8.52e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3960 130 0 0 {name=CBH2[1:0] model=cap_cmim w=8.52e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3790 230 2 0 {name=RSM2 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 4110 230 2 0 {name=RSH2 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 3720 -60 0 0 {name=l_sm2 lab=sm2}
@@ -261,18 +261,18 @@ T {13 fingers, S/D on VSL} 3235 -150 0 0 0.25 0.25 {}
 T {14 fingers, S/D on VSM} 3555 -150 0 0 0.25 0.25 {}
 T {14 fingers, S/D on VSH} 3875 -150 0 0 0.25 0.25 {}
 T {N2: 184.5 fF at mid-range, 54 fingers} 2840 470 0 0 0.3 0.3 {}
-T {CBL2 2 x 10.3 um, CBM2 2 x 10.8 um, CBH2 2 x 10.8 um wide, 20.6 um high} 2840 510 0 0 0.3 0.3 {}
+T {CBL2 2 x 8.13 um, CBM2 2 x 8.52 um, CBH2 2 x 8.52 um wide, 26.1 um high} 2840 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 4320 -320 0 0 {name=RB3 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4440 0 0 0 {name=MA3[15:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4720 0 0 0 {name=ML3[15:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4740 130 0 0 {name=CBL3[1:0] model=cap_cmim w=12.3e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4740 130 0 0 {name=CBL3[1:0] model=cap_cmim w=9.71e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 4890 230 2 0 {name=RSL3 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 4820 -60 0 0 {name=l_sl3 lab=sl3}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 5040 0 0 0 {name=MM3[15:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 5360 0 0 0 {name=MH3[16:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5060 130 0 0 {name=CBM3[1:0] model=cap_cmim w=12.3e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5380 130 0 0 {name=CBH3[1:0] model=cap_cmim w=12.9e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5060 130 0 0 {name=CBM3[1:0] model=cap_cmim w=9.71e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5380 130 0 0 {name=CBH3[1:0] model=cap_cmim w=10.18e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 5210 230 2 0 {name=RSM3 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 5530 230 2 0 {name=RSH3 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 5140 -60 0 0 {name=l_sm3 lab=sm3}
@@ -338,18 +338,18 @@ T {16 fingers, S/D on VSL} 4655 -150 0 0 0.25 0.25 {}
 T {16 fingers, S/D on VSM} 4975 -150 0 0 0.25 0.25 {}
 T {17 fingers, S/D on VSH} 5295 -150 0 0 0.25 0.25 {}
 T {N3: 224.7 fF at mid-range, 65 fingers} 4260 470 0 0 0.3 0.3 {}
-T {CBL3 2 x 12.3 um, CBM3 2 x 12.3 um, CBH3 2 x 12.9 um wide, 20.6 um high} 4260 510 0 0 0.3 0.3 {}
+T {CBL3 2 x 9.71 um, CBM3 2 x 9.71 um, CBH3 2 x 10.18 um wide, 26.1 um high} 4260 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 5740 -320 0 0 {name=RB4 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 5860 0 0 0 {name=MA4[19:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 6140 0 0 0 {name=ML4[19:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 6160 130 0 0 {name=CBL4[1:0] model=cap_cmim w=15.2e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6160 130 0 0 {name=CBL4[1:0] model=cap_cmim w=12.00e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 6310 230 2 0 {name=RSL4 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 6240 -60 0 0 {name=l_sl4 lab=sl4}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 6460 0 0 0 {name=MM4[19:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 6780 0 0 0 {name=MH4[19:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 6480 130 0 0 {name=CBM4[1:0] model=cap_cmim w=15.2e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 6800 130 0 0 {name=CBH4[1:0] model=cap_cmim w=15.2e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6480 130 0 0 {name=CBM4[1:0] model=cap_cmim w=12.00e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6800 130 0 0 {name=CBH4[1:0] model=cap_cmim w=12.00e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 6630 230 2 0 {name=RSM4 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 6950 230 2 0 {name=RSH4 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 6560 -60 0 0 {name=l_sm4 lab=sm4}
@@ -415,18 +415,18 @@ T {20 fingers, S/D on VSL} 6075 -150 0 0 0.25 0.25 {}
 T {20 fingers, S/D on VSM} 6395 -150 0 0 0.25 0.25 {}
 T {20 fingers, S/D on VSH} 6715 -150 0 0 0.25 0.25 {}
 T {N4: 273.7 fF at mid-range, 80 fingers} 5680 470 0 0 0.3 0.3 {}
-T {CBL4 2 x 15.2 um, CBM4 2 x 15.2 um, CBH4 2 x 15.2 um wide, 20.6 um high} 5680 510 0 0 0.3 0.3 {}
+T {CBL4 2 x 12.00 um, CBM4 2 x 12.00 um, CBH4 2 x 12.00 um wide, 26.1 um high} 5680 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 7160 -320 0 0 {name=RB5 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 7280 0 0 0 {name=MA5[20:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 7560 0 0 0 {name=ML5[21:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 7580 130 0 0 {name=CBL5[1:0] model=cap_cmim w=17.1e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7580 130 0 0 {name=CBL5[1:0] model=cap_cmim w=13.50e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 7730 230 2 0 {name=RSL5 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 7660 -60 0 0 {name=l_sl5 lab=sl5}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 7880 0 0 0 {name=MM5[21:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 8200 0 0 0 {name=MH5[21:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 7900 130 0 0 {name=CBM5[1:0] model=cap_cmim w=17.1e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 8220 130 0 0 {name=CBH5[1:0] model=cap_cmim w=17.1e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7900 130 0 0 {name=CBM5[1:0] model=cap_cmim w=13.50e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8220 130 0 0 {name=CBH5[1:0] model=cap_cmim w=13.50e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 8050 230 2 0 {name=RSM5 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 8370 230 2 0 {name=RSH5 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 7980 -60 0 0 {name=l_sm5 lab=sm5}
@@ -492,18 +492,18 @@ T {22 fingers, S/D on VSL} 7495 -150 0 0 0.25 0.25 {}
 T {22 fingers, S/D on VSM} 7815 -150 0 0 0.25 0.25 {}
 T {22 fingers, S/D on VSH} 8135 -150 0 0 0.25 0.25 {}
 T {N5: 300.6 fF at mid-range, 87 fingers} 7100 470 0 0 0.3 0.3 {}
-T {CBL5 2 x 17.1 um, CBM5 2 x 17.1 um, CBH5 2 x 17.1 um wide, 20.6 um high} 7100 510 0 0 0.3 0.3 {}
+T {CBL5 2 x 13.50 um, CBM5 2 x 13.50 um, CBH5 2 x 13.50 um wide, 26.1 um high} 7100 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 8580 -320 0 0 {name=RB6 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 8700 0 0 0 {name=MA6[20:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 8980 0 0 0 {name=ML6[21:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 9000 130 0 0 {name=CBL6[1:0] model=cap_cmim w=17.1e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9000 130 0 0 {name=CBL6[1:0] model=cap_cmim w=13.50e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 9150 230 2 0 {name=RSL6 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 9080 -60 0 0 {name=l_sl6 lab=sl6}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 9300 0 0 0 {name=MM6[21:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 9620 0 0 0 {name=MH6[21:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 9320 130 0 0 {name=CBM6[1:0] model=cap_cmim w=17.1e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 9640 130 0 0 {name=CBH6[1:0] model=cap_cmim w=17.1e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9320 130 0 0 {name=CBM6[1:0] model=cap_cmim w=13.50e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9640 130 0 0 {name=CBH6[1:0] model=cap_cmim w=13.50e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 9470 230 2 0 {name=RSM6 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 9790 230 2 0 {name=RSH6 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 9400 -60 0 0 {name=l_sm6 lab=sm6}
@@ -569,18 +569,18 @@ T {22 fingers, S/D on VSL} 8915 -150 0 0 0.25 0.25 {}
 T {22 fingers, S/D on VSM} 9235 -150 0 0 0.25 0.25 {}
 T {22 fingers, S/D on VSH} 9555 -150 0 0 0.25 0.25 {}
 T {N6: 300.6 fF at mid-range, 87 fingers} 8520 470 0 0 0.3 0.3 {}
-T {CBL6 2 x 17.1 um, CBM6 2 x 17.1 um, CBH6 2 x 17.1 um wide, 20.6 um high} 8520 510 0 0 0.3 0.3 {}
+T {CBL6 2 x 13.50 um, CBM6 2 x 13.50 um, CBH6 2 x 13.50 um wide, 26.1 um high} 8520 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 10000 -320 0 0 {name=RB7 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 10120 0 0 0 {name=MA7[19:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 10400 0 0 0 {name=ML7[19:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 10420 130 0 0 {name=CBL7[1:0] model=cap_cmim w=15.2e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 10420 130 0 0 {name=CBL7[1:0] model=cap_cmim w=12.00e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 10570 230 2 0 {name=RSL7 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 10500 -60 0 0 {name=l_sl7 lab=sl7}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 10720 0 0 0 {name=MM7[19:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 11040 0 0 0 {name=MH7[19:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 10740 130 0 0 {name=CBM7[1:0] model=cap_cmim w=15.2e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 11060 130 0 0 {name=CBH7[1:0] model=cap_cmim w=15.2e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 10740 130 0 0 {name=CBM7[1:0] model=cap_cmim w=12.00e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 11060 130 0 0 {name=CBH7[1:0] model=cap_cmim w=12.00e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 10890 230 2 0 {name=RSM7 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 11210 230 2 0 {name=RSH7 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 10820 -60 0 0 {name=l_sm7 lab=sm7}
@@ -646,18 +646,18 @@ T {20 fingers, S/D on VSL} 10335 -150 0 0 0.25 0.25 {}
 T {20 fingers, S/D on VSM} 10655 -150 0 0 0.25 0.25 {}
 T {20 fingers, S/D on VSH} 10975 -150 0 0 0.25 0.25 {}
 T {N7: 273.7 fF at mid-range, 80 fingers} 9940 470 0 0 0.3 0.3 {}
-T {CBL7 2 x 15.2 um, CBM7 2 x 15.2 um, CBH7 2 x 15.2 um wide, 20.6 um high} 9940 510 0 0 0.3 0.3 {}
+T {CBL7 2 x 12.00 um, CBM7 2 x 12.00 um, CBH7 2 x 12.00 um wide, 26.1 um high} 9940 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 11420 -320 0 0 {name=RB8 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 11540 0 0 0 {name=MA8[15:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 11820 0 0 0 {name=ML8[15:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 11840 130 0 0 {name=CBL8[1:0] model=cap_cmim w=12.3e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 11840 130 0 0 {name=CBL8[1:0] model=cap_cmim w=9.71e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 11990 230 2 0 {name=RSL8 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 11920 -60 0 0 {name=l_sl8 lab=sl8}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 12140 0 0 0 {name=MM8[15:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 12460 0 0 0 {name=MH8[16:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 12160 130 0 0 {name=CBM8[1:0] model=cap_cmim w=12.3e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 12480 130 0 0 {name=CBH8[1:0] model=cap_cmim w=12.9e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 12160 130 0 0 {name=CBM8[1:0] model=cap_cmim w=9.71e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 12480 130 0 0 {name=CBH8[1:0] model=cap_cmim w=10.18e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 12310 230 2 0 {name=RSM8 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 12630 230 2 0 {name=RSH8 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 12240 -60 0 0 {name=l_sm8 lab=sm8}
@@ -723,18 +723,18 @@ T {16 fingers, S/D on VSL} 11755 -150 0 0 0.25 0.25 {}
 T {16 fingers, S/D on VSM} 12075 -150 0 0 0.25 0.25 {}
 T {17 fingers, S/D on VSH} 12395 -150 0 0 0.25 0.25 {}
 T {N8: 224.7 fF at mid-range, 65 fingers} 11360 470 0 0 0.3 0.3 {}
-T {CBL8 2 x 12.3 um, CBM8 2 x 12.3 um, CBH8 2 x 12.9 um wide, 20.6 um high} 11360 510 0 0 0.3 0.3 {}
+T {CBL8 2 x 9.71 um, CBM8 2 x 9.71 um, CBH8 2 x 10.18 um wide, 26.1 um high} 11360 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 12840 -320 0 0 {name=RB9 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 12960 0 0 0 {name=MA9[12:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 13240 0 0 0 {name=ML9[12:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 13260 130 0 0 {name=CBL9[1:0] model=cap_cmim w=10.3e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 13260 130 0 0 {name=CBL9[1:0] model=cap_cmim w=8.13e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 13410 230 2 0 {name=RSL9 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 13340 -60 0 0 {name=l_sl9 lab=sl9}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 13560 0 0 0 {name=MM9[13:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 13880 0 0 0 {name=MH9[13:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 13580 130 0 0 {name=CBM9[1:0] model=cap_cmim w=10.8e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 13900 130 0 0 {name=CBH9[1:0] model=cap_cmim w=10.8e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 13580 130 0 0 {name=CBM9[1:0] model=cap_cmim w=8.52e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 13900 130 0 0 {name=CBH9[1:0] model=cap_cmim w=8.52e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 13730 230 2 0 {name=RSM9 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 14050 230 2 0 {name=RSH9 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 13660 -60 0 0 {name=l_sm9 lab=sm9}
@@ -800,18 +800,18 @@ T {13 fingers, S/D on VSL} 13175 -150 0 0 0.25 0.25 {}
 T {14 fingers, S/D on VSM} 13495 -150 0 0 0.25 0.25 {}
 T {14 fingers, S/D on VSH} 13815 -150 0 0 0.25 0.25 {}
 T {N9: 184.5 fF at mid-range, 54 fingers} 12780 470 0 0 0.3 0.3 {}
-T {CBL9 2 x 10.3 um, CBM9 2 x 10.8 um, CBH9 2 x 10.8 um wide, 20.6 um high} 12780 510 0 0 0.3 0.3 {}
+T {CBL9 2 x 8.13 um, CBM9 2 x 8.52 um, CBH9 2 x 8.52 um wide, 26.1 um high} 12780 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 14260 -320 0 0 {name=RB10 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 14380 0 0 0 {name=MA10[10:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 14660 0 0 0 {name=ML10[10:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 14680 130 0 0 {name=CBL10[1:0] model=cap_cmim w=8.4e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 14680 130 0 0 {name=CBL10[1:0] model=cap_cmim w=6.63e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 14830 230 2 0 {name=RSL10 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 14760 -60 0 0 {name=l_sl10 lab=sl10}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 14980 0 0 0 {name=MM10[10:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 15300 0 0 0 {name=MH10[10:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 15000 130 0 0 {name=CBM10[1:0] model=cap_cmim w=8.4e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 15320 130 0 0 {name=CBH10[1:0] model=cap_cmim w=8.4e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 15000 130 0 0 {name=CBM10[1:0] model=cap_cmim w=6.63e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 15320 130 0 0 {name=CBH10[1:0] model=cap_cmim w=6.63e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 15150 230 2 0 {name=RSM10 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 15470 230 2 0 {name=RSH10 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 15080 -60 0 0 {name=l_sm10 lab=sm10}
@@ -877,18 +877,18 @@ T {11 fingers, S/D on VSL} 14595 -150 0 0 0.25 0.25 {}
 T {11 fingers, S/D on VSM} 14915 -150 0 0 0.25 0.25 {}
 T {11 fingers, S/D on VSH} 15235 -150 0 0 0.25 0.25 {}
 T {N10: 151.5 fF at mid-range, 44 fingers} 14200 470 0 0 0.3 0.3 {}
-T {CBL10 2 x 8.4 um, CBM10 2 x 8.4 um, CBH10 2 x 8.4 um wide, 20.6 um high} 14200 510 0 0 0.3 0.3 {}
+T {CBL10 2 x 6.63 um, CBM10 2 x 6.63 um, CBH10 2 x 6.63 um wide, 26.1 um high} 14200 510 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 15680 -320 0 0 {name=RB11 w=0.5e-6 l=47e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=24k}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 15800 0 0 0 {name=MA11[4:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 16080 0 0 0 {name=ML11[4:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 16100 130 0 0 {name=CBL11[1:0] model=cap_cmim w=3.8e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 16100 130 0 0 {name=CBL11[1:0] model=cap_cmim w=3.00e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 16250 230 2 0 {name=RSL11 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 16180 -60 0 0 {name=l_sl11 lab=sl11}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 16400 0 0 0 {name=MM11[4:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 16720 0 0 0 {name=MH11[4:0] l=0.19u w=2u ng=1 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 16420 130 0 0 {name=CBM11[1:0] model=cap_cmim w=3.8e-6 l=20.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 16740 130 0 0 {name=CBH11[1:0] model=cap_cmim w=3.8e-6 l=20.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 16420 130 0 0 {name=CBM11[1:0] model=cap_cmim w=3.00e-6 l=26.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 16740 130 0 0 {name=CBH11[1:0] model=cap_cmim w=3.00e-6 l=26.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 16570 230 2 0 {name=RSM11 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {sg13g2_pr/rppd.sym} 16890 230 2 0 {name=RSH11 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_wire.sym} 16500 -60 0 0 {name=l_sm11 lab=sm11}
@@ -954,4 +954,4 @@ T {5 fingers, S/D on VSL} 16015 -150 0 0 0.25 0.25 {}
 T {5 fingers, S/D on VSM} 16335 -150 0 0 0.25 0.25 {}
 T {5 fingers, S/D on VSH} 16655 -150 0 0 0.25 0.25 {}
 T {N11: 68.3 fF at mid-range, 20 fingers} 15620 470 0 0 0.3 0.3 {}
-T {CBL11 2 x 3.8 um, CBM11 2 x 3.8 um, CBH11 2 x 3.8 um wide, 20.6 um high} 15620 510 0 0 0.3 0.3 {}
+T {CBL11 2 x 3.00 um, CBM11 2 x 3.00 um, CBH11 2 x 3.00 um wide, 26.1 um high} 15620 510 0 0 0.3 0.3 {}
