@@ -652,8 +652,17 @@ against 5,600 on the first layout), because the sweep now reads N0 and N5. With 
 above the onset, where the old one ran on to 1 V.
 
 ## Figures of the strip
-The varactor bench on the strip's RC netlist (commit a1632c7, lane openings and one-end contacts on the small
-banks, rfmode restored on all 700 fingers) read:
+On the 60 um strip with the end banks drawn apart (commit 64a25d5, RC netlist, rfmode restored on all 700
+fingers) the varactor bench read:
+
+| Corner | q_min | N0 lowest Q | N5 lowest Q | N0 C at onset | N0 C 0.5 V above | N0 ratio | N5 ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 7.29 | 7.33 | 7.29 | 56.7 fF | 99.5 fF | 1.756 | 1.713 |
+| slow_hot | 7.36 | 7.40 | 7.36 | 55.6 fF | 98.5 fF | 1.771 | 1.728 |
+| slow_cold | 7.22 | 7.27 | 7.22 | 55.5 fF | 102.8 fF | 1.852 | 1.804 |
+| fast_hot | 7.37 | 7.37 | 7.41 | 57.2 fF | 95.3 fF | 1.665 | 1.626 |
+
+Before that, on commit a1632c7 (lane openings and one-end contacts on the small banks), it read:
 
 | Corner | q_min | N0 lowest Q | N5 lowest Q | N0 C at onset | N0 C 0.5 V above | N0 ratio | N5 ratio |
 |---|---|---|---|---|---|---|---|
@@ -807,3 +816,113 @@ corner), the flow 2 minutes, and the detector, follower and logic benches under 
 LVS, extraction, varactor at four corners and its faults) took about 16 minutes beside it. The model bench started
 only after about 60 minutes and takes about 36 minutes a corner alone (25 of them in its whole-macro sp run), so the
 whole run is well over the 50 minutes aimed at. It stands in the pending list.
+
+## The end banks drawn apart for the varactor ratio
+The row varactor_ratio missed 1.85 at every corner on commit a1632c7 (1.732 to 1.836), because N0 carried 24.5 fF of
+fixed wiring against a swing of about 45 fF. Trials with one part taken out of a capacitance-only extraction of
+that layout (scratch runs, not committed) split it as follows: the TopMetal2 bar from pin to pin 6.8 fF (2.6 fF of
+it to the VSL and VSM cmims beside the lane), the spine 4.1 fF (half of it to the collectors it crossed), the via
+stack 2.4 fF, R_b's lead 2.0 fF, and the two straps with the fingers 9.2 fF. Most of it was not needed on the end
+banks. Their bar crossed the whole strip only because N0 has a pin on each long edge, one for L1 and one for the DC
+block, and the spine only joined two straps that one stack could have reached.
+
+N0 and N11 are now drawn apart from the other banks:
+
+- Their 20 fingers sit in two rows above the collectors, both rows contacted at one end on a single shared
+  strap, in twelve columns of up to two fingers with the groups interleaved as before.
+- The columns run in one line from the level resistors (now on the bank's inner side) to a lane at the strip's
+  end. One via stack (1.6 um by 6 um, with every level from Metal2 to TopMetal2) drops the bar straight onto
+  the strap, so there is no spine.
+- R_b lies under the bar and rises into it through a small stack at its upper end, so there is no lead.
+- The bar runs only from the stack to the top edge, where L1's route lands. The DC block's pin is the bar's lower
+  end, about 35 um into the strip. Below it the lane is cleared of the plane up to the cmims, so the RFIN
+  block's route comes up the strip's end to it. That route is counted in tamps_line like every other route.
+
+The fixed wiring is only half the story, because a node's Q is its total C over its series resistance: taking
+lossless wiring off a node lowers its Q at the same resistance. Two intermediate layouts showed it (scratch, RC
+netlist): two end-fed straps with two stacks of 1.6 um square read 18.4 fF but 4.41 ohm to the gates, and with
+taller stacks 20.4 fF and 2.85 ohm, which gave N0 a lowest Q of 7.63 but a ratio of only 1.789 at slow_cold. Magic
+gives each Via2 to Via4 cut 9 ohm and each TopVia2 cut 1.1 ohm, so a stack's resistance is set by its cuts, and
+the single tall stack on one strap was the way to keep the gates near 3.2 ohm with the least metal.
+
+The table gives each node's wiring and N0's resistances (`make resistance` on Magic's RC netlist). Commit ac2faac
+is the layout before this work, 15be867 the redrawn end banks on the 49 um strip, 64a25d5 the 60 um strip of the
+next section. The right half mirrors the left.
+
+| Node | ac2faac | 15be867 | 64a25d5 |
+|---|---|---|---|
+| N0 | 24.52 fF | 15.01 fF | 15.10 fF |
+| N1 | 31.99 fF | 31.99 fF | 32.86 fF |
+| N2 | 62.88 fF | 62.88 fF | 63.77 fF |
+| N3 | 67.86 fF | 67.86 fF | 68.75 fF |
+| N4 | 77.08 fF | 77.08 fF | 77.94 fF |
+| N5 | 84.54 fF | 84.54 fF | 85.38 fF |
+
+| N0 (ohm) | ac2faac | 15be867 | 64a25d5 |
+|---|---|---|---|
+| VSS sources and drains | 2.29 | 2.48 | 2.35 |
+| cmim plates | 0.68 | 0.67 | 0.56 |
+| bulk | 7.26 | 5.53 | 5.33 |
+| raised group | 4.84 | 4.62 | 4.66 |
+| gates | 3.16 | 3.14 | 3.17 |
+
+N11 reads 2.49, 2.67 and 2.53 ohm of VSS resistance on the same three commits, higher than N0 because the VSS port
+node of the RC netlist sits at N5.
+
+N0's route to the inductor and the DC block grew from 35.4 um to 69.3 um (croute0 from 2.89 to 5.67 fF), so the node
+as the line sees it lost about 6.6 fF of the 9.4 fF taken off the array. N0's pins moved from 12.3 um to 1.7 um
+from the strip's end, which also brings N0 and N1 closer to the pitch the inductors want.
+
+varactor_range on commit 64a25d5 (`signoff sim`, RC netlist of tamps_var, the control chain from its schematics;
+the slow_cold and slow_hot runs were made on a scratch copy with the same array files):
+
+| Corner | N0 ratio | C at code 0 | C at code 31 | Q at code 31 | Run |
+|---|---|---|---|---|---|
+| slow_cold | 1.867 | 52.9 fF | 98.8 fF | 7.27 | varactor_range, slow_cold |
+| slow_hot | 1.873 | 52.5 fF | 98.4 fF | 7.46 | varactor_range, slow_hot |
+| tt | 1.943 | 54.2 fF | 105.4 fF | 7.51 | varactor_range, tt |
+| fast_hot | 1.983 | 56.3 fF | 111.6 fF | 7.55 | varactor_range, fast_hot |
+
+On commit 15be867 the same bench read 1.874 at slow_hot, and on the same end banks before the plane was cleared
+below the bar (the same 15.01 fF) 1.868 at slow_cold, 1.944 at tt and 1.983 at fast_hot.
+The row is met at every corner, with 0.017 to spare at slow_cold. The lowest Q of the varactor bench on 15be867
+was 7.22 at slow_cold (N0, which now sets it), 7.27 at tt and 7.35 at slow_hot.
+
+## A taller strip for the taper's area
+At 49 um the middle banks (53 to 59 um) were wider than the middle inductors' pitch of about 38 um, so the
+floorplan's outline came to 132457 um2 on the redrawn end banks against the untapered twin's 125967 um2. A bank's
+width is set by its bypass cmims, whose areas are fixed at 8x the group's C at code 31, so we made them taller.
+Every cmim is now 26.1 um high instead of 20.6 um, with the same area within 0.05% (3.00 to 13.50 um wide instead
+of 3.8 to 17.1 um), and the strip is 60 um high: 445.2 um by 60 um, 26712 um2, 38.2 um2 per finger. The schematic
+carries the new sizes.
+
+Heights from 56 to 64 um were tried with the same script (scratch, each against its twin at its own area per
+finger):
+
+| Height | Strip | Per finger | Tapered outline | Twin | Ratio |
+|---|---|---|---|---|---|
+| 56 um | 462.0 um | 37.0 um2 | 127375 um2 | 126640 um2 | 1.006 |
+| 58 um | 453.2 um | 37.6 um2 | 126773 um2 | 126922 um2 | 0.999 |
+| 60 um | 445.2 um | 38.2 um2 | 126601 um2 | 127212 um2 | 0.995 |
+| 62 um | 437.8 um | 38.8 um2 | 126573 um2 | 127505 um2 | 0.993 |
+| 64 um | 430.8 um | 39.4 um2 | 126993 um2 | 127796 um2 | 0.994 |
+
+We kept 60 um. The tapered line is now 0.5% smaller than its twin (outline 517.5 um by 244.6 um), but the area per
+finger rose from 35.3 to 38.2 um2, so both outlines grew against the 49 um strip. With the pins exactly where the
+inductors want them the same density would give 124340 um2. The aim of 30 um2 per finger is open: it needs the
+fingers packed closer (five rows a bank) or bypass cmims that no longer set the banks' width.
+
+Two details came with the taller cmims. The large banks' spines are now set by their fingers, and N5 and N6 face
+each other across one edge, so each spine sits 1 um beyond its fingers' half width (without it the two banks'
+straps touched and LVS found N5 and N6 shorted). The narrow bypasses get two rows of via cuts at their openings,
+which took N5's raised group from 2.42 to 2.13 ohm and kept N0's at 4.66 ohm on 3.00 um cmims. Openings wider than
+9.6 um keep one row, because Metal5 needs 0.6 um of space beside an island longer than 10 um (rule M5.f, which the
+first DRC run of this layout failed 24 times).
+
+The routes were read again with `make floorplan` and typed into tamps_line (l from 248.1 to 94.7 pH, lr from 19.9
+to 28.3 pH, croute from 3.79 to 5.67 fF). The sparam bench was not run on this layout.
+
+The planted layout faults were refreshed on this script (their first lines kept, the stack fault's text now names
+one stack and the gate strap). On a patched copy of commit 64a25d5 the stack fault passed LVS, read 22.7 ohm from
+N0's pin to its gates instead of 3.17, and the varactor bench at tt read q_min = 2.64 (N0), so varactor_q fails as
+it should. The VSH fault failed LVS on its patched copy.
