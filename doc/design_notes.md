@@ -874,7 +874,7 @@ as the line sees it lost about 6.6 fF of the 9.4 fF taken off the array. N0's pi
 from the strip's end, which also brings N0 and N1 closer to the pitch the inductors want.
 
 varactor_range on commit 64a25d5 (`signoff sim`, RC netlist of tamps_var, the control chain from its schematics;
-the slow_cold and slow_hot runs were made on a scratch copy with the same array files):
+the slow_cold run was made on a scratch copy with the same array files, and slow_hot, run on both, read the same):
 
 | Corner | N0 ratio | C at code 0 | C at code 31 | Q at code 31 | Run |
 |---|---|---|---|---|---|
@@ -922,7 +922,7 @@ first DRC run of this layout failed 24 times).
 The routes were read again with `make floorplan` and typed into tamps_line (l from 248.1 to 94.7 pH, lr from 19.9
 to 28.3 pH, croute from 3.79 to 5.67 fF). The sparam bench was not run on this layout.
 
-The planted layout faults were refreshed on this script (their first lines kept, the stack fault's text now names
-one stack and the gate strap). On a patched copy of commit 64a25d5 the stack fault passed LVS, read 22.7 ohm from
+The planted layout faults were refreshed on this script. Their first lines still say that each is a deliberate
+test bug, and the stack fault's text now names one stack and its gate strap. On a patched copy of commit 64a25d5 the stack fault passed LVS, read 22.7 ohm from
 N0's pin to its gates instead of 3.17, and the varactor bench at tt read q_min = 2.64 (N0), so varactor_q fails as
 it should. The VSH fault failed LVS on its patched copy.
