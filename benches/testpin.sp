@@ -26,19 +26,19 @@ xrb8 vctl n8 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
 xrb9 vctl n9 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
 xrb10 vctl n10 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
 xrb11 vctl n11 vss rppd w=0.5e-6 l=47e-6 m=1 b=0
-* 20, 44, 54, 65, 80 and 87 fingers from each end, with 24.5, 32.0, 62.9, 67.9, 77.1 and 84.5 fF of wiring
-cn0 n0 vss 84.3f
-cn1 n1 vss 163.6f
-cn2 n2 vss 224.4f
-cn3 n3 vss 262.2f
-cn4 n4 vss 316.3f
-cn5 n5 vss 344.6f
-cn6 n6 vss 344.6f
-cn7 n7 vss 316.3f
-cn8 n8 vss 262.2f
-cn9 n9 vss 224.4f
-cn10 n10 vss 163.6f
-cn11 n11 vss 84.3f
+* 20, 44, 54, 65, 80 and 87 fingers from each end, with 15.1, 32.9, 63.8, 68.8, 77.9 and 85.4 fF of wiring
+cn0 n0 vss 74.9f
+cn1 n1 vss 164.4f
+cn2 n2 vss 225.2f
+cn3 n3 vss 263.1f
+cn4 n4 vss 317.1f
+cn5 n5 vss 345.5f
+cn6 n6 vss 345.5f
+cn7 n7 vss 317.1f
+cn8 n8 vss 263.1f
+cn9 n9 vss 225.2f
+cn10 n10 vss 164.4f
+cn11 n11 vss 74.9f
 * bypass cmims of 5504, 5546 and 5592 um2 in all on VSL, VSM and VSH
 xrsl vsl sl vss rppd w=6e-6 l=9.5e-6 m=1 b=0
 xrsm vsm sm vss rppd w=6e-6 l=9.5e-6 m=1 b=0
