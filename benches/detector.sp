@@ -51,7 +51,9 @@ rload rfout 0 50
 .control
 set num_threads=1
 save vdet i(vdd) i(vmib)
-tran 2p 580n 0 2p
+* A 4 ps step (ten points a cycle) takes half the time of 2 ps. At tt it moved each level's VDET by at most 0.45 mV
+* (span 149.72 against 150.14 mV), against steps of 2.6 mV and more between levels.
+tran 2p 580n 0 4p
 let k = 0
 let vlev = vector(13)
 while k < 13
