@@ -6,6 +6,8 @@
 .include $ROOT/spice/tamps_ctrl.spice
 .include $ROOT/spice/tamps.spice
 .option num_threads=1
+* ops straight to gmin stepping, which every op of the macro needs
+.option noopiter
 
 * supply and ports
 vdd vdd 0 {vdd}
@@ -32,7 +34,9 @@ rtclk lo tclk 100
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-tran 5n 6u
+* Both figures are averages over a microsecond of steady current, so the step may grow to 50 ns away from
+* the PD edge. That edge still gets the small steps that the error control asks for.
+tran 5n 6u 0 50n
 meas tran iactive avg i(vdd) from=2u to=3u
 meas tran ipd avg i(vdd) from=5u to=6u
 meas tran vsupply avg v(vdd) from=2u to=3u
