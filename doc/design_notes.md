@@ -807,3 +807,29 @@ corner), the flow 2 minutes, and the detector, follower and logic benches under 
 LVS, extraction, varactor at four corners and its faults) took about 16 minutes beside it. The model bench started
 only after about 60 minutes and takes about 36 minutes a corner alone (25 of them in its whole-macro sp run), so the
 whole run is well over the 50 minutes aimed at. It stands in the pending list.
+
+## Bench times on the RC strip
+Each trim below was checked with `signoff sim` at tt and at one more corner, the old deck from a copy of commit
+ac2faac and the new one from this branch, both on the same build of the extracted strip. Times are ngspice's wall
+time in each run folder (from run.sp to the end of run.log), single-threaded, with up to six other ngspice runs on
+the 8 cores. The run folders are under /tmp/citime and are not kept.
+
+| Bench | Trim | Corner | Before | After | Figures before | Figures after |
+|---|---|---|---|---|---|---|
+| buffer_loop | KLU, noopiter, VCTL and VDAC from the op that each ac keeps | tt | 359 s (bl_tt_base) | 167 s (bl_tt_klu) | pm_deg 75.035 | 75.035 |
+| buffer_loop | same | slow_cold | 487 s (bl_sc_base) | 333 s (bl_sc_klu) | pm_deg 73.204, code 0 74.697 | 73.204, code 0 74.700 |
+| detector | 4 ps step limit instead of 2 ps | tt | 807 s (det_tt_base) | 389 s (det_tt_4p) | span 150.14 mV, low 0.25846 V, 0 reversals | 149.72 mV, 0.25842 V, 0 |
+| detector | same | slow_cold | 754 s (det_sc_base) | 406 s (det_sc_4p) | span 147.94 mV, low 0.12525 V, 0 reversals | 147.61 mV, 0.12522 V, 0 |
+| power | noopiter, 50 ns step limit | tt | 180 s (pw_tt_base) | 76 s (pw_tt_t50) | 0.31934 mW, 1.29095 uA | 0.31934 mW, 1.29113 uA |
+| power | same | fast_hot | 151 s (pw_fh_base) | 53 s (pw_fh_t50) | 0.51701 mW, 2.35586 uA | 0.51701 mW, 2.35585 uA |
+
+The buffer loop's ops still run six times, because ngspice solves an op before every ac and the Tian method needs
+two ac runs a code. Only the separate op before each pair went away. The ops now end their gmin stepping a few
+microvolts away from before, which moved code 0's margin at slow_cold by 0.003 deg and left the worst margin as it was.
+
+The detector's figure is a count of non-rising steps between 10 ns averages of VDET, and the smallest step is
+2.6 mV (at the lowest level). At 4 ps (ten points a cycle of the 24 GHz tone) every level read between 0.03 and
+0.45 mV lower than at 2 ps, growing with the level, so the tolerance we take for this bench is 0.5 mV a level.
+
+In the power bench the active figure kept every digit, and the power-down current moved by at most 0.02%
+(0.18 nA at tt), so we take 0.05% as this bench's tolerance.
