@@ -822,6 +822,8 @@ the 8 cores. The run folders are under /tmp/citime and are not kept.
 | detector | same | slow_cold | 754 s (det_sc_base) | 406 s (det_sc_4p) | span 147.94 mV, low 0.12525 V, 0 reversals | 147.61 mV, 0.12522 V, 0 |
 | power | noopiter, 50 ns step limit | tt | 180 s (pw_tt_base) | 76 s (pw_tt_t50) | 0.31934 mW, 1.29095 uA | 0.31934 mW, 1.29113 uA |
 | power | same | fast_hot | 151 s (pw_fh_base) | 53 s (pw_fh_t50) | 0.51701 mW, 2.35586 uA | 0.51701 mW, 2.35585 uA |
+| startup | 5 ns step limit instead of 2 ns | tt | 587 s (su_tt_base) | 292 s (su_tt_t5) | iref 10.8422 uA, 99.9185% at 60 ns | 10.8422 uA, 99.9186% |
+| startup | same | slow_hot | 505 s (su_sh_base) | 269 s (su_sh_t5) | iref 11.2017 uA, 99.0606% at 60 ns | 11.2017 uA, 99.0636% |
 
 The buffer loop's ops still run six times, because ngspice solves an op before every ac and the Tian method needs
 two ac runs a code. Only the separate op before each pair went away. The ops now end their gmin stepping a few
@@ -830,6 +832,14 @@ microvolts away from before, which moved code 0's margin at slow_cold by 0.003 d
 The detector's figure is a count of non-rising steps between 10 ns averages of VDET, and the smallest step is
 2.6 mV (at the lowest level). At 4 ps (ten points a cycle of the 24 GHz tone) every level read between 0.03 and
 0.45 mV lower than at 2 ps, growing with the level, so the tolerance we take for this bench is 0.5 mV a level.
+
+The start-up bench spent nearly all its time on the 2 ns step limit. A scratch run at tt with `rusage all` had
+5704 points, 5446 of them 2 ns steps, and only 90 iterations in the op. A 10 ns limit took 161 s at tt
+(su_tt_t10) with every printed figure unchanged, but at slow_hot (su_sh_t10, 179 s) the share of the reference
+current 60 ns after the wake read 99.0235% against 99.0606%, because the steps grew during the rise that this
+reading samples. A breakpoint at the reading (su_sh_t10b) gave 99.0026%, so interpolation was not the cause. With
+5 ns the reading moved by 0.003 points at slow_hot and 0.0001 at tt, so we take 0.005 points as this bench's
+tolerance. The deck at 10 ns also ran through at slow_cold and fast_hot (su_sc_t10, su_fh_t10).
 
 In the power bench the active figure kept every digit, and the power-down current moved by at most 0.02%
 (0.18 nA at tt), so we take 0.05% as this bench's tolerance.
