@@ -849,11 +849,17 @@ Two benches keep their decks, because the cuts that we tried moved their figures
 - testpin spends its time at the TCLK edges. In a scratch run of the tt deck without mismatch (219 s, `rusage
   all`), 190 s went to device evaluation, 4141 of 5946 time points had steps under 0.1 ns, nearly all of them at
   the 74 clock edges, and the 526 transistors of the sequencer are most of the devices. A 100 ns step limit instead
-  of the 20 ns grid took 188 s and read err_max_mv 1.516 against 1.136, because the reads 20 ns before each window's
-  end were then interpolated. A larger Newton limit (`itl4=40`) gave the same 27403 iterations and 1255 rejected
+  of the 20 ns grid took 188 s and read err_max_mv 1.516 against 1.136, so the 20 ns limit stays. A larger Newton limit (`itl4=40`) gave the same 27403 iterations and 1255 rejected
   points, so the rejections are set by the error control and not by convergence. The edges' written-out corners
   are what keeps the sample runs clear of the "timestep too small" stops, so we left them as they are.
 - settle reads each bias on its 2 ns grid. A 5 ns step limit with noopiter took 197 s against 290 s (st_tt_base)
   and read wake_err_mv 1.3754 and step_err_mv 1.5464 against 1.3830 and 1.5535, so the 2 ns limit stays. About a
   quarter of that run (46 s, 1475 iterations) was the op in power-down, where dynamic gmin stepping does most of the
   work.
+
+The p1db and system benches were not run in this session, since each takes 25 to 45 minutes at tt and both are
+transients of the 24 GHz tone, whose steps are set by the error control during the bursts and levels that the
+figures read. Each p1db code starts with an op of the whole macro in gmin stepping, so noopiter there is the next
+thing to try. Over the four corners the trims above take about an hour of CPU time off a CI run (the buffer_loop,
+detector, power and startup benches at 35 to 70% of their earlier time). The ten test-pin samples a corner and the
+sparam, model, system and p1db benches are still most of the run.
