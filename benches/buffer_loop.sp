@@ -1,7 +1,7 @@
 TAMPS control buffer loop gain at codes 0, 16 and 31, loop broken inside the closed loop
 .option num_threads=1
 * KLU, ops straight to gmin stepping, and VCTL and VDAC read from the op that each ac keeps instead of a separate
-* op: 167 s against 359 s at tt, with the same phase margins to 1e-4 deg
+* op: 167 s against 359 s at tt, with the same worst phase margin to 1e-4 deg at tt and slow_cold
 .option klu
 .option noopiter
 .option keepopinfo

@@ -6,7 +6,7 @@
 .include $ROOT/spice/tamps_ctrl.spice
 .include $ROOT/spice/tamps.spice
 .option num_threads=1
-* ops straight to gmin stepping, which every op of the macro needs
+* The op goes straight to gmin stepping, which the macro's op needs anyway.
 .option noopiter
 
 * supply and ports
