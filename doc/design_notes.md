@@ -838,8 +838,9 @@ The start-up bench spent nearly all its time on the 2 ns step limit. A scratch r
 (su_tt_t10) with every printed figure unchanged, but at slow_hot (su_sh_t10, 179 s) the share of the reference
 current 60 ns after the wake read 99.0235% against 99.0606%, because the steps grew during the rise that this
 reading samples. A breakpoint at the reading (su_sh_t10b) gave 99.0026%, so interpolation was not the cause. With
-5 ns the reading moved by 0.003 points at slow_hot and 0.0001 at tt, so we take 0.005 points as this bench's
-tolerance. The deck at 10 ns also ran through at slow_cold and fast_hot (su_sc_t10, su_fh_t10).
+5 ns the reading moved by 0.003 points at slow_hot and 0.0001 at tt. At slow_cold it read 99.6429% against
+99.6520% (su_sc_t5 against su_sc_base), and 99.6630% at 10 ns, so we take 0.01 points as this bench's tolerance.
+The 5 ns deck ran through at all four corners (su_fh_t5 read 99.9728%).
 
 In the power bench the active figure kept every digit, and the power-down current moved by at most 0.02%
 (0.18 nA at tt), so we take 0.05% as this bench's tolerance.
