@@ -824,6 +824,7 @@ the 8 cores. The run folders are under /tmp/citime and are not kept.
 | power | same | fast_hot | 151 s (pw_fh_base) | 53 s (pw_fh_t50) | 0.51701 mW, 2.35586 uA | 0.51701 mW, 2.35585 uA |
 | startup | 5 ns step limit instead of 2 ns | tt | 587 s (su_tt_base) | 292 s (su_tt_t5) | iref 10.8422 uA, 99.9185% at 60 ns | 10.8422 uA, 99.9186% |
 | startup | same | slow_hot | 505 s (su_sh_base) | 269 s (su_sh_t5) | iref 11.2017 uA, 99.0606% at 60 ns | 11.2017 uA, 99.0636% |
+| startup | same | slow_cold | 543 s (su_sc_base) | 266 s (su_sc_t5) | iref 7.26618 uA, 99.6520% at 60 ns | 7.26618 uA, 99.6429% |
 
 The buffer loop's ops still run six times, because ngspice solves an op before every ac and the Tian method needs
 two ac runs a code. Only the separate op before each pair went away. The ops now end their gmin stepping a few
@@ -841,6 +842,10 @@ reading samples. A breakpoint at the reading (su_sh_t10b) gave 99.0026%, so inte
 5 ns the reading moved by 0.003 points at slow_hot and 0.0001 at tt. At slow_cold it read 99.6429% against
 99.6520% (su_sc_t5 against su_sc_base), and 99.6630% at 10 ns, so we take 0.01 points as this bench's tolerance.
 The 5 ns deck ran through at all four corners (su_fh_t5 read 99.9728%).
+
+The new buffer_loop, power and startup decks also ran through at the corners not compared above: buffer_loop at
+fast_hot read 77.034 deg in 173 s (bl_fh_klu), power at slow_cold and slow_hot read 1.04396 and 1.05799 uA in power-down
+(pw_sc_t50, pw_sh_t50), and startup is listed above.
 
 In the power bench the active figure kept every digit, and the power-down current moved by at most 0.02%
 (0.18 nA at tt), so we take 0.05% as this bench's tolerance.
