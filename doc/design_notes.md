@@ -809,7 +809,7 @@ only after about 60 minutes and takes about 36 minutes a corner alone (25 of the
 whole run is well over the 50 minutes aimed at. It stands in the pending list.
 
 ## Bench times on the RC strip
-Each trim below was checked with `signoff sim` at tt and at one more corner, the old deck from a copy of commit
+Each trim below was checked with `signoff sim` at tt and at one or two more corners, the old deck from a copy of commit
 ac2faac and the new one from this branch, both on the same build of the extracted strip. Times are ngspice's wall
 time in each run folder (from run.sp to the end of run.log), single-threaded, with up to six other ngspice runs on
 the 8 cores. The run folders are under /tmp/citime and are not kept.
@@ -831,7 +831,7 @@ two ac runs a code. Only the separate op before each pair went away. The ops now
 microvolts away from before, which moved code 0's margin at slow_cold by 0.003 deg and left the worst margin as it was.
 
 The detector's figure is a count of non-rising steps between 10 ns averages of VDET, and the smallest step is
-2.6 mV (at the lowest level). At 4 ps (ten points a cycle of the 24 GHz tone) every level read between 0.03 and
+about 2.6 mV (at the lowest level). At 4 ps (ten points a cycle of the 24 GHz tone) every level read between 0.03 and
 0.45 mV lower than at 2 ps, growing with the level, so the tolerance we take for this bench is 0.5 mV a level.
 
 The start-up bench spent nearly all its time on the 2 ns step limit. A scratch run at tt with `rusage all` had
@@ -843,7 +843,8 @@ reading samples. A breakpoint at the reading (su_sh_t10b) gave 99.0026%, so inte
 99.6520% (su_sc_t5 against su_sc_base), and 99.6630% at 10 ns, so we take 0.01 points as this bench's tolerance.
 The 5 ns deck ran through at all four corners (su_fh_t5 read 99.9728%).
 
-The new buffer_loop, power and startup decks also ran through at the corners not compared above: buffer_loop at
+The new decks also ran through at corners not compared above: detector at fast_hot read 0 reversals and a span of
+143.41 mV (det_fh_4p), buffer_loop at
 fast_hot read 77.034 deg in 173 s (bl_fh_klu), power at slow_cold and slow_hot read 1.04396 and 1.05799 uA in power-down
 (pw_sc_t50, pw_sh_t50), and startup is listed above.
 
