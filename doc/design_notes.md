@@ -844,9 +844,8 @@ reading samples. A breakpoint at the reading (su_sh_t10b) gave 99.0026%, so inte
 The 5 ns deck ran through at all four corners (su_fh_t5 read 99.9728%).
 
 The new decks also ran through at corners not compared above: detector at fast_hot read 0 reversals and a span of
-143.41 mV (det_fh_4p), buffer_loop at
-fast_hot read 77.034 deg in 173 s (bl_fh_klu), power at slow_cold and slow_hot read 1.04396 and 1.05799 uA in power-down
-(pw_sc_t50, pw_sh_t50), and startup is listed above.
+143.41 mV (det_fh_4p), buffer_loop at fast_hot read 77.034 deg in 173 s (bl_fh_klu), power at slow_cold and slow_hot
+read 1.04396 and 1.05799 uA in power-down (pw_sc_t50, pw_sh_t50), and startup is listed above.
 
 In the power bench the active figure kept every digit, and the power-down current moved by at most 0.02%
 (0.18 nA at tt), so we take 0.05% as this bench's tolerance.
