@@ -937,3 +937,65 @@ figures (`signoff sim` at commit 13e8a9a). At slow_cold, though, source stepping
 solvers, and so did KLU with gmin stepping, and a 1e12 ohm rshunt on every node did not help (scratch runs of that
 code). Only the default solver with gmin stepping, as in CI, reaches every code at every corner, so the deck keeps
 it, and the sparam bench stays the longest part of a CI run.
+
+## Bench times on the RC strip
+Each trim below was checked with `signoff sim` at tt and at one or two more corners, the old deck from a copy of commit
+ac2faac and the new one from this branch, both on the same build of the extracted strip. Times are ngspice's wall
+time in each run folder (from run.sp to the end of run.log), single-threaded, with up to six other ngspice runs on
+the 8 cores. The run folders are under /tmp/citime and are not kept.
+
+| Bench | Trim | Corner | Before | After | Figures before | Figures after |
+|---|---|---|---|---|---|---|
+| buffer_loop | KLU, noopiter, VCTL and VDAC from the op that each ac keeps | tt | 359 s (bl_tt_base) | 167 s (bl_tt_klu) | pm_deg 75.035 | 75.035 |
+| buffer_loop | same | slow_cold | 487 s (bl_sc_base) | 333 s (bl_sc_klu) | pm_deg 73.204, code 0 74.697 | 73.204, code 0 74.700 |
+| detector | 4 ps step limit instead of 2 ps | tt | 807 s (det_tt_base) | 389 s (det_tt_4p) | span 150.14 mV, low 0.25846 V, 0 reversals | 149.72 mV, 0.25842 V, 0 |
+| detector | same | slow_cold | 754 s (det_sc_base) | 406 s (det_sc_4p) | span 147.94 mV, low 0.12525 V, 0 reversals | 147.61 mV, 0.12522 V, 0 |
+| power | noopiter, 50 ns step limit | tt | 180 s (pw_tt_base) | 76 s (pw_tt_t50) | 0.31934 mW, 1.29095 uA | 0.31934 mW, 1.29113 uA |
+| power | same | fast_hot | 151 s (pw_fh_base) | 53 s (pw_fh_t50) | 0.51701 mW, 2.35586 uA | 0.51701 mW, 2.35585 uA |
+| startup | 5 ns step limit instead of 2 ns | tt | 587 s (su_tt_base) | 292 s (su_tt_t5) | iref 10.8422 uA, 99.9185% at 60 ns | 10.8422 uA, 99.9186% |
+| startup | same | slow_hot | 505 s (su_sh_base) | 269 s (su_sh_t5) | iref 11.2017 uA, 99.0606% at 60 ns | 11.2017 uA, 99.0636% |
+| startup | same | slow_cold | 543 s (su_sc_base) | 266 s (su_sc_t5) | iref 7.26618 uA, 99.6520% at 60 ns | 7.26618 uA, 99.6429% |
+
+The buffer loop's ops still run six times, because ngspice solves an op before every ac and the Tian method needs
+two ac runs a code. Only the separate op before each pair went away. The ops now end their gmin stepping a few
+microvolts away from before, which moved code 0's margin at slow_cold by 0.003 deg and left the worst margin as it was.
+
+The detector's figure is a count of non-rising steps between 10 ns averages of VDET, and the smallest step is
+about 2.6 mV (at the lowest level). At 4 ps (ten points a cycle of the 24 GHz tone) every level read between 0.03 and
+0.45 mV lower than at 2 ps, growing with the level, so the tolerance we take for this bench is 0.5 mV a level.
+
+The start-up bench spent nearly all its time on the 2 ns step limit. A scratch run at tt with `rusage all` had
+5704 points, 5446 of them 2 ns steps, and only 90 iterations in the op. A 10 ns limit took 161 s at tt
+(su_tt_t10) with every printed figure unchanged, but at slow_hot (su_sh_t10, 179 s) the share of the reference
+current 60 ns after the wake read 99.0235% against 99.0606%, because the steps grew during the rise that this
+reading samples. A breakpoint at the reading (su_sh_t10b) gave 99.0026%, so interpolation was not the cause. With
+5 ns the reading moved by 0.003 points at slow_hot and 0.0001 at tt. At slow_cold it read 99.6429% against
+99.6520% (su_sc_t5 against su_sc_base), and 99.6630% at 10 ns, so we take 0.01 points as this bench's tolerance.
+The 5 ns deck ran through at all four corners (su_fh_t5 read 99.9728%).
+
+The new decks also ran through at corners not compared above: detector at fast_hot read 0 reversals and a span of
+143.41 mV (det_fh_4p), buffer_loop at fast_hot read 77.034 deg in 173 s (bl_fh_klu), power at slow_cold and slow_hot
+read 1.04396 and 1.05799 uA in power-down (pw_sc_t50, pw_sh_t50), and startup is listed above.
+
+In the power bench the active figure kept every digit, and the power-down current moved by at most 0.02%
+(0.18 nA at tt), so we take 0.05% as this bench's tolerance.
+
+Two benches keep their decks, because the cuts that we tried moved their figures:
+
+- testpin spends its time at the TCLK edges. In a scratch run of the tt deck without mismatch (219 s, `rusage
+  all`), 190 s went to device evaluation, 4141 of 5946 time points had steps under 0.1 ns, nearly all of them at
+  the 74 clock edges, and the 526 transistors of the sequencer are most of the devices. A 100 ns step limit instead
+  of the 20 ns grid took 188 s and read err_max_mv 1.516 against 1.136, so the 20 ns limit stays. A larger Newton limit (`itl4=40`) gave the same 27403 iterations and 1255 rejected
+  points, so the rejections are set by the error control and not by convergence. The edges' written-out corners
+  are what keeps the sample runs clear of the "timestep too small" stops, so we left them as they are.
+- settle reads each bias on its 2 ns grid. A 5 ns step limit with noopiter took 197 s against 290 s (st_tt_base)
+  and read wake_err_mv 1.3754 and step_err_mv 1.5464 against 1.3830 and 1.5535, so the 2 ns limit stays. About a
+  quarter of that run (46 s, 1475 iterations) was the op in power-down, where dynamic gmin stepping does most of the
+  work.
+
+The p1db and system benches were not run in this session, since each takes 25 to 45 minutes at tt and both are
+transients of the 24 GHz tone, whose steps are set by the error control during the bursts and levels that the
+figures read. Each p1db code starts with an op of the whole macro in gmin stepping, so noopiter there is the next
+thing to try. Over the four corners the trims above take about an hour of CPU time off a CI run (the buffer_loop,
+detector, power and startup benches at 35 to 70% of their earlier time). The ten test-pin samples a corner and the
+sparam, model, system and p1db benches are still most of the run.
