@@ -9,13 +9,14 @@ import numpy as np
 
 from . import cascade, control, decks, design, noise
 from .spice import SimulationError, complex_columns, read_table, run_deck, split_points
-from .varactor import ArrayModel, code_points, sweep_grid, sweep_points
+from .varactor import ArrayModel, Coupling, code_points, sweep_grid, sweep_points, whole_matrix
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = decks.CODES
 NODES = decks.NODES
 F_CENTRE = 24e9
 NOISE_CODES = (0, 8, 16, 24, 31)
+COUPLING_CODES = (0, 8, 16, 24, 31)
 LOAD_CHECK_CODES = (0, 31)
 NOISE_BAND = (1e3, 10e6)
 STEP_V = 2e-3
@@ -77,7 +78,8 @@ def run_control(corner):
     currents = complex_columns(table, 1)
     tap = -currents[:, 0]
     y11, y21, y12, y22 = -currents[:, 1], -currents[:, 2], -currents[:, 3], -currents[:, 4]
-    return levels[:, 1:], f, tap, cascade.y_to_abcd(y11, y12, y21, y22)
+    block = np.stack([np.stack([y11, y12], -1), np.stack([y21, y22], -1)], -2)
+    return levels[:, 1:], f, tap, block
 
 
 def level_means(levels):
@@ -106,6 +108,23 @@ def run_array(corner, levels, counts, with_codes=True, with_sweeps=True, name="a
         return None, own
     sweeps = admittance[:4 * len(grid)].reshape(4, len(grid), decks.BAND_POINTS, NODES)
     return ArrayModel(grid, sweeps, counts), own
+
+
+def run_coupling(corner, levels, codes=COUPLING_CODES, name="coupling"):
+    """Whole admittance matrix of the array at some codes' own levels, for the coupling between nodes."""
+    points = code_points(levels[list(codes)])
+    path = decks.write(corner.folder, f"model_{name}.sp", decks.coupling_deck(corner.header, corner.netlist, points,
+                                                                              out=name))
+    run_deck(path, corner.timings)
+    table = read_table(os.path.join(corner.folder, f"{name}_y.txt"), 3 + 2 * NODES,
+                       rows=len(points) * NODES * decks.BAND_POINTS, header="frequency")
+    matrices = np.zeros((len(points), decks.BAND_POINTS, NODES, NODES), dtype=complex)
+    for port in range(NODES):
+        rows = table[np.rint(table[:, 2]) == port]
+        blocks = split_points(np.delete(rows, 2, axis=1), len(points), band_frequencies())
+        matrices[:, :, :, port] = -complex_columns(blocks.reshape(-1, blocks.shape[-1]), 2).reshape(
+            len(points), decks.BAND_POINTS, NODES)
+    return Coupling(levels[list(codes), 0], matrices)
 
 
 # whole macro
@@ -141,29 +160,37 @@ def run_noise(corner, resistor):
 
 # cascade
 
-def model_abcd(structure, f, node_y, tap, block):
-    """ABCD over frequency for one set of node admittances (shape frequencies by nodes)."""
-    nodes = [node_y[:, i] + cascade.capacitor_admittance(structure.routes[i], f) for i in range(NODES)]
-    return cascade.line_abcd(f, structure.inductances, nodes, structure.q, structure.f_ref, block, block, tap)
+def array_matrix(structure, f, node_y, coupled):
+    """The array's admittance matrix with the routes, from in-phase node admittances (frequencies by nodes) and
+    the coupling matrix on the same frequencies."""
+    routes = cascade.capacitor_admittance(structure.routes[None, :], np.asarray(f)[:, None])
+    return whole_matrix(node_y + routes, coupled)
 
 
-def model_s(structure, f, per_code_y, tap, block):
-    return np.array([cascade.s_parameters(model_abcd(structure, f, y, tap, block)) for y in per_code_y])
+def model_line(structure, f, node_y, coupled, tap, block):
+    """S over frequency for one set of node admittances."""
+    y = array_matrix(structure, f, node_y, coupled)
+    return cascade.line_s(f, structure.inductances, y, structure.q, structure.f_ref, block, tap)
 
 
-def centre_s21(structure, f, array, vctl_nodes, tap, block):
-    """S21 at 24 GHz with a given VCTL at each node."""
+def model_s(structure, f, per_code_y, coupling, vctl, tap, block):
+    return np.array([model_line(structure, f, y, coupling.matrix(v), tap, block) for y, v in zip(per_code_y, vctl)])
+
+
+def centre_s21(structure, f, array, coupling, vctl_nodes, tap, block):
+    """S21 at 24 GHz with a given VCTL at each node; the coupling is taken at their mean."""
     k = centre_index(f)
     y = array.node_admittance(vctl_nodes)[k:k + 1]
-    return cascade.s_parameters(model_abcd(structure, f[k:k + 1], y, tap[k:k + 1], block[k:k + 1]))[0, 1, 0]
+    coupled = coupling.matrix(np.mean(vctl_nodes))[k:k + 1]
+    return model_line(structure, f[k:k + 1], y, coupled, tap[k:k + 1], block[k:k + 1])[0, 1, 0]
 
 
-def phase_slopes(structure, f, array, vctl, tap, block):
+def phase_slopes(structure, f, array, coupling, vctl, tap, block):
     """d phase / d VCTL of every code (deg/V), with all nodes moved and with each node alone."""
     common, own = [], []
     for v in vctl:
         def lag(shift):
-            return -np.degrees(np.angle(centre_s21(structure, f, array, v + shift, tap, block)))
+            return -np.degrees(np.angle(centre_s21(structure, f, array, coupling, v + shift, tap, block)))
 
         def step(shift):
             return np.degrees(np.angle(np.exp(1j * np.radians(lag(shift) - lag(-shift))))) / (2 * STEP_V)
@@ -213,8 +240,9 @@ def run_sweep(corner, structure):
     """Model alone over the band at this corner, for the records: no transistor run of the macro, no noise."""
     levels, f, tap, block = run_control(corner)
     array, _ = run_array(corner, levels, structure.counts, with_codes=False)
+    coupling = run_coupling(corner, levels)
     group_y = np.array([array.node_admittance(v) for v in levels[:, 0]])
-    s = model_s(structure, f, group_y, tap, block)
+    s = model_s(structure, f, group_y, coupling, levels[:, 0], tap, block)
     write_sweep(os.path.join(corner.folder, "model_sweep.csv"), sweep_rows(corner, f, s))
     k = centre_index(f)
     phase = cascade.relative_phase(s[:, k, 1, 0])
@@ -236,6 +264,7 @@ def run_figures(corner, structure, own_levels):
     levels, f, tap, block = run_control(corner)
     vctl = levels[:, 0]
     array, own = run_array(corner, levels, structure.counts, with_codes=own_levels)
+    coupling = run_coupling(corner, levels)
     _, circuit_s21, _ = run_macro(corner)
     vctl_noise, loaded, resistance, density = run_noise(corner, structure.resistor)
     load_shift = float(np.max(np.abs(loaded - levels[list(LOAD_CHECK_CODES)])))
@@ -246,7 +275,7 @@ def run_figures(corner, structure, own_levels):
     # cascade against the transistors
     k = centre_index(f)
     group_y = np.array([array.node_admittance(v) for v in vctl])
-    group_s = model_s(structure, f, group_y, tap, block)
+    group_s = model_s(structure, f, group_y, coupling, vctl, tap, block)
     circuit_phase = cascade.relative_phase(circuit_s21)
     group_phase = cascade.relative_phase(group_s[:, k, 1, 0])
     figures = {
@@ -258,7 +287,7 @@ def run_figures(corner, structure, own_levels):
         "s11_max_db": cascade.reflection_max_db(group_s[:, :, 0, 0]),
     }
     if own_levels:
-        own_s = model_s(structure, f, own, tap, block)
+        own_s = model_s(structure, f, own, coupling, vctl, tap, block)
         figures["phase_err_own_levels_deg"] = cascade.phase_error_max(
             cascade.relative_phase(own_s[:, k, 1, 0]), circuit_phase)
 
@@ -273,9 +302,10 @@ def run_figures(corner, structure, own_levels):
         raise SimulationError(f"rppd noise density {density:.4g} V/rtHz is not near sqrt(4kTR) "
                               f"{np.sqrt(thermal):.4g}, so the poly resistors are silent in .noise")
     common_rms = noise.interpolate_codes(NOISE_CODES, vctl_noise, CODES)
-    node_c = node_capacitance(f[k], group_y[:, k, :]) + structure.routes
+    own_y = np.array([np.diagonal(whole_matrix(y, coupling.matrix(v)[k])) for y, v in zip(group_y[:, k, :], vctl)])
+    node_c = node_capacitance(f[k], own_y) + structure.routes
     own_rms = noise.filtered_thermal_rms(resistance, node_c, corner.temp, NOISE_BAND)
-    common_slope, node_slopes = phase_slopes(structure, f, array, vctl, tap, block)
+    common_slope, node_slopes = phase_slopes(structure, f, array, coupling, vctl, tap, block)
     jitter = noise.jitter_deg(common_slope, common_rms, node_slopes, own_rms)
     write_jitter(os.path.join(corner.folder, "model_jitter.csv"), jitter)
     figures.update({
@@ -314,7 +344,8 @@ def main(argv=None):
     if figures is not None:
         if not args.dac:
             print(f"# model of the extracted array at {corner.name} ({corner.process}, {corner.vdd:g} V, "
-                  f"{corner.temp:g} C), node admittances from the bias-group sweeps")
+                  f"{corner.temp:g} C), node admittances from the bias-group sweeps, coupling between nodes from the "
+                  f"whole admittance matrix at codes {', '.join(map(str, COUPLING_CODES))}")
         for name, value in figures.items():
             if name == "vctl_noise_max_uv":
                 print(f"# jitter is an estimate from .noise (ngspice has no periodic noise analysis) over "

@@ -70,6 +70,64 @@ def line_abcd(f, inductances, node_admittances, q, f_ref, block_in=None, block_o
     return cascade(parts)
 
 
+def inductor_impedance(inductance, f, q, f_ref):
+    return 1j * omega(f) * inductance + 2 * np.pi * f_ref * inductance / q
+
+
+def stamp_two_port(nodal, first, second, y):
+    """Add a two-port's admittance parameters y (frequencies by 2 by 2) between two nodes."""
+    index = np.array([first, second])
+    nodal[:, index[:, None], index[None, :]] += y
+
+
+def line_nodal(f, inductances, array_y, q, f_ref, block, tap):
+    """Nodal admittance matrix of the line over f, nodes RFIN, N0 to N11, RFOUT.
+
+    array_y is the array's admittance matrix (frequencies by nodes by nodes) with the routes on its diagonal,
+    block the DC block's admittance parameters with its port side first, and tap the detector's input admittance.
+    """
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    nodes = array_y.shape[-1]
+    rfin, rfout = 0, nodes + 1
+    nodal = np.zeros((len(f), nodes + 2, nodes + 2), dtype=complex)
+    nodal[:, 1:rfout, 1:rfout] += array_y
+
+    # series inductors between neighbouring nodes
+    for i, inductance in enumerate(inductances):
+        y = 1 / inductor_impedance(inductance, f, q, f_ref)
+        stamp_two_port(nodal, 1 + i, 2 + i, np.stack([np.stack([y, -y], -1), np.stack([-y, y], -1)], -2))
+
+    # DC blocks, port side outwards, and the tap on RFOUT
+    stamp_two_port(nodal, rfin, 1, block)
+    stamp_two_port(nodal, rfout, nodes, block)
+    nodal[:, rfout, rfout] += tap
+    return nodal
+
+
+def port_admittance(nodal, ports):
+    """Kron reduction: Y_pp - Y_pi Y_ii^-1 Y_ip, the inner nodes eliminated."""
+    inner = [i for i in range(nodal.shape[-1]) if i not in ports]
+    ports = np.array(ports)
+    inner = np.array(inner)
+    ypp = nodal[:, ports[:, None], ports[None, :]]
+    ypi = nodal[:, ports[:, None], inner[None, :]]
+    yip = nodal[:, inner[:, None], ports[None, :]]
+    yii = nodal[:, inner[:, None], inner[None, :]]
+    return ypp - ypi @ np.linalg.solve(yii, yip)
+
+
+def y_to_s(y, z0=Z0):
+    """S = (1 - z0 Y)(1 + z0 Y)^-1 for the same real reference at every port."""
+    unit = np.eye(y.shape[-1])
+    return (unit - z0 * y) @ np.linalg.inv(unit + z0 * y)
+
+
+def line_s(f, inductances, array_y, q, f_ref, block, tap, z0=Z0):
+    """S-parameters of the line from RFIN to RFOUT, the array given as its whole admittance matrix."""
+    nodal = line_nodal(f, inductances, array_y, q, f_ref, block, tap)
+    return y_to_s(port_admittance(nodal, [0, nodal.shape[-1] - 1]), z0)
+
+
 def s_parameters(abcd, z0=Z0):
     return skrf.network.a2s(np.asarray(abcd, dtype=complex), z0)
 

@@ -98,20 +98,26 @@ wrdata {out}_ac.txt i(vtap) i(vpa1) i(vpb1) i(vpa2) i(vpb2)
 """
 
 
+def probes(count):
+    return "\n".join(f"vp{i} n{i} 0 dc 0 ac 1" for i in range(count))
+
+
+def currents(count):
+    return " ".join(f"i(vp{i})" for i in range(count))
+
+
 def array_deck(header, netlist, points, out="array"):
     """Every node driven at its DC (the point's VCTL) with an AC probe; one op and AC run a point.
 
     points holds (vctl, vsl, vsm, vsh) tuples.
     """
-    probes = "\n".join(f"vp{i} n{i} 0 dc 0 ac 1" for i in range(NODES))
-    currents = " ".join(f"i(vp{i})" for i in range(NODES))
     body = []
     for k, (vctl, vsl, vsm, vsh) in enumerate(points):
         body += [f"alter vctl dc = {vctl:.6f}"] + [f"alter vp{i} dc = {vctl:.6f}" for i in range(NODES)]
         body += [f"alter vsl dc = {vsl:.6f}", f"alter vsm dc = {vsm:.6f}", f"alter vsh dc = {vsh:.6f}",
                  f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
                  f"let point_column = {k} + 0 * real(frequency)",
-                 f"wrdata {out}_y.txt point_column {currents}", "destroy all"]
+                 f"wrdata {out}_y.txt point_column {currents(NODES)}", "destroy all"]
     return f"""* TAMPS model: node admittances of the varactor array
 .include {header}
 .include {netlist}
@@ -121,7 +127,46 @@ vctl vctl 0 0
 vsl vsl 0 0
 vsm vsm 0 0
 vsh vsh 0 0
-{probes}
+{probes(NODES)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+shell rm -f {out}_y.txt
+{chr(10).join(body)}
+.endc
+.end
+"""
+
+
+def coupling_deck(header, netlist, points, out="coupling"):
+    """Every node driven alone in turn, the others at AC ground; twelve AC runs a point give the whole Y matrix.
+
+    points holds (vctl, vsl, vsm, vsh) tuples. This is the array's admittance matrix the way the line sees it,
+    with the coupling between banks through the shared VSS plane off the diagonal.
+    """
+    body = []
+    for k, (vctl, vsl, vsm, vsh) in enumerate(points):
+        body += [f"alter vctl dc = {vctl:.6f}"] + [f"alter vp{i} dc = {vctl:.6f}" for i in range(NODES)]
+        body += [f"alter vsl dc = {vsl:.6f}", f"alter vsm dc = {vsm:.6f}", f"alter vsh dc = {vsh:.6f}"]
+        for port in range(NODES):
+            body += [f"alter @vp{i}[acmag] = {int(i == port)}" for i in range(NODES)]
+            body += [f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
+                     f"let point_column = {k} + 0 * real(frequency)",
+                     f"let port_column = {port} + 0 * real(frequency)",
+                     f"wrdata {out}_y.txt point_column port_column {currents(NODES)}", "destroy all"]
+    return f"""* TAMPS model: admittance matrix of the varactor array
+.include {header}
+.include {netlist}
+.option klu
+xvar n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vctl vsh vsm vsl 0 tamps_var
+vctl vctl 0 0
+vsl vsl 0 0
+vsm vsm 0 0
+vsh vsh 0 0
+{probes(NODES)}
 
 .control
 set num_threads=1
@@ -144,7 +189,7 @@ def macro_deck(header, netlist, root, vdd, f=24e9, out="macro"):
                  f"wrdata {out}_sp.txt code_column S_1_1 S_2_1 S_2_2", "destroy all"]
     return f"""* TAMPS model: whole macro at transistor level, S-parameters at {f / 1e9:g} GHz per code
 {includes(header, netlist, root)}
-.option noopiter
+.option noopiter klu
 vdd vdd 0 {{vdd}}
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50

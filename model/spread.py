@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import cascade
-from .bench import Corner, Design, centre_index, model_s, print_figure, run_array, run_control
+from .bench import Corner, Design, centre_index, model_s, print_figure, run_array, run_control, run_coupling
 from .spice import SimulationError
 
 
@@ -17,7 +17,8 @@ def main():
         levels, f, tap, block = run_control(corner)
         _, own = run_array(corner, levels, structure.counts, with_codes=True, with_sweeps=False)
         k = centre_index(f)
-        s = model_s(structure, f, own, tap, block)
+        coupling = run_coupling(corner, levels)
+        s = model_s(structure, f, own, coupling, levels[:, 0], tap, block)
         phase = cascade.relative_phase(s[:, k, 1, 0])
     except SimulationError as error:
         print(f"model_spread: {error}", file=sys.stderr)

@@ -72,3 +72,33 @@ class ArrayModel:
             per_node = np.stack([self.finger_admittance(group, v)[:, i] for i, v in enumerate(vctl)], -1)
             total = total + count * per_node
         return total
+
+
+def coupling_matrix(y):
+    """The part of the admittance matrix that driving every node in phase does not see: Y - diag(row sums).
+
+    Its rows sum to zero, so diag(in-phase admittances) + coupling gives back the whole matrix.
+    """
+    y = np.asarray(y)
+    rows = y.sum(-1)
+    return y - rows[..., :, None] * np.eye(y.shape[-1])
+
+
+class Coupling:
+    """Coupling between the nodes through the shared VSS plane, over VCTL, from matrices measured at a few codes."""
+
+    def __init__(self, vctl, matrices):
+        vctl = np.asarray(vctl, dtype=float)
+        if np.any(np.diff(vctl) <= 0):
+            raise SimulationError(f"coupling points at VCTL {vctl} do not rise")
+        self.spline = CubicSpline(vctl, coupling_matrix(matrices), axis=0)
+
+    def matrix(self, vctl):
+        """Shape (frequencies, nodes, nodes) at one VCTL."""
+        return self.spline(float(vctl))
+
+
+def whole_matrix(node_y, coupling):
+    """The array's admittance matrix from the in-phase node admittances (frequencies by nodes) and the coupling."""
+    node_y = np.asarray(node_y)
+    return node_y[..., :, None] * np.eye(node_y.shape[-1]) + coupling
