@@ -189,7 +189,7 @@ def macro_deck(header, netlist, root, vdd, f=24e9, out="macro"):
                  f"wrdata {out}_sp.txt code_column S_1_1 S_2_1 S_2_2", "destroy all"]
     return f"""* TAMPS model: whole macro at transistor level, S-parameters at {f / 1e9:g} GHz per code
 {includes(header, netlist, root)}
-.option noopiter klu
+.option noopiter
 vdd vdd 0 {{vdd}}
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -132,8 +132,8 @@ first millivolts of a supply ramp until the reference runs. A part powered up wi
 starts at code 0 with the follower on VCTL.
 
 The array-planning model (`model/`, described in `doc/model.md`) simulates the varactor banks' C(V) and loss for each
-bias group and the control chain's VCTL at every code, cascades lossy ABCD matrices of the line, and compares its
-phase per code with its own transistor run of the whole macro. It also turns the control node's .noise into a phase
+bias group, the coupling between the banks through the shared VSS plane and the control chain's VCTL at every
+code, solves the lossy line as a nodal network, and compares its phase per code with its own transistor run of the whole macro. It also turns the control node's .noise into a phase
 jitter estimate. The full code-by-frequency-by-corner sweep and the mismatch spread are `make sweep` and `make
 spread`, whose results are recorded in `records/`. The datasheet, `doc/datasheet.md`, is written by `make datasheet`
 from a recorded sign-off run and those records.

@@ -1,6 +1,6 @@
 # Array-planning model
 
-The model is a lossy ABCD cascade of the line, fed by block simulations at the corner it runs at. It gives the
+The model is a lossy network of the line, fed by block simulations at the corner it runs at. It gives the
 phase, loss and match of every code at any frequency of the band from a handful of short runs, so we can sweep
 codes, frequency, temperature, supply and mismatch far beyond what the whole-macro transistor runs allow. The
 `model` command bench (`python3 -m model.bench`) builds it at each signoff corner and compares its relative phase at
@@ -14,6 +14,7 @@ extracted one with rfmode=1 on each finger.
 |---|---|---|---|
 | model_ctrl | tamps_ctrl with its wire loads, the detector on a probe, two DC blocks | one op a code, then AC 20 to 30 GHz | VCTL, VSL, VSM and VSH per code, detector tap admittance, DC block two-port |
 | model_array | tamps_var, every node Ni driven at the DC of VCTL by its own AC probe | op and AC (41 points, 20 to 30 GHz) a point | node admittances of the four bias-group sweeps |
+| model_coupling | tamps_var as above, one node driven at a time and the others at AC ground | twelve AC runs a point, at codes 0, 8, 16, 24 and 31 with their own levels | the array's whole 12 by 12 admittance matrix |
 | model_macro | the whole macro (tamps) between 50 ohm ports | `sp` at 24 GHz, one a code | S21 of the transistors |
 | model_noise | tamps_ctrl with the line on VCTL, and one R_b alone | op at codes 0 and 31, `.noise` at codes 0, 8, 16, 24 and 31 | VCTL noise, the rppd check against 4kTR, VCTL with the array on |
 
@@ -25,16 +26,35 @@ finger admittance at that code's VCTL, interpolated by a cubic spline. This is t
 since each group's C(V) follows VCTL less its own level. Each code measured at its own levels (`--own-levels`)
 agrees better still, but the group model is already well inside the row, so CI leaves that run out.
 
+The sweeps drive all twelve nodes in phase, so each node's current also holds the return current of the other
+banks through the shared VSS plane. On the RC extraction that return is far from small (node N6 at tt and VCTL
+0.6 V reads 5.97 mS of conductance driven alone and 7.58 mS driven in phase), and the line never drives its nodes
+in phase. We therefore split the array's matrix Y into the
+in-phase node admittances (its row sums, which the group model gives) and a coupling matrix
+K = Y - diag(row sums of Y), whose rows sum to zero. K comes from the coupling deck at five codes and is
+interpolated over VCTL by a cubic spline, and at a code the array is diag(group model) + K(VCTL). The coupling
+deck needs twelve AC runs a point, because ngspice's `sp` with twelve ports on the RC extraction did not finish one
+frequency in five minutes, and each AC run costs about 3 s of setup on this netlist, so a whole matrix at every
+sweep point would take close to an hour a corner.
+
 The control chain runs without the array because its fingers draw no DC current and make every op several times
 slower. The noise deck holds the line, and its ops at codes 0 and 31 must give the same VCTL and levels within
 0.2 mV or the bench fails (4 uV at tt).
 
-## Cascade
-The chain from RFIN to RFOUT is the input DC block (port to line), node N0, inductor 1, and so on to node N11, the
-output DC block turned end for end, and the detector tap as a shunt on RFOUT. Each inductor is a series L with the
+## Line network
+The line from RFIN to RFOUT is the input DC block (port to line), node N0, inductor 1, and so on to node N11, the
+output DC block turned end for end, and the detector tap as a shunt on RFOUT. Because the array couples its nodes,
+the line is solved as a nodal admittance matrix on RFIN, N0 to N11 and RFOUT: the array's Y with the route
+capacitances on its diagonal, each inductor and DC block stamped between its nodes, and the tap on RFOUT. The
+twelve inner nodes are then eliminated (Kron reduction),
+
+    Y_ports = Y_pp - Y_pi Y_ii^-1 Y_ip,    S = (1 - Z0 Y_ports)(1 + Z0 Y_ports)^-1,
+
+which gives the same S-parameters as the ABCD cascade when the array's matrix is diagonal. Each inductor is a series L with the
 constant R = 2 pi f_ref L / Q of `spice/tamps_ind.spice`, with L, Q and f_ref read from the line and inductor
 netlists. L is the cell's whole series inductance, the spiral (l) plus its two routes (lr), and Q applies to both as
-in the netlist. Each node adds its route capacitance from tamps_line, which the floorplan sets. scikit-rf turns the ABCD matrices into S-parameters in 50 ohm.
+in the netlist. Each node adds its route capacitance from tamps_line, which the floorplan sets. The ports are
+50 ohm.
 A pi cell here is shunt C, series L, shunt C, so that a lossless cell has cos(theta) = 1 - L C w^2 and a node
 between two cells carries both halves.
 
