@@ -807,3 +807,28 @@ corner), the flow 2 minutes, and the detector, follower and logic benches under 
 LVS, extraction, varactor at four corners and its faults) took about 16 minutes beside it. The model bench started
 only after about 60 minutes and takes about 36 minutes a corner alone (25 of them in its whole-macro sp run), so the
 whole run is well over the 50 minutes aimed at. It stands in the pending list.
+
+## The array's whole admittance matrix in the model
+The sp deck with every node a port did not work out. On the RC-extracted array at tt, ngspice's `sp` with twelve
+ports had not finished three frequencies after twelve minutes with KLU, nor one frequency after four minutes with or
+without it, while an AC run of the same array over 41 frequencies takes about 1.5 s. We now drive one node at a time with the other eleven at AC ground, which gives one
+column of the array's admittance matrix Y an AC run. Each analysis costs about 3 s of setup on this netlist, so the
+whole matrix at every sweep point would take close to an hour a corner. The bench therefore keeps the in-phase
+group sweeps for the row sums of Y and measures the whole matrix at codes 0, 8, 16, 24 and 31 only (`model_coupling`
+deck, 60 AC runs). The coupling matrix K = Y - diag(row sums), whose rows sum to zero, is interpolated over VCTL by a
+cubic spline and added to the group model, and the line is solved as a nodal matrix with the inner nodes eliminated
+instead of an ABCD chain. K is smooth in VCTL. At tt its largest off-diagonal element at 24 GHz grows from 0.22 mS at
+code 0 to 0.99 mS at code 31, and N6 loses 0.79 to 3.3 mS of conductance against the in-phase value.
+
+The `signoff sim` run tt_full (model bench at tt on the RC extraction, commit 8149cd3) reads 0.943 deg of
+disagreement, a phase range of 224.16 against the macro's 224.22 deg and a mean loss of 10.50 against 10.39 dB. The
+same run's data re-read with only the diagonal of Y give 2.34 deg, and with the coupling left out (the in-phase deck)
+11.99 deg, so the row would hold with each node's own admittance alone, but the whole matrix brings the loss in line.
+
+The deck times from the bench's own timings at tt were: model_ctrl 80 s, model_array 403 s, model_coupling 272 s,
+model_macro 1879 s and model_noise 337 s, or 50 minutes in all. That run had KLU in the macro deck, at 59 s a code
+against about 47 s a code for the default solver in the CI run of commit 777eab9 under a heavier load. At slow_cold
+the macro's op with KLU and noopiter then spent over eight minutes on code 8 and wrote about 470,000 vmax warnings
+from the rppd models, so the macro deck is back on the default solver. On codes 0 and 16 at tt alone, KLU took
+11.3 and 27.5 s, and leaving out noopiter took about 20 % less with the same S-parameters to every printed digit.
+That was only two codes, so noopiter stays.

@@ -34,7 +34,7 @@ in-phase node admittances (its row sums, which the group model gives) and a coup
 K = Y - diag(row sums of Y), whose rows sum to zero. K comes from the coupling deck at five codes and is
 interpolated over VCTL by a cubic spline, and at a code the array is diag(group model) + K(VCTL). The coupling
 deck needs twelve AC runs a point, because ngspice's `sp` with twelve ports on the RC extraction did not finish one
-frequency in five minutes, and each AC run costs about 3 s of setup on this netlist, so a whole matrix at every
+frequency in four minutes, and each AC run costs about 3 s of setup on this netlist, so a whole matrix at every
 sweep point would take close to an hour a corner.
 
 The control chain runs without the array because its fingers draw no DC current and make every op several times
@@ -73,21 +73,22 @@ The bench prints these as `name = number`. Relative phase is the lag of S21 behi
 The `model_dac` bench (`--dac`) runs the control deck alone and prints the DAC figures, for the dac_dnl row and its
 planted fault (one string unit drawn at twice its length).
 
-Results of the three corners (signoff sim, extracted array):
+Results on the RC extraction of the strip (signoff sim, run folders under /tmp/model):
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| phase_err_max_deg | 0.225 | 0.189 | 0.253 |
-| phase_range_deg (model) | 219.1 | 222.8 | 217.3 |
-| phase_range_circuit_deg | 219.2 | 222.8 | 217.4 |
-| il_mean_db (model) | 7.34 | 7.41 | 7.47 |
-| s11_max_db (model) | -16.46 | -16.24 | -16.63 |
-| inl_max_lsb | 0.408 | 0.402 | 0.413 |
-| dnl_max_lsb | 0.103 | 0.095 | 0.112 |
-| lsb_mv | 18.43 | 16.40 | 20.40 |
-| vctl_noise_max_uv | 369 | 344 | 392 |
-| rb_corner_min_mhz | 16.4 | 15.1 | 17.9 |
-| jitter_max_mdeg | 150 | 164 | 140 |
+| Figure | tt |
+|---|---|
+| phase_err_max_deg | 0.943 |
+| phase_range_deg (model) | 224.16 |
+| phase_range_circuit_deg | 224.22 |
+| il_mean_db (model) | 10.50 |
+| il_mean_circuit_db | 10.39 |
+| s11_max_db (model) | -14.41 |
+| inl_max_lsb | 0.367 |
+| dnl_max_lsb | 0.090 |
+| lsb_mv | 20.75 |
+| vctl_noise_max_uv | 399 |
+| rb_corner_min_mhz | 14.1 |
+| jitter_max_mdeg | 151 |
 
 ## Phase jitter
 Jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. We integrate the noise of
@@ -111,15 +112,8 @@ of the control chain and of the array. The results, with commands, dates and exi
 and use at most two cores.
 
 ## Run time
-One model bench took 8.5 CPU minutes at tt, 11.4 at slow_cold and 9.0 at fast_hot, against an aim of about 5.
-
-| Deck | tt (s) | slow_cold (s) | fast_hot (s) |
-|---|---|---|---|
-| model_ctrl | 13 | 17 | 11 |
-| model_array | 107 | 85 | 104 |
-| model_macro | 300 | 432 | 313 |
-| model_noise | 90 | 142 | 100 |
-
-The macro's op falls back to gmin stepping at every code (9 to 13 s a code). With `.option klu noopiter` some codes
-converge in 3 s, but codes 0 and 1 then take 40 to 150 s, so the macro, control and noise decks run without KLU.
-KLU is kept for the array deck, where it cuts a point from 6 s to 0.75 s.
+On the RC extraction the bench took 50 minutes at tt: model_ctrl 80 s, model_array 403 s, model_coupling 272 s,
+model_macro 1879 s and model_noise 337 s. Every analysis of the array costs about 3 s of setup, which sets the time of
+the array and coupling decks. The macro's op falls back to gmin stepping at every code. That tt run had KLU in the
+macro deck (59 s a code), but with KLU and noopiter the op at slow_cold spent over eight minutes on code 8, so the
+macro, control and noise decks run on the default solver. KLU is kept for the array and coupling decks.
