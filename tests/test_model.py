@@ -230,3 +230,32 @@ def test_inductor_loss_on_spiral_and_routes(tmp_path):
     path.write_text(".subckt tamps_ind A B l=270p lr=0\nL1 A mid {l+lr}\nR1 mid B {2*3.14159265*24e9*lr/15}\n.ends\n")
     with pytest.raises(SimulationError):
         design.inductor_loss(str(path))
+
+
+def test_nodal_line_matches_the_abcd_chain_for_a_diagonal_array():
+    f = np.array([20e9, 24e9, 30e9])
+    w = 2 * np.pi * f[:, None]
+    node_y = 1j * w * np.linspace(60e-15, 140e-15, 12) + np.linspace(1e-3, 4e-3, 12)
+    series = 1j * 2 * np.pi * f * 1e-12
+    block = np.stack([np.stack([series + 1e-4, -series], -1), np.stack([-series, series], -1)], -2)
+    tap = 1j * 2 * np.pi * f * 5e-15
+    chain = cascade.y_to_abcd(block[:, 0, 0], block[:, 0, 1], block[:, 1, 0], block[:, 1, 1])
+    inductances = [200e-12] * 11
+    expected = cascade.s_parameters(cascade.line_abcd(f, inductances, list(node_y.T), 15.0, F, chain, chain, tap))
+    array = node_y[:, :, None] * np.eye(12)
+    assert np.allclose(cascade.line_s(f, inductances, array, 15.0, F, block, tap), expected, atol=1e-12)
+
+
+def test_lossless_coupled_line_keeps_its_power():
+    f = np.array([F])
+    node_y = 1j * W * np.full((1, 12), 100e-15)
+    series = 1j * W * 2e-12
+    block = np.array([[[series, -series], [-series, series]]])
+    coupled = node_y[:, :, None] * np.eye(12)
+    alone = cascade.line_s(f, [200e-12] * 11, coupled, LOSSLESS_Q, F, block, np.zeros(1))[0]
+    for i in range(11):
+        coupled[:, i, i + 1] = coupled[:, i + 1, i] = -1j * W * 10e-15
+    together = cascade.line_s(f, [200e-12] * 11, coupled, LOSSLESS_Q, F, block, np.zeros(1))[0]
+    assert abs(together[0, 0]) ** 2 + abs(together[1, 0]) ** 2 == pytest.approx(1.0, abs=1e-9)
+    assert together[1, 0] == pytest.approx(together[0, 1], abs=1e-12)
+    assert abs(np.angle(together[1, 0] / alone[1, 0])) > np.radians(1)
