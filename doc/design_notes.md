@@ -823,11 +823,15 @@ code 0 to 0.99 mS at code 31, and N6 loses 0.79 to 3.3 mS of conductance against
 The `signoff sim` run tt_full (model bench at tt on the RC extraction, commit 8149cd3) reads 0.943 deg of
 disagreement, a phase range of 224.16 against the macro's 224.22 deg and a mean loss of 10.50 against 10.39 dB. The
 same run's data re-read with only the diagonal of Y give 2.34 deg, and with the coupling left out (the in-phase deck)
-11.99 deg, so the row would hold with each node's own admittance alone, but the whole matrix brings the loss in line.
+11.99 deg, so the row would hold with each node's own admittance alone, but the whole matrix brings the loss in line. With the
+macro deck on the default solver the runs fh_full and sc_noklu (commit d3353ab) read 0.925 deg at fast_hot (range
+238.52 against 238.56 deg, loss 11.50 against 11.43 dB) and 1.023 deg at slow_cold (203.88 against 204.03 deg, 9.91
+against 9.81 dB); Y_ii alone gives 2.32 and 2.26 deg there, and the in-phase deck 13.29 and 10.72 deg. slow_hot was
+not run in this session.
 
 The deck times from the bench's own timings at tt were: model_ctrl 80 s, model_array 403 s, model_coupling 272 s,
-model_macro 1879 s and model_noise 337 s, or 50 minutes in all. That run had KLU in the macro deck, at 59 s a code
-against about 47 s a code for the default solver in the CI run of commit 777eab9 under a heavier load. At slow_cold
+model_macro 1879 s and model_noise 337 s, or 50 minutes in all. That run had KLU in the macro deck, at 59 s a code,
+while the default solver took 46 s a code at fast_hot and 50 s a code at slow_cold in the runs beside it. At slow_cold
 the macro's op with KLU and noopiter then spent over eight minutes on code 8 and wrote about 470,000 vmax warnings
 from the rppd models, so the macro deck is back on the default solver. On codes 0 and 16 at tt alone, KLU took
 11.3 and 27.5 s, and leaving out noopiter took about 20 % less with the same S-parameters to every printed digit.

@@ -75,20 +75,20 @@ planted fault (one string unit drawn at twice its length).
 
 Results on the RC extraction of the strip (signoff sim, run folders under /tmp/model):
 
-| Figure | tt |
-|---|---|
-| phase_err_max_deg | 0.943 |
-| phase_range_deg (model) | 224.16 |
-| phase_range_circuit_deg | 224.22 |
-| il_mean_db (model) | 10.50 |
-| il_mean_circuit_db | 10.39 |
-| s11_max_db (model) | -14.41 |
-| inl_max_lsb | 0.367 |
-| dnl_max_lsb | 0.090 |
-| lsb_mv | 20.75 |
-| vctl_noise_max_uv | 399 |
-| rb_corner_min_mhz | 14.1 |
-| jitter_max_mdeg | 151 |
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| phase_err_max_deg | 0.943 | 1.023 | 0.925 |
+| phase_range_deg (model) | 224.16 | 203.88 | 238.52 |
+| phase_range_circuit_deg | 224.22 | 204.03 | 238.56 |
+| il_mean_db (model) | 10.50 | 9.91 | 11.50 |
+| il_mean_circuit_db | 10.39 | 9.81 | 11.43 |
+| s11_max_db (model) | -14.41 | -14.06 | -14.49 |
+| inl_max_lsb | 0.367 | | |
+| dnl_max_lsb | 0.090 | | |
+| lsb_mv | 20.75 | | |
+| vctl_noise_max_uv | 399 | | |
+| rb_corner_min_mhz | 14.1 | | |
+| jitter_max_mdeg | 151 | | |
 
 ## Phase jitter
 Jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. We integrate the noise of
