@@ -835,4 +835,6 @@ while the default solver took 46 s a code at fast_hot and 50 s a code at slow_co
 the macro's op with KLU and noopiter then spent over eight minutes on code 8 and wrote about 470,000 vmax warnings
 from the rppd models, so the macro deck is back on the default solver. On codes 0 and 16 at tt alone, KLU took
 11.3 and 27.5 s, and leaving out noopiter took about 20 % less with the same S-parameters to every printed digit.
-That was only two codes, so noopiter stays.
+That was only two codes, so noopiter stays. At fast_hot on the default solver the bench took 46.5 minutes
+(model_ctrl 68 s, model_array 494 s, model_coupling 311 s, model_macro 1493 s, model_noise 420 s), close to its
+50-minute limit.
