@@ -83,12 +83,12 @@ Results on the RC extraction of the strip (signoff sim, run folders under /tmp/m
 | il_mean_db (model) | 10.50 | 9.91 | 11.50 |
 | il_mean_circuit_db | 10.39 | 9.81 | 11.43 |
 | s11_max_db (model) | -14.41 | -14.06 | -14.49 |
-| inl_max_lsb | 0.367 | | 0.278 |
-| dnl_max_lsb | 0.090 | | 0.073 |
-| lsb_mv | 20.75 | | 27.76 |
-| vctl_noise_max_uv | 399 | | 484 |
-| rb_corner_min_mhz | 14.1 | | 14.7 |
-| jitter_max_mdeg | 151 | | 166 |
+| inl_max_lsb | 0.367 | 0.403 | 0.278 |
+| dnl_max_lsb | 0.090 | 0.096 | 0.073 |
+| lsb_mv | 20.75 | 16.34 | 27.76 |
+| vctl_noise_max_uv | 399 | 343 | 484 |
+| rb_corner_min_mhz | 14.1 | 13.7 | 14.7 |
+| jitter_max_mdeg | 151 | 150 | 166 |
 
 ## Phase jitter
 Jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. We integrate the noise of
@@ -117,5 +117,6 @@ model_macro 1879 s and model_noise 337 s. Every analysis of the array costs abou
 the array and coupling decks. The macro's op falls back to gmin stepping at every code. That tt run had KLU in the
 macro deck (59 s a code), but with KLU and noopiter the op at slow_cold spent over eight minutes on code 8, so the
 macro, control and noise decks run on the default solver. At fast_hot on the default solver the bench took 46.5
-minutes: model_ctrl 68 s, model_array 494 s, model_coupling 311 s, model_macro 1493 s and model_noise 420 s. KLU is
+minutes: model_ctrl 68 s, model_array 494 s, model_coupling 311 s, model_macro 1493 s and model_noise 420 s. At
+slow_cold it took 47.3 minutes (97, 290, 262, 1675 and 511 s). KLU is
 kept for the array and coupling decks.
