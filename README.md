@@ -49,7 +49,7 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, still gives the CI run 
 | Follower loop phase margin, 50 pF tester load | >= 45 deg | 75.23 | 68.78 | fast_hot | schematic | follower_loop |
 | Varactor bank C ratio, N0, code 0 to 31 (project row) | >= 1.85 | 1.799 | 1.732 | slow_cold | RC array | varactor_range (signoff sim), **missed** |
 | Lowest varactor Q at 24 GHz, N0 and N5 banks (array row) | >= 7 | | 7.287 | slow_cold | RC array | varactor |
-| Model against transistors, relative phase at 24 GHz | <= 5 deg | 9.96 | | tt (first strip) | model and RC array | model (signoff sim), **missed** |
+| Model against transistors, relative phase at 24 GHz | <= 5 deg | 0.943 | 1.023 | slow_cold (slow_hot not run) | model and RC array | model (signoff sim) |
 | Sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | no corner | RTL and gates in Icarus | logic |
 | Routed sequencer: violations; slack slow and fast, 5% derate | 0; >= 0 ns | 0; 0.610; 0.137 | | the flow's corners | stock OpenROAD flow | flow |
 
@@ -132,8 +132,8 @@ first millivolts of a supply ramp until the reference runs. A part powered up wi
 starts at code 0 with the follower on VCTL.
 
 The array-planning model (`model/`, described in `doc/model.md`) simulates the varactor banks' C(V) and loss for each
-bias group and the control chain's VCTL at every code, cascades lossy ABCD matrices of the line, and compares its
-phase per code with its own transistor run of the whole macro. It also turns the control node's .noise into a phase
+bias group, the coupling between the banks through the shared VSS plane and the control chain's VCTL at every
+code, solves the lossy line as a nodal network, and compares its phase per code with its own transistor run of the whole macro. It also turns the control node's .noise into a phase
 jitter estimate. The full code-by-frequency-by-corner sweep and the mismatch spread are `make sweep` and `make
 spread`, whose results are recorded in `records/`. The datasheet, `doc/datasheet.md`, is written by `make datasheet`
 from a recorded sign-off run and those records.

@@ -1,6 +1,6 @@
 # Array-planning model
 
-The model is a lossy ABCD cascade of the line, fed by block simulations at the corner it runs at. It gives the
+The model is a lossy network of the line, fed by block simulations at the corner it runs at. It gives the
 phase, loss and match of every code at any frequency of the band from a handful of short runs, so we can sweep
 codes, frequency, temperature, supply and mismatch far beyond what the whole-macro transistor runs allow. The
 `model` command bench (`python3 -m model.bench`) builds it at each signoff corner and compares its relative phase at
@@ -14,6 +14,7 @@ extracted one with rfmode=1 on each finger.
 |---|---|---|---|
 | model_ctrl | tamps_ctrl with its wire loads, the detector on a probe, two DC blocks | one op a code, then AC 20 to 30 GHz | VCTL, VSL, VSM and VSH per code, detector tap admittance, DC block two-port |
 | model_array | tamps_var, every node Ni driven at the DC of VCTL by its own AC probe | op and AC (41 points, 20 to 30 GHz) a point | node admittances of the four bias-group sweeps |
+| model_coupling | tamps_var as above, one node driven at a time and the others at AC ground | twelve AC runs a point, at codes 0, 8, 16, 24 and 31 with their own levels | the array's whole 12 by 12 admittance matrix |
 | model_macro | the whole macro (tamps) between 50 ohm ports | `sp` at 24 GHz, one a code | S21 of the transistors |
 | model_noise | tamps_ctrl with the line on VCTL, and one R_b alone | op at codes 0 and 31, `.noise` at codes 0, 8, 16, 24 and 31 | VCTL noise, the rppd check against 4kTR, VCTL with the array on |
 
@@ -25,16 +26,35 @@ finger admittance at that code's VCTL, interpolated by a cubic spline. This is t
 since each group's C(V) follows VCTL less its own level. Each code measured at its own levels (`--own-levels`)
 agrees better still, but the group model is already well inside the row, so CI leaves that run out.
 
+The sweeps drive all twelve nodes in phase, so each node's current also holds the return current of the other
+banks through the shared VSS plane. On the RC extraction that return is far from small (node N6 at tt and VCTL
+0.6 V reads 5.97 mS of conductance driven alone and 7.58 mS driven in phase), and the line never drives its nodes
+in phase. We therefore split the array's matrix Y into the
+in-phase node admittances (its row sums, which the group model gives) and a coupling matrix
+K = Y - diag(row sums of Y), whose rows sum to zero. K comes from the coupling deck at five codes and is
+interpolated over VCTL by a cubic spline, and at a code the array is diag(group model) + K(VCTL). The coupling
+deck needs twelve AC runs a point, because ngspice's `sp` with twelve ports on the RC extraction did not finish one
+frequency in four minutes, and each AC run costs about 3 s of setup on this netlist, so a whole matrix at every
+sweep point would take close to an hour a corner.
+
 The control chain runs without the array because its fingers draw no DC current and make every op several times
 slower. The noise deck holds the line, and its ops at codes 0 and 31 must give the same VCTL and levels within
 0.2 mV or the bench fails (4 uV at tt).
 
-## Cascade
-The chain from RFIN to RFOUT is the input DC block (port to line), node N0, inductor 1, and so on to node N11, the
-output DC block turned end for end, and the detector tap as a shunt on RFOUT. Each inductor is a series L with the
+## Line network
+The line from RFIN to RFOUT is the input DC block (port to line), node N0, inductor 1, and so on to node N11, the
+output DC block turned end for end, and the detector tap as a shunt on RFOUT. Because the array couples its nodes,
+the line is solved as a nodal admittance matrix on RFIN, N0 to N11 and RFOUT: the array's Y with the route
+capacitances on its diagonal, each inductor and DC block stamped between its nodes, and the tap on RFOUT. The
+twelve inner nodes are then eliminated (Kron reduction),
+
+    Y_ports = Y_pp - Y_pi Y_ii^-1 Y_ip,    S = (1 - Z0 Y_ports)(1 + Z0 Y_ports)^-1,
+
+which gives the same S-parameters as the ABCD cascade when the array's matrix is diagonal. Each inductor is a series L with the
 constant R = 2 pi f_ref L / Q of `spice/tamps_ind.spice`, with L, Q and f_ref read from the line and inductor
 netlists. L is the cell's whole series inductance, the spiral (l) plus its two routes (lr), and Q applies to both as
-in the netlist. Each node adds its route capacitance from tamps_line, which the floorplan sets. scikit-rf turns the ABCD matrices into S-parameters in 50 ohm.
+in the netlist. Each node adds its route capacitance from tamps_line, which the floorplan sets. The ports are
+50 ohm.
 A pi cell here is shunt C, series L, shunt C, so that a lossless cell has cos(theta) = 1 - L C w^2 and a node
 between two cells carries both halves.
 
@@ -53,21 +73,22 @@ The bench prints these as `name = number`. Relative phase is the lag of S21 behi
 The `model_dac` bench (`--dac`) runs the control deck alone and prints the DAC figures, for the dac_dnl row and its
 planted fault (one string unit drawn at twice its length).
 
-Results of the three corners (signoff sim, extracted array):
+Results on the RC extraction of the strip (signoff sim, run folders under /tmp/model):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase_err_max_deg | 0.225 | 0.189 | 0.253 |
-| phase_range_deg (model) | 219.1 | 222.8 | 217.3 |
-| phase_range_circuit_deg | 219.2 | 222.8 | 217.4 |
-| il_mean_db (model) | 7.34 | 7.41 | 7.47 |
-| s11_max_db (model) | -16.46 | -16.24 | -16.63 |
-| inl_max_lsb | 0.408 | 0.402 | 0.413 |
-| dnl_max_lsb | 0.103 | 0.095 | 0.112 |
-| lsb_mv | 18.43 | 16.40 | 20.40 |
-| vctl_noise_max_uv | 369 | 344 | 392 |
-| rb_corner_min_mhz | 16.4 | 15.1 | 17.9 |
-| jitter_max_mdeg | 150 | 164 | 140 |
+| phase_err_max_deg | 0.943 | 1.023 | 0.925 |
+| phase_range_deg (model) | 224.16 | 203.88 | 238.52 |
+| phase_range_circuit_deg | 224.22 | 204.03 | 238.56 |
+| il_mean_db (model) | 10.50 | 9.91 | 11.50 |
+| il_mean_circuit_db | 10.39 | 9.81 | 11.43 |
+| s11_max_db (model) | -14.41 | -14.06 | -14.49 |
+| inl_max_lsb | 0.367 | 0.403 | 0.278 |
+| dnl_max_lsb | 0.090 | 0.096 | 0.073 |
+| lsb_mv | 20.75 | 16.34 | 27.76 |
+| vctl_noise_max_uv | 399 | 343 | 484 |
+| rb_corner_min_mhz | 14.1 | 13.7 | 14.7 |
+| jitter_max_mdeg | 151 | 150 | 166 |
 
 ## Phase jitter
 Jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. We integrate the noise of
@@ -91,15 +112,11 @@ of the control chain and of the array. The results, with commands, dates and exi
 and use at most two cores.
 
 ## Run time
-One model bench took 8.5 CPU minutes at tt, 11.4 at slow_cold and 9.0 at fast_hot, against an aim of about 5.
-
-| Deck | tt (s) | slow_cold (s) | fast_hot (s) |
-|---|---|---|---|
-| model_ctrl | 13 | 17 | 11 |
-| model_array | 107 | 85 | 104 |
-| model_macro | 300 | 432 | 313 |
-| model_noise | 90 | 142 | 100 |
-
-The macro's op falls back to gmin stepping at every code (9 to 13 s a code). With `.option klu noopiter` some codes
-converge in 3 s, but codes 0 and 1 then take 40 to 150 s, so the macro, control and noise decks run without KLU.
-KLU is kept for the array deck, where it cuts a point from 6 s to 0.75 s.
+On the RC extraction the bench took 50 minutes at tt: model_ctrl 80 s, model_array 403 s, model_coupling 272 s,
+model_macro 1879 s and model_noise 337 s. Every analysis of the array costs about 3 s of setup, which sets the time of
+the array and coupling decks. The macro's op falls back to gmin stepping at every code. That tt run had KLU in the
+macro deck (59 s a code), but with KLU and noopiter the op at slow_cold spent over eight minutes on code 8, so the
+macro, control and noise decks run on the default solver. At fast_hot on the default solver the bench took 46.5
+minutes: model_ctrl 68 s, model_array 494 s, model_coupling 311 s, model_macro 1493 s and model_noise 420 s. At
+slow_cold it took 47.3 minutes (97, 290, 262, 1675 and 511 s). KLU is
+kept for the array and coupling decks.
