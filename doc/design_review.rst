@@ -199,15 +199,18 @@ of the project's benches on the design as it stood, the others by arithmetic fro
      - The array is redrawn as an RF strip: a Metal5 VSS plane that is also every bypass cmim's bottom plate, ties
        in every bank, gates contacted at both ends on the large banks, a TopMetal2 bar and via stacks per node fed
        at the bank's middle, VSS labelled so that the port node falls at the N5/N6 pair. Both configurations sign
-       off on the RC extraction with rfmode restored. Return resistance fell from 4 to 25 ohm to 0.5 to 2.3 ohm
-       (design notes).
+       off on the RC extraction with rfmode restored. Return resistance fell from 4 to 25 ohm to 0.5 to 2.5 ohm
+       (design notes). The end banks N0 and N11 are drawn apart, with one stack on one strap and R_b under a
+       short bar, so that their fixed wiring fell from 24.5 to 15.1 fF and the N0 ratio is 1.867 or more.
      - ``varactor.q_min`` (N0 and N5, worst printed) at every corner; ``sparam`` at every corner; planted fault
        ``layout_n0_stack_single_cut.patch``.
    * - 22
      - The tapered line was larger than its untapered twin (1.06), because the array cost 112 um2 per finger.
      - serious
-     - The bypass cmims sit over the finger rows, and the strip is 35.3 um2 per finger. The taper analysis now
-       counts footprints and array area, and keeps m = 4 and k_max = 2.2 below about 61 um2 per finger.
+     - The bypass cmims sit over the finger rows, and they are 26.1 um tall, so that the strip (445.2 um by 60 um,
+       38.2 um2 per finger) has its middle banks near the inductors' pitch. The tapered line's outline is 126601
+       um2 against its twin's 127212 um2. The taper analysis counts footprints and array area, and keeps m = 4
+       and k_max = 2.2 below about 61 um2 per finger. The aim of 30 um2 per finger is not met.
      - ``tamps_var.area_um2``; the datasheet's area table from ``layout/floorplan.py``.
    * - 23
      - The eleven inductor footprints make a row about twice the array's length, so the 50 um routes of

@@ -936,7 +936,10 @@ S-parameters to 1e-10), and whole bench runs at tt, slow_hot and fast_hot took 6
 figures (`signoff sim` at commit 13e8a9a). At slow_cold, though, source stepping ended in NaN at code 7 on both
 solvers, and so did KLU with gmin stepping, and a 1e12 ohm rshunt on every node did not help (scratch runs of that
 code). Only the default solver with gmin stepping, as in CI, reaches every code at every corner, so the deck keeps
-it, and the sparam bench stays the longest part of a CI run.
+it, and the sparam bench stays the longest part of a CI run. A first pass by source stepping with gmin stepping
+only for the codes it missed was tried in the model bench's whole-macro deck, but on the 60 um strip source
+stepping ended in NaN at every one of the first four codes at slow_cold (scratch run of the deck), so the retry
+would have cost more than it saved, and that deck keeps gmin stepping as well.
 
 ## Bench times on the RC strip
 Each trim below was checked with `signoff sim` at tt and at one or two more corners, the old deck from a copy of commit
