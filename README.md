@@ -66,19 +66,20 @@ same error as that extracted array within 0.003 mV at tt and slow_cold without m
 The routed sequencer is 92 cells on a die of 10434 um2 (core 4287.4 um2, 20% utilisation, because the stock power
 grid needs a core about 55 um wide; flow bench, `signoff sim`).
 
-The drawn array is now a strip of 504.2 um by 49 um (24706 um2, 35.3 um2 per finger, `tamps_var.area_um2` of
-the CI run of commit 777eab9, against 78376 um2 for the first array). The
-twelve banks lie in line order along it, each line node is pinned on TopMetal2 at both long edges so that the
-inductors can sit above and below it, and a Metal5 VSS plane, which is also the bypass cmims' bottom plate, covers
-it (see the design notes):
+The drawn array is a strip of 445.2 um by 60 um (26712 um2, 38.2 um2 per finger, from signoff's DRC, LVS and
+extraction run of tamps_var on commit 64a25d5, against 78376 um2 for the first array). The twelve banks lie in line
+order along it, each line node is pinned on TopMetal2 at the long edges so that the inductors can sit above and
+below it, and a Metal5 VSS plane, which is also the bypass cmims' bottom plate, covers it. The end banks N0 and N11
+are drawn apart, with one via stack on one gate strap and R_b under a short bar, so that they carry 15.1 fF of fixed
+wiring instead of 24.5 fF (see the design notes):
 
 ![tamps_var layout](doc/tamps_var_layout.png)
 
 The floorplan (`make floorplan`) places the eleven inductor footprints above and below the strip against the node
-pins, with the two DC blocks and the detector tap, and gives each route's length. Its outline is 560 um by 234 um
-(130935 um2). The untapered line of equal phase, drawn by the same script and rules at the same area per finger,
-comes to 125200 um2, so the tapered line is still 4.6% larger: its middle banks are wider than the middle inductors'
-pitch, so their pins sit 20 to 32 um away from where the footprints want them (see the pending list).
+pins, with the two DC blocks and the detector tap, and gives each route's length. Its outline is 517.5 um by 244.6 um
+(126601 um2). The untapered line of equal phase, drawn by the same script and rules at the same area per finger,
+comes to 127212 um2, so the tapered line is 0.5% smaller. The cmims are 26.1 um tall so that the middle banks come
+near the middle inductors' pitch; the aim of 30 um2 per finger is not met.
 
 ![line floorplan](doc/tamps_floorplan.png)
 
