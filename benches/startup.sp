@@ -86,10 +86,9 @@ cw_vsl3 vsl3 0 10f
 set num_threads=1
 save i(vm1) i(vm2) i(vm3) i(vsteady) v(vsh3) v(vsm3) v(vctl3)
 save d0_1 d1_1 d2_1 d3_1 d4_1 sel1 d0_2 d1_2 d2_2 d3_2 d4_2 sel2
-* Most of the run is the quiet wait for the end of the slow ramp, which a 2 ns step limit filled with 5400 steps.
-* The limit is 5 ns, because with 10 ns the steps grew on the wake copy's rise and moved the 60 ns reading at
-* slow_hot by 0.04 points of a percent, while 5 ns moved it by at most 0.01 at every corner that we compared.
-tran 0.5n 11u 0 5n
+* A 2 ns step limit keeps the run with the varactor array under ten minutes. At tt the current figures moved by
+* under 0.03% from the earlier 0.5 ns run with capacitor loads.
+tran 0.5n 11u 0 2n
 let i1 = i(vm1) * 1e6
 let i2 = i(vm2) * 1e6
 let i3 = i(vm3) * 1e6

@@ -1033,3 +1033,9 @@ from the rppd models, so the macro deck is back on the default solver. On codes 
 That was only two codes, so noopiter stays. At fast_hot on the default solver the bench took 46.5 minutes
 (model_ctrl 68 s, model_array 494 s, model_coupling 311 s, model_macro 1493 s, model_noise 420 s), close to its
 50-minute limit.
+
+## The start-up bench's step limit, taken back
+The 5 ns step limit of the start-up bench (section above) ran through at every corner in `signoff sim`, but in the
+clean-clone CI run of commit 832c452 the slow_cold run stopped with "timestep too small" on tclk2 at 9.96 us, in the
+fast supply ramp. The deck is back at its 2 ns limit, with which the CI run of the last stop ran through at every
+corner; a whole run on the restored deck was not made in this session.
