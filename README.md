@@ -47,9 +47,9 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, still gives the CI run 
 | Power-down current | <= 5 uA | | 2.356 | fast_hot only | RC array | power |
 | ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 5.373 | 8.482 | fast_hot sample 3 | schematic, array stand-in | testpin |
 | Follower loop phase margin, 50 pF tester load | >= 45 deg | 75.23 | 68.78 | fast_hot | schematic | follower_loop |
-| Varactor bank C ratio, N0, code 0 to 31 (project row) | >= 1.85 | 1.799 | 1.732 | slow_cold | RC array | varactor_range (signoff sim), **missed** |
+| Varactor bank C ratio, N0, code 0 to 31 (project row) | >= 1.85 | 1.943 | 1.867 | slow_cold | RC array, 60 um strip | varactor_range (signoff sim, commit 64a25d5) |
 | Lowest varactor Q at 24 GHz, N0 and N5 banks (array row) | >= 7 | | 7.287 | slow_cold | RC array | varactor |
-| Model against transistors, relative phase at 24 GHz | <= 5 deg | 0.943 | 1.023 | slow_cold (slow_hot not run) | model and RC array | model (signoff sim) |
+| Model against transistors, relative phase at 24 GHz | <= 5 deg | 0.780 | 0.843 | slow_cold | model and RC array, 60 um strip | model (CI run of commit 832c452) |
 | Sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | no corner | RTL and gates in Icarus | logic |
 | Routed sequencer: violations; slack slow and fast, 5% derate | 0; >= 0 ns | 0; 0.610; 0.137 | | the flow's corners | stock OpenROAD flow | flow |
 
