@@ -9,7 +9,9 @@ TAMPS bias start-up: slow and fast supply ramps, power-down release
 
 * supplies: slow ramp, fast ramp, steady; the steady one also carries the wake copy's DAC, buffer and code cells
 vslow vdd1 0 pwl(0 0 10u {vdd})
-vfast vdd2 0 pwl(0 0 9.9u 0 10u {vdd})
+* The fast ramp has a corner every 10 ns. As one segment it stopped with "timestep too small" on the fast copy's
+* pins near its top, at slow_cold with a 5 ns step limit and at ss with bcs passives with the 2 ns one.
+vfast vdd2 0 pwl(0 0 9.9u 0 9.91u {0.1*vdd} 9.92u {0.2*vdd} 9.93u {0.3*vdd} 9.94u {0.4*vdd} 9.95u {0.5*vdd} 9.96u {0.6*vdd} 9.97u {0.7*vdd} 9.98u {0.8*vdd} 9.99u {0.9*vdd} 10.00u {1.0*vdd})
 vsteady vdd3 0 {vdd}
 
 * PD held low on the ramps, released at 10 us on the third copy
