@@ -19,7 +19,7 @@ import floorplan  # noqa: E402
 import sparam_figures  # noqa: E402
 from model import taper  # noqa: E402
 
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+CORNERS_FILE = ROOT / "signoff" / "corners.toml"
 CODES = 32
 F_CENTRE = 24e9
 PLOT_SIZE = (4.8, 3.0)
@@ -81,6 +81,22 @@ def number(text, where):
     return value
 
 
+def read_corners(path=CORNERS_FILE):
+    """The [[corner]] tables of the corners file, in the order written there."""
+    with open(need_file(path, "corners"), "rb") as handle:
+        try:
+            corners = tomllib.load(handle).get("corner", [])
+        except tomllib.TOMLDecodeError as error:
+            raise InputError(f"{path}: {error}")
+    names = [c.get("name") for c in corners]
+    if not names or None in names or len(set(names)) != len(names):
+        raise InputError(f"{path}: corners {names}, expected one or more with distinct names")
+    return corners
+
+
+CORNERS = [c["name"] for c in read_corners()]
+
+
 def fmt(value, digits=4):
     if value == 0:
         return "0"
@@ -109,14 +125,10 @@ def load_config(path):
     return rows, benches
 
 
-def corner_text(path=ROOT / "signoff" / "corners.toml"):
-    with open(need_file(path, "corners"), "rb") as handle:
-        corners = {c["name"]: c for c in tomllib.load(handle).get("corner", [])}
-    if set(corners) != set(CORNERS):
-        raise InputError(f"{path}: corners {sorted(corners)}, expected {CORNERS}")
+def corner_text(path=CORNERS_FILE):
     words = []
-    for name in CORNERS:
-        corner = corners[name]
+    for corner in read_corners(path):
+        name = corner["name"]
         text = f"{name} is {corner['process']} at {fmt(corner['vdd'])} V and {fmt(corner['temp'])} C"
         passives = [k for k in ("res", "cap") if k in corner]
         if passives and len({corner[k] for k in passives}) == 1:
@@ -304,8 +316,8 @@ def characteristic(row, values, items, source):
     about = re.sub(r", (extracted|transistors)$", "", row.get("about", name))
     if samples:
         about += f" (worst of {samples} mismatch samples)"
-    return [about, limit_text(row), row.get("unit", "-"), cells["tt"], cells["slow_cold"], cells["fast_hot"],
-            source if entries else "no run", status]
+    return ([about, limit_text(row), row.get("unit", "-")] + [cells[c] for c in CORNERS]
+            + [source if entries else "no run", status])
 
 
 def characteristics(config, run, values, items, label):
@@ -322,8 +334,8 @@ def characteristics(config, run, values, items, label):
         else:
             source = ""
         line = characteristic(row, values, items, source)
-        if line[6] != "no run":
-            line[6] += f", {label}"
+        if line[-2] != "no run":
+            line[-2] += f", {label}"
         table.append(line)
     return table
 
@@ -680,6 +692,11 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def number_word(count):
+    words = ["no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten"]
+    return words[count] if count < len(words) else str(count)
+
+
 def pins_table():
     deck = need_file(ROOT / "spice" / "tamps.spice", "macro netlist").read_text()
     match = re.search(r"^\.subckt tamps (.*)$", deck, re.M)
@@ -784,19 +801,18 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
         pins,
         "",
         "## Electrical characteristics",
-        f"Every figure below comes from the signoff runs of the {label}, at the three corners of the "
-        f"specification ({corners}). Rows with mismatch samples give the worst sample. "
+        f"Every figure below comes from the signoff runs of the {label}, at the {number_word(len(CORNERS))} "
+        f"corners of the specification ({corners}). Rows with mismatch samples give the worst sample. "
         "\"Extracted array\" means that the bench simulated the drawn varactor array's extraction, with the other "
         "blocks from their schematics, and n/a marks a corner that the row does not name. The verdict of signoff "
         f"was {verdicts[0]} on signoff/tamps.toml and {verdicts[1]} on signoff/tamps_var.toml.",
         "",
-        table(["Parameter", "Limit", "Unit", "tt", "slow_cold", "fast_hot", "Source and run", "Status"],
-              electrical),
+        table(["Parameter", "Limit", "Unit"] + CORNERS + ["Source and run", "Status"], electrical),
         "",
         "The benches print further figures that no row holds to a limit. They come from the same runs, and n/a "
         "marks a corner at which the bench does not run.",
         "",
-        table(["Figure", "Unit", "tt", "slow_cold", "fast_hot", "Source and run"], further),
+        table(["Figure", "Unit"] + CORNERS + ["Source and run"], further),
         "",
     ]
 
@@ -822,7 +838,7 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
         f"{label}. Where the sparam bench prints the same figure, its value on the extracted array follows in "
         "parentheses.",
         "",
-        table(["Figure", "Unit", "tt", "slow_cold", "fast_hot"], rows),
+        table(["Figure", "Unit"] + CORNERS, rows),
         "",
     ]
 
@@ -911,8 +927,8 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
         f"node's noise from .noise into phase, per code, in the model bench of the {label}. The mismatch spread of "
         f"phase error over {spread['samples']} samples comes from records/spread.csv, written by {spread_origin}.",
         "",
-        table(["Code", "Jitter tt (mdeg)", "Jitter slow_cold (mdeg)", "Jitter fast_hot (mdeg)",
-               "Mismatch error mean (deg)", "sigma (deg)", "worst (deg)"], rows),
+        table(["Code"] + [f"Jitter {c} (mdeg)" for c in CORNERS]
+              + ["Mismatch error mean (deg)", "sigma (deg)", "worst (deg)"], rows),
         "",
     ]
 

@@ -70,13 +70,103 @@ def test_garbled_inputs_fail(tmp_path):
         sheet.log_figures(folder)
 
 
+def test_corners_in_the_order_of_corners_toml():
+    assert sheet.CORNERS == ["tt", "slow_cold", "slow_hot", "fast_hot"]
+    text = sheet.corner_text()
+    assert "slow_hot is ss at 1.08 V and 85 C with res and cap wcs" in text
+    assert text.index("slow_cold is") < text.index("slow_hot is") < text.index("fast_hot is")
+
+
+def test_corners_file_missing_or_garbled(tmp_path):
+    with pytest.raises(sheet.InputError, match="no such file"):
+        sheet.read_corners(tmp_path / "corners.toml")
+    path = tmp_path / "corners.toml"
+    path.write_text('[[corner]]\nname = "tt"\nvdd = 1.2.0\n')
+    with pytest.raises(sheet.InputError, match="corners.toml"):
+        sheet.read_corners(path)
+    path.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "tt"\n')
+    with pytest.raises(sheet.InputError, match="distinct"):
+        sheet.read_corners(path)
+
+
+def test_slow_hot_column_and_a_gap():
+    row = {"name": "phase_range", "min": 180, "unit": "deg", "about": "Phase range, extracted"}
+    values = {"phase_range": [("tt", None, 224.4, "deg"), ("slow_hot", None, 204.7, "deg"),
+                              ("fast_hot", None, 238.8, "deg")]}
+    line = sheet.characteristic(row, values, {"phase_range": {"status": "error"}}, "extracted array")
+    assert line == ["Phase range", ">= 180", "deg", "224.4", "not measured", "204.7", "238.8", "extracted array",
+                    "not measured at slow_cold"]
+
+    values["phase_range"].append(("slow_cold", None, 204.1, "deg"))
+    values["phase_range"][1] = ("slow_hot", None, 171.3, "deg")
+    line = sheet.characteristic(row, values, {"phase_range": {"status": "fail"}}, "extracted array")
+    assert line[3:7] == ["224.4", "204.1", "171.3 (not met)", "238.8"]
+    assert line[-1] == "not met at slow_hot"
+
+    # a report that disagrees with the figures
+    with pytest.raises(sheet.InputError, match="report says pass"):
+        sheet.characteristic(row, values, {"phase_range": {"status": "pass"}}, "extracted array")
+
+
+def signoff_run(top, lines, bench="model"):
+    """A run folder with values.csv, a passing report and a folder of a command bench."""
+    (top / "spec" / bench / "tt").mkdir(parents=True)
+    (top / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(l + "\n" for l in lines))
+    (top / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": {},
+                                                 "checks": {"spec": {"items": []}}}))
+    return top
+
+
+def test_characteristics_of_a_four_corner_run(tmp_path):
+    config = tmp_path / "signoff.toml"
+    config.write_text('[[bench]]\nname = "model"\ncommand = "python3 -m model.bench"\n\n'
+                      '[[spec]]\nname = "model_agreement"\nfigure = "model.phase_err_max_deg"\nmax = 5\n'
+                      'unit = "deg"\nabout = "Largest difference"\n')
+    run = signoff_run(tmp_path / "run", ["model_agreement,tt,0.78,deg,model",
+                                         "model_agreement,slow_cold,0.84,deg,model",
+                                         "model_agreement,slow_hot,0.6,deg,model",
+                                         "model_agreement,fast_hot,0.76,deg,model"])
+    values = sheet.read_values(run)
+    items, _ = sheet.read_report(run)
+    [line] = sheet.characteristics(config, run, values, items, "test run")
+    assert line == ["Largest difference", "<= 5", "deg", "0.78", "0.84", "0.6", "0.76", "model, test run", "met"]
+
+
+def test_values_of_an_unknown_corner_fail(tmp_path):
+    run = signoff_run(tmp_path, ["model_agreement,tt,0.78,deg,model", "model_agreement,slow,0.6,deg,model"])
+    with pytest.raises(sheet.InputError, match="'slow' is none of the corners tt, slow_cold, slow_hot, fast_hot"):
+        sheet.read_values(run)
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                  "model_agreement,slow_hot,0.6,deg\n")
+    with pytest.raises(sheet.InputError, match="4 fields"):
+        sheet.read_values(run)
+
+
+def test_further_figures_at_four_corners(tmp_path, monkeypatch):
+    monkeypatch.setattr(sheet, "FURTHER", [("settle", "vctl_code0_v", "VCTL at code 0", "V")])
+    config = tmp_path / "signoff.toml"
+    config.write_text('[[bench]]\nname = "settle"\ndeck = "benches/settle.sp"\n')
+    run = tmp_path / "run"
+    for corner, vctl in (("tt", 0.305), ("slow_hot", 0.2862), ("fast_hot", 0.2392)):
+        folder = run / "spec" / "settle" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* cells\n")
+        (folder / "run.log").write_text(f"vctl_code0_v = {vctl}\n")
+    [line] = sheet.further_figures(config, run, "test run")
+    assert line == ["VCTL at code 0", "V", "0.305", "n/a", "0.2862", "0.2392", "schematic, test run"]
+
+    (run / "spec" / "settle" / "slow_hot" / "run.log").write_text("vctl_code0_v = \n")
+    with pytest.raises(sheet.InputError, match="slow_hot: no 'vctl_code0_v"):
+        sheet.further_figures(config, run, "test run")
+
+
 def test_worst_sample_either_order():
     row = {"name": "testpin", "max": 5, "unit": "mV", "samples": 2, "corners": ["tt"]}
     for order in ([3.0, 6.0], [6.0, 3.0]):
         values = {"testpin": [("tt", i + 1, v, "mV") for i, v in enumerate(order)]}
         line = sheet.characteristic(row, values, {}, "schematic")
         assert line[3] == "6 (not met)"
-        assert line[7] == "not met at tt"
+        assert line[-1] == "not met at tt"
     row = {"name": "headroom", "min": 0, "unit": "mV", "samples": 2, "corners": ["tt"]}
     for order in ([13.9, 45.1], [45.1, 13.9]):
         values = {"headroom": [("tt", i + 1, v, "mV") for i, v in enumerate(order)]}
