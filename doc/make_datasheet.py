@@ -249,7 +249,7 @@ def log_figures(folder):
 def bench_source(run, bench, entry):
     """Which netlist a bench simulated: the extracted array, the schematic, the model or a logic tool."""
     if "command" in entry:
-        sources = {"model": "model", "model_dac": "model", "logic": "Icarus", "flow": "OpenROAD"}
+        sources = {"model": "model", "model_dac": "schematic", "logic": "Icarus", "flow": "OpenROAD"}
         if bench not in sources:
             raise InputError(f"bench {bench}: a command bench of unknown kind")
         return sources[bench]
@@ -317,7 +317,7 @@ def characteristic(row, values, items, source):
     if samples:
         about += f" (worst of {samples} mismatch samples)"
     return ([about, limit_text(row), row.get("unit", "-")] + [cells[c] for c in CORNERS]
-            + [source if entries else "no run", status])
+            + [source or "no run", status])
 
 
 def characteristics(config, run, values, items, label):
@@ -809,8 +809,8 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
         "",
         table(["Parameter", "Limit", "Unit"] + CORNERS + ["Source and run", "Status"], electrical),
         "",
-        "The benches print further figures that no row holds to a limit. They come from the same runs, and n/a "
-        "marks a corner at which the bench does not run.",
+        "The benches print further figures, at every corner that they run, beside those that the rows hold to a "
+        "limit. They come from the same runs, and n/a marks a corner at which the bench does not run.",
         "",
         table(["Figure", "Unit"] + CORNERS + ["Source and run"], further),
         "",
@@ -901,7 +901,7 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
              f"{area['tapered_ind'] / area['plain_ind']:.2f}"],
             ["Floorplan outline (um)", f"{area['outline'][0]:.0f} x {area['outline'][1]:.0f}",
              f"{area['plain_outline'][0]:.0f} x {area['plain_outline'][1]:.0f}", "-"],
-            ["Floorplan outline (um2)", f"{total:.0f}", f"{plain_total:.0f}", f"{total / plain_total:.2f}"],
+            ["Floorplan outline (um2)", f"{total:.0f}", f"{plain_total:.0f}", f"{total / plain_total:.3f}"],
         ]),
         "",
         f"The tapered line's outline is {total / plain_total:.2f} times the untapered line's, so it is {smaller}. "
