@@ -5,34 +5,49 @@ Each block's shortest bench was run once at every crossing with `signoff sim`, o
 signoff/tamps.toml gives it (the varactor array extracted, the other leaves as schematics). The verdicts
 are signoff's, on every row of signoff/tamps.toml and its limits that names the bench. A row without a
 verdict, or whose figure could not be read, counts as missed.
-The runs were made on commit bcb495a (dac_settle, detector, follower_dc and follower_loop, whose circuits the later commits leave unchanged) and 469d5a7 (varactor_range); the sparam, buffer_loop and startup benches were not run at the crossings on this design.
+The runs were made on commit 832c452 for every bench but startup, whose runs are on commit 74a0c58 after its supply ramp was redrawn; the later commits keep these benches' decks and circuits.
 
 | Crossing | Bench | Figures | Verdict | Command |
 |---|---|---|---|---|
-| ff, 1.08 V, 85 C | dac_settle | idd_ua 20.22, vdac0_mv 40.66, vdac31_mv 250.7, step_min_mv 6.774, settle_max_ns 8.1 | met dac_tree_settle: 8.1 ns (at most 20)<br>met dac_monotonic: 6.77429 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_dac_settle` |
-| ff, 1.08 V, 85 C | detector | reversals 0, vdet_span_mv 125.2, vdet_low_v 0.3476, supply_ua 42.79, ib_ua 15.49 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_detector` |
-| ff, 1.08 V, 85 C | follower_dc | err_max_mv 7.139, err_full_mv 37.04, ib_ua 15.4 | met follower_range: 7.13946 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_follower_dc` |
-| ff, 1.08 V, 85 C | follower_loop | pm_deg 68.2, ugf_khz 754.3, loop_gain_db 48.16, ib_ua 15.4 | met follower_stability: 68.1952 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_follower_loop` |
-| ff, 1.08 V, 85 C | varactor_range | vctl_code0_v 0.2102, vctl_code31_v 0.9299, ratio 1.821, q_code0 12.92, q_code31 7.471, c_code0_ff 64.39, c_code31_ff 117.2 | missed varactor_ratio: 1.82053 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_varactor_range` |
-| ff, 1.08 V, -20 C | dac_settle | idd_ua 20.48, vdac0_mv 41.01, vdac31_mv 252.9, step_min_mv 6.835, settle_max_ns 7.95 | met dac_tree_settle: 7.95 ns (at most 20)<br>met dac_monotonic: 6.83545 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_dac_settle` |
-| ff, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 132.3, vdet_low_v 0.2142, supply_ua 27.2, ib_ua 10.08 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_detector` |
-| ff, 1.08 V, -20 C | follower_dc | err_max_mv 1.198, err_full_mv 3.126, ib_ua 10.04 | met follower_range: 1.19838 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_follower_dc` |
-| ff, 1.08 V, -20 C | follower_loop | pm_deg 70.83, ugf_khz 790.1, loop_gain_db 59.02, ib_ua 10.04 | met follower_stability: 70.8303 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_follower_loop` |
-| ff, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.3004, vctl_code31_v 0.9067, ratio 1.819, q_code0 12.78, q_code31 7.371, c_code0_ff 65.02, c_code31_ff 118.3 | missed varactor_ratio: 1.8193 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_varactor_range` |
-| ff, res and cap wcs, 1.32 V, 85 C | dac_settle | idd_ua 20.82, vdac0_mv 49.24, vdac31_mv 303.6, step_min_mv 8.204, settle_max_ns 9.55 | met dac_tree_settle: 9.55 ns (at most 20)<br>met dac_monotonic: 8.20381 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_res_wcs --out build/crossings/ff_res_wcs_dac_settle` |
-| ff, res and cap wcs, 1.32 V, 85 C | detector | reversals 0, vdet_span_mv 185.6, vdet_low_v 0.467, supply_ua 40.53, ib_ua 12.33 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_res_wcs --out build/crossings/ff_res_wcs_detector` |
-| ff, res and cap wcs, 1.32 V, 85 C | follower_dc | err_max_mv 7.096, err_full_mv 23.25, ib_ua 12.3 | met follower_range: 7.09611 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_res_wcs --out build/crossings/ff_res_wcs_follower_dc` |
-| ff, res and cap wcs, 1.32 V, 85 C | follower_loop | pm_deg 79.71, ugf_khz 631.8, loop_gain_db 49.31, ib_ua 12.3 | met follower_stability: 79.7095 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_res_wcs --out build/crossings/ff_res_wcs_follower_loop` |
-| ff, res and cap wcs, 1.32 V, 85 C | varactor_range | vctl_code0_v 0.1957, vctl_code31_v 0.9074, ratio 1.798, q_code0 13.44, q_code31 7.296, c_code0_ff 64.08, c_code31_ff 115.2 | missed varactor_ratio: 1.79827 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_res_wcs --out build/crossings/ff_res_wcs_varactor_range` |
+| ss, 1.32 V, -20 C | sparam | phase_range_deg 217.6, s11_max_db -14.95, il_mean_db 10.02, phase_reversals 0, slope_max_deg_per_mv 0.4348 | met phase_slope: 0.4348 deg/mV (at most 0.6)<br>met phase_range: 217.6 deg (at least 180)<br>met s11: -14.95 dB (at most -10)<br>met insertion_loss: 10.02 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_sparam` |
+| ss, res and cap bcs, 1.08 V, -20 C | sparam | phase_range_deg 225.7, s11_max_db -14.97, il_mean_db 10.57, phase_reversals 0, slope_max_deg_per_mv 0.4674 | met phase_slope: 0.4674 deg/mV (at most 0.6)<br>met phase_range: 225.7 deg (at least 180)<br>met s11: -14.97 dB (at most -10)<br>met insertion_loss: 10.57 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner slow_res_bcs --out build/crossings/ss_res_bcs_sparam` |
+| ff, 1.08 V, 85 C | sparam | phase_range_deg 232.8, s11_max_db -15.5, il_mean_db 11.04, phase_reversals 0, slope_max_deg_per_mv 0.4242 | met phase_slope: 0.4242 deg/mV (at most 0.6)<br>met phase_range: 232.8 deg (at least 180)<br>met s11: -15.5 dB (at most -10)<br>met insertion_loss: 11.04 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_sparam` |
+| ff, 1.08 V, -20 C | sparam | phase_range_deg 233.9, s11_max_db -15.6, il_mean_db 11.13, phase_reversals 0, slope_max_deg_per_mv 0.4705 | met phase_slope: 0.4705 deg/mV (at most 0.6)<br>met phase_range: 233.9 deg (at least 180)<br>met s11: -15.6 dB (at most -10)<br>met insertion_loss: 11.13 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_sparam` |
+| ff, res and cap wcs, 1.32 V, 85 C | sparam | phase_range_deg 226.3, s11_max_db -15.51, il_mean_db 10.46, phase_reversals 0, slope_max_deg_per_mv 0.3798 | met phase_slope: 0.3798 deg/mV (at most 0.6)<br>met phase_range: 226.3 deg (at least 180)<br>met s11: -15.51 dB (at most -10)<br>met insertion_loss: 10.46 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_res_wcs --out build/crossings/ff_res_wcs_sparam` |
+| ss, 1.32 V, -20 C | varactor_range | vctl_code0_v 0.4039, vctl_code31_v 1.012, ratio 1.923, q_code0 13.87, q_code31 7.436, c_code0_ff 53.35, c_code31_ff 102.6 | met varactor_ratio: 1.92329 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_varactor_range` |
+| ss, res and cap bcs, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.4123, vctl_code31_v 1.011, ratio 1.957, q_code0 13.13, q_code31 7.775, c_code0_ff 53.69, c_code31_ff 105.1 | met varactor_ratio: 1.95721 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_res_bcs --out build/crossings/ss_res_bcs_varactor_range` |
+| ff, 1.08 V, 85 C | varactor_range | vctl_code0_v 0.2102, vctl_code31_v 0.9299, ratio 1.966, q_code0 12.6, q_code31 7.468, c_code0_ff 55.48, c_code31_ff 109.1 | met varactor_ratio: 1.96621 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_varactor_range` |
+| ff, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.3004, vctl_code31_v 0.9067, ratio 1.963, q_code0 12.46, q_code31 7.366, c_code0_ff 56.12, c_code31_ff 110.2 | met varactor_ratio: 1.96338 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_varactor_range` |
+| ff, res and cap wcs, 1.32 V, 85 C | varactor_range | vctl_code0_v 0.1957, vctl_code31_v 0.9074, ratio 1.94, q_code0 13.15, q_code31 7.26, c_code0_ff 55.11, c_code31_ff 106.9 | met varactor_ratio: 1.94014 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_res_wcs --out build/crossings/ff_res_wcs_varactor_range` |
 | ss, 1.32 V, -20 C | dac_settle | idd_ua 20.89, vdac0_mv 49.49, vdac31_mv 305.2, step_min_mv 8.248, settle_max_ns 9.45 | met dac_tree_settle: 9.45 ns (at most 20)<br>met dac_monotonic: 8.24833 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_dac_settle` |
-| ss, 1.32 V, -20 C | detector | reversals 0, vdet_span_mv 183.1, vdet_low_v 0.1933, supply_ua 20.43, ib_ua 7.998 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_detector` |
-| ss, 1.32 V, -20 C | follower_dc | err_max_mv 0.7967, err_full_mv 1.725, ib_ua 7.973 | met follower_range: 0.796701 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_dc` |
-| ss, 1.32 V, -20 C | follower_loop | pm_deg 81.74, ugf_khz 627.9, loop_gain_db 62.2, ib_ua 7.973 | met follower_stability: 81.7375 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_loop` |
-| ss, 1.32 V, -20 C | varactor_range | vctl_code0_v 0.4039, vctl_code31_v 1.012, ratio 1.78, q_code0 14.2, q_code31 7.493, c_code0_ff 62.35, c_code31_ff 111 | missed varactor_ratio: 1.77998 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_varactor_range` |
 | ss, res and cap bcs, 1.08 V, -20 C | dac_settle | idd_ua 20.3, vdac0_mv 40.86, vdac31_mv 252, step_min_mv 6.811, settle_max_ns 8.8 | met dac_tree_settle: 8.8 ns (at most 20)<br>met dac_monotonic: 6.81051 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner slow_res_bcs --out build/crossings/ss_res_bcs_dac_settle` |
-| ss, res and cap bcs, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 119, vdet_low_v 0.1301, supply_ua 20.86, ib_ua 9.727 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_res_bcs --out build/crossings/ss_res_bcs_detector` |
+| ff, 1.08 V, 85 C | dac_settle | idd_ua 20.22, vdac0_mv 40.66, vdac31_mv 250.7, step_min_mv 6.774, settle_max_ns 8.1 | met dac_tree_settle: 8.1 ns (at most 20)<br>met dac_monotonic: 6.77429 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_dac_settle` |
+| ff, 1.08 V, -20 C | dac_settle | idd_ua 20.48, vdac0_mv 41.01, vdac31_mv 252.9, step_min_mv 6.835, settle_max_ns 7.95 | met dac_tree_settle: 7.95 ns (at most 20)<br>met dac_monotonic: 6.83545 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_dac_settle` |
+| ff, res and cap wcs, 1.32 V, 85 C | dac_settle | idd_ua 20.82, vdac0_mv 49.24, vdac31_mv 303.6, step_min_mv 8.204, settle_max_ns 9.55 | met dac_tree_settle: 9.55 ns (at most 20)<br>met dac_monotonic: 8.20381 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_res_wcs --out build/crossings/ff_res_wcs_dac_settle` |
+| ss, 1.32 V, -20 C | buffer_loop | pm_code0_deg 74.87, pm_code16_deg 74.18, pm_code31_deg 74.3, pm_deg 74.18, ugf_code0_mhz 10.97, ugf_code16_mhz 11.81, ugf_code31_mhz 11.63, vctl_code0_v 0.4037, vctl_code16_v 0.7238, vctl_code31_v 1.011, vdac_code0_v 0.04949, vdac_code16_v 0.1815, vdac_code31_v 0.3052 | met buffer_stability: 74.1837 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_buffer_loop` |
+| ss, res and cap bcs, 1.08 V, -20 C | buffer_loop | pm_code0_deg 75.23, pm_code16_deg 73.68, pm_code31_deg 79.73, pm_deg 73.68, ugf_code0_mhz 11.16, ugf_code16_mhz 11.88, ugf_code31_mhz 8.701, vctl_code0_v 0.412, vctl_code16_v 0.7276, vctl_code31_v 1.01, vdac_code0_v 0.04086, vdac_code16_v 0.1498, vdac_code31_v 0.252 | met buffer_stability: 73.6768 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_res_bcs --out build/crossings/ss_res_bcs_buffer_loop` |
+| ff, 1.08 V, 85 C | buffer_loop | pm_code0_deg 79.81, pm_code16_deg 76.79, pm_code31_deg 80.68, pm_deg 76.79, ugf_code0_mhz 9.961, ugf_code16_mhz 11.45, ugf_code31_mhz 9.562, vctl_code0_v 0.21, vctl_code16_v 0.588, vctl_code31_v 0.9293, vdac_code0_v 0.04066, vdac_code16_v 0.1491, vdac_code31_v 0.2507 | met buffer_stability: 76.7878 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_buffer_loop` |
+| ff, 1.08 V, -20 C | buffer_loop | pm_code0_deg 75.95, pm_code16_deg 74.63, pm_code31_deg 74.94, pm_deg 74.63, ugf_code0_mhz 12.22, ugf_code16_mhz 13.18, ugf_code31_mhz 12.54, vctl_code0_v 0.3002, vctl_code16_v 0.6191, vctl_code31_v 0.9063, vdac_code0_v 0.04101, vdac_code16_v 0.1504, vdac_code31_v 0.2529 | met buffer_stability: 74.6281 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_buffer_loop` |
+| ff, res and cap wcs, 1.32 V, 85 C | buffer_loop | pm_code0_deg 78.53, pm_code16_deg 76.58, pm_code31_deg 76.68, pm_deg 76.58, ugf_code0_mhz 9.705, ugf_code16_mhz 11.13, ugf_code31_mhz 10.98, vctl_code0_v 0.1956, vctl_code16_v 0.5706, vctl_code31_v 0.907, vdac_code0_v 0.04924, vdac_code16_v 0.1805, vdac_code31_v 0.3036 | met buffer_stability: 76.5785 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_res_wcs --out build/crossings/ff_res_wcs_buffer_loop` |
+| ss, 1.32 V, -20 C | startup | iref_ua 8.008, iref_60ns_ua 8.008, iref_final_ua 8.008, iref_60ns_pct 100, chain_idd_ua 221.2, chain_pd_ua 1.318, vsh_v 0.4388, vsm_v 0.2932, vctl_v 0.724, seq_power_up_wrong 0 | met bias_wake: 99.9985 % (at least 95)<br>met bias_startup: 8.00798 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_startup` |
+| ss, res and cap bcs, 1.08 V, -20 C | startup | iref_ua 9.746, iref_60ns_ua 9.707, iref_final_ua 9.746, iref_60ns_pct 99.6, chain_idd_ua 230.8, chain_pd_ua 1.317, vsh_v 0.3585, vsm_v 0.2399, vctl_v 0.7279, seq_power_up_wrong 0 | met bias_wake: 99.6036 % (at least 95)<br>met bias_startup: 9.74563 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_res_bcs --out build/crossings/ss_res_bcs_startup` |
+| ff, 1.08 V, 85 C | startup | iref_ua 15.54, iref_60ns_ua 15.51, iref_final_ua 15.54, iref_60ns_pct 99.85, chain_idd_ua 321.4, chain_pd_ua 1.596, vsh_v 0.3596, vsm_v 0.2407, vctl_v 0.5884, seq_power_up_wrong 0 | met bias_wake: 99.854 % (at least 95)<br>met bias_startup: 15.5359 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_startup` |
+| ff, 1.08 V, -20 C | startup | iref_ua 10.11, iref_60ns_ua 10.1, iref_final_ua 10.11, iref_60ns_pct 99.94, chain_idd_ua 248.2, chain_pd_ua 1.322, vsh_v 0.3594, vsm_v 0.2405, vctl_v 0.6193, seq_power_up_wrong 0 | met bias_wake: 99.9439 % (at least 95)<br>met bias_startup: 10.1051 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_startup` |
+| ff, res and cap wcs, 1.32 V, 85 C | startup | iref_ua 12.36, iref_60ns_ua 12.36, iref_final_ua 12.36, iref_60ns_pct 99.97, chain_idd_ua 293.5, chain_pd_ua 1.635, vsh_v 0.4396, vsm_v 0.2939, vctl_v 0.5708, seq_power_up_wrong 0 | met bias_wake: 99.9748 % (at least 95)<br>met bias_startup: 12.3587 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_res_wcs --out build/crossings/ff_res_wcs_startup` |
+| ss, 1.32 V, -20 C | follower_dc | err_max_mv 0.7967, err_full_mv 1.725, ib_ua 7.973 | met follower_range: 0.796701 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_dc` |
 | ss, res and cap bcs, 1.08 V, -20 C | follower_dc | err_max_mv 1.322, err_full_mv 2.281, ib_ua 8.57 | met follower_range: 1.32175 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_res_bcs --out build/crossings/ss_res_bcs_follower_dc` |
+| ff, 1.08 V, 85 C | follower_dc | err_max_mv 7.139, err_full_mv 37.04, ib_ua 15.4 | met follower_range: 7.13946 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_follower_dc` |
+| ff, 1.08 V, -20 C | follower_dc | err_max_mv 1.198, err_full_mv 3.126, ib_ua 10.04 | met follower_range: 1.19838 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_follower_dc` |
+| ff, res and cap wcs, 1.32 V, 85 C | follower_dc | err_max_mv 7.096, err_full_mv 23.25, ib_ua 12.3 | met follower_range: 7.09611 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_res_wcs --out build/crossings/ff_res_wcs_follower_dc` |
+| ss, 1.32 V, -20 C | follower_loop | pm_deg 81.74, ugf_khz 627.9, loop_gain_db 62.2, ib_ua 7.973 | met follower_stability: 81.7375 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_loop` |
 | ss, res and cap bcs, 1.08 V, -20 C | follower_loop | pm_deg 69.35, ugf_khz 668.7, loop_gain_db 56.73, ib_ua 8.57 | met follower_stability: 69.3473 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_res_bcs --out build/crossings/ss_res_bcs_follower_loop` |
-| ss, res and cap bcs, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.4123, vctl_code31_v 1.011, ratio 1.809, q_code0 13.5, q_code31 7.782, c_code0_ff 62.62, c_code31_ff 113.3 | missed varactor_ratio: 1.80884 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_res_bcs --out build/crossings/ss_res_bcs_varactor_range` |
+| ff, 1.08 V, 85 C | follower_loop | pm_deg 68.2, ugf_khz 754.3, loop_gain_db 48.16, ib_ua 15.4 | met follower_stability: 68.1952 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_follower_loop` |
+| ff, 1.08 V, -20 C | follower_loop | pm_deg 70.83, ugf_khz 790.1, loop_gain_db 59.02, ib_ua 10.04 | met follower_stability: 70.8303 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_follower_loop` |
+| ff, res and cap wcs, 1.32 V, 85 C | follower_loop | pm_deg 79.71, ugf_khz 631.8, loop_gain_db 49.31, ib_ua 12.3 | met follower_stability: 79.7095 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_res_wcs --out build/crossings/ff_res_wcs_follower_loop` |
+| ss, 1.32 V, -20 C | detector | reversals 0, vdet_span_mv 182.7, vdet_low_v 0.1933, supply_ua 20.43, ib_ua 7.998 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_detector` |
+| ss, res and cap bcs, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 118.7, vdet_low_v 0.1301, supply_ua 20.86, ib_ua 9.727 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_res_bcs --out build/crossings/ss_res_bcs_detector` |
+| ff, 1.08 V, 85 C | detector | reversals 0, vdet_span_mv 124.9, vdet_low_v 0.3476, supply_ua 42.79, ib_ua 15.49 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_detector` |
+| ff, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 132, vdet_low_v 0.2142, supply_ua 27.2, ib_ua 10.08 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_detector` |
+| ff, res and cap wcs, 1.32 V, 85 C | detector | reversals 0, vdet_span_mv 185.1, vdet_low_v 0.467, supply_ua 40.53, ib_ua 12.33 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_res_wcs --out build/crossings/ff_res_wcs_detector` |
 
-Missed verdicts: 5.
+Missed verdicts: 0.

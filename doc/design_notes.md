@@ -1039,3 +1039,29 @@ The 5 ns step limit of the start-up bench (section above) ran through at every c
 clean-clone CI run of commit 832c452 the slow_cold run stopped with "timestep too small" on tclk2 at 9.96 us, in the
 fast supply ramp. The deck is back at its 2 ns limit, with which the CI run of the last stop ran through at every
 corner; a whole run on the restored deck was not made in this session.
+
+The stop's CI run of commit 46122dd then ran through on the 2 ns deck, but the crossing at ss with bcs passives,
+1.08 V and -20 C stopped the same way (`make crossings`, "timestep too small" on pd2 at 10.0012 us), again on the
+fast copy near the top of its 100 ns ramp. Both stops sit on the one straight segment of that ramp, where the time
+steps grow between its two corners. The ramp is now written out with a corner every 10 ns, which makes ngspice
+restart its steps at each of them. At that crossing the deck ran through with corners every 10, 2 and 1 ns
+(bias_wake 99.612%, 99.611% and 99.606%, bias_startup 9.7456 uA in all three, scratch copies under `signoff sim`),
+and the 10 ns version is kept because it changes the ramp least. It ran through at the four CI corners
+(`signoff sim` on commit 74a0c58): bias_wake 99.918% at tt, 99.651% at slow_cold, 99.094% at slow_hot and 99.964%
+at fast_hot, against 99.9185%, 99.6520% and 99.0606% at the first three before (section above). The slow_hot
+reading moved by 0.03 points, because the wake copy shares the time steps that the new corners set.
+
+## Whole-macro operating points, third pass
+A profile of one sparam code at tt, on the deck of the CI run of commit 832c452 and run alone, shows where the time
+goes. The macro with the extracted strip has 37145 equations. Its op
+took 223 Newton iterations of dynamic gmin stepping (18.9 s, of which 8.3 s LU factoring and 5.9 s device loading),
+and the 41-point sp analysis about 15 s more. Two more ways to shorten the op were tried in scratch runs and
+dropped. With `gminfactor=100` the op took 207 iterations and with `gminfactor=1000` 308, with VCTL the same to
+0.1 nV. An op that followed the op of the code before it, without `noopiter`, still failed plain Newton and fell back
+to gmin stepping, so ngspice gains nothing from a warm start here. The test-pin bench, the other large share of a
+CI run, spent 181 of its 206 s in device loading (28482 iterations at 7257 time points, 3392 equations) at tt, that
+is, in the PSP evaluations of the sequencer, DAC, buffer and follower, and that bench was left as it is. The run
+folder times of the CI run of commit 832c452 show signoff starting the benches in the order of the locked rows, so
+the model bench starts after the test pin's 40 samples, and with about 42000 CPU seconds of benches a CI run cannot end much under 90 minutes on
+8 cores. The CI time stays listed with the stop's run as its best figure (6256 s on commit 46122dd).
+
