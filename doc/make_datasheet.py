@@ -60,6 +60,12 @@ FURTHER = [
     ("detector", "supply_ua", "Detector supply current", "uA"),
 ]
 
+
+def span(values):
+    low, high = f"{min(values):.0f}", f"{max(values):.0f}"
+    return low if low == high else f"{low} to {high}"
+
+
 class InputError(Exception):
     pass
 
@@ -891,8 +897,7 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
              f"{area['plain_l'] * taper.CELLS * 1e12:.0f}", f"{area['sum_ratio']:.2f}"],
             ["Spirals after the routes (pH)", f"{min(area['spirals']) * 1e12:.0f} to {max(area['spirals']) * 1e12:.0f}",
              f"{area['plain_spirals'][0] * 1e12:.0f}", "-"],
-            ["Route length per cell (um)", f"{min(area['routes']):.0f} to {max(area['routes']):.0f}",
-             f"{min(area['plain_routes']):.0f} to {max(area['plain_routes']):.0f}", "-"],
+            ["Route length per cell (um)", span(area["routes"]), span(area["plain_routes"]), "-"],
             ["Varactor fingers", str(area["fingers"]), str(area["plain_fingers"]),
              f"{area['fingers'] / area['plain_fingers']:.2f}"],
             ["Varactor array (um2)", f"{area['area']:.0f}", f"{area['plain_array']:.0f}",
@@ -904,7 +909,7 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
             ["Floorplan outline (um2)", f"{total:.0f}", f"{plain_total:.0f}", f"{total / plain_total:.3f}"],
         ]),
         "",
-        f"The tapered line's outline is {total / plain_total:.2f} times the untapered line's, so it is {smaller}. "
+        f"The tapered line's outline is {total / plain_total:.3f} times the untapered line's, so it is {smaller}. "
         "The outlines are estimates, because the spirals are not drawn.",
         "",
         f"![Floorplan of the line]({images['floorplan']})",

@@ -17,49 +17,54 @@ reads at DC, and a square-law detector reports the output power.
 ```
 
 ## Results
-The figures below come from the benches of `.ci/run` on a clean clone of commit 777eab9 with an empty HOME, at the
-four locked corners, read from each bench's log before that run had ended (it had not reached the model bench's
-figures after 60 minutes on 8 cores, see the pending list). The startup row is from `signoff sim` runs of the
-bench as committed after that run, because the run's own startup bench stopped at tt and slow_hot (design notes,
-"The fast ramp stopped on a shared PD node"). The varactor array (tamps_var) is drawn, and every bench that holds it
-simulates its RC extraction, with rfmode=1 put back on each finger ("RC array" below). The other blocks are
+The figures below come from `.ci/run` on a clean clone of commit 3c744e0 with an empty HOME, which ended SIGNOFF
+PASS on both configurations in 6291 s on 8 cores. The varactor array (tamps_var) is drawn, and every bench that
+holds it simulates its RC extraction, with rfmode=1 put back on each finger ("RC array" below). The other blocks are
 simulated from their schematics, with the kit's models, junction areas from the kit's MOS subcircuit and estimated
 wire loads, and the sequencer from its gate-level netlist as the kit cells' transistors; that is why signoff reports
 the macro's rows as "met on the schematic". "Worst" is the worst corner or mismatch sample; slow_cold is ss at
 1.08 V and -20 C and slow_hot ss at 1.08 V and 85 C, both with res and cap wcs; fast_hot is ff at 1.32 V and 85 C
-with res and cap bcs. The datasheet, `doc/datasheet.md`, still gives the CI run of commit ca9546b on the first array.
+with res and cap bcs. The datasheet, `doc/datasheet.md`, is written from the same run.
 
 | Figure | Limit | tt | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Phase range at 24 GHz, codes 0 to 31 | >= 180 deg | 224.2 | 204.0 | slow_cold | RC array | sparam |
-| Worst S11, 20 to 30 GHz, every code | <= -10 dB | -14.41 | -14.00 | slow_hot | RC array | sparam |
-| Insertion loss at 24 GHz, mean over codes | <= 12 dB | 10.39 | 11.43 | fast_hot | RC array | sparam |
+| Phase range at 24 GHz, codes 0 to 31 | >= 180 deg | 224.4 | 204.1 | slow_cold | RC array | sparam |
+| Worst S11, 20 to 30 GHz, every code | <= -10 dB | -15.16 | -14.66 | slow_hot | RC array | sparam |
+| Insertion loss at 24 GHz, mean over codes | <= 12 dB | 10.32 | 11.36 | fast_hot | RC array | sparam |
 | Phase reversals between adjacent codes | 0 | 0 | 0 | every corner | RC array | sparam |
-| Steepest phase slope (project row) | <= 0.6 deg/mV | 0.417 | 0.479 | slow_cold | RC array | sparam |
-| Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 225.1 | | tt only | RC array | system |
-| Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.271 | | tt only | RC array | system |
-| Varactor bias error 250 ns after a wake, every group | <= 5 mV | 1.383 | 2.286 | slow_hot | RC array | settle |
-| Varactor bias error 250 ns after a full-scale step | <= 5 mV | 1.554 | 2.114 | slow_hot | RC array | settle |
-| Buffer loop phase margin, codes 0, 16 and 31 | >= 45 deg | 75.04 | 73.20 | slow_cold | RC array | buffer_loop |
-| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.92 | 99.07 | slow_hot | RC array | startup (signoff sim) |
-| Sequencer bits wrong after a ramp with TEST high | 0 (printed) | 0 | 0 | every corner | schematic | startup (signoff sim) |
+| Steepest phase slope (project row) | <= 0.6 deg/mV | 0.418 | 0.480 | slow_cold | RC array | sparam |
+| Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 225.2 | | tt only | RC array | system |
+| Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.270 | | tt only | RC array | system |
+| Varactor bias error 250 ns after a wake, every group | <= 5 mV | 1.375 | 2.274 | slow_hot | RC array | settle |
+| Varactor bias error 250 ns after a full-scale step | <= 5 mV | 1.542 | 2.100 | slow_hot | RC array | settle |
+| Buffer loop phase margin, codes 0, 16 and 31 | >= 45 deg | 75.06 | 73.22 | slow_cold | RC array | buffer_loop |
+| Reference 150 ns after a ramp or wake | >= 5 uA | 10.84 | 7.266 | slow_cold | RC array | startup |
+| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.92 | 99.05 | slow_hot | RC array | startup |
 | Active power | <= 0.6 mW | 0.319 | | tt only | RC array | power |
 | Power-down current | <= 5 uA | | 2.356 | fast_hot only | RC array | power |
-| ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 5.373 | 8.482 | fast_hot sample 3 | schematic, array stand-in | testpin |
+| ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 5.372 | 8.482 | fast_hot sample 3 | schematic, array stand-in | testpin |
 | Follower loop phase margin, 50 pF tester load | >= 45 deg | 75.23 | 68.78 | fast_hot | schematic | follower_loop |
-| Varactor bank C ratio, N0, code 0 to 31 (project row) | >= 1.85 | 1.943 | 1.867 | slow_cold | RC array, 60 um strip | varactor_range (signoff sim, commit 64a25d5) |
-| Lowest varactor Q at 24 GHz, N0 and N5 banks (array row) | >= 7 | | 7.287 | slow_cold | RC array | varactor |
-| Model against transistors, relative phase at 24 GHz | <= 5 deg | 0.780 | 0.843 | slow_cold | model and RC array, 60 um strip | model (CI run of commit 832c452) |
+| Follower error, 0.1 V to VDD - 0.15 V (project row) | <= 20 mV | 1.486 | 7.866 | fast_hot | schematic | follower_dc |
+| Code 31 under VDD - 0.15 V, 10 mismatch samples (project row) | >= 0 mV | | 20.18 | slow_cold sample 10 | RC array | ctrl_range |
+| DAC tree settling; smallest DAC step (project rows) | <= 20 ns; >= 0.5 mV | 8.75; 7.513 | 10.05; 6.682 | slow_cold; slow_hot | schematic | dac_settle |
+| DAC step error against the end-point LSB (project row) | <= 0.5 LSB | 0.0899 | 0.1215 | slow_hot | schematic | model_dac |
+| Varactor bank C ratio, N0, code 0 to 31 (project row) | >= 1.85 | 1.943 | 1.867 | slow_cold | RC array | varactor_range |
+| Lowest varactor Q at 24 GHz, N0 and N5 banks (array row) | >= 7 | 7.287 | 7.221 | slow_cold | RC array | varactor |
+| Model against transistors, relative phase at 24 GHz | <= 5 deg | 0.780 | 0.843 | slow_cold | model and RC array | model |
+| Input P1dB at 24 GHz, worst of codes 0, 16 and 31 (stretch) | >= 0 dBm | 4 | | tt only | RC array | p1db |
+| Detector steps that do not rise, 12 dB of input (stretch) | 0 | 0 | 0 | every corner | schematic | detector |
 | Sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | no corner | RTL and gates in Icarus | logic |
 | Routed sequencer: violations; slack slow and fast, 5% derate | 0; >= 0 ns | 0; 0.610; 0.137 | | the flow's corners | stock OpenROAD flow | flow |
 
 The p1db bench runs the whole macro at codes 0, 16 and 31 and steps a 24 GHz tone through -10, 4, 8 and 12 dBm. Each
 search ends at the last level whose largest gate voltage on a line node stays under 1.65 V, the thin-oxide limit of
 the kit's process specification, and a code that does not compress before that level prints the level as a lower
-bound. In the CI run of commit 777eab9 code 0 compressed at 7.8 dBm on the strip, with a gate peak of 1.13 V and
--6.6 dB of small-signal gain; codes 16 and 31 had not finished when this was written, so the row's figure (the worst
-of the three) is not in hand. The testpin bench runs
-the control chain, the sequencer and the detector with a stand-in for the array as VCTL's load (its bias resistors as
+bound. In the CI run of commit 3c744e0 code 0 compressed at 7.8 dBm with a gate peak of 1.13 V and -6.6 dB of
+small-signal gain. Codes 16 and 31 did not compress before the gate limit, so their P1dB is at least 8 dBm (gate
+peak 1.48 V) and at least 4 dBm (gate peak 1.46 V), and the row prints 4 dBm. Outside CI, each block's shortest bench was run at
+the corner crossings that the specification's ranges allow, and met every row that names it (`doc/crossings.md`).
+
+The testpin bench runs the control chain, the sequencer and the detector with a stand-in for the array as VCTL's load (its bias resistors as
 drawn and each node's fingers, with the strip's wiring, as one capacitor); the stand-in of the first array read the
 same error as that extracted array within 0.003 mV at tt and slow_cold without mismatch (see the design notes).
 
@@ -95,8 +100,8 @@ cascade keeps S11 below -16 dB. The summed inductance is 68% of an untapered lin
 
 Each node carries whole 2 um x 0.19 um varactor fingers in the kit's RF mode (the non-quasi-static channel with gate
 and substrate resistance), 700 fingers in all. The count per node came from the first drawn array: 2.99 fF a finger at mid-range
-plus 0.45 fF of strap wiring, from its extraction. The RF strip carries more fixed wiring, 24.5 fF on N0 up to
-84.5 fF on N5 (0.7 to 1.2 fF a finger), which dilutes each bank's C ratio (see the pending list). The gate is the line node and sits at VCTL through a 24 kohm rppd
+plus 0.45 fF of strap wiring, from its extraction. The RF strip carries more fixed wiring, 15.1 fF on N0 up to
+85.4 fF on N5, which dilutes each bank's C ratio, so the end banks are drawn to keep theirs small (see the design notes). The gate is the line node and sits at VCTL through a 24 kohm rppd
 R_b. A quarter of each bank has source and drain on VSS, and a quarter each on VSL (VDD/9), VSM (2 VDD/9) and VSH
 (VDD/3), each raised group behind a local cmim bypass. The four groups reach their C(V) rise at four VCTL levels, so
 the summed C(V) is spread and the steepest phase slope stays near 0.5 deg/mV when cold. The levels come from the
@@ -175,7 +180,7 @@ The corner crossings, outside CI: each block's shortest bench at ff with 85 C an
 
     make crossings
 
-The model's records, outside CI (`make sweep` takes about 20 minutes on two cores), and the datasheet from a
+The model's records, outside CI (`make sweep` took 80 minutes on two cores beside other runs), and the datasheet from a
 sign-off run (LABEL names that run in the datasheet):
 
     make sweep spread
@@ -193,6 +198,9 @@ ten fixed-seed mismatch samples for the test pin and for code 31's headroom, and
 `signoff run signoff/tamps_var.toml` checks the drawn array: DRC, LVS, extraction, one row on the array alone and the
 planted layout faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on `signoff/pending`, which lists every row not met and every part not built yet with its reason.
+A whole `.ci/run` takes about 105 minutes on 8 cores (6291 s for commit 3c744e0), against the 50 minutes aimed at,
+and that stands on the pending list too. Most of it goes into the whole macro's operating points in the sparam and
+model benches and into the test pin's 40 samples (design notes).
 
 signoff names the netlist behind each verdict. In `signoff/tamps.toml` a row reads "met on the schematic" whenever
 any block of its bench is still simulated from its schematic, even if the bench also holds the drawn array. Only

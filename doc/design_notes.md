@@ -1065,3 +1065,32 @@ folder times of the CI run of commit 832c452 show signoff starting the benches i
 the model bench starts after the test pin's 40 samples, and with about 42000 CPU seconds of benches a CI run cannot end much under 90 minutes on
 8 cores. The CI time stays listed with the stop's run as its best figure (6256 s on commit 46122dd).
 
+
+## Bench times of the CI run of commit 3c744e0
+The clean-clone CI run of commit 3c744e0 (empty HOME, 8 cores) ended SIGNOFF PASS on both configurations after
+6291 s. The times below are wall-clock minutes read from its run folders, with signoff/tamps.toml and
+signoff/tamps_var.toml running side by side. Start and end count from the first bench run of signoff/tamps.toml.
+
+| Bench | Runs | Minutes a run | Start | End | Run minutes in all |
+|---|---|---|---|---|---|
+| sparam | 4 | 32.6 to 41.9 | 0.0 | 41.9 | 147.0 |
+| settle | 4 | 8.7 to 12.4 | 0.0 | 18.9 | 43.5 |
+| system | 1 | 29.1 | 0.0 | 29.1 | 29.1 |
+| buffer_loop | 4 | 6.6 to 9.8 | 12.2 | 27.5 | 33.6 |
+| startup | 4 | 9.9 to 13.7 | 22.3 | 41.1 | 44.9 |
+| power | 2 | 1.8 to 1.9 | 32.6 | 35.2 | 3.7 |
+| testpin | 40 | 2.9 to 4.8 | 34.5 | 56.8 | 144.1 |
+| flow | 1 | 1.9 | 54.4 | 56.2 | 1.9 |
+| model | 4 | 35.4 to 45.5 | 55.1 | 101.1 | 163.1 |
+| p1db | 1 | 36.5 | 56.1 | 92.5 | 36.5 |
+| detector | 4 | 7.5 to 7.9 | 56.1 | 71.6 | 30.5 |
+| dac_settle | 4 | 0.6 to 1.0 | 63.8 | 66.1 | 3.2 |
+| varactor_range | 4 | 2.1 to 2.9 | 65.2 | 71.8 | 10.3 |
+| ctrl_range | 10 | 0.7 to 1.2 | 69.8 | 74.6 | 9.5 |
+| model_dac | 4 | 1.1 to 1.9 | 73.8 | 76.8 | 5.8 |
+| varactor (tamps_var) | 4 | 5.2 to 6.9 | 0.0 | 6.9 | 25.9 |
+
+follower_loop, follower_dc and logic took under a minute in all. signoff/tamps.toml's three planted faults took
+168 s after its rows, and tamps_var's DRC, LVS, extraction and two layout faults about 9 minutes beside the benches.
+The model bench, started at 55 minutes behind the test pin's samples, sets the end of the run. The start-up runs
+took about twice as long as in the run of commit 832c452, which had the 5 ns step limit that was taken back.
