@@ -203,7 +203,8 @@ of the project's benches on the design as it stood, the others by arithmetic fro
        (design notes). The end banks N0 and N11 are drawn apart, with one stack on one strap and R_b under a
        short bar, so that their fixed wiring fell from 24.5 to 15.1 fF and the N0 ratio is 1.867 or more.
      - ``varactor.q_min`` (N0 and N5, worst printed) at every corner; ``sparam`` at every corner; planted fault
-       ``layout_n0_stack_single_cut.patch``.
+       ``layout_n0_stack_single_cut.patch``. CI run of commit 3c744e0: lowest Q 7.221 at slow_cold, phase range
+       204.1 deg or more and mean loss 11.36 dB or less, and the fault caught at a Q of 2.587.
    * - 22
      - The tapered line was larger than its untapered twin (1.06), because the array cost 112 um2 per finger.
      - serious
@@ -211,7 +212,8 @@ of the project's benches on the design as it stood, the others by arithmetic fro
        38.2 um2 per finger) has its middle banks near the inductors' pitch. The tapered line's outline is 126601
        um2 against its twin's 127212 um2. The taper analysis counts footprints and array area, and keeps m = 4
        and k_max = 2.2 below about 61 um2 per finger. The aim of 30 um2 per finger is not met.
-     - ``tamps_var.area_um2``; the datasheet's area table from ``layout/floorplan.py``.
+     - ``tamps_var.area_um2``; the datasheet's area table from ``layout/floorplan.py``. CI run of commit
+       3c744e0: 26712 um2, and an outline 0.995 times the twin's in the datasheet written from it.
    * - 23
      - The eleven inductor footprints make a row about twice the array's length, so the 50 um routes of
        ``tamps_line`` were too short, and 200 um of TopMetal2 is a third of an end cell's inductance.
@@ -219,7 +221,8 @@ of the project's benches on the design as it stood, the others by arithmetic fro
      - ``layout/floorplan.py`` places the footprints above and below the strip against the node pins. Its route
        lengths give each node's route capacitance and each cell's route inductance (``lr``), which is taken out of
        the spiral's value in ``tamps_line``.
-     - ``sparam`` with the floorplan's routes; ``tests/test_floorplan.py``.
+     - ``sparam`` with the floorplan's routes; ``tests/test_floorplan.py``. Both ran in the CI run of commit
+       3c744e0 (S11 -14.66 dB or less, every test passed).
    * - 24
      - ss, 1.08 V and 85 C lies inside the ranges and was judged nowhere: 189.5 deg, a varactor ratio of 1.815 and
        a reference at 93.2% 60 ns after a wake.
@@ -227,21 +230,24 @@ of the project's benches on the design as it stood, the others by arithmetic fro
      - slow_hot is a locked corner. The start-up kick lasts until the core is near its current, and the buffer's
        feedback gain rises with temperature (rhigh under rppd), so the code range widens as the C(V) rise does.
        ff, 85 C and 1.08 V joins the crossings.
-     - Every bench at slow_hot; ``doc/crossings.md``.
+     - Every bench at slow_hot; ``doc/crossings.md``. CI run of commit 3c744e0 at slow_hot: 204.7 deg, a ratio
+       of 1.873 and 99.05% 60 ns after a wake. The crossings at ff, 85 C and 1.08 V met every row (232.8 deg).
    * - 25
      - P1dB was read at code 31 only, with VCTL from a source, and 12 dBm was the top of the search.
      - minor
      - The p1db bench runs the whole macro at codes 0, 16 and 31, and ends each search where a line node's gate
        voltage reaches the kit's thin-oxide limit of 1.65 V.
-     - ``p1db.ip1db_dbm`` and ``p1db.gate_peak_v`` at tt.
+     - ``p1db.ip1db_dbm`` and ``p1db.gate_peak_v`` at tt. CI run of commit 3c744e0: code 0 compressed at 7.8 dBm,
+       and codes 16 and 31 reached the gate limit at 8 and 4 dBm (1.48 and 1.46 V) without compressing.
    * - 26
      - With TEST high and PD low through a supply ramp the sequencer's count and detector select started unknown.
      - minor
      - The bias block's start-up kick, buffered, resets the sequencer as STARTUP until the reference runs.
      - ``logic.reset_unknowns`` (the reset test starts with TEST high and PD low); ``startup.seq_power_up_wrong``
-       on both supply ramps at every corner.
+       on both supply ramps at every corner. Both read 0 in the CI run of commit 3c744e0.
    * - 27
      - The datasheet's phase against supply had equal least and greatest values, because only tt was swept in supply.
      - minor
      - ``make sweep`` also runs ss at 1.32 V and ff at 1.08 V.
-     - ``records/sweep.csv``; the datasheet's supply table.
+     - ``records/sweep.csv``; the datasheet's supply table. ``make sweep`` of 2026-12-24T15:30Z gives least and
+       greatest slopes from ss and ff at 27 C (6.4 and 18.7 deg/V at code 0).
