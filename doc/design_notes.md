@@ -1091,6 +1091,7 @@ signoff/tamps_var.toml running side by side. Start and end count from the first 
 | varactor (tamps_var) | 4 | 5.2 to 6.9 | 0.0 | 6.9 | 25.9 |
 
 follower_loop, follower_dc and logic took under a minute in all. signoff/tamps.toml's three planted faults took
-168 s after its rows, and tamps_var's DRC, LVS, extraction and two layout faults about 9 minutes beside the benches.
+168 s after its rows. Beside them, tamps_var's DRC, LVS and extraction took about a minute, its varactor row 7
+minutes and its two layout faults 8 minutes.
 The model bench, started at 55 minutes behind the test pin's samples, sets the end of the run. The start-up runs
 took about twice as long as in the run of commit 832c452, which had the 5 ns step limit that was taken back.
