@@ -40,6 +40,7 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, is written from the sam
 | Buffer loop phase margin, codes 0, 16 and 31 | >= 45 deg | 75.06 | 73.22 | slow_cold | RC array | buffer_loop |
 | Reference 150 ns after a ramp or wake | >= 5 uA | 10.84 | 7.266 | slow_cold | RC array | startup |
 | Reference 60 ns after wake, share of final (project row) | >= 95% | 99.92 | 99.05 | slow_hot | RC array | startup |
+| Sequencer bits wrong after a ramp with TEST high | 0 (printed) | 0 | 0 | every corner | schematic | startup |
 | Active power | <= 0.6 mW | 0.319 | | tt only | RC array | power |
 | Power-down current | <= 5 uA | | 2.356 | fast_hot only | RC array | power |
 | ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 5.372 | 8.482 | fast_hot sample 3 | schematic, array stand-in | testpin |

@@ -5,7 +5,7 @@ Each block's shortest bench was run once at every crossing with `signoff sim`, o
 signoff/tamps.toml gives it (the varactor array extracted, the other leaves as schematics). The verdicts
 are signoff's, on every row of signoff/tamps.toml and its limits that names the bench. A row without a
 verdict, or whose figure could not be read, counts as missed.
-The runs were made on commit 832c452 for every bench but startup, whose runs are on commit 74a0c58 after its supply ramp was redrawn; the later commits keep these benches' decks and circuits.
+The runs were made on commit 832c452 for every bench but startup (the later commits keep those benches' circuits and decks), and the startup runs on commit 74a0c58 after its supply ramp was redrawn.
 
 | Crossing | Bench | Figures | Verdict | Command |
 |---|---|---|---|---|
