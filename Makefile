@@ -98,11 +98,9 @@ deps:
 test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
-# the whole-macro benches at the typical corner
+# the whole-macro benches at the typical corner, side by side
 main: deps netlist layout extracted
-	for bench in sparam system settle power; do \
-	  signoff sim signoff/tamps.toml $$bench --corner tt || exit 1; \
-	done
+	signoff sim -j 4 signoff/tamps.toml sparam system settle power --corner tt
 
 signoff: netlist layout extracted
 	signoff run signoff/tamps.toml

@@ -10,8 +10,10 @@
 * supply ramp
 vdd vdd 0 pwl(0 0 0.2u {vdd})
 
-* 24 GHz bursts at -10 dBm available power from 50 ohm
-venv env 0 pwl(0 0 2u 0 2.0002u 1 2.0022u 1 2.0024u 0 2.75u 0 2.7502u 1 2.7522u 1 2.7524u 0 3.5u 0 3.5002u 1 3.5022u 1 3.5024u 0)
+* 24 GHz bursts at -10 dBm available power from 50 ohm. Each burst is read from 0.2 ns after its envelope is up,
+* where the phase is within 0.01 deg of its value 1 ns later, and costs about 1350 time points a nanosecond, most of
+* this run.
+venv env 0 pwl(0 0 2u 0 2.0002u 1 2.0011u 1 2.0013u 0 2.75u 0 2.7502u 1 2.7511u 1 2.7513u 0 3.5u 0 3.5002u 1 3.5011u 1 3.5013u 0)
 brf rf_s 0 v = 0.2 * v(env) * sin(2 * pi * 24e9 * time)
 rsource rf_s rfin 50
 rout rfout 0 50
@@ -40,13 +42,13 @@ vtclk tclk 0 0
 .control
 set num_threads=1
 save v(rfin) v(rfout) v(outi) v(outq) v(xdut.vctl) v(xdut.vsh) v(xdut.vsm)
-tran 5n 3.5024u
-* phase of each burst by correlation with the generator's cosine and sine over 21 cycles, late in the burst;
-* a single zero crossing resolves only about 1 ps here, which is 8.6 deg at 24 GHz
-meas tran code0_i integ v(outi) from=2.0012u to=2.002075u
-meas tran code0_q integ v(outq) from=2.0012u to=2.002075u
-meas tran code31_i integ v(outi) from=3.5012u to=3.502075u
-meas tran code31_q integ v(outq) from=3.5012u to=3.502075u
+tran 5n 3.5013u
+* phase of each burst by correlation with the generator's cosine and sine over 12 cycles; a single zero crossing
+* resolves only about 1 ps here, which is 8.6 deg at 24 GHz
+meas tran code0_i integ v(outi) from=2.0004u to=2.0009u
+meas tran code0_q integ v(outq) from=2.0004u to=2.0009u
+meas tran code31_i integ v(outi) from=3.5004u to=3.5009u
+meas tran code31_q integ v(outq) from=3.5004u to=3.5009u
 meas tran vctl_code0 find v(xdut.vctl) at=2u
 meas tran vctl_code31 find v(xdut.vctl) at=3.5u
 meas tran vsh_code0 find v(xdut.vsh) at=2u
@@ -60,12 +62,12 @@ if shift < 0
   let shift = shift + 360
 end
 echo "phase_shift_deg = $&shift"
-* phase 250 ns after the full-scale step against its settled value, from RFOUT correlated over 21 cycles,
+* phase 250 ns after the full-scale step against its settled value, from RFOUT correlated over 12 cycles,
 * which is far less sensitive to the time step than a single zero crossing
-meas tran early_i integ v(outi) from=2.7512u to=2.752075u
-meas tran early_q integ v(outq) from=2.7512u to=2.752075u
-meas tran late_i integ v(outi) from=3.5012u to=3.502075u
-meas tran late_q integ v(outq) from=3.5012u to=3.502075u
+meas tran early_i integ v(outi) from=2.7504u to=2.7509u
+meas tran early_q integ v(outq) from=2.7504u to=2.7509u
+meas tran late_i integ v(outi) from=3.5004u to=3.5009u
+meas tran late_q integ v(outq) from=3.5004u to=3.5009u
 let cross = early_q * late_i - early_i * late_q
 let dot = early_i * late_i + early_q * late_q
 let settle_err = abs(180 / pi * atan(cross / dot))
