@@ -90,18 +90,37 @@ vpd pd 0 0
 
 .control
 set num_threads=1
-save v(vctl) v(atest)
+save v(vdd) v(vctl) v(atest) v(xctrl.d0) v(xctrl.d1) v(xctrl.d2) v(xctrl.d3) v(xctrl.d4)
 tran 20n 22u
+
 * a run that stopped early prints no figure, so that signoff fails it
 let reached = time[length(time) - 1]
 if reached < 21.99e-6
   echo "testpin: the transient stopped at $&reached s"
   quit 1
 end
-linearize v(vctl) v(atest)
+linearize v(vdd) v(vctl) v(atest) v(xctrl.d0) v(xctrl.d1) v(xctrl.d2) v(xctrl.d3) v(xctrl.d4)
+
+* Code on the DAC tree. A tree bit more than 10% of VDD away from its rail is taken as wrong, so a stalled or
+* slow edge counts as an error. A tree net that was not saved leaves the code undefined and fails the run.
+let tree = -1
+let undecided = -1
+let tree = (v(xctrl.d0) gt 0.5 * v(vdd)) + 2 * (v(xctrl.d1) gt 0.5 * v(vdd)) + 4 * (v(xctrl.d2) gt 0.5 * v(vdd))
++ + 8 * (v(xctrl.d3) gt 0.5 * v(vdd)) + 16 * (v(xctrl.d4) gt 0.5 * v(vdd))
+let undecided = 0
+foreach bit 0 1 2 3 4
+  let undecided = undecided + (v(xctrl.d$bit) gt 0.1 * v(vdd)) * (v(xctrl.d$bit) lt 0.9 * v(vdd))
+end
+if length(tree) < length(time) or length(undecided) < length(time)
+  echo "testpin: the DAC tree bits were not read"
+  quit 1
+end
+
 * code 0 ends at the fifth edge after TEST rises (1.0 us + 4 x 0.6 us), code N one period later each;
 * each is read 20 ns before its end, on the 20 ns grid
 let worst = 0
+let code_errors = 0
+let reads = 0
 let code = 0
 while code < 32
   let index = floor((1e-6 + (code + 4) * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
@@ -109,7 +128,15 @@ while code < 32
   if e > worst
     let worst = e
   end
+  if tree[index] ne code or undecided[index] > 0
+    let code_errors = code_errors + 1
+  end
+  let reads = reads + 1
   let code = code + 1
+end
+if reads ne 32
+  echo "testpin: $&reads reads instead of 32"
+  quit 1
 end
 let first = floor((1e-6 + 4 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
 let last = floor((1e-6 + 35 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
@@ -117,5 +144,6 @@ let span_mv = (v(vctl)[last] - v(vctl)[first]) * 1000
 let worst_mv = worst * 1000
 echo "err_max_mv = $&worst_mv"
 echo "span_mv = $&span_mv"
+echo "code_errors = $&code_errors"
 .endc
 .end
