@@ -1,6 +1,7 @@
 * tamps_atest follower loop gain with the tester load
 
 vdd vdd 0 {vdd}
+.csparam vhigh = {vdd}
 
 * test enable and select from kit inverters
 vten ten_src 0 {vdd}
@@ -12,17 +13,44 @@ rsel sel_src sel_in 50
 xselinv selb sel_in vdd 0 sg13g2_inv_1
 xselbuf sel selb vdd 0 sg13g2_inv_1
 
-* bias block, its other outputs into the buffer's and the detector's input diodes
+* bias block, its other outputs into the buffer and the detector's input diode
 vpd pd_src 0 0
 rpd pd_src pd 50
 xpdinv pdb pd vdd 0 sg13g2_inv_1
 xbias vdd 0 pd pdb ib_buf ib_det ib vsh vsm vsl startup tamps_bias
-xbuf_in ib_buf ib_buf 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 xdet_in ib_det ib_det 0 0 sg13_lv_nmos w=10e-6 l=1e-6 ng=10
 cw_ib ib 0 5f
 vmib ib ib_in 0
 
-* control node from the buffer, detector output
+* DAC and buffer, whose VCTL at codes 0 and 31 sets the follower's input for two of the three breaks; code bits
+* from 50 ohm sources through kit cells, as the control chain drives the tree
+vc0 c0_s 0 0
+vc1 c1_s 0 0
+vc2 c2_s 0 0
+vc3 c3_s 0 0
+vc4 c4_s 0 0
+rc0 c0_s code0 50
+rc1 c1_s code1 50
+rc2 c2_s code2 50
+rc3 c3_s code3 50
+rc4 c4_s code4 50
+xd0 d0 code0 vdd 0 sg13g2_buf_1
+xd1 d1 code1 vdd 0 sg13g2_buf_1
+xd2 d2 code2 vdd 0 sg13g2_buf_1
+xd3 d3 code3 vdd 0 sg13g2_buf_1
+xd4 d4 code4 vdd 0 sg13g2_buf_1
+xdb0 db0 code0 vdd 0 sg13g2_inv_1
+xdb1 db1 code1 vdd 0 sg13g2_inv_1
+xdb2 db2 code2 vdd 0 sg13g2_inv_1
+xdb3 db3 code3 vdd 0 sg13g2_inv_1
+xdb4 db4 code4 vdd 0 sg13g2_inv_1
+xdac vdd 0 pd pdb d0 d1 d2 d3 d4 db0 db1 db2 db3 db4 vdac tamps_dac
+cw_vdac vdac 0 5f
+xbuf vdd 0 pd pdb ib_buf vdac vchain tamps_buf
+cw_vchain vchain 0 25f
+
+* The follower's input comes from a source through 100 ohm, so the buffer takes no part in the loop; only its DC
+* level is taken from the chain's op.
 vin vin_src 0 {vdd / 2} ac 1
 rin vin_src vctl 100
 vdet vdet_src 0 0.3
@@ -40,19 +68,37 @@ rtester atest 0 1Meg
 
 .control
 set num_threads=1
-save v(atest) v(xdut.inp) v(xdut.inn) i(vmib)
+save v(atest) v(xdut.inp) v(xdut.inn) v(vchain) i(vmib)
+
+* VCTL of codes 0 and 31 from the chain's op
 op
 let ib_op = i(vmib) * 1e6
 set ib_v = "$&ib_op"
+let vctl_op = v(vchain)
+set vctl0 = "$&vctl_op"
+alter vc0 = $&vhigh
+alter vc1 = $&vhigh
+alter vc2 = $&vhigh
+alter vc3 = $&vhigh
+alter vc4 = $&vhigh
+op
+let vctl_op = v(vchain)
+set vctl31 = "$&vctl_op"
+
+* ATEST = ap * vp - an * vn in both runs; the loop gain is an times vn / ATEST of the first run. The first
+* run's plot is named from curplot, since ngspice numbers the op and ac plots from one count.
+
+* input at VDD/2
+alter @vin[acmag] = 1
+alter @iinj[acmag] = 0
 ac dec 20 100 100Meg
+set first = $curplot
 alter @vin[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 100 100Meg
-
-* ATEST = ap * vp - an * vn in both runs; the loop gain is an times vn / ATEST of the first run
-let vout1 = ac1.v(atest)
-let vp1 = ac1.v(xdut.inp)
-let vn1 = ac1.v(xdut.inn)
+let vout1 = {$first}.v(atest)
+let vp1 = {$first}.v(xdut.inp)
+let vn1 = {$first}.v(xdut.inn)
 let an = (vout1 * v(xdut.inp) - v(atest) * vp1) / (v(xdut.inn) * vp1 - vn1 * v(xdut.inp))
 let loop = an * vn1 / vout1
 let loop_db = db(loop)
@@ -60,11 +106,82 @@ let loop_deg = 180 / pi * cph(loop)
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg when loop_db=0 fall=1
 meas ac dc_gain_db find loop_db at=100
-let pm_deg = 180 + phase_ugf
+let pm = 180 + phase_ugf
 let ugf_khz = ugf / 1000
-echo "pm_deg = $&pm_deg"
-echo "ugf_khz = $&ugf_khz"
-echo "loop_gain_db = $&dc_gain_db"
+set pm_mid = "$&pm"
+set ugf_mid = "$&ugf_khz"
+set gain_mid = "$&dc_gain_db"
+
+* input at code 0
+alter vin dc = $vctl0
+alter @vin[acmag] = 1
+alter @iinj[acmag] = 0
+ac dec 20 100 100Meg
+set first = $curplot
+alter @vin[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 100 100Meg
+let vout1 = {$first}.v(atest)
+let vp1 = {$first}.v(xdut.inp)
+let vn1 = {$first}.v(xdut.inn)
+let an = (vout1 * v(xdut.inp) - v(atest) * vp1) / (v(xdut.inn) * vp1 - vn1 * v(xdut.inp))
+let loop = an * vn1 / vout1
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg when loop_db=0 fall=1
+meas ac dc_gain_db find loop_db at=100
+let pm = 180 + phase_ugf
+let ugf_khz = ugf / 1000
+set pm_code0 = "$&pm"
+set ugf_code0 = "$&ugf_khz"
+set gain_code0 = "$&dc_gain_db"
+
+* input at code 31
+alter vin dc = $vctl31
+alter @vin[acmag] = 1
+alter @iinj[acmag] = 0
+ac dec 20 100 100Meg
+set first = $curplot
+alter @vin[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 100 100Meg
+let vout1 = {$first}.v(atest)
+let vp1 = {$first}.v(xdut.inp)
+let vn1 = {$first}.v(xdut.inn)
+let an = (vout1 * v(xdut.inp) - v(atest) * vp1) / (v(xdut.inn) * vp1 - vn1 * v(xdut.inp))
+let loop = an * vn1 / vout1
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg when loop_db=0 fall=1
+meas ac dc_gain_db find loop_db at=100
+let pm = 180 + phase_ugf
+let ugf_khz = ugf / 1000
+set pm_code31 = "$&pm"
+set ugf_code31 = "$&ugf_khz"
+set gain_code31 = "$&dc_gain_db"
+
+let pm_mid = $pm_mid
+let pm_code0 = $pm_code0
+let pm_code31 = $pm_code31
+let worst = pm_mid
+if pm_code0 < worst
+  let worst = pm_code0
+end
+if pm_code31 < worst
+  let worst = pm_code31
+end
+echo "pm_deg = $&worst"
+echo "pm_mid_deg = $pm_mid"
+echo "pm_code0_deg = $pm_code0"
+echo "pm_code31_deg = $pm_code31"
+echo "ugf_khz = $ugf_mid"
+echo "ugf_code0_khz = $ugf_code0"
+echo "ugf_code31_khz = $ugf_code31"
+echo "loop_gain_db = $gain_mid"
+echo "vctl_code0_v = $vctl0"
+echo "vctl_code31_v = $vctl31"
 echo "ib_ua = $ib_v"
 .endc
 .end
