@@ -3,8 +3,11 @@
 * detector. A tester enters test mode from normal mode and clocks TCLK through the sequencer.
 .include $ROOT/spice/tamps_ctrl.spice
 .option num_threads=1
-* The project-wide reltol of 1e-4 with gear, on KLU
+* Gear on KLU at reltol 1e-3 instead of the project's 1e-4. Nearly all the time goes into the sequencer's switching
+* at the clock edges, and the looser tolerance took about a third of it off with the same errors to 0.002 mV. With
+* trtol raised to 20 as well, two of three runs at slow_cold stopped with "timestep too small" (design notes).
 .option klu
+.option reltol=1e-3
 
 * Stand-in for the varactor array (tamps_var), since with its 700 NQS fingers one run took about 6 CPU minutes and
 * the row asks for 30: each line node's bias resistor as drawn, with the node's fingers at their extracted mid-range
