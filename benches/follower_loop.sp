@@ -180,6 +180,8 @@ echo "ugf_khz = $ugf_mid"
 echo "ugf_code0_khz = $ugf_code0"
 echo "ugf_code31_khz = $ugf_code31"
 echo "loop_gain_db = $gain_mid"
+echo "loop_gain_code0_db = $gain_code0"
+echo "loop_gain_code31_db = $gain_code31"
 echo "vctl_code0_v = $vctl0"
 echo "vctl_code31_v = $vctl31"
 echo "ib_ua = $ib_v"
