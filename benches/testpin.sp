@@ -3,9 +3,10 @@
 * detector. A tester enters test mode from normal mode and clocks TCLK through the sequencer.
 .include $ROOT/spice/tamps_ctrl.spice
 .option num_threads=1
-* Gear on KLU at reltol 1e-3 instead of the project's 1e-4. Nearly all the time goes into the sequencer's switching
-* at the clock edges, and the looser tolerance took about a third of it off with the same errors to 0.002 mV. With
-* trtol raised to 20 as well, two of three runs at slow_cold stopped with "timestep too small" (design notes).
+* Gear on KLU at reltol 1e-3 instead of the project's 1e-4. Nearly all the time goes into the sequencer's
+* switching at the clock edges, and the looser tolerance took about a third of it off with the errors the same
+* within 0.004 mV. With trtol raised to 20 as well, two of three runs at slow_cold stopped with "timestep too small"
+* (design notes, "Test-pin bench time, third pass").
 .option klu
 .option reltol=1e-3
 
@@ -123,7 +124,6 @@ end
 * each is read 20 ns before its end, on the 20 ns grid
 let worst = 0
 let code_errors = 0
-let reads = 0
 let code = 0
 while code < 32
   let index = floor((1e-6 + (code + 4) * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
@@ -134,12 +134,7 @@ while code < 32
   if tree[index] ne code or undecided[index] > 0
     let code_errors = code_errors + 1
   end
-  let reads = reads + 1
   let code = code + 1
-end
-if reads ne 32
-  echo "testpin: $&reads reads instead of 32"
-  quit 1
 end
 let first = floor((1e-6 + 4 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
 let last = floor((1e-6 + 35 * 0.6e-6 - 20e-9) / 20e-9 + 0.5)

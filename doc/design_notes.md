@@ -1095,3 +1095,105 @@ follower_loop, follower_dc and logic took under a minute in all. signoff/tamps.t
 minutes and its two layout faults 8 minutes.
 The model bench, started at 55 minutes behind the test pin's samples, sets the end of the run. The start-up runs
 took about twice as long as in the run of commit 832c452, which had the 5 ns step limit that was taken back.
+
+## Test-pin reads checked for their code
+The testpin row compared ATEST with VCTL at each read instant and nothing else. A sequencer that stalled, or
+skipped or repeated a code at transistor level, left the two equal, and the row read met. The bench now also reads
+the DAC tree's five bits (xctrl.d0 to d4) at each of the 32 read instants and prints `code_errors`, the number of
+reads whose tree code is not the code that the tester expects there. A bit more than 10% of VDD away from its rail
+counts as wrong, so a slow or stuck bit is an error and not a guess. A tree net that was not saved leaves the code
+undefined and ends the run with an exit code, so a 0 is always a count of 32 reads. The project row `testpin_codes`
+holds it at 0 under the same ten samples at every corner as the testpin row. `tests/test_testpin_reads.py` runs
+the deck's own reads on made-up waveforms: a clean count with the largest error at either of two codes, a stalled
+count (31 errors), one repeated and one skipped code (3), tree bits 0 and 4 swapped (16), bit 2 stuck at 0.6 VDD
+(16) and a missing tree net (the run fails).
+
+The planted fault `tests/faults/seq_startup_tied_high.patch` ties the sequencer's STARTUP input to VDD in tamps_ctrl
+instead of the bias block's flag. The count then stays in reset, the tree holds code 0 for every read, and ATEST
+still follows VCTL. It needs no build step, because the benches include tamps_ctrl as it is. On a patched copy of the
+project (`signoff sim` runs fault_tt_nom and fault_slow_cold_nom without mismatch, and fault_s2 with two samples at
+each of the four corners) all ten runs read code_errors = 31, and testpin_codes was missed in every sample. The
+testpin row was met in the same runs, at 3.148 mV at worst (1.001 mV at tt and 0.495 mV at slow_cold without
+mismatch), because ATEST follows the VCTL of the code that is held, and span_mv read under 1 uV. Every other bench
+holds TEST low, where the tree takes CODE and the count is not used, so no other row sees this fault. Its [[fault]]
+entry reruns the row's 40 runs, which took 52 CPU seconds a run here.
+
+## Test-pin bench time, third pass
+The test-pin row needs 40 runs in CI, and in the CI run of commit 3c744e0 they took 144 run minutes. A scratch copy
+of the tt run with `rusage all` shows where the time goes: 26967 Newton iterations at 5941 accepted and 1251 rejected
+time points, 95 of 107 s in device loading. 4804 of the points lie within 20 ns after one of the 73 clock and TEST
+edges (66 an edge), and most of the other 1137 are the 20 ns step limit over 22 us. The written-out corners of each
+edge are not what costs, since the same run with each edge as one straight ramp took as many points (below).
+
+Each idea was tried on a copy of a `signoff sim` run folder of the deck at commit 8bf2f41, the project's reltol of
+1e-4 with gear. We take 0.01 mV on err_max_mv and span_mv as this bench's tolerance, with code_errors unchanged,
+because the figures are read to 1 uV and the array's stand-in was accepted on a difference of 0.003 mV. CPU times
+are user seconds from `/usr/bin/time`, with six to nine other ngspice runs on the 8 cores, so the same deck varied
+by up to a half from run to run (46 and 71 s at slow_cold). The counts of points and iterations do not depend
+on the load.
+
+| Trial at tt, no mismatch | Points (rejected) | Iterations | CPU | err_max_mv | Result |
+|---|---|---|---|---|---|
+| deck as it was | 5941 (1251) | 26967 | 101.5 s | 1.13629 | |
+| each 1 ns edge as one straight ramp instead of five corners | 5930 (1252) | 27325 | 102.0 s | 1.13629 | no gain, dropped |
+| mirrored nodes of the stand-in merged (six R_b with m=2, twice the capacitance) | 5941 (1251) | 26929 | 93.8 s | 1.13631 | no gain beyond the spread, dropped |
+| trapezoidal integration | 4889 (568) | 21353 | 79.7 s | 1.06366 | 0.073 mV off, dropped |
+| trtol 20 instead of 7 | 4799 (638) | 21744 | 77.8 s | 1.13571 | within tolerance |
+| reltol 1e-3 | 4057 (222) | 16870 | 63.7 s | 1.13632 | kept |
+| reltol 1e-3, trtol 20 and the merged stand-in | 3707 (101) | 15996 | 53.9 s | 1.14417 | stops at slow_cold, dropped |
+
+At slow_cold the scratch copies of trtol 20 read 1.20813, 2.59260 and 3.36730 mV (no mismatch, samples 1 and 2,
+against 1.20605, 2.59309 and 3.36690), and those of reltol 1e-3 read 1.20703, 2.59284 and 3.36674 mV. The merged
+stand-in read 1.20605 and 2.59261 mV there, and 4.09238 and 5.04285 mV at tt samples 1 and 2, every one of them
+in 94 to 103 s. The three changes together (`signoff sim` runs cut_tt_nom, cut_tt_s2, cut_slow_cold_nom and
+cut_slow_cold_s2) ran through at tt, but two of the three slow_cold runs stopped with "timestep too small" on a
+NaN, at 17.80 us on a sequencer node and at 16.90 us on pdb, both at rising TCLK edges. The deck therefore takes
+reltol 1e-3 alone. We did not find the step that produces the NaN. The looser tolerances let the steps at an edge
+grow, and the edges are where the note on the timestep failures places these stops.
+
+The deck as committed (reltol 1e-3) against the deck before, both in `signoff sim`:
+
+| Corner and sample | err_max_mv before | after | span_mv before | after | code_errors | CPU a run before | after |
+|---|---|---|---|---|---|---|---|
+| tt, no mismatch | 1.13629 | 1.13632 | 643.090 | 643.090 | 0, 0 | 83.2 s | 64.6 s |
+| tt, sample 1 | 4.09231 | 4.08880 | 641.668 | 641.668 | 0, 0 | 105.6 s | 66.0 s |
+| tt, sample 2 | 5.04282 | 5.03886 | 641.425 | 641.425 | 0, 0 | 105.6 s | 66.0 s |
+| slow_cold, no mismatch | 1.20605 | 1.20703 | 506.559 | 506.559 | 0, 0 | 86.4 s | 71.0 s |
+| slow_cold, sample 1 | 2.59309 | 2.59284 | 505.388 | 505.388 | 0, 0 | 107.8 s | 65.4 s |
+| slow_cold, sample 2 | 3.36690 | 3.36674 | 505.650 | 505.650 | 0, 0 | 107.8 s | 65.4 s |
+
+The runs before are base_tt_nom, base_tt_s2, base_slow_cold_nom and base_slow_cold_s2, and the runs after are
+final_tt_nom, final_slow_cold_nom and the ten-sample runs final_tt_s10 and final_slow_cold_s10 (CPU a run is the
+mean of the two or ten samples). Every figure moved by less than 0.004 mV. The new deck ran ten samples at each of
+the four corners without a stop (final_tt_s10, final_slow_cold_s10, final_slow_hot_s10 and final_fast_hot_s10, 66,
+65, 59 and 54 CPU seconds a run), with code_errors at 0 in all 40 runs and the largest errors of 5.371, 4.460,
+6.140 and 8.482 mV. That is about 41 CPU minutes for the row's 40 runs, against about 70 minutes at the CPU times
+of the samples before.
+
+Three other ideas were left alone. The deck already saves only the eight nets that it reads. The tester's period
+stays at 0.6 us, the shortest that testers are told to use, because that is the worst case for settling, and the
+flat stretches between edges are only a fifth of the points. The run still enters test mode from normal mode with
+a TEST edge, because ATEST's overshoot after test entry at slow_cold (see the note on it) is what the hold of
+four periods is there for, so an operating point already in test mode would hide it.
+
+## The follower loop at codes 0 and 31
+The follower's loop was broken with its input at VDD/2 only, while in test mode it follows VCTL from code 0 to
+code 31. The follower_loop bench now also holds a DAC and buffer fed from its bias block, with their code bits from
+kit cells, and takes VCTL at codes 0 and 31 from two operating points of that chain before the breaks. The source
+that drives the follower's input through 100 ohm is then set to VDD/2, to code 0's VCTL and to code 31's, and the
+loop is broken the same way at each level. pm_deg is the smallest of the three margins. The figures below are from
+`signoff sim` runs at each corner (fl2_tt, fl2_slow_cold, fl2_slow_hot and fl2_fast_hot, schematics, no mismatch),
+with the loop gain at 100 Hz.
+
+| Corner | VCTL code 0 | VCTL code 31 | Margin at code 0 | at VDD/2 | at code 31 | Loop gain at code 0, VDD/2, code 31 |
+|---|---|---|---|---|---|---|
+| tt | 0.3050 V | 0.9483 V | 76.11 deg | 75.23 deg | 74.82 deg | 55.7, 58.9, 57.0 dB |
+| slow_cold | 0.3832 V | 0.8899 V | 80.42 deg | 79.96 deg | 79.25 deg | 57.4, 58.6, 56.2 dB |
+| slow_hot | 0.2862 V | 0.8788 V | 78.36 deg | 77.54 deg | 78.94 deg | 51.4, 54.5, 47.1 dB |
+| fast_hot | 0.2392 V | 1.0996 V | 71.91 deg | 68.78 deg | 72.86 deg | 40.8, 49.2, 36.7 dB |
+
+The smallest margin stays at VDD/2 at slow_hot and fast_hot (77.5 and 68.8 deg), so the row's figure did not move
+there. At tt and slow_cold code 31 is now the worst case, 0.4 and 0.7 deg under the old figure. The loop gain
+falls toward both ends of the range, most at fast_hot, where code 31 reads 12.6 dB under VDD/2, but it keeps at
+least 36 dB. `tests/test_follower_loop_worst.py` runs the deck's pick of the smallest margin on set values in all
+six orders.
