@@ -1196,4 +1196,6 @@ The smallest margin stays at VDD/2 at slow_hot and fast_hot (77.5 and 68.8 deg),
 there. At tt and slow_cold code 31 is now the worst case, 0.4 and 0.7 deg under the old figure. The loop gain
 falls toward both ends of the range, most at fast_hot, where code 31 reads 12.6 dB under VDD/2, but it keeps at
 least 36 dB. `tests/test_follower_loop_worst.py` runs the deck's pick of the smallest margin on set values in all
-six orders.
+six orders. The planted follower fault (the Miller capacitor's bottom plate on VSS) still fails the row with three
+breaks, at 0.93 deg at tt and -2.21 deg at fast_hot (`signoff sim` runs fcfault_tt and fcfault_fast_hot on a
+patched copy after `make netlist`).
