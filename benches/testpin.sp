@@ -3,8 +3,12 @@
 * detector. A tester enters test mode from normal mode and clocks TCLK through the sequencer.
 .include $ROOT/spice/tamps_ctrl.spice
 .option num_threads=1
-* The project-wide reltol of 1e-4 with gear, on KLU
+* Gear on KLU at reltol 1e-3 instead of the project's 1e-4. Nearly all the time goes into the sequencer's
+* switching at the clock edges, and the looser tolerance took about a third of it off with the errors the same
+* within 0.004 mV. With trtol raised to 20 as well, two of three runs at slow_cold stopped with "timestep too small"
+* (design notes, "Test-pin bench time, third pass").
 .option klu
+.option reltol=1e-3
 
 * Stand-in for the varactor array (tamps_var), since with its 700 NQS fingers one run took about 6 CPU minutes and
 * the row asks for 30: each line node's bias resistor as drawn, with the node's fingers at their extracted mid-range
@@ -90,24 +94,45 @@ vpd pd 0 0
 
 .control
 set num_threads=1
-save v(vctl) v(atest)
+save v(vdd) v(vctl) v(atest) v(xctrl.d0) v(xctrl.d1) v(xctrl.d2) v(xctrl.d3) v(xctrl.d4)
 tran 20n 22u
+
 * a run that stopped early prints no figure, so that signoff fails it
 let reached = time[length(time) - 1]
 if reached < 21.99e-6
   echo "testpin: the transient stopped at $&reached s"
   quit 1
 end
-linearize v(vctl) v(atest)
+linearize v(vdd) v(vctl) v(atest) v(xctrl.d0) v(xctrl.d1) v(xctrl.d2) v(xctrl.d3) v(xctrl.d4)
+
+* Code on the DAC tree. A tree bit more than 10% of VDD away from its rail is taken as wrong, so a stalled or
+* slow edge counts as an error. A tree net that was not saved leaves the code undefined and fails the run.
+let tree = -1
+let undecided = -1
+let tree = (v(xctrl.d0) gt 0.5 * v(vdd)) + 2 * (v(xctrl.d1) gt 0.5 * v(vdd)) + 4 * (v(xctrl.d2) gt 0.5 * v(vdd))
++ + 8 * (v(xctrl.d3) gt 0.5 * v(vdd)) + 16 * (v(xctrl.d4) gt 0.5 * v(vdd))
+let undecided = 0
+foreach bit 0 1 2 3 4
+  let undecided = undecided + (v(xctrl.d$bit) gt 0.1 * v(vdd)) * (v(xctrl.d$bit) lt 0.9 * v(vdd))
+end
+if length(tree) < length(time) or length(undecided) < length(time)
+  echo "testpin: the DAC tree bits were not read"
+  quit 1
+end
+
 * code 0 ends at the fifth edge after TEST rises (1.0 us + 4 x 0.6 us), code N one period later each;
 * each is read 20 ns before its end, on the 20 ns grid
 let worst = 0
+let code_errors = 0
 let code = 0
 while code < 32
   let index = floor((1e-6 + (code + 4) * 0.6e-6 - 20e-9) / 20e-9 + 0.5)
   let e = abs(v(atest)[index] - v(vctl)[index])
   if e > worst
     let worst = e
+  end
+  if tree[index] ne code or undecided[index] > 0
+    let code_errors = code_errors + 1
   end
   let code = code + 1
 end
@@ -117,5 +142,6 @@ let span_mv = (v(vctl)[last] - v(vctl)[first]) * 1000
 let worst_mv = worst * 1000
 echo "err_max_mv = $&worst_mv"
 echo "span_mv = $&span_mv"
+echo "code_errors = $&code_errors"
 .endc
 .end
