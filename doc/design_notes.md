@@ -1115,8 +1115,10 @@ project (`signoff sim` runs fault_tt_nom and fault_slow_cold_nom without mismatc
 each of the four corners) all ten runs read code_errors = 31, and testpin_codes was missed in every sample. The
 testpin row was met in the same runs, at 3.148 mV at worst (1.001 mV at tt and 0.495 mV at slow_cold without
 mismatch), because ATEST follows the VCTL of the code that is held, and span_mv read under 1 uV. Every other bench
-holds TEST low, where the tree takes CODE and the count is not used, so no other row sees this fault. Its [[fault]]
-entry reruns the row's 40 runs, which took 52 CPU seconds a run here.
+holds TEST low, where the tree takes CODE and the count is not used, so no other row sees this fault. Aimed at
+testpin_codes, its [[fault]] entry would rerun that row's 40 runs (52 CPU seconds a run here). A second row,
+`testpin_codes_nominal`, holds the same count at 0 without mismatch at the four corners, and the fault is aimed at
+it, so it costs four runs, and the sign-off runs four nominal test-pin runs more.
 
 ## Test-pin bench time, third pass
 The test-pin row needs 40 runs in CI, and in the CI run of commit 3c744e0 they took 144 run minutes. A scratch copy
