@@ -11,11 +11,10 @@ rvsm sm vsm 1k
 vvsl sl 0 {vdd / 9}
 rvsl sl vsl 1k
 
-* probes through 50 ohm, one driven at a time; their DC follows VCTL so that R_b carries no current
-vprobe0 src0 0 dc 0 ac 1
-rprobe0 src0 n0 50
-vprobe5 src5 0 dc 0 ac 0
-rprobe5 src5 n5 50
+* 50 ohm ports on N0 and N5; their DC follows VCTL so that R_b carries no current. One sp analysis a bias point
+* gives each node's admittance with the other port as its 50 ohm load, which took two ac analyses a point before.
+vprobe0 n0 0 dc 0 ac 1 portnum 1 z0 50
+vprobe5 n5 0 dc 0 ac 0 portnum 2 z0 50
 
 * KLU solves the RC-extracted array about six times faster than the default solver, with the same figures to
 * five digits (tt, one run each)
@@ -23,7 +22,6 @@ rprobe5 src5 n5 50
 
 .control
 set num_threads=1
-save n0 src0 n5 src5
 let npts = 51
 let vg = vector(npts) * 0.02
 let cap0 = vector(npts)
@@ -42,18 +40,11 @@ while i < npts
   alter vprobe0 dc = v
   alter vprobe5 dc = v
 
-  alter vprobe0 acmag = 1
-  alter vprobe5 acmag = 0
-  ac lin 1 24e9 24e9
-  let y = (v(src0) - v(n0)) / 50 / v(n0)
+  sp lin 1 24e9 24e9
+  let y = (1 - S_1_1) / (1 + S_1_1) / 50
   let cap0[i] = imag(y) / (2 * pi * 24e9)
   let qual0[i] = imag(y) / real(y)
-  destroy all
-
-  alter vprobe0 acmag = 0
-  alter vprobe5 acmag = 1
-  ac lin 1 24e9 24e9
-  let y = (v(src5) - v(n5)) / 50 / v(n5)
+  let y = (1 - S_2_2) / (1 + S_2_2) / 50
   let cap5[i] = imag(y) / (2 * pi * 24e9)
   let qual5[i] = imag(y) / real(y)
   destroy all
