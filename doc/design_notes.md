@@ -1201,3 +1201,93 @@ least 36 dB. `tests/test_follower_loop_worst.py` runs the deck's pick of the sma
 six orders. The planted follower fault (the Miller capacitor's bottom plate on VSS) still fails the row with three
 breaks, at 0.93 deg at tt and -2.21 deg at fast_hot (`signoff sim` runs fcfault_tt and fcfault_fast_hot on a
 patched copy after `make netlist`).
+
+## The sequencer's cost taken out of the whole-macro ops
+The whole macro's op spends most of its time on the sequencer's gates: at tt, code 6, the control chain alone
+takes 225 iterations of dynamic gmin stepping (0.6 s on its 3218 equations), and the macro takes about as many, each
+of which factors the extracted array's equations as well. The sparam and p1db benches therefore hold the macro as
+two circuits of one deck. With `rf_part = 0` the deck is the control chain with the sequencer, bias block, DAC,
+buffer, test path and detector, wired and loaded as in `tamps`, with the code pins driven as before; its op at each
+code gives VCTL, VSH, VSM, VSL, the power-down pair and the detector's bias current. With `rf_part = 1` it is every
+element on the RF path (DC blocks, inductors, the RC-extracted array, the routes, the detector with its bias, the
+wire loads and the ports), with VCTL, the levels and the power-down pair from sources and the detector's bias from a
+current source, all set from the chain's op at the same code. This is exact at DC, because the varactor gates and
+the groups' sources draw no current. At RF the only difference is that VCTL and the level nets become AC grounds, and
+they reach the line only through the 24 kohm R_b and the 5 kohm group resistors.
+
+The control block writes the second circuit from its own run folder (`sed` on run.sp, with `rf_part=1` and without
+the control section) and loads it with `source`. ngspice numbers its circuits newest first, so the RF circuit is 1.
+Three traps came up on the way:
+- ngspice's `shell` line takes quotes, spaces and `>` as its own, so the `sed` expressions have none and write
+  their file with sed's `w` command.
+- `$&vector` prints six digits, which left VCTL 1 uV off, so the chain's values are copied into the const plot as
+  vectors and `alter` takes them whole.
+- `.option` lines inside `.if` apply to both circuits, so each circuit's solver is set with the `option` command
+  after `setcirc`.
+
+The chain keeps the default solver and gmin stepping, which reached every code at every corner in the whole macro.
+The RF circuit runs on KLU, where the sp analysis takes 1.0 s against 30.8 s on the default solver (tt, code 6,
+scratch run). Its op stalled in gmin stepping on KLU (1604 iterations, 27.8 s), so it uses source stepping
+(`gminsteps=0`, 83 iterations, 1.6 s). On the whole macro, source stepping ended in NaN at slow_cold, which is why
+the chain keeps gmin stepping.
+
+The sparam bench, old deck (commit 1fbeebd) against the new one, was run with `signoff sim` on the same build of the
+extracted strip, with up to ten other ngspice runs on the 8 cores. The S-parameters were compared point by point
+over 32 codes and 41 frequencies:
+
+| Corner | Old deck | New deck | Largest difference, S21 phase / S21 / S11 | Figures of both decks |
+|---|---|---|---|---|
+| tt | 1515 s (sp_old) | 190 s (sp_new3) | 0.0023 deg / 0.0002 dB / 0.0012 dB | 224.4 deg, -15.16 dB, 10.32 dB, 0 reversals, 0.4176 deg/mV |
+| slow_cold | 2065 s (sp_old) | 200 s (sp_new3) | 0.0018 deg / 0.0001 dB / 0.0013 dB | 204.1 deg, -14.74 dB, 9.751 dB, 0 reversals, 0.4795 deg/mV |
+
+VCTL from the chain's op differs from the whole macro's by at most 2 uV (code 31 at tt), where the macro's gmin
+stepping ends. We take 0.01 deg of S21 phase and 0.01 dB as this bench's tolerance. At slow_hot and fast_hot the new
+deck ran through (sp_new4) and printed the figures of the CI run of commit 3c744e0 to every digit: 204.7 and
+238.8 deg, -14.66 and -15.53 dB, 9.607 and 11.36 dB, and 0.4232 and 0.3725 deg/mV.
+
+The p1db bench is split the same way, and its tone runs on the RF circuit. The chain cannot follow the 1.2 ns of the
+tone, so it was never part of the answer. The gain is smaller here, because the time goes into the RF transient
+(at tt, 468 time points and 1371 iterations for the first 0.3 ns, scratch run). Old deck (p1_base) against new
+(p1_new1), tt, on a loaded machine:
+
+| Code | Old deck | New deck |
+|---|---|---|
+| 0 | -6.58245 dB small-signal, P1dB 7.7719 dBm at a gate peak of 1.13441 V | -6.58241 dB, 7.76509 dBm at 1.13444 V |
+| 16 | -10.669 dB, at least 8 dBm (1.48049 V) | -10.6689 dB, at least 8 dBm (1.48049 V) |
+| 31 | -13.843 dB, at least 4 dBm (1.46201 V) | -13.8429 dB, at least 4 dBm (1.46199 V) |
+| run | 1904 s | 1306 s |
+
+We take 0.01 dB of P1dB as its tolerance. Loosening the time step does not pay here. At reltol 1e-3, trtol 20 or
+trapezoidal integration, RFOUT's amplitude over the first level moved by -0.97, -0.21 and +0.05 dB, and its phase
+by 16, 4.7 and 1.5 deg (scratch runs of the first 0.3 ns), so the deck keeps its steps.
+
+## Other bench cuts of this pass
+Each cut was run with `signoff sim` against the deck of commit 1fbeebd (a worktree of that commit, the same build)
+or against the figures that the same deck gave before, as named. All the machine's cores were in use by other runs,
+so the times compare only roughly.
+
+| Bench | Cut | Corner | Before | After | Figures before | Figures after |
+|---|---|---|---|---|---|---|
+| startup | the wake copy, the only one with the array, in its own circuit for 1.5 us instead of 11 us | tt | 9.9 to 13.7 min a corner in the CI run of commit 3c744e0 | 234 s (su_new1) | 10.8422 uA, 99.918% (commit 74a0c58) | 10.842 uA, 99.918% |
+| startup | same | slow_cold | same | 204 s (su_new1) | 7.26618 uA, 99.651% (commit 74a0c58) | 7.2662 uA, 99.644% |
+| buffer_loop | each ac's op by source stepping | tt | 384 s (bl_base1) | 137 s (bl_new1) | 75.057 deg; code 31 75.142 deg | 75.057 deg; code 31 75.141 deg |
+| buffer_loop | same | slow_cold | 6.6 to 9.8 min a corner in the CI run of commit 3c744e0 | 238 s (bl_new2) | 73.22 deg (that CI run) | 73.224 deg |
+| system | bursts of 1.3 ns instead of 2.4 ns, read 0.2 ns after the envelope is up over 12 cycles instead of 21 | tt | 975 s, 11001 time points (sys_base) | 463 s (sys_new2) | 225.243 deg, 0.27005 deg | 225.240 deg, 0.27153 deg |
+| varactor | one two-port sp a bias point instead of two ac runs | tt | 226 s (var_base1) | 88 s (var_new2) | q_min 7.2874, onset 0.36 V, ratio 1.7558 | the same to every printed digit |
+| varactor | same | slow_cold | 248 s (var_new1, old deck) | 88 s (var_new2) | q_min 7.2214, onset 0.44 V, ratio 1.8517 | the same to every printed digit |
+| varactor_range | the chain's two ops in their own circuit, the array on KLU | tt | 138 s (vr_base1) | 14 s (vr_new1) | ratio 1.9434, Q 13.586 and 7.5055 | ratio 1.9434, Q 13.586 and 7.5052 |
+| varactor_range | same | slow_cold | 156 s (vr_base1) | 17 s (vr_new1) | ratio 1.8669, Q 14.834 and 7.269 | ratio 1.8669, Q 14.834 and 7.2687 |
+
+The tolerances we take are 0.01 points of bias_wake, as before, 0.01 deg of margin and of the system bench's phases,
+and 0.001 of Q. The start-up wake copy sat in power-down from its op until the release at 10 us, so releasing it
+0.5 us after its op changes nothing but its own time steps. The system bench's probe run (sys_base) read each burst
+over a window from 0.2 ns after the envelope was up as well as over the late window. The two agreed within 0.01 deg
+at code 0 and 0.004 deg at code 31, and the next run read the same phases over 12 cycles. The varactor bench's
+port sources hold the same 50 ohm at each node as the probes they replace, and each S11 gives the node's admittance
+with the other port as its load, as before. The varactor_range change moves Q at code 31 by 0.0003. The old deck
+passed VCTL through a six-digit string, and the new one passes it as a vector.
+
+The new buffer_loop, varactor and startup decks ran through at the other corners (bl_new2 at slow_hot and fast_hot:
+75.458 and 77.051 deg; var_new3: q_min 7.3573 and 7.3684). Source stepping was also tried for the settle bench's op
+in power-down. At tt it found the same solution as gmin stepping in 236 against 1311 iterations, but at slow_cold
+the op failed and the transient stopped (st_new1), so settle keeps gmin stepping.
