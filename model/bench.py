@@ -9,7 +9,8 @@ import numpy as np
 
 from . import cascade, control, decks, design, noise
 from .spice import SimulationError, complex_columns, read_table, run_deck, split_points
-from .varactor import ArrayModel, Coupling, code_points, sweep_grid, sweep_points, whole_matrix
+from .varactor import (ArrayModel, Coupling, code_points, over_band, sweep_grid, sweep_points,
+                       whole_matrix)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = decks.CODES
@@ -55,6 +56,10 @@ def band_frequencies():
     return np.linspace(decks.BAND[0], decks.BAND[1], decks.BAND_POINTS)
 
 
+def array_frequencies():
+    return np.linspace(decks.BAND[0], decks.BAND[1], decks.ARRAY_POINTS)
+
+
 def centre_index(f):
     index = int(np.argmin(np.abs(f - F_CENTRE)))
     if abs(f[index] - F_CENTRE) > 1e6:
@@ -82,6 +87,14 @@ def run_control(corner):
     return levels[:, 1:], f, tap, block
 
 
+def chain_bias(corner, levels):
+    """VCTL and the levels per code with the detector's PDI, PDB, IB_DET and VDET, from the control deck's ops."""
+    detector = read_table(os.path.join(corner.folder, "ctrl_bias.txt"), 5, rows=CODES)
+    if not np.array_equal(detector[:, 0], np.arange(CODES)):
+        raise SimulationError("ctrl_bias.txt: codes out of order")
+    return np.hstack([levels, detector[:, 1:]])
+
+
 def level_means(levels):
     return {"VSL": float(np.mean(levels[:, 1])), "VSM": float(np.mean(levels[:, 2])),
             "VSH": float(np.mean(levels[:, 3]))}
@@ -99,10 +112,11 @@ def run_array(corner, levels, counts, with_codes=True, with_sweeps=True, name="a
                                                                             out=name))
     run_deck(path, corner.timings)
     table = read_table(os.path.join(corner.folder, f"{name}_y.txt"), 2 + 2 * NODES,
-                       rows=len(points) * decks.BAND_POINTS, header="frequency")
-    blocks = split_points(table, len(points), band_frequencies())
-    admittance = -complex_columns(blocks.reshape(-1, blocks.shape[-1]), 2).reshape(len(points), decks.BAND_POINTS,
-                                                                                     NODES)
+                       rows=len(points) * decks.ARRAY_POINTS, header="frequency")
+    blocks = split_points(table, len(points), array_frequencies())
+    sampled = -complex_columns(blocks.reshape(-1, blocks.shape[-1]), 2).reshape(len(points), decks.ARRAY_POINTS,
+                                                                                 NODES)
+    admittance = over_band(sampled, array_frequencies(), band_frequencies(), axis=1)
     own = admittance[4 * len(grid):] if with_codes else None
     if not with_sweeps:
         return None, own
@@ -117,27 +131,59 @@ def run_coupling(corner, levels, codes=COUPLING_CODES, name="coupling"):
                                                                               out=name))
     run_deck(path, corner.timings)
     table = read_table(os.path.join(corner.folder, f"{name}_y.txt"), 3 + 2 * NODES,
-                       rows=len(points) * NODES * decks.BAND_POINTS, header="frequency")
-    matrices = np.zeros((len(points), decks.BAND_POINTS, NODES, NODES), dtype=complex)
+                       rows=len(points) * NODES * decks.ARRAY_POINTS, header="frequency")
+    matrices = np.zeros((len(points), decks.ARRAY_POINTS, NODES, NODES), dtype=complex)
     for port in range(NODES):
         rows = table[np.rint(table[:, 2]) == port]
-        blocks = split_points(np.delete(rows, 2, axis=1), len(points), band_frequencies())
+        blocks = split_points(np.delete(rows, 2, axis=1), len(points), array_frequencies())
         matrices[:, :, :, port] = -complex_columns(blocks.reshape(-1, blocks.shape[-1]), 2).reshape(
-            len(points), decks.BAND_POINTS, NODES)
-    return Coupling(levels[list(codes), 0], matrices)
+            len(points), decks.ARRAY_POINTS, NODES)
+    return Coupling(levels[list(codes), 0], over_band(matrices, array_frequencies(), band_frequencies(), axis=1))
 
 
 # whole macro
 
-def run_macro(corner):
-    path = decks.write(corner.folder, "model_macro.sp",
-                       decks.macro_deck(corner.header, corner.netlist, ROOT, corner.vdd))
-    run_deck(path, corner.timings)
-    table = read_table(os.path.join(corner.folder, "macro_sp.txt"), 8, rows=CODES, header="frequency")
+def read_centre_s(path):
+    """S11, S21 and S22 a code at 24 GHz from a wrdata file of the macro or line deck."""
+    table = read_table(path, 8, rows=CODES, header="frequency")
     if not np.array_equal(np.rint(table[:, 1]), np.arange(CODES)) or not np.allclose(table[:, 0], F_CENTRE):
-        raise SimulationError("macro_sp.txt: codes or frequency out of order")
+        raise SimulationError(f"{path}: codes or frequency out of order")
     s = complex_columns(table, 2)
     return s[:, 0], s[:, 1], s[:, 2]
+
+
+def run_macro(corner, bias=None):
+    """The macro's transistors at 24 GHz: the RF path biased from the control chain's op at each code.
+
+    bias is what chain_bias gives; without it the control deck runs first.
+    """
+    if bias is None:
+        bias = chain_bias(corner, run_control(corner)[0])
+    path = decks.write(corner.folder, "model_macro.sp",
+                       decks.line_deck(corner.header, corner.netlist, ROOT, corner.vdd, bias, f=F_CENTRE))
+    run_deck(path, corner.timings)
+    return read_centre_s(os.path.join(corner.folder, "line_sp.txt"))
+
+
+def run_whole_macro(corner):
+    """The whole macro with its sequencer in one circuit, each code's op solved with the line on; 25 to 60 s a
+    code, so it only checks the split that run_macro makes."""
+    path = decks.write(corner.folder, "model_whole.sp",
+                       decks.macro_deck(corner.header, corner.netlist, ROOT, corner.vdd))
+    run_deck(path, corner.timings)
+    return read_centre_s(os.path.join(corner.folder, "macro_sp.txt"))
+
+
+def split_differences(whole, split):
+    """Largest differences of S21 phase (deg) and magnitude (dB) and of S11 (dB) between two runs of the macro."""
+    (whole_s11, whole_s21), (split_s11, split_s21) = [(np.asarray(run[0]), np.asarray(run[1]))
+                                                      for run in (whole, split)]
+    if whole_s21.shape != split_s21.shape or whole_s11.shape != split_s11.shape:
+        raise SimulationError("the two runs of the macro hold different codes")
+    phase = np.degrees(np.angle(split_s21 / whole_s21))
+    return {"s21_phase_diff_max_deg": float(np.max(np.abs(phase))),
+            "s21_db_diff_max": float(np.max(np.abs(20 * np.log10(np.abs(split_s21) / np.abs(whole_s21))))),
+            "s11_db_diff_max": float(np.max(np.abs(20 * np.log10(np.abs(split_s11) / np.abs(whole_s11)))))}
 
 
 # noise
@@ -145,15 +191,16 @@ def run_macro(corner):
 def run_noise(corner, resistor):
     path = decks.write(corner.folder, "model_noise.sp",
                        decks.noise_deck(corner.header, corner.netlist, ROOT, corner.vdd, NOISE_CODES, NOISE_BAND,
-                                        resistor, LOAD_CHECK_CODES))
+                                        LOAD_CHECK_CODES))
     run_deck(path, corner.timings)
+    run_deck(decks.write(corner.folder, "model_rppd.sp", decks.rppd_deck(corner.header, resistor)), corner.timings)
     vctl = read_table(os.path.join(corner.folder, "noise_vctl.txt"), 2, rows=len(NOISE_CODES))
     if not np.array_equal(vctl[:, 0], NOISE_CODES) or np.any(vctl[:, 1] <= 0):
         raise SimulationError("noise_vctl.txt: codes out of order or a noise total that is not positive")
     loaded = read_table(os.path.join(corner.folder, "noise_levels.txt"), 5, rows=len(LOAD_CHECK_CODES))
     if not np.array_equal(loaded[:, 0], LOAD_CHECK_CODES):
         raise SimulationError("noise_levels.txt: codes out of order")
-    rppd = read_table(os.path.join(corner.folder, "noise_rppd.txt"), 2, rows=1)
+    rppd = read_table(os.path.join(corner.folder, "rppd.txt"), 2, rows=1)
     resistance, density = rppd[0]
     return vctl[:, 1], loaded[:, 1:], resistance, density
 
@@ -265,7 +312,7 @@ def run_figures(corner, structure, own_levels):
     vctl = levels[:, 0]
     array, own = run_array(corner, levels, structure.counts, with_codes=own_levels)
     coupling = run_coupling(corner, levels)
-    _, circuit_s21, _ = run_macro(corner)
+    _, circuit_s21, _ = run_macro(corner, chain_bias(corner, levels))
     vctl_noise, loaded, resistance, density = run_noise(corner, structure.resistor)
     load_shift = float(np.max(np.abs(loaded - levels[list(LOAD_CHECK_CODES)])))
     if load_shift > LOAD_SHIFT_MAX:
@@ -325,6 +372,8 @@ def main(argv=None):
                         help="also measure each code's node admittances at its own levels and compare")
     parser.add_argument("--sweep", action="store_true", help="model over the band only, written to model_sweep.csv")
     parser.add_argument("--dac", action="store_true", help="control chain only: DAC linearity from VCTL per code")
+    parser.add_argument("--check-split", action="store_true",
+                        help="the RF path biased from the chain's op against the whole macro in one circuit")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
@@ -335,6 +384,9 @@ def main(argv=None):
             figures = None
         elif args.dac:
             figures = dac_figures(run_control(corner)[0][:, 0])
+        elif args.check_split:
+            split = run_macro(corner)
+            figures = split_differences(run_whole_macro(corner), split)
         else:
             figures = run_figures(corner, structure, args.own_levels)
     except SimulationError as error:
@@ -342,7 +394,7 @@ def main(argv=None):
         return 1
 
     if figures is not None:
-        if not args.dac:
+        if not (args.dac or args.check_split):
             print(f"# model of the extracted array at {corner.name} ({corner.process}, {corner.vdd:g} V, "
                   f"{corner.temp:g} C), node admittances from the bias-group sweeps, coupling between nodes from the "
                   f"whole admittance matrix at codes {', '.join(map(str, COUPLING_CODES))}")

@@ -5,6 +5,10 @@ CODES = 32
 NODES = 12
 BAND = (20e9, 30e9)
 BAND_POINTS = 41
+# The array's admittances are smooth over the band, so its decks run at 1 GHz steps and the bench interpolates
+# them to the band's 0.25 GHz steps. On the RC extraction at tt, 5 points instead of 41 moved the model's phase by
+# 2e-5 deg, and 11 points by less than 1e-6 deg.
+ARRAY_POINTS = 11
 
 
 def includes(header, netlist, root, levels=("tamps_ind", "tamps_line", "tamps_ctrl", "tamps")):
@@ -58,7 +62,8 @@ rport2 rfout 0 50"""
 
 
 def control_deck(header, netlist, root, vdd, out="ctrl"):
-    """One op a code for VCTL and the levels; then the detector tap and the DC block over the band.
+    """One op a code for VCTL, the levels and the detector's bias; then the detector tap and the DC block over
+    the band.
 
     The array is left off here because its fingers draw no DC current and make each op many times slower;
     the noise deck holds it, and its ops check VCTL with the array on at the noise codes.
@@ -66,7 +71,8 @@ def control_deck(header, netlist, root, vdd, out="ctrl"):
     body = []
     for code in range(CODES):
         body += [code_alters(code, vdd), "op",
-                 f'echo "{code} $&v(vctl) $&v(vsl) $&v(vsm) $&v(vsh)" >> {out}_levels.txt', "destroy all"]
+                 f'echo "{code} $&v(vctl) $&v(vsl) $&v(vsm) $&v(vsh)" >> {out}_levels.txt',
+                 f'echo "{code} $&v(pdi) $&v(pdb) $&v(ib_det) $&v(vdet)" >> {out}_bias.txt', "destroy all"]
     return f"""* TAMPS model: control chain per code, detector tap and DC block
 {includes(header, netlist, root, levels=("tamps_ctrl",))}
 {CHAIN}
@@ -88,7 +94,7 @@ vpb2 pb2 0 dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-shell rm -f {out}_levels.txt {out}_ac.txt
+shell rm -f {out}_levels.txt {out}_bias.txt {out}_ac.txt
 {chr(10).join(body)}
 {code_alters(0, vdd)}
 ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}
@@ -106,7 +112,7 @@ def currents(count):
     return " ".join(f"i(vp{i})" for i in range(count))
 
 
-def array_deck(header, netlist, points, out="array"):
+def array_deck(header, netlist, points, out="array", frequencies=ARRAY_POINTS):
     """Every node driven at its DC (the point's VCTL) with an AC probe; one op and AC run a point.
 
     points holds (vctl, vsl, vsm, vsh) tuples.
@@ -115,7 +121,7 @@ def array_deck(header, netlist, points, out="array"):
     for k, (vctl, vsl, vsm, vsh) in enumerate(points):
         body += [f"alter vctl dc = {vctl:.6f}"] + [f"alter vp{i} dc = {vctl:.6f}" for i in range(NODES)]
         body += [f"alter vsl dc = {vsl:.6f}", f"alter vsm dc = {vsm:.6f}", f"alter vsh dc = {vsh:.6f}",
-                 f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
+                 f"ac lin {frequencies} {BAND[0]} {BAND[1]}",
                  f"let point_column = {k} + 0 * real(frequency)",
                  f"wrdata {out}_y.txt point_column {currents(NODES)}", "destroy all"]
     return f"""* TAMPS model: node admittances of the varactor array
@@ -141,7 +147,7 @@ shell rm -f {out}_y.txt
 """
 
 
-def coupling_deck(header, netlist, points, out="coupling"):
+def coupling_deck(header, netlist, points, out="coupling", frequencies=ARRAY_POINTS):
     """Every node driven alone in turn, the others at AC ground; twelve AC runs a point give the whole Y matrix.
 
     points holds (vctl, vsl, vsm, vsh) tuples. This is the array's admittance matrix the way the line sees it,
@@ -153,7 +159,7 @@ def coupling_deck(header, netlist, points, out="coupling"):
         body += [f"alter vsl dc = {vsl:.6f}", f"alter vsm dc = {vsm:.6f}", f"alter vsh dc = {vsh:.6f}"]
         for port in range(NODES):
             body += [f"alter @vp{i}[acmag] = {int(i == port)}" for i in range(NODES)]
-            body += [f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
+            body += [f"ac lin {frequencies} {BAND[0]} {BAND[1]}",
                      f"let point_column = {k} + 0 * real(frequency)",
                      f"let port_column = {port} + 0 * real(frequency)",
                      f"wrdata {out}_y.txt point_column port_column {currents(NODES)}", "destroy all"]
@@ -208,28 +214,99 @@ shell rm -f {out}_sp.txt
 """
 
 
-def noise_deck(header, netlist, root, vdd, codes, band, resistor, checks=(0, 31), out="noise"):
-    """Control-node noise at some codes with the line on VCTL, and an rppd alone against 4kTR.
+# the chain's outputs that bias the RF path, each held by a source set per code
+BIAS_NODES = ("vctl", "vsl", "vsm", "vsh", "pdi", "pdb", "ib_det", "vdet")
 
-    KLU is left out because it breaks .noise in this ngspice. The ops at the check codes give VCTL with the
-    array on.
+
+def bias_alters(values):
+    return "\n".join(f"alter vb_{node} dc = {value:.9g}" for node, value in zip(BIAS_NODES, values))
+
+
+def line_deck(header, netlist, root, vdd, bias, f=24e9, out="line"):
+    """The macro's RF path between 50 ohm ports, biased per code from the control chain's op.
+
+    bias holds one row a code: VCTL, VSL, VSM, VSH, then PDI, PDB, IB_DET and VDET for the detector. The
+    sequencer's gates make the whole macro's op crawl, while the varactor gates and the groups' sources draw no
+    DC current, so the chain is solved on its own and everything on the RF path stays here, the detector with its
+    bias and the wire loads included.
     """
-    width, length = resistor
+    if len(bias) != CODES or any(len(row) != len(BIAS_NODES) for row in bias):
+        raise ValueError(f"line deck needs {len(BIAS_NODES)} bias values for each of {CODES} codes")
+    body = []
+    for code, row in enumerate(bias):
+        body += [bias_alters(row), f"sp lin 1 {f} {f}",
+                 f"let code_column = {code} + 0 * real(frequency)",
+                 f"wrdata {out}_sp.txt code_column S_1_1 S_2_1 S_2_2", "destroy all"]
+    sources = "\n".join(f"vb_{node} {node} 0 0" for node in BIAS_NODES)
+    return f"""* TAMPS model: RF path of the macro, S-parameters at {f / 1e9:g} GHz per code
+{includes(header, netlist, root, levels=("tamps_ind", "tamps_line"))}
+* The default solver spends most of each code reordering the 34k equations, which KLU does not
+.option klu
+vdd vdd 0 {{vdd}}
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+xline rfin rfout vctl vsh vsm vsl 0 tamps_line
+xdet vdd 0 pdi pdb ib_det rfout vdet tamps_det
+cload_vdet vdet 0 1p
+
+* wire loads of the macro
+cw_vctl vctl 0 25f
+cw_vsh vsh 0 10f
+cw_vsm vsm 0 10f
+cw_vsl vsl 0 10f
+cw_idet ib_det 0 5f
+
+* the control chain's outputs at the code
+{sources}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+shell rm -f {out}_sp.txt
+{chr(10).join(body)}
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist, root, vdd, codes, band, checks=(0, 31), out="noise"):
+    """Control-node noise at some codes with the line on VCTL.
+
+    KLU is left out because it breaks .noise in this ngspice. Each noise analysis keeps its operating point
+    (keepopinfo), which gives VCTL and the levels with the array on at the check codes without an op of their own:
+    every op of this circuit crawls through the sequencer's gates.
+    """
     body = []
     for code in codes:
-        body.append(code_alters(code, vdd))
+        body += [code_alters(code, vdd), f"noise v(vctl) vdd dec 20 {band[0]} {band[1]}",
+                 f'echo "{code} $&onoise_total" >> {out}_vctl.txt']
         if code in checks:
-            body += ["op", f'echo "{code} $&v(vctl) $&v(vsl) $&v(vsm) $&v(vsh)" >> {out}_levels.txt', "destroy all"]
-        body += [f"noise v(vctl) vdd dec 20 {band[0]} {band[1]}",
-                 f'echo "{code} $&onoise_total" >> {out}_vctl.txt', "destroy all"]
-    return f"""* TAMPS model: control-node noise and rppd noise
+            body += ["setplot previous", "setplot previous",
+                     f'echo "{code} $&v(vctl) $&v(vsl) $&v(vsm) $&v(vsh)" >> {out}_levels.txt']
+        body.append("destroy all")
+    return f"""* TAMPS model: control-node noise
 {includes(header, netlist, root)}
-.option noopiter
+.option noopiter keepopinfo
 {CHAIN.replace("vdd vdd 0 {vdd}", "vdd vdd 0 dc {vdd} ac 1")}
 {LINE}
 {PINS}
 
-* one R_b alone: DC resistance, and its open-end noise with 1 fF
+.control
+set num_threads=1
+shell rm -f {out}_vctl.txt {out}_levels.txt
+{chr(10).join(body)}
+.endc
+.end
+"""
+
+
+def rppd_deck(header, resistor, out="rppd"):
+    """One R_b alone: its DC resistance, and its open-end noise with 1 fF against 4kTR."""
+    width, length = resistor
+    return f"""* TAMPS model: rppd resistance and noise
+.include {header}
 vrdc rdc_in 0 dc 0.1
 xrdc rdc_in rdc_out 0 rppd w={width} l={length} b=0
 vrsense rdc_out 0 0
@@ -239,8 +316,7 @@ crn rn_out 0 1f
 
 .control
 set num_threads=1
-shell rm -f {out}_vctl.txt {out}_rppd.txt {out}_levels.txt
-{code_alters(0, vdd)}
+shell rm -f {out}.txt
 op
 let resistance = 0.1 / abs(i(vrsense))
 set resistance = "$&resistance"
@@ -248,9 +324,7 @@ destroy all
 noise v(rn_out) vrn lin 3 0.5e6 1.5e6
 setplot previous
 let density = onoise_spectrum[1]
-echo "$resistance $&density" >> {out}_rppd.txt
-destroy all
-{chr(10).join(body)}
+echo "$resistance $&density" >> {out}.txt
 .endc
 .end
 """

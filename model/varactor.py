@@ -6,6 +6,17 @@ from .design import GROUPS, LEVELS
 from .spice import SimulationError
 
 
+def over_band(values, sampled, band, axis):
+    """Admittances measured at the frequencies `sampled`, interpolated to `band` along `axis` by a cubic spline."""
+    sampled, band = np.asarray(sampled, dtype=float), np.asarray(band, dtype=float)
+    if np.any(np.diff(sampled) <= 0):
+        raise SimulationError("array frequencies do not rise")
+    if band[0] < sampled[0] * (1 - 1e-9) or band[-1] > sampled[-1] * (1 + 1e-9):
+        raise SimulationError(f"band {band[0]:g} to {band[-1]:g} Hz outside the measured "
+                              f"{sampled[0]:g} to {sampled[-1]:g} Hz")
+    return CubicSpline(sampled, values, axis=axis)(band)
+
+
 def sweep_grid(vctl, margin=0.06, step=0.04):
     """VCTL points of the group sweeps: the code range and a margin each side, in even steps."""
     low, high = float(np.min(vctl)) - margin, float(np.max(vctl)) + margin

@@ -259,3 +259,86 @@ def test_lossless_coupled_line_keeps_its_power():
     assert abs(together[0, 0]) ** 2 + abs(together[1, 0]) ** 2 == pytest.approx(1.0, abs=1e-9)
     assert together[1, 0] == pytest.approx(together[0, 1], abs=1e-12)
     assert abs(np.angle(together[1, 0] / alone[1, 0])) > np.radians(1)
+
+
+def test_admittance_between_measured_frequencies():
+    from model.varactor import over_band
+    sampled, band = np.linspace(20e9, 30e9, 11), np.linspace(20e9, 30e9, 41)
+
+    def branch(f):
+        return 1 / (20.0 + 1 / (2j * np.pi * np.asarray(f) * 100e-15))
+
+    values = np.stack([branch(sampled), 2 * branch(sampled)], -1)
+    assert np.allclose(over_band(values, sampled, band, axis=0), np.stack([branch(band), 2 * branch(band)], -1),
+                       rtol=1e-5)
+    with pytest.raises(SimulationError):
+        over_band(values, sampled[::-1], band, axis=0)
+    with pytest.raises(SimulationError):
+        over_band(values, sampled, np.linspace(19e9, 30e9, 41), axis=0)
+
+
+@pytest.mark.parametrize("phase, gain_db, s11_db, expected", [
+    (0.3, 0.0, 0.0, (0.3, 0.0, 0.0)),
+    (-0.3, 0.02, 0.0, (0.3, 0.02, 0.0)),
+    (0.0, -0.05, 0.1, (0.0, 0.05, 0.1)),
+])
+def test_split_differences_take_the_worst_code_either_way(phase, gain_db, s11_db, expected):
+    from model.bench import split_differences
+    whole_s21 = np.exp(-1j * np.radians([10.0, 100.0, 200.0])) * 0.3
+    whole_s11 = np.array([0.1, 0.2, 0.15])
+    change = np.array([0.0, 1.0, 0.5])
+    split_s21 = whole_s21 * 10 ** (change * gain_db / 20) * np.exp(1j * np.radians(change * phase))
+    split_s11 = whole_s11 * 10 ** (change * s11_db / 20)
+    for first, second in (((whole_s11, whole_s21), (split_s11, split_s21)),
+                          ((split_s11, split_s21), (whole_s11, whole_s21))):
+        figures = split_differences(first, second)
+        assert figures["s21_phase_diff_max_deg"] == pytest.approx(expected[0], abs=1e-9)
+        assert figures["s21_db_diff_max"] == pytest.approx(expected[1], abs=1e-9)
+        assert figures["s11_db_diff_max"] == pytest.approx(expected[2], abs=1e-9)
+    with pytest.raises(SimulationError):
+        split_differences((whole_s11, whole_s21), (split_s11[:2], split_s21[:2]))
+
+
+def test_line_deck_sets_each_bias_on_its_own_node():
+    from model import decks
+    bias = np.arange(decks.CODES * 8, dtype=float).reshape(decks.CODES, 8) / 1000
+    deck = decks.line_deck("header.spice", "cells.spice", "/root", 1.2, bias)
+    lines = deck.splitlines()
+    for node in decks.BIAS_NODES:
+        assert f"vb_{node} {node} 0 0" in lines
+    assert "xline rfin rfout vctl vsh vsm vsl 0 tamps_line" in lines
+    assert "xdet vdd 0 pdi pdb ib_det rfout vdet tamps_det" in lines
+    code = 5
+    start = lines.index(f"let code_column = {code} + 0 * real(frequency)")
+    alters = [line for line in lines[:start] if line.startswith("alter")][-8:]
+    assert alters == [f"alter vb_{node} dc = {value:.9g}" for node, value in zip(decks.BIAS_NODES, bias[code])]
+    with pytest.raises(ValueError):
+        decks.line_deck("header.spice", "cells.spice", "/root", 1.2, bias[:, :4])
+
+
+@pytest.mark.parametrize("text", ["", "0 0 1.2 0.35 0.25\n" * 31, "1 0 1.2 0.35 0.25\n" * 32,
+                                  "0 0 1.2 0.35\n" * 32])
+def test_chain_bias_refuses_short_or_garbled_output(tmp_path, text):
+    from model.bench import chain_bias
+    (tmp_path / "ctrl_bias.txt").write_text(text)
+
+    class Corner:
+        folder = str(tmp_path)
+
+    with pytest.raises(SimulationError):
+        chain_bias(Corner(), np.zeros((32, 4)))
+
+
+def test_chain_bias_joins_levels_and_detector(tmp_path):
+    from model.bench import chain_bias
+    (tmp_path / "ctrl_bias.txt").write_text("".join(f"{code} 1e-7 1.2 0.35 {0.2 + code / 1000}\n"
+                                                    for code in range(32)))
+
+    class Corner:
+        folder = str(tmp_path)
+
+    levels = np.column_stack([np.linspace(0.3, 0.9, 32), np.full((32, 3), [0.1, 0.2, 0.3])])
+    bias = chain_bias(Corner(), levels)
+    assert bias.shape == (32, 8)
+    assert np.allclose(bias[:, :4], levels)
+    assert bias[7, 7] == pytest.approx(0.207)
