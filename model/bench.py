@@ -39,6 +39,7 @@ class Corner:
         self.name = os.environ.get("SIGNOFF_CORNER", "")
         self.process = os.environ.get("SIGNOFF_PROCESS", "")
         self.timings = {}
+        self.cpu = {}
 
 
 class Design:
@@ -72,7 +73,7 @@ def centre_index(f):
 def run_control(corner):
     path = decks.write(corner.folder, "model_ctrl.sp",
                        decks.control_deck(corner.header, corner.netlist, ROOT, corner.vdd))
-    run_deck(path, corner.timings)
+    run_deck(path, corner.timings, corner.cpu)
     levels = read_table(os.path.join(corner.folder, "ctrl_levels.txt"), 5, rows=CODES)
     if not np.array_equal(levels[:, 0], np.arange(CODES)):
         raise SimulationError("ctrl_levels.txt: codes out of order")
@@ -110,7 +111,7 @@ def run_array(corner, levels, counts, with_codes=True, with_sweeps=True, name="a
         points += code_points(levels)
     path = decks.write(corner.folder, f"model_{name}.sp", decks.array_deck(corner.header, corner.netlist, points,
                                                                             out=name))
-    run_deck(path, corner.timings)
+    run_deck(path, corner.timings, corner.cpu)
     table = read_table(os.path.join(corner.folder, f"{name}_y.txt"), 2 + 2 * NODES,
                        rows=len(points) * decks.ARRAY_POINTS, header="frequency")
     blocks = split_points(table, len(points), array_frequencies())
@@ -129,7 +130,7 @@ def run_coupling(corner, levels, codes=COUPLING_CODES, name="coupling"):
     points = code_points(levels[list(codes)])
     path = decks.write(corner.folder, f"model_{name}.sp", decks.coupling_deck(corner.header, corner.netlist, points,
                                                                               out=name))
-    run_deck(path, corner.timings)
+    run_deck(path, corner.timings, corner.cpu)
     table = read_table(os.path.join(corner.folder, f"{name}_y.txt"), 3 + 2 * NODES,
                        rows=len(points) * NODES * decks.ARRAY_POINTS, header="frequency")
     matrices = np.zeros((len(points), decks.ARRAY_POINTS, NODES, NODES), dtype=complex)
@@ -161,7 +162,7 @@ def run_macro(corner, bias=None):
         bias = chain_bias(corner, run_control(corner)[0])
     path = decks.write(corner.folder, "model_macro.sp",
                        decks.line_deck(corner.header, corner.netlist, ROOT, corner.vdd, bias, f=F_CENTRE))
-    run_deck(path, corner.timings)
+    run_deck(path, corner.timings, corner.cpu)
     return read_centre_s(os.path.join(corner.folder, "line_sp.txt"))
 
 
@@ -170,7 +171,7 @@ def run_whole_macro(corner):
     code, so it only checks the split that run_macro makes."""
     path = decks.write(corner.folder, "model_whole.sp",
                        decks.macro_deck(corner.header, corner.netlist, ROOT, corner.vdd))
-    run_deck(path, corner.timings)
+    run_deck(path, corner.timings, corner.cpu)
     return read_centre_s(os.path.join(corner.folder, "macro_sp.txt"))
 
 
@@ -192,8 +193,9 @@ def run_noise(corner, resistor):
     path = decks.write(corner.folder, "model_noise.sp",
                        decks.noise_deck(corner.header, corner.netlist, ROOT, corner.vdd, NOISE_CODES, NOISE_BAND,
                                         LOAD_CHECK_CODES))
-    run_deck(path, corner.timings)
-    run_deck(decks.write(corner.folder, "model_rppd.sp", decks.rppd_deck(corner.header, resistor)), corner.timings)
+    run_deck(path, corner.timings, corner.cpu)
+    run_deck(decks.write(corner.folder, "model_rppd.sp", decks.rppd_deck(corner.header, resistor)), corner.timings,
+             corner.cpu)
     vctl = read_table(os.path.join(corner.folder, "noise_vctl.txt"), 2, rows=len(NOISE_CODES))
     if not np.array_equal(vctl[:, 0], NOISE_CODES) or np.any(vctl[:, 1] <= 0):
         raise SimulationError("noise_vctl.txt: codes out of order or a noise total that is not positive")
@@ -407,6 +409,8 @@ def main(argv=None):
     simulated = sum(corner.timings.values())
     times = ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.timings.items())
     print(f"# run times: {times}, model {time.monotonic() - start - simulated:.0f} s")
+    cpu = ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items())
+    print(f"# ngspice CPU times: {cpu}, {sum(corner.cpu.values()):.0f} s in all")
     return 0
 
 

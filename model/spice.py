@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import time
 
@@ -17,15 +18,25 @@ LOG_FAILURES = re.compile(r"^\s*(error|fatal)|simulation interrupted|simulation\
                           r"|no simulations run|timestep too small|is not a valid", re.IGNORECASE)
 
 
-def run_deck(path, timings=None):
-    """Run one deck in its own folder; a non-zero exit or an error line in the log raises."""
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(path, timings=None, cpu=None):
+    """Run one deck in its own folder; a non-zero exit or an error line in the log raises.
+
+    timings and cpu, where given, get the deck's wall-clock and CPU seconds under its name.
+    """
     folder, name = os.path.split(os.path.abspath(path))
     log = os.path.join(folder, os.path.splitext(name)[0] + ".log")
-    start = time.monotonic()
+    start, start_cpu = time.monotonic(), child_cpu_seconds()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if timings is not None:
         timings[os.path.splitext(name)[0]] = time.monotonic() - start
+    if cpu is not None:
+        cpu[os.path.splitext(name)[0]] = child_cpu_seconds() - start_cpu
     with open(log) as handle:
         bad = [line.strip() for line in handle if LOG_FAILURES.search(line)]
     if result.returncode != 0 or bad:

@@ -26,6 +26,7 @@ class Corner:
         self.header = str(folder / "header.spice")
         self.netlist = str(folder / "array.spice")
         self.timings = {}
+        self.cpu = {}
         (folder / "header.spice").write_text("* test header\n")
         (folder / "array.spice").write_text(ARRAY + "\n")
 
