@@ -192,17 +192,15 @@ def split_differences(whole, split):
 def run_noise(corner, resistor):
     path = decks.write(corner.folder, "model_noise.sp",
                        decks.noise_deck(corner.header, corner.netlist, ROOT, corner.vdd, NOISE_CODES, NOISE_BAND,
-                                        LOAD_CHECK_CODES))
+                                        resistor, LOAD_CHECK_CODES))
     run_deck(path, corner.timings, corner.cpu)
-    run_deck(decks.write(corner.folder, "model_rppd.sp", decks.rppd_deck(corner.header, resistor)), corner.timings,
-             corner.cpu)
     vctl = read_table(os.path.join(corner.folder, "noise_vctl.txt"), 2, rows=len(NOISE_CODES))
     if not np.array_equal(vctl[:, 0], NOISE_CODES) or np.any(vctl[:, 1] <= 0):
         raise SimulationError("noise_vctl.txt: codes out of order or a noise total that is not positive")
     loaded = read_table(os.path.join(corner.folder, "noise_levels.txt"), 5, rows=len(LOAD_CHECK_CODES))
     if not np.array_equal(loaded[:, 0], LOAD_CHECK_CODES):
         raise SimulationError("noise_levels.txt: codes out of order")
-    rppd = read_table(os.path.join(corner.folder, "rppd.txt"), 2, rows=1)
+    rppd = read_table(os.path.join(corner.folder, "noise_rppd.txt"), 2, rows=1)
     resistance, density = rppd[0]
     return vctl[:, 1], loaded[:, 1:], resistance, density
 

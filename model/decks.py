@@ -271,13 +271,14 @@ shell rm -f {out}_sp.txt
 """
 
 
-def noise_deck(header, netlist, root, vdd, codes, band, checks=(0, 31), out="noise"):
-    """Control-node noise at some codes with the line on VCTL.
+def noise_deck(header, netlist, root, vdd, codes, band, resistor, checks=(0, 31), out="noise"):
+    """Control-node noise at some codes with the line on VCTL, and an rppd alone against 4kTR.
 
-    KLU is left out because it breaks .noise in this ngspice. Each noise analysis keeps its operating point
-    (keepopinfo), which gives VCTL and the levels with the array on at the check codes without an op of their own:
-    every op of this circuit crawls through the sequencer's gates.
+    KLU is left out because ngspice does not run .noise on it. Every op of this circuit crawls through the
+    sequencer's gates, so each noise analysis keeps its operating point (keepopinfo), and VCTL and the levels
+    with the array on are read there at the check codes.
     """
+    width, length = resistor
     body = []
     for code in codes:
         body += [code_alters(code, vdd), f"noise v(vctl) vdd dec 20 {band[0]} {band[1]}",
@@ -286,27 +287,14 @@ def noise_deck(header, netlist, root, vdd, codes, band, checks=(0, 31), out="noi
             body += ["setplot previous", "setplot previous",
                      f'echo "{code} $&v(vctl) $&v(vsl) $&v(vsm) $&v(vsh)" >> {out}_levels.txt']
         body.append("destroy all")
-    return f"""* TAMPS model: control-node noise
+    return f"""* TAMPS model: control-node noise and rppd noise
 {includes(header, netlist, root)}
 .option noopiter keepopinfo
 {CHAIN.replace("vdd vdd 0 {vdd}", "vdd vdd 0 dc {vdd} ac 1")}
 {LINE}
 {PINS}
 
-.control
-set num_threads=1
-shell rm -f {out}_vctl.txt {out}_levels.txt
-{chr(10).join(body)}
-.endc
-.end
-"""
-
-
-def rppd_deck(header, resistor, out="rppd"):
-    """One R_b alone: its DC resistance, and its open-end noise with 1 fF against 4kTR."""
-    width, length = resistor
-    return f"""* TAMPS model: rppd resistance and noise
-.include {header}
+* one R_b alone: DC resistance, and its open-end noise with 1 fF
 vrdc rdc_in 0 dc 0.1
 xrdc rdc_in rdc_out 0 rppd w={width} l={length} b=0
 vrsense rdc_out 0 0
@@ -316,15 +304,17 @@ crn rn_out 0 1f
 
 .control
 set num_threads=1
-shell rm -f {out}.txt
-op
-let resistance = 0.1 / abs(i(vrsense))
-set resistance = "$&resistance"
-destroy all
+shell rm -f {out}_vctl.txt {out}_rppd.txt {out}_levels.txt
+{code_alters(0, vdd)}
 noise v(rn_out) vrn lin 3 0.5e6 1.5e6
 setplot previous
 let density = onoise_spectrum[1]
-echo "$resistance $&density" >> {out}.txt
+set density = "$&density"
+setplot previous
+let resistance = 0.1 / abs(i(vrsense))
+echo "$&resistance $density" >> {out}_rppd.txt
+destroy all
+{chr(10).join(body)}
 .endc
 .end
 """

@@ -12,11 +12,23 @@ extracted one with rfmode=1 on each finger.
 
 | Deck | Circuit | Analysis | Gives |
 |---|---|---|---|
-| model_ctrl | tamps_ctrl with its wire loads, the detector on a probe, two DC blocks | one op a code, then AC 20 to 30 GHz | VCTL, VSL, VSM and VSH per code, detector tap admittance, DC block two-port |
-| model_array | tamps_var, every node Ni driven at the DC of VCTL by its own AC probe | op and AC (41 points, 20 to 30 GHz) a point | node admittances of the four bias-group sweeps |
-| model_coupling | tamps_var as above, one node driven at a time and the others at AC ground | twelve AC runs a point, at codes 0, 8, 16, 24 and 31 with their own levels | the array's whole 12 by 12 admittance matrix |
-| model_macro | the whole macro (tamps) between 50 ohm ports | `sp` at 24 GHz, one a code | S21 of the transistors |
-| model_noise | tamps_ctrl with the line on VCTL, and one R_b alone | op at codes 0 and 31, `.noise` at codes 0, 8, 16, 24 and 31 | VCTL noise, the rppd check against 4kTR, VCTL with the array on |
+| model_ctrl | tamps_ctrl with its wire loads and pins as in the macro, the detector on a probe, two DC blocks | one op a code, then AC 20 to 30 GHz | VCTL, VSL, VSM, VSH and the detector's bias (PDI, PDB, IB_DET, VDET) per code, detector tap admittance, DC block two-port |
+| model_array | tamps_var, every node Ni driven at the DC of VCTL by its own AC probe | op and AC (11 points, 20 to 30 GHz) a point | node admittances of the four bias-group sweeps |
+| model_coupling | tamps_var as above, one node driven at a time and the others at AC ground | twelve AC runs (11 points) a point, at codes 0, 8, 16, 24 and 31 with their own levels | the array's whole 12 by 12 admittance matrix |
+| model_macro | the macro's RF path (tamps_line, the detector, the wire loads) between 50 ohm ports, biased from model_ctrl's ops | `sp` at 24 GHz, one a code | S21 of the transistors |
+| model_noise | tamps_ctrl with the line on VCTL | `.noise` at codes 0, 8, 16, 24 and 31, keeping each operating point | VCTL noise, VCTL and the levels with the array on at codes 0 and 31 |
+| model_rppd | one R_b alone | op, `.noise` | its resistance and its noise against 4kTR |
+
+The macro's transistor run is split in two. A whole-macro op crawls through the sequencer's gates (37145 equations
+and about 335 iterations of gmin stepping a code), while the varactor gates and the groups' sources draw no DC
+current. So model_ctrl solves the control chain with the sequencer as transistors, pins and detector as the macro
+holds them, and model_macro holds every element on the RF path with VCTL, the three levels and the detector's bias
+set from that op at the same corner and code. The detector on RFOUT and the wire loads stay in, because both load
+the line at 24 GHz. `python3 -m model.bench --check-split` (bench `model_split` of
+`records/model_runs.toml`, outside CI) runs both ways and prints the largest differences of S21 and S11.
+
+The array and coupling decks run at 1 GHz steps, and their admittances are interpolated to the band's 0.25 GHz
+steps by a cubic spline over frequency. 24 GHz is one of the measured points.
 
 The array is swept four times over the code range with a 60 mV margin, in 40 mV steps. In the first sweep every
 level sits on VSS, and in the others all three levels sit on VSL, on VSM or on VSH as the control chain sets them.
@@ -38,8 +50,8 @@ frequency in four minutes, and each AC run costs about 3 s of setup on this netl
 sweep point would take close to an hour a corner.
 
 The control chain runs without the array because its fingers draw no DC current and make every op several times
-slower. The noise deck holds the line, and its ops at codes 0 and 31 must give the same VCTL and levels within
-0.2 mV or the bench fails (4 uV at tt).
+slower. The noise deck holds the line, and its operating points at codes 0 and 31 must give the same VCTL and
+levels within 0.2 mV or the bench fails (7 uV at tt).
 
 ## Line network
 The line from RFIN to RFOUT is the input DC block (port to line), node N0, inductor 1, and so on to node N11, the
