@@ -1095,3 +1095,90 @@ follower_loop, follower_dc and logic took under a minute in all. signoff/tamps.t
 minutes and its two layout faults 8 minutes.
 The model bench, started at 55 minutes behind the test pin's samples, sets the end of the run. The start-up runs
 took about twice as long as in the run of commit 832c452, which had the 5 ns step limit that was taken back.
+
+## The model bench's run time
+In the CI run of commit 3c744e0 the model bench took 35 to 45 minutes a corner, and two thirds of that was its
+whole-macro deck: 32 operating points of 37145 equations, each crawling through dynamic gmin stepping because of
+the sequencer's gates. Three changes bring it to about 10 CPU minutes a corner, with every printed figure within
+the tolerances below.
+
+The macro's transistor run is now split. The control deck already solved tamps_ctrl with the sequencer as
+transistors, its pins fed as in the macro and the detector loading IB_DET and VDET, once a code. It now also writes
+PDI, PDB, IB_DET and VDET, and the macro deck holds only the RF path: tamps_line with the RC-extracted array, the DC
+blocks, the detector with its bias, the wire loads of the macro and the two ports. VCTL, the three levels and the
+detector's bias are set per code from the control deck's op at the same corner. This is exact at DC, since the
+varactor gates and the groups' sources draw no current, and every transistor of the macro still sets the figures.
+The RF circuit's op takes about 8 Newton iterations a code, but on the default solver the sparse reordering of its
+34k equations took 148 of the deck's 199 s at tt (scratch run with `rusage all`). With KLU the same deck took 48 s,
+and its S-parameters agreed with the default solver's within 1e-7 deg. We take 0.01 deg and 0.01 dB at 24 GHz as
+the tolerance of the split against the whole macro. The two ways, at every code, read:
+
+| Corner | S21 phase, largest difference | S21 magnitude | S11 | Runs |
+|---|---|---|---|---|
+| tt | 0.00068 deg (code 7) | 0.00008 dB | 0.00027 dB | base_run/spec/model/tt against final_tt |
+| slow_cold | 0.00056 deg (code 5) | 0.00007 dB | 0.00025 dB | base_run/spec/model/slow_cold against new_sc2 |
+
+The array and coupling decks now run at 1 GHz steps (11 points) instead of 0.25 GHz steps, and the admittances
+are interpolated over the band by a cubic spline. 24 GHz is one of the measured points. Re-reading the array and
+coupling data of the tt run above with fewer frequencies moved the model's phase at any code by less than 1e-6 deg
+with 11 points, 3e-7 deg with 9 and 2e-5 deg with 5, and S11 by less than 1e-7 dB. The tolerance we take for this cut
+is 0.001 deg and 0.001 dB. An analysis of the array at 11 points still costs about 0.8 s, most of it op and setup,
+so these decks gained only a fifth of their time.
+
+The noise deck ran nine operating points of the chain with the line: two for the lone R_b's resistance and noise,
+two separate ops at the check codes 0 and 31 and one inside each of the five noise analyses. With
+`.option keepopinfo` every noise analysis keeps its op as a plot, so VCTL and the levels at the check codes and the
+R_b's resistance are read there. Six ops are left, at about 45 CPU seconds each at tt (223 iterations, of which
+20 s are factoring) and 65 s at slow_cold. The figures of this deck are unchanged to every printed digit.
+
+Tried and dropped:
+
+- A coarser VCTL grid for the group sweeps (80 mV instead of 40 mV) moved the model's phase by up to 1.59 deg at tt,
+  because the groups' C(V) is steep. Whole matrices at codes 0, 16 and 31 instead of five codes moved it by
+  0.47 deg. Both were read from the tt run's data, and both are far outside a useful tolerance.
+- Four copies of the array in one circuit, one a bias group, so that one analysis would serve all four sweeps:
+  three points took 58 s against 2.5 s for one copy (scratch run at tt).
+- KLU for the noise deck: ngspice stops with "Noise simulation is not (yet) supported with 'option KLU'".
+- The lone R_b moved out of the noise circuit into a small deck of its own. Without it the op at code 24 at
+  slow_cold failed dynamic gmin, true gmin and source stepping and fell back to a transient op, which had not ended
+  after 12 minutes (the run was stopped). With the R_b in the circuit the same op converges in dynamic gmin
+  stepping, as in CI. The op's path depends on the order of the matrix, so the noise circuit is kept as CI ran it.
+
+Figures and deck times before (the deck of commit 1fbeebd) and after (commit 0caf3b0), from `signoff sim` on the
+same build of the RC-extracted strip, with run folders under /tmp/modelcost. Times are wall seconds from the bench's
+own timings, with 8 to 13 ngspice runs of other work on the 8 cores, and the ngspice CPU seconds that the bench now
+prints. The before runs printed no CPU times.
+
+| Figure | tt before | tt after | slow_cold before | slow_cold after |
+|---|---|---|---|---|
+| phase_err_max_deg | 0.780201 | 0.780053 | 0.843482 | 0.843225 |
+| phase_range_deg | 224.349 | 224.349 | 204.035 | 204.035 |
+| phase_range_circuit_deg | 224.38 | 224.38 | 204.124 | 204.123 |
+| il_mean_db | 10.4195 | 10.4195 | 9.83653 | 9.83653 |
+| il_mean_circuit_db | 10.3241 | 10.3241 | 9.75148 | 9.75146 |
+| s11_max_db | -15.1642 | -15.1642 | -14.7366 | -14.7366 |
+| inl_max_lsb | 0.367367 | 0.367367 | 0.402533 | 0.402533 |
+| inl_fit_max_lsb | 0.312858 | 0.312858 | 0.337971 | 0.337971 |
+| dnl_max_lsb | 0.0898558 | 0.0898558 | 0.0955702 | 0.0955702 |
+| lsb_mv | 20.7505 | 20.7505 | 16.344 | 16.344 |
+| array_load_shift_uv | 7 | 7 | 1 | 1 |
+| vctl_noise_max_uv | 398.502 | 398.502 | 343.009 | 343.009 |
+| rb_noise_max_uv | 62.9943 | 62.9943 | 60.441 | 60.441 |
+| rb_corner_min_mhz | 14.0894 | 14.0894 | 13.7272 | 13.7272 |
+| rppd_noise_ratio | 1 | 1 | 0.999999 | 0.999999 |
+| jitter_max_mdeg | 151.589 | 151.589 | 149.803 | 149.803 |
+| jitter_vctl_max_mdeg | 151.406 | 151.406 | 149.586 | 149.586 |
+
+| Deck | tt before | tt after | slow_cold before | slow_cold after |
+|---|---|---|---|---|
+| model_ctrl | 34 s | 49 s (CPU 46 s) | 49 s | 56 s (CPU 50 s) |
+| model_array | 157 s | 126 s (CPU 123 s) | 131 s | 121 s (CPU 108 s) |
+| model_coupling | 104 s | 111 s (CPU 93 s) | 119 s | 98 s (CPU 89 s) |
+| model_macro | 1140 s | 52 s (CPU 45 s) | 1766 s | 43 s (CPU 40 s) |
+| model_noise | 316 s | 251 s (CPU 250 s) | 525 s | 631 s (CPU 400 s) |
+| whole bench | 1751 s | 589 s (CPU 557 s) | 2590 s | 949 s (CPU 688 s) |
+
+The runs are base_run (before, tt and slow_cold in one `signoff sim`), final_tt and new_sc2 (after). The load on
+the machine changed during the runs, so the wall times of the small decks moved both ways. The noise deck at
+slow_cold after ran under the heaviest load (400 CPU seconds in 631 s), and its CPU time is the figure to compare,
+with six full ops in place of nine.

@@ -16,8 +16,7 @@ extracted one with rfmode=1 on each finger.
 | model_array | tamps_var, every node Ni driven at the DC of VCTL by its own AC probe | op and AC (11 points, 20 to 30 GHz) a point | node admittances of the four bias-group sweeps |
 | model_coupling | tamps_var as above, one node driven at a time and the others at AC ground | twelve AC runs (11 points) a point, at codes 0, 8, 16, 24 and 31 with their own levels | the array's whole 12 by 12 admittance matrix |
 | model_macro | the macro's RF path (tamps_line, the detector, the wire loads) between 50 ohm ports, biased from model_ctrl's ops | `sp` at 24 GHz, one a code | S21 of the transistors |
-| model_noise | tamps_ctrl with the line on VCTL | `.noise` at codes 0, 8, 16, 24 and 31, keeping each operating point | VCTL noise, VCTL and the levels with the array on at codes 0 and 31 |
-| model_rppd | one R_b alone | op, `.noise` | its resistance and its noise against 4kTR |
+| model_noise | tamps_ctrl with the line on VCTL, and one R_b alone | `.noise` of the R_b, then of VCTL at codes 0, 8, 16, 24 and 31, each keeping its op | VCTL noise, the rppd check against 4kTR, VCTL and the levels with the array on at codes 0 and 31 |
 
 The macro's transistor run is split in two. A whole-macro op crawls through the sequencer's gates (37145 equations
 and about 335 iterations of gmin stepping a code), while the varactor gates and the groups' sources draw no DC
@@ -124,11 +123,11 @@ of the control chain and of the array. The results, with commands, dates and exi
 and use at most two cores.
 
 ## Run time
-On the RC extraction the bench took 50 minutes at tt: model_ctrl 80 s, model_array 403 s, model_coupling 272 s,
-model_macro 1879 s and model_noise 337 s. Every analysis of the array costs about 3 s of setup, which sets the time of
-the array and coupling decks. The macro's op falls back to gmin stepping at every code. That tt run had KLU in the
-macro deck (59 s a code), but with KLU and noopiter the op at slow_cold spent over eight minutes on code 8, so the
-macro, control and noise decks run on the default solver. At fast_hot on the default solver the bench took 46.5
-minutes: model_ctrl 68 s, model_array 494 s, model_coupling 311 s, model_macro 1493 s and model_noise 420 s. At
-slow_cold it took 47.3 minutes (97, 290, 262, 1675 and 511 s). KLU is
-kept for the array and coupling decks.
+On the RC extraction the bench takes about 9 CPU minutes at tt and 11.5 at slow_cold (`signoff sim` at commit
+0caf3b0, runs final_tt and new_sc2). At tt the ngspice CPU seconds were model_ctrl 46, model_array 123,
+model_coupling 93, model_macro 45 and model_noise 250, and the bench prints both wall and CPU seconds of every deck.
+The whole macro in one circuit took 1140 s at tt and 1766 s at slow_cold for its 32 ops (wall time under load),
+against about 45 CPU seconds for the RF path with KLU. Every analysis of the array costs about 0.8 s of op and setup, which sets the time of the array
+and coupling decks (84 and 60 analyses). The noise deck's six ops each crawl through dynamic gmin stepping on the
+default solver (about 45 CPU seconds at tt and 65 at slow_cold), since ngspice runs no noise analysis on KLU. The
+control and noise decks run on the default solver, and the array, coupling and macro decks on KLU.
