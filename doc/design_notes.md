@@ -1099,8 +1099,9 @@ took about twice as long as in the run of commit 832c452, which had the 5 ns ste
 ## The model bench's run time
 In the CI run of commit 3c744e0 the model bench took 35 to 45 minutes a corner, and two thirds of that was its
 whole-macro deck: 32 operating points of 37145 equations, each crawling through dynamic gmin stepping because of
-the sequencer's gates. Three changes bring it to about 10 CPU minutes a corner, with every printed figure within
-the tolerances below.
+the sequencer's gates. Three changes bring it to 9.3 CPU minutes at tt and 11.5 at slow_cold, with every printed
+figure within the tolerances below. That is still above the 8 minutes a corner we aimed at, and nearly half of it
+is the noise deck.
 
 The macro's transistor run is now split. The control deck already solved tamps_ctrl with the sequencer as
 transistors, its pins fed as in the macro and the detector loading IB_DET and VDET, once a code. It now also writes
@@ -1119,10 +1120,10 @@ the tolerance of the split against the whole macro. The two ways, at every code,
 | slow_cold | 0.00056 deg (code 5) | 0.00007 dB | 0.00025 dB | base_run/spec/model/slow_cold against new_sc2 |
 
 The array and coupling decks now run at 1 GHz steps (11 points) instead of 0.25 GHz steps, and the admittances
-are interpolated over the band by a cubic spline. 24 GHz is one of the measured points. Re-reading the array and
-coupling data of the tt run above with fewer frequencies moved the model's phase at any code by less than 1e-6 deg
-with 11 points, 3e-7 deg with 9 and 2e-5 deg with 5, and S11 by less than 1e-7 dB. The tolerance we take for this cut
-is 0.001 deg and 0.001 dB. An analysis of the array at 11 points still costs about 0.8 s, most of it op and setup,
+are interpolated over the band by a cubic spline. We re-read the array and coupling data of the tt run above
+(base_run) with fewer frequencies. With 11 points the phase at 24 GHz is measured, not interpolated, and S11 over
+the band moved by less than 1e-7 dB. With 9 points, where 24 GHz falls between two of them, the model's phase moved
+by 3e-7 deg at most, and with 5 points by 2e-5 deg. The tolerance we take for this cut is 0.001 deg and 0.001 dB. An analysis of the array at 11 points still costs about 0.8 s, most of it op and setup,
 so these decks gained only a fifth of their time.
 
 The noise deck ran nine operating points of the chain with the line: two for the lone R_b's resistance and noise,
