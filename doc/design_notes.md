@@ -1145,6 +1145,13 @@ Tried and dropped:
   after 12 minutes (the run was stopped). With the R_b in the circuit the same op converges in dynamic gmin
   stepping, as in CI. The op's path depends on the order of the matrix, so the noise circuit is kept as CI ran it.
 
+Two cuts of the noise deck would bring the bench under 8 minutes, and neither was made. Noise at codes 0, 16 and 31
+only would save two of its six ops, but the VCTL noise interpolated at codes 8 and 24 from the tt run's values
+would be 3% and 0.3% off, which moves the jitter of those codes by as much. The sequencer's outputs could also be
+set from the control deck's op like the RF path's bias (the whole macro with its code lines driven took 75
+iterations at tt instead of 335), but sources would then stand in for the sequencer between the code pins and the
+DAC in that deck.
+
 Figures and deck times before (the deck of commit 1fbeebd) and after (commit 0caf3b0), from `signoff sim` on the
 same build of the RC-extracted strip, with run folders under /tmp/modelcost. Times are wall seconds from the bench's
 own timings, with 8 to 13 ngspice runs of other work on the 8 cores, and the ngspice CPU seconds that the bench now
