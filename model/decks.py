@@ -5,9 +5,9 @@ CODES = 32
 NODES = 12
 BAND = (20e9, 30e9)
 BAND_POINTS = 41
-# The array's admittances are smooth over the band, so its decks run at 1 GHz steps and the bench interpolates
-# them to the band's 0.25 GHz steps. On the RC extraction at tt, 5 points instead of 41 moved the model's phase by
-# 2e-5 deg, and 11 points by less than 1e-6 deg.
+# The array's admittances are smooth over the band, so its decks run at 1 GHz steps, 24 GHz among them, and the
+# bench interpolates them to the band's 0.25 GHz steps. On the RC extraction at tt even 5 points moved the model's
+# phase by only 2e-5 deg.
 ARRAY_POINTS = 11
 
 
