@@ -1190,3 +1190,17 @@ The runs are base_run (before, tt and slow_cold in one `signoff sim`), final_tt 
 the machine changed during the runs, so the wall times of the small decks moved both ways. The noise deck at
 slow_cold after ran under the heaviest load (400 CPU seconds in 631 s), and its CPU time is the figure to compare,
 with six full ops in place of nine.
+
+The final bench also ran once at slow_hot and fast_hot (runs final_sh and final_fh, model code of commit 0caf3b0):
+
+| Corner | phase_err_max_deg | phase_range_circuit_deg | il_mean_circuit_db | array_load_shift_uv | jitter_max_mdeg | ngspice CPU |
+|---|---|---|---|---|---|---|
+| slow_hot | 0.600823 | 204.74 | 9.6071 | 1 | 179.79 | 437 s (noise 160 s) |
+| fast_hot | 0.762712 | 238.80 | 11.355 | 88 | 166.69 | 478 s (noise 179 s) |
+
+The split was not compared with the whole macro at these two corners. At fast_hot the levels at code 31 sit 88 uV
+higher with the array on than in the control deck (VCTL 20 uV lower), from the raised groups' leakage when hot. A
+separate op of the noise circuit at that code (scratch run) gave the same values, so this is the circuit and not
+the kept operating point. The RF path is biased from the control deck, so its group biases at that code are off by
+as much, which is at most 0.05 deg at the steepest slope of 0.6 deg/mV and is inside the 0.2 mV that the bench
+allows.

@@ -84,22 +84,23 @@ The bench prints these as `name = number`. Relative phase is the lag of S21 behi
 The `model_dac` bench (`--dac`) runs the control deck alone and prints the DAC figures, for the dac_dnl row and its
 planted fault (one string unit drawn at twice its length).
 
-Results on the RC extraction of the strip (signoff sim, run folders under /tmp/model):
+Results on the RC extraction of the strip (`signoff sim` at commit 0caf3b0, runs final_tt, new_sc2, final_sh and
+final_fh):
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| phase_err_max_deg | 0.943 | 1.023 | 0.925 |
-| phase_range_deg (model) | 224.16 | 203.88 | 238.52 |
-| phase_range_circuit_deg | 224.22 | 204.03 | 238.56 |
-| il_mean_db (model) | 10.50 | 9.91 | 11.50 |
-| il_mean_circuit_db | 10.39 | 9.81 | 11.43 |
-| s11_max_db (model) | -14.41 | -14.06 | -14.49 |
-| inl_max_lsb | 0.367 | 0.403 | 0.278 |
-| dnl_max_lsb | 0.090 | 0.096 | 0.073 |
-| lsb_mv | 20.75 | 16.34 | 27.76 |
-| vctl_noise_max_uv | 399 | 343 | 484 |
-| rb_corner_min_mhz | 14.1 | 13.7 | 14.7 |
-| jitter_max_mdeg | 151 | 150 | 166 |
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| phase_err_max_deg | 0.780 | 0.843 | 0.601 | 0.763 |
+| phase_range_deg (model) | 224.35 | 204.03 | 204.67 | 238.77 |
+| phase_range_circuit_deg | 224.38 | 204.12 | 204.74 | 238.80 |
+| il_mean_db (model) | 10.42 | 9.84 | 9.68 | 11.42 |
+| il_mean_circuit_db | 10.32 | 9.75 | 9.61 | 11.36 |
+| s11_max_db (model) | -15.16 | -14.74 | -14.66 | -15.57 |
+| inl_max_lsb | 0.367 | 0.403 | 0.436 | 0.278 |
+| dnl_max_lsb | 0.090 | 0.096 | 0.121 | 0.073 |
+| lsb_mv | 20.75 | 16.34 | 19.12 | 27.76 |
+| vctl_noise_max_uv | 399 | 343 | 475 | 484 |
+| rb_corner_min_mhz | 14.1 | 13.7 | 13.5 | 14.7 |
+| jitter_max_mdeg | 152 | 150 | 180 | 167 |
 
 ## Phase jitter
 Jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. We integrate the noise of
