@@ -1201,6 +1201,6 @@ The final bench also ran once at slow_hot and fast_hot (runs final_sh and final_
 The split was not compared with the whole macro at these two corners. At fast_hot the levels at code 31 sit 88 uV
 higher with the array on than in the control deck (VCTL 20 uV lower), from the raised groups' leakage when hot. A
 separate op of the noise circuit at that code (scratch run) gave the same values, so this is the circuit and not
-the kept operating point. The RF path is biased from the control deck, so its group biases at that code are off by
-as much, which is at most 0.05 deg at the steepest slope of 0.6 deg/mV and is inside the 0.2 mV that the bench
-allows.
+the kept operating point. The RF path is biased from the control deck, so the raised groups' bias (VCTL less
+the level) at that code is 0.11 mV higher than in the whole macro. That is at most 0.07 deg at the steepest slope
+of 0.6 deg/mV, and the bench allows a shift of 0.2 mV.
