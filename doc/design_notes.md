@@ -1099,9 +1099,9 @@ took about twice as long as in the run of commit 832c452, which had the 5 ns ste
 ## The model bench's run time
 In the CI run of commit 3c744e0 the model bench took 35 to 45 minutes a corner, and two thirds of that was its
 whole-macro deck: 32 operating points of 37145 equations, each crawling through dynamic gmin stepping because of
-the sequencer's gates. Three changes bring it to 9.3 CPU minutes at tt and 11.5 at slow_cold, with every printed
-figure within the tolerances below. That is still above the 8 minutes a corner we aimed at, and nearly half of it
-is the noise deck.
+the sequencer's gates. Three changes bring it to 9.3 CPU minutes at tt, 11.5 at slow_cold, 7.3 at slow_hot and
+8.0 at fast_hot, with every printed figure within the tolerances below. That is still above the 8 minutes a corner
+we aimed at, and about half of it is the noise deck.
 
 The macro's transistor run is now split. The control deck already solved tamps_ctrl with the sequencer as
 transistors, its pins fed as in the macro and the detector loading IB_DET and VDET, once a code. It now also writes
@@ -1138,12 +1138,13 @@ Tried and dropped:
   because the groups' C(V) is steep. Whole matrices at codes 0, 16 and 31 instead of five codes moved it by
   0.47 deg. Both were read from the tt run's data, and both are far outside a useful tolerance.
 - Four copies of the array in one circuit, one a bias group, so that one analysis would serve all four sweeps:
-  three points took 58 s against 2.5 s for one copy (scratch run at tt).
+  three points took 58 s of analysis against 2.5 s for one copy (scratch runs at tt).
 - KLU for the noise deck: ngspice stops with "Noise simulation is not (yet) supported with 'option KLU'".
 - The lone R_b moved out of the noise circuit into a small deck of its own. Without it the op at code 24 at
   slow_cold failed dynamic gmin, true gmin and source stepping and fell back to a transient op, which had not ended
-  after 12 minutes (the run was stopped). With the R_b in the circuit the same op converges in dynamic gmin
-  stepping, as in CI. The op's path depends on the order of the matrix, so the noise circuit is kept as CI ran it.
+  after 12 minutes (the run was stopped). With the R_b in the circuit the same op converged in dynamic gmin
+  stepping (base_run, and a scratch run of that code alone). The op's path depends on the order of the matrix, so
+  the noise circuit is kept as it was.
 
 Two cuts of the noise deck would bring the bench under 8 minutes, and neither was made. Noise at codes 0, 16 and 31
 only would save two of its six ops, but the VCTL noise interpolated at codes 8 and 24 from the tt run's values
