@@ -45,8 +45,8 @@ in-phase node admittances (its row sums, which the group model gives) and a coup
 K = Y - diag(row sums of Y), whose rows sum to zero. K comes from the coupling deck at five codes and is
 interpolated over VCTL by a cubic spline, and at a code the array is diag(group model) + K(VCTL). The coupling
 deck needs twelve AC runs a point, because ngspice's `sp` with twelve ports on the RC extraction did not finish one
-frequency in four minutes, and each AC run costs about 3 s of setup on this netlist, so a whole matrix at every
-sweep point would take close to an hour a corner.
+frequency in four minutes, and each AC run costs about a second of op and setup on this netlist, so a whole matrix
+at every sweep point would add about a quarter of an hour a corner.
 
 The control chain runs without the array because its fingers draw no DC current and make every op several times
 slower. The noise deck holds the line, and its operating points at codes 0 and 31 must give the same VCTL and
@@ -84,8 +84,8 @@ The bench prints these as `name = number`. Relative phase is the lag of S21 behi
 The `model_dac` bench (`--dac`) runs the control deck alone and prints the DAC figures, for the dac_dnl row and its
 planted fault (one string unit drawn at twice its length).
 
-Results on the RC extraction of the strip (`signoff sim` at commit 0caf3b0, runs final_tt, new_sc2, final_sh and
-final_fh):
+Results on the RC extraction of the strip (`signoff sim` with the model code of commit 0caf3b0, runs final_tt,
+new_sc2, final_sh and final_fh under /tmp/modelcost):
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -124,11 +124,12 @@ of the control chain and of the array. The results, with commands, dates and exi
 and use at most two cores.
 
 ## Run time
-On the RC extraction the bench takes about 9 CPU minutes at tt and 11.5 at slow_cold (`signoff sim` at commit
-0caf3b0, runs final_tt and new_sc2). At tt the ngspice CPU seconds were model_ctrl 46, model_array 123,
-model_coupling 93, model_macro 45 and model_noise 250, and the bench prints both wall and CPU seconds of every deck.
-The whole macro in one circuit took 1140 s at tt and 1766 s at slow_cold for its 32 ops (wall time under load),
-against about 45 CPU seconds for the RF path with KLU. Every analysis of the array costs about 0.8 s of op and setup, which sets the time of the array
-and coupling decks (84 and 60 analyses). The noise deck's six ops each crawl through dynamic gmin stepping on the
-default solver (about 45 CPU seconds at tt and 65 at slow_cold), since ngspice runs no noise analysis on KLU. The
-control and noise decks run on the default solver, and the array, coupling and macro decks on KLU.
+On the RC extraction the bench takes 9.3 CPU minutes at tt, 11.5 at slow_cold, 7.3 at slow_hot and 8.0 at fast_hot
+(`signoff sim` with the model code of commit 0caf3b0, runs final_tt, new_sc2, final_sh and final_fh under
+/tmp/modelcost). At tt the ngspice CPU seconds were model_ctrl 46, model_array 123, model_coupling 93, model_macro
+45 and model_noise 250, and the bench prints the wall and CPU seconds of every deck. The whole macro in one circuit
+took 1140 s at tt and 1766 s at slow_cold for its 32 ops (wall time under load), against about 45 CPU seconds for
+the RF path with KLU. Every analysis of the array costs about 0.8 s of op and setup, which sets the time of the
+array and coupling decks (84 and 60 analyses). The noise deck's six ops each crawl through dynamic gmin stepping on
+the default solver (about 45 CPU seconds at tt and 65 at slow_cold), since ngspice runs no noise analysis on KLU.
+The control and noise decks run on the default solver, and the array, coupling and macro decks on KLU.
