@@ -1205,3 +1205,7 @@ separate op of the noise circuit at that code (scratch run) gave the same values
 the kept operating point. The RF path is biased from the control deck, so the raised groups' bias (VCTL less
 the level) at that code is 0.11 mV higher than in the whole macro. That is at most 0.07 deg at the steepest slope
 of 0.6 deg/mV, and the bench allows a shift of 0.2 mV.
+
+`make sweep` and `make spread` were not run in full. Their two benches ran once at tt through
+`records/model_runs.toml` on the new code (run rec_tt): model_sweep wrote its 1312 rows and printed the model's
+phase range of 224.35 deg, as the model bench does, and model_spread's nominal run printed 224.38 deg.
