@@ -1119,6 +1119,10 @@ the tolerance of the split against the whole macro. The two ways, at every code,
 | tt | 0.00068 deg (code 7) | 0.00008 dB | 0.00027 dB | base_run/spec/model/tt against final_tt |
 | slow_cold | 0.00056 deg (code 5) | 0.00007 dB | 0.00025 dB | base_run/spec/model/slow_cold against new_sc2 |
 
+The `model_split` bench of `records/model_runs.toml` (`python3 -m model.bench --check-split`) runs both ways in one
+folder. At tt (run split_tt) it printed the same three differences as the first row, with 793 CPU seconds for the
+whole macro against 34 s for the RF path. It was not run at the other corners.
+
 The array and coupling decks now run at 1 GHz steps (11 points) instead of 0.25 GHz steps, and the admittances
 are interpolated over the band by a cubic spline. We re-read the array and coupling data of the tt run above
 (base_run) with fewer frequencies. With 11 points the phase at 24 GHz is measured, not interpolated, and S11 over
