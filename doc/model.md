@@ -12,11 +12,22 @@ extracted one with rfmode=1 on each finger.
 
 | Deck | Circuit | Analysis | Gives |
 |---|---|---|---|
-| model_ctrl | tamps_ctrl with its wire loads, the detector on a probe, two DC blocks | one op a code, then AC 20 to 30 GHz | VCTL, VSL, VSM and VSH per code, detector tap admittance, DC block two-port |
-| model_array | tamps_var, every node Ni driven at the DC of VCTL by its own AC probe | op and AC (41 points, 20 to 30 GHz) a point | node admittances of the four bias-group sweeps |
-| model_coupling | tamps_var as above, one node driven at a time and the others at AC ground | twelve AC runs a point, at codes 0, 8, 16, 24 and 31 with their own levels | the array's whole 12 by 12 admittance matrix |
-| model_macro | the whole macro (tamps) between 50 ohm ports | `sp` at 24 GHz, one a code | S21 of the transistors |
-| model_noise | tamps_ctrl with the line on VCTL, and one R_b alone | op at codes 0 and 31, `.noise` at codes 0, 8, 16, 24 and 31 | VCTL noise, the rppd check against 4kTR, VCTL with the array on |
+| model_ctrl | tamps_ctrl with its wire loads and pins as in the macro, the detector on a probe, two DC blocks | one op a code, then AC 20 to 30 GHz | VCTL, VSL, VSM, VSH and the detector's bias (PDI, PDB, IB_DET, VDET) per code, detector tap admittance, DC block two-port |
+| model_array | tamps_var, every node Ni driven at the DC of VCTL by its own AC probe | op and AC (11 points, 20 to 30 GHz) a point | node admittances of the four bias-group sweeps |
+| model_coupling | tamps_var as above, one node driven at a time and the others at AC ground | twelve AC runs (11 points) a point, at codes 0, 8, 16, 24 and 31 with their own levels | the array's whole 12 by 12 admittance matrix |
+| model_macro | the macro's RF path (tamps_line, the detector, the wire loads) between 50 ohm ports, biased from model_ctrl's ops | `sp` at 24 GHz, one a code | S21 of the transistors |
+| model_noise | tamps_ctrl with the line on VCTL, and one R_b alone | `.noise` of the R_b, then of VCTL at codes 0, 8, 16, 24 and 31, each keeping its op | VCTL noise, the rppd check against 4kTR, VCTL and the levels with the array on at codes 0 and 31 |
+
+The macro's transistor run is split in two. A whole-macro op crawls through the sequencer's gates (37145 equations
+and about 335 iterations of gmin stepping a code), while the varactor gates and the groups' sources draw no DC
+current. So model_ctrl solves the control chain with the sequencer as transistors, pins and detector as the macro
+holds them, and model_macro holds every element on the RF path with VCTL, the three levels and the detector's bias
+set from that op at the same corner and code. The detector on RFOUT and the wire loads stay in, because both load
+the line at 24 GHz. `python3 -m model.bench --check-split` (bench `model_split` of
+`records/model_runs.toml`, outside CI) runs both ways and prints the largest differences of S21 and S11.
+
+The array and coupling decks run at 1 GHz steps, and their admittances are interpolated to the band's 0.25 GHz
+steps by a cubic spline over frequency. 24 GHz is one of the measured points.
 
 The array is swept four times over the code range with a 60 mV margin, in 40 mV steps. In the first sweep every
 level sits on VSS, and in the others all three levels sit on VSL, on VSM or on VSH as the control chain sets them.
@@ -34,12 +45,12 @@ in-phase node admittances (its row sums, which the group model gives) and a coup
 K = Y - diag(row sums of Y), whose rows sum to zero. K comes from the coupling deck at five codes and is
 interpolated over VCTL by a cubic spline, and at a code the array is diag(group model) + K(VCTL). The coupling
 deck needs twelve AC runs a point, because ngspice's `sp` with twelve ports on the RC extraction did not finish one
-frequency in four minutes, and each AC run costs about 3 s of setup on this netlist, so a whole matrix at every
-sweep point would take close to an hour a corner.
+frequency in four minutes, and each AC run costs about a second of op and setup on this netlist, so a whole matrix
+at every sweep point would add about a quarter of an hour a corner.
 
 The control chain runs without the array because its fingers draw no DC current and make every op several times
-slower. The noise deck holds the line, and its ops at codes 0 and 31 must give the same VCTL and levels within
-0.2 mV or the bench fails (4 uV at tt).
+slower. The noise deck holds the line, and its operating points at codes 0 and 31 must give the same VCTL and
+levels within 0.2 mV or the bench fails (7 uV at tt).
 
 ## Line network
 The line from RFIN to RFOUT is the input DC block (port to line), node N0, inductor 1, and so on to node N11, the
@@ -73,22 +84,23 @@ The bench prints these as `name = number`. Relative phase is the lag of S21 behi
 The `model_dac` bench (`--dac`) runs the control deck alone and prints the DAC figures, for the dac_dnl row and its
 planted fault (one string unit drawn at twice its length).
 
-Results on the RC extraction of the strip (signoff sim, run folders under /tmp/model):
+Results on the RC extraction of the strip (`signoff sim` with the model code of commit 0caf3b0, runs final_tt,
+new_sc2, final_sh and final_fh under /tmp/modelcost):
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| phase_err_max_deg | 0.943 | 1.023 | 0.925 |
-| phase_range_deg (model) | 224.16 | 203.88 | 238.52 |
-| phase_range_circuit_deg | 224.22 | 204.03 | 238.56 |
-| il_mean_db (model) | 10.50 | 9.91 | 11.50 |
-| il_mean_circuit_db | 10.39 | 9.81 | 11.43 |
-| s11_max_db (model) | -14.41 | -14.06 | -14.49 |
-| inl_max_lsb | 0.367 | 0.403 | 0.278 |
-| dnl_max_lsb | 0.090 | 0.096 | 0.073 |
-| lsb_mv | 20.75 | 16.34 | 27.76 |
-| vctl_noise_max_uv | 399 | 343 | 484 |
-| rb_corner_min_mhz | 14.1 | 13.7 | 14.7 |
-| jitter_max_mdeg | 151 | 150 | 166 |
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| phase_err_max_deg | 0.780 | 0.843 | 0.601 | 0.763 |
+| phase_range_deg (model) | 224.35 | 204.03 | 204.67 | 238.77 |
+| phase_range_circuit_deg | 224.38 | 204.12 | 204.74 | 238.80 |
+| il_mean_db (model) | 10.42 | 9.84 | 9.68 | 11.42 |
+| il_mean_circuit_db | 10.32 | 9.75 | 9.61 | 11.36 |
+| s11_max_db (model) | -15.16 | -14.74 | -14.66 | -15.57 |
+| inl_max_lsb | 0.367 | 0.403 | 0.436 | 0.278 |
+| dnl_max_lsb | 0.090 | 0.096 | 0.121 | 0.073 |
+| lsb_mv | 20.75 | 16.34 | 19.12 | 27.76 |
+| vctl_noise_max_uv | 399 | 343 | 475 | 484 |
+| rb_corner_min_mhz | 14.1 | 13.7 | 13.5 | 14.7 |
+| jitter_max_mdeg | 152 | 150 | 180 | 167 |
 
 ## Phase jitter
 Jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. We integrate the noise of
@@ -112,11 +124,12 @@ of the control chain and of the array. The results, with commands, dates and exi
 and use at most two cores.
 
 ## Run time
-On the RC extraction the bench took 50 minutes at tt: model_ctrl 80 s, model_array 403 s, model_coupling 272 s,
-model_macro 1879 s and model_noise 337 s. Every analysis of the array costs about 3 s of setup, which sets the time of
-the array and coupling decks. The macro's op falls back to gmin stepping at every code. That tt run had KLU in the
-macro deck (59 s a code), but with KLU and noopiter the op at slow_cold spent over eight minutes on code 8, so the
-macro, control and noise decks run on the default solver. At fast_hot on the default solver the bench took 46.5
-minutes: model_ctrl 68 s, model_array 494 s, model_coupling 311 s, model_macro 1493 s and model_noise 420 s. At
-slow_cold it took 47.3 minutes (97, 290, 262, 1675 and 511 s). KLU is
-kept for the array and coupling decks.
+On the RC extraction the bench takes 9.3 CPU minutes at tt, 11.5 at slow_cold, 7.3 at slow_hot and 8.0 at fast_hot
+(`signoff sim` with the model code of commit 0caf3b0, runs final_tt, new_sc2, final_sh and final_fh under
+/tmp/modelcost). At tt the ngspice CPU seconds were model_ctrl 46, model_array 123, model_coupling 93, model_macro
+45 and model_noise 250, and the bench prints the wall and CPU seconds of every deck. The whole macro in one circuit
+took 1140 s at tt and 1766 s at slow_cold for its 32 ops (wall time under load), against about 45 CPU seconds for
+the RF path with KLU. Every analysis of the array costs about 0.8 s of op and setup, which sets the time of the
+array and coupling decks (84 and 60 analyses). The noise deck's six ops each crawl through dynamic gmin stepping on
+the default solver (about 45 CPU seconds at tt and 65 at slow_cold), since ngspice runs no noise analysis on KLU.
+The control and noise decks run on the default solver, and the array, coupling and macro decks on KLU.
