@@ -129,3 +129,45 @@ def test_reads_signoff_dir(tmp_path, monkeypatch):
     write_sweep(tmp_path / "sparam_sp.txt", 7.0 * np.arange(32))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert sparam_figures.main([]) == 0
+
+
+def test_straight_line_is_even(tmp_path):
+    result = parse(run(write_sweep(tmp_path / "a.txt", 7.0 * np.arange(32))).stdout)
+    assert result["phase_rms_error_deg"] == pytest.approx(0.0, abs=1e-6)
+    assert result["phase_dnl_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lone_code_off_the_line(tmp_path):
+    # code 10 lags 4 deg extra: its steps are 11 and 3 against a mean of 7, and a lone spike d at code i leaves
+    # d^2 (1 - h) of squared residual, h = 1/32 + (10 - 15.5)^2 / 2728
+    shift = 7.0 * np.arange(32)
+    shift[10] += 4.0
+    result = parse(run(write_sweep(tmp_path / "a.txt", shift)).stdout)
+    assert result["phase_dnl_lsb"] == pytest.approx(4.0 / 7, abs=1e-3)
+    assert result["phase_rms_error_deg"] == pytest.approx(0.6920, abs=1e-3)
+
+
+def test_compressed_top(tmp_path):
+    # 9 deg steps up to code 21, then 2 deg: mean step 209/31, worst the short step
+    steps = np.where(np.arange(31) < 21, 9.0, 2.0)
+    shift = np.concatenate([[0.0], np.cumsum(steps)])
+    result = parse(run(write_sweep(tmp_path / "a.txt", shift)).stdout)
+    assert result["phase_dnl_lsb"] == pytest.approx(1 - 2.0 * 31 / 209, abs=1e-3)
+    assert result["phase_range_deg"] == pytest.approx(209.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first,second", [(12.0, 4.0), (4.0, 12.0)])
+def test_worst_step_either_order(tmp_path, first, second):
+    # deviations +5, -3 and -2 keep the mean at 7, so the 12 deg step is the worst wherever it sits
+    steps = np.full(31, 7.0)
+    steps[3], steps[25], steps[14] = first, second, 5.0
+    shift = np.concatenate([[0.0], np.cumsum(steps)])
+    result = parse(run(write_sweep(tmp_path / "a.txt", shift)).stdout)
+    assert result["phase_dnl_lsb"] == pytest.approx(5.0 / 7, abs=1e-3)
+
+
+def test_flat_phase_fails(tmp_path):
+    shift = np.zeros(32)
+    shift[5:] = 0.5
+    shift[20:] = 0.0
+    assert run(write_sweep(tmp_path / "a.txt", shift)).returncode != 0

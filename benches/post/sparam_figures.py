@@ -85,6 +85,21 @@ def read_control(path):
     return control
 
 
+def fit_error(shift):
+    """RMS of the relative phase per code against its least-squares straight line over the codes."""
+    codes = np.arange(len(shift))
+    slope, offset = np.polyfit(codes, shift, 1)
+    return float(np.sqrt(np.mean((shift - (offset + slope * codes)) ** 2)))
+
+
+def step_error(shift):
+    """Largest |step / mean step - 1|, with the mean step taken from the end codes."""
+    mean = (shift[-1] - shift[0]) / (len(shift) - 1)
+    if mean == 0:
+        raise InputError("codes 0 and 31 give the same phase")
+    return float(np.max(np.abs(np.diff(shift) / mean - 1)))
+
+
 def figures(grid, s11, s21, control):
     centre = np.argmin(np.abs(grid - F_CENTRE))
     if abs(grid[centre] - F_CENTRE) > 1e6:
@@ -98,6 +113,8 @@ def figures(grid, s11, s21, control):
         "il_mean_db": float(np.mean(-20 * np.log10(np.abs(s21[:, centre])))),
         "phase_reversals": int(np.sum(steps <= 0)),
         "slope_max_deg_per_mv": float(np.max(steps / np.abs(np.diff(control) * 1e3))),
+        "phase_rms_error_deg": fit_error(shift),
+        "phase_dnl_lsb": step_error(shift),
     }
 
 
