@@ -112,7 +112,7 @@ signoff: netlist layout extracted
 # Every run goes through crossings/tamps_crossings.toml, which adds the passive crossings' own corners and a
 # longer time-out to signoff/tamps.toml.
 CROSSINGS := ss_132v ss_res_bcs ff_85c_108v ff_m20c_108v ff_res_wcs
-CROSSING_BENCHES := sparam varactor_range dac_settle buffer_loop startup follower_dc follower_loop detector
+CROSSING_BENCHES := sparam varactor_range ctrl_range dac_settle buffer_loop startup follower_dc follower_loop detector
 CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(c)_$(b).log))
 CROSSING_INPUTS := $(NETLISTS) $(wildcard benches/*.sp benches/post/*.py spice/*.spice signoff/*.toml) \
   crossings/tamps_crossings.toml
@@ -137,8 +137,10 @@ comma := ,
 crossing_of = $(firstword $(foreach c,$(CROSSINGS),$(if $(filter $(c)_%,$(1)),$(c))))
 bench_of = $(patsubst $(call crossing_of,$(1))_%,%,$(1))
 where_of = $($(call crossing_of,$(1))_where)
+# code 31's ceiling is judged on every mismatch sample, as in CI
+ctrl_range_samples := --samples 10
 sim_of = signoff sim -j 1 $(word 1,$(subst $(comma), ,$(call where_of,$(1)))) $(call bench_of,$(1)) \
-  $(wordlist 2,99,$(subst $(comma), ,$(call where_of,$(1)))) --out build/crossings/$(1)
+  $(wordlist 2,99,$(subst $(comma), ,$(call where_of,$(1)))) $($(call bench_of,$(1))_samples) --out build/crossings/$(1)
 
 build/crossings/%.log: $(CROSSING_INPUTS)
 	@mkdir -p build/crossings

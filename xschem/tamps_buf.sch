@@ -176,8 +176,8 @@ N 2100 100 2100 70 {lab=VDD}
 N 2100 130 2100 190 {lab=rd}
 C {devices/lab_wire.sym} 2100 150 0 0 {name=l16 lab=rd}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 220 0 0 {name=MR l=0.19e-6 w=40e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {varactor L, low density
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 220 0 0 {name=MR l=0.19e-6 w=20e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {varactor L; this density
 puts code 0 at the
 C(V) onset} 2200 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2060 220 0 0 {name=l17 lab=VCTL}
@@ -193,10 +193,10 @@ T {50 kohm} 2010 365 0 0 0.2 0.2 {}
 N 2100 400 2100 460 {lab=fb}
 C {devices/lab_wire.sym} 2170 430 0 0 {name=l20 lab=fb}
 
-C {sg13g2_pr/rhigh.sym} 2100 490 0 0 {name=RD2 w=2e-6 l=54.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1 value=37.9k}
-T {rhigh against the
-rppd RD1: gain 2.0
-at -20 C, 2.3 at 85 C} 1960 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 490 0 0 {name=RD2 w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=49.5k}
+T {RD1's twin: a gain of 2
+at every corner; the DAC
+string carries the TC} 1960 470 0 0 0.2 0.2 {}
 N 2100 520 2100 600 {lab=VSS}
 
 C {sg13g2_pr/rppd.sym} 2240 490 0 0 {name=RL w=1e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=1.1k}

@@ -34,30 +34,61 @@ N 200 100 200 70 {lab=VDD}
 N 200 130 200 160 {lab=TOP}
 C {devices/lab_pin.sym} 200 160 0 1 {name=l2 lab=TOP}
 
-C {sg13g2_pr/rppd.sym} 200 280 0 0 {name=RTOP[0:2] w=1e-6 l=63.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=16.4k}
-T {top leg, 122 units in all,
-keeps code 31 below
-VDD - 0.15 V at slow_cold} -300 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 280 0 0 {name=RTOP[0:2] w=1e-6 l=61.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=15.9k}
+T {top leg, 47.7 kohm in all,
+puts code 31 near 0.9 V
+at every corner} -300 250 0 0 0.2 0.2 {}
 N 200 250 200 210 {lab=TOP,RT1,RT2}
 C {devices/lab_pin.sym} 200 210 0 1 {name=l3 lab=TOP,RT1,RT2}
 N 200 310 200 350 {lab=RT1,RT2,T[31]}
 C {devices/lab_pin.sym} 200 350 0 1 {name=l4 lab=RT1,RT2,T[31]}
 
-C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=RS[31:1] w=2e-6 l=2.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=404}
-T {32 taps, unit 404 ohm,
-20 uA at 1.2 V} -300 460 0 0 0.2 0.2 {}
-N 200 450 200 410 {lab=T[31:1]}
-C {devices/lab_pin.sym} 200 410 0 1 {name=l5 lab=T[31:1]}
-N 200 510 200 550 {lab=T[30:0]}
-C {devices/lab_pin.sym} 200 550 0 1 {name=l6 lab=T[30:0]}
+T {32 taps, 19 uA at 1.2 V. Each unit is
+40% rppd and 60% rsil, so the span
+rises with temperature and falls at
+bcs, as the varactors' C(V) rise does.
+385 ohm units in the middle, 482 ohm
+for the lowest four and top three steps,
+where the C(V) rise is softer} -300 400 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 200 680 0 0 {name=RBOT[0:5] w=2e-6 l=2.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=404}
-T {6 units put code 0
-at VDD * 6 / 159} -300 660 0 0 0.2 0.2 {}
-N 200 650 200 610 {lab=T[0],RB1,RB2,RB3,RB4,RB5}
-C {devices/lab_pin.sym} 200 610 0 1 {name=l7 lab=T[0],RB1,RB2,RB3,RB4,RB5}
-N 200 710 200 750 {lab=RB1,RB2,RB3,RB4,RB5,VSS}
-C {devices/lab_pin.sym} 200 750 0 1 {name=l8 lab=RB1,RB2,RB3,RB4,RB5,VSS}
+C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=RS[28:5] w=2e-6 l=0.918e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=154}
+N 200 450 200 410 {lab=T[28:5]}
+C {devices/lab_pin.sym} 200 410 0 1 {name=l5 lab=T[28:5]}
+N 200 510 200 530 {lab=M[28:5]}
+C {devices/lab_pin.sym} 200 530 0 1 {name=l6 lab=M[28:5]}
+C {sg13g2_pr/rsil.sym} 200 580 0 0 {name=RSS[28:5] w=1e-6 l=32e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=231}
+N 200 550 200 530 {lab=M[28:5]}
+N 200 610 200 630 {lab=T[27:4]}
+C {devices/lab_pin.sym} 200 630 0 1 {name=l50 lab=T[27:4]}
+
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RS[31:29] w=2e-6 l=1.219e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=193}
+N 0 450 0 410 {lab=T[31:29]}
+C {devices/lab_pin.sym} 0 410 0 1 {name=l51 lab=T[31:29]}
+N 0 510 0 530 {lab=M[31:29]}
+C {devices/lab_pin.sym} 0 530 0 1 {name=l52 lab=M[31:29]}
+C {sg13g2_pr/rsil.sym} 0 580 0 0 {name=RSS[31:29] w=1e-6 l=40.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=289}
+N 0 550 0 530 {lab=M[31:29]}
+N 0 610 0 630 {lab=T[30:28]}
+C {devices/lab_pin.sym} 0 630 0 1 {name=l53 lab=T[30:28]}
+
+C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=RS[4:1] w=2e-6 l=1.219e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=193}
+N 400 450 400 410 {lab=T[4:1]}
+C {devices/lab_pin.sym} 400 410 0 1 {name=l54 lab=T[4:1]}
+N 400 510 400 530 {lab=M[4:1]}
+C {devices/lab_pin.sym} 400 530 0 1 {name=l55 lab=M[4:1]}
+C {sg13g2_pr/rsil.sym} 400 580 0 0 {name=RSS[4:1] w=1e-6 l=40.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=289}
+N 400 550 400 530 {lab=M[4:1]}
+N 400 610 400 630 {lab=T[3:0]}
+C {devices/lab_pin.sym} 400 630 0 1 {name=l56 lab=T[3:0]}
+
+C {sg13g2_pr/rsil.sym} 200 760 0 0 {name=RBOT[0:6] w=1e-6 l=57e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=404}
+T {7 rsil units: code 0 rises
+with temperature as the
+replica's Vgs falls} -300 740 0 0 0.2 0.2 {}
+N 200 730 200 690 {lab=T[0],RB1,RB2,RB3,RB4,RB5,RB6}
+C {devices/lab_pin.sym} 200 690 0 1 {name=l7 lab=T[0],RB1,RB2,RB3,RB4,RB5,RB6}
+N 200 790 200 830 {lab=RB1,RB2,RB3,RB4,RB5,RB6,VSS}
+C {devices/lab_pin.sym} 200 830 0 1 {name=l8 lab=RB1,RB2,RB3,RB4,RB5,RB6,VSS}
 
 T {1 um switches, so that five in series
 stay under 10 kohm at slow_cold} 620 620 0 0 0.2 0.2 {}

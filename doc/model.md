@@ -71,7 +71,7 @@ The bench prints these as `name = number`. Relative phase is the lag of S21 behi
 | jitter_max_mdeg, jitter_vctl_max_mdeg | phase jitter per code, worst code, with and without the R_b noise |
 
 The `model_dac` bench (`--dac`) runs the control deck alone and prints the DAC figures, for the dac_dnl row and its
-planted fault (one string unit drawn at twice its length).
+planted fault (one string unit placed as rppd where the sheet has rsil).
 
 Results on the RC extraction of the strip (signoff sim, run folders under /tmp/model):
 
@@ -89,6 +89,17 @@ Results on the RC extraction of the strip (signoff sim, run folders under /tmp/m
 | vctl_noise_max_uv | 399 | 343 | 484 |
 | rb_corner_min_mhz | 14.1 | 13.7 | 14.7 |
 | jitter_max_mdeg | 151 | 150 | 166 |
+
+## Code window
+`python3 -m model.window` (the `model_window` bench of `records/model_runs.toml`) shows where the control chain
+puts the codes on the line's phase curve. At the corner it runs at, it takes VCTL and the levels per code from the
+control deck, sweeps the array's bias groups from 0.22 V below code 0 to 0.22 V above code 31 (at most VDD - 0.05 V),
+measures the whole admittance matrix at six points across that span, and cascades the line at 24 GHz for every
+5 mV of VCTL with the levels held at the codes' mean. It writes `window_curve.csv` (phase against VCTL) and
+`window_codes.csv` (VCTL and phase per code), and prints the range, the RMS error against the fitted line and the
+phase DNL of the codes. `python3 -m model.window --plot RUN...` draws the curves of several run folders, with a
+dot at every code, into `doc/window.png`. Since the curve does not depend on the control chain, one run a corner
+is enough to try other DAC strings and buffer gains against it, with VCTL per code from the control deck alone.
 
 ## Phase jitter
 Jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. We integrate the noise of
