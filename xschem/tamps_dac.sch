@@ -34,8 +34,8 @@ N 200 100 200 70 {lab=VDD}
 N 200 130 200 160 {lab=TOP}
 C {devices/lab_pin.sym} 200 160 0 1 {name=l2 lab=TOP}
 
-C {sg13g2_pr/rppd.sym} 200 280 0 0 {name=RTOP[0:2] w=1e-6 l=61.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=15.9k}
-T {top leg, 47.7 kohm in all,
+C {sg13g2_pr/rppd.sym} 200 280 0 0 {name=RTOP[0:2] w=1e-6 l=62.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=16.1k}
+T {top leg, 48.4 kohm in all,
 puts code 31 near 0.9 V
 at every corner} -300 250 0 0 0.2 0.2 {}
 N 200 250 200 210 {lab=TOP,RT1,RT2}
@@ -44,39 +44,39 @@ N 200 310 200 350 {lab=RT1,RT2,T[31]}
 C {devices/lab_pin.sym} 200 350 0 1 {name=l4 lab=RT1,RT2,T[31]}
 
 T {32 taps, 19 uA at 1.2 V. Each unit is
-40% rppd and 60% rsil, so the span
+half rppd and half rsil, so the span
 rises with temperature and falls at
 bcs, as the varactors' C(V) rise does.
-385 ohm units in the middle, 482 ohm
+386 ohm units in the middle, 482 ohm
 for the lowest four and top three steps,
 where the C(V) rise is softer} -300 400 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=RS[28:5] w=2e-6 l=0.918e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=154}
+C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=RS[28:5] w=2e-6 l=1.219e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=193}
 N 200 450 200 410 {lab=T[28:5]}
 C {devices/lab_pin.sym} 200 410 0 1 {name=l5 lab=T[28:5]}
 N 200 510 200 530 {lab=M[28:5]}
 C {devices/lab_pin.sym} 200 530 0 1 {name=l6 lab=M[28:5]}
-C {sg13g2_pr/rsil.sym} 200 580 0 0 {name=RSS[28:5] w=1e-6 l=32e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=231}
+C {sg13g2_pr/rsil.sym} 200 580 0 0 {name=RSS[28:5] w=1e-6 l=26.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=193}
 N 200 550 200 530 {lab=M[28:5]}
 N 200 610 200 630 {lab=T[27:4]}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l50 lab=T[27:4]}
 
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RS[31:29] w=2e-6 l=1.219e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=193}
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RS[31:29] w=2e-6 l=1.589e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=241}
 N 0 450 0 410 {lab=T[31:29]}
 C {devices/lab_pin.sym} 0 410 0 1 {name=l51 lab=T[31:29]}
 N 0 510 0 530 {lab=M[31:29]}
 C {devices/lab_pin.sym} 0 530 0 1 {name=l52 lab=M[31:29]}
-C {sg13g2_pr/rsil.sym} 0 580 0 0 {name=RSS[31:29] w=1e-6 l=40.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=289}
+C {sg13g2_pr/rsil.sym} 0 580 0 0 {name=RSS[31:29] w=1e-6 l=33.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=241}
 N 0 550 0 530 {lab=M[31:29]}
 N 0 610 0 630 {lab=T[30:28]}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l53 lab=T[30:28]}
 
-C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=RS[4:1] w=2e-6 l=1.219e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=193}
+C {sg13g2_pr/rppd.sym} 400 480 0 0 {name=RS[4:1] w=2e-6 l=1.589e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=241}
 N 400 450 400 410 {lab=T[4:1]}
 C {devices/lab_pin.sym} 400 410 0 1 {name=l54 lab=T[4:1]}
 N 400 510 400 530 {lab=M[4:1]}
 C {devices/lab_pin.sym} 400 530 0 1 {name=l55 lab=M[4:1]}
-C {sg13g2_pr/rsil.sym} 400 580 0 0 {name=RSS[4:1] w=1e-6 l=40.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=289}
+C {sg13g2_pr/rsil.sym} 400 580 0 0 {name=RSS[4:1] w=1e-6 l=33.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=241}
 N 400 550 400 530 {lab=M[4:1]}
 N 400 610 400 630 {lab=T[3:0]}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l56 lab=T[3:0]}
