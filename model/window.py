@@ -5,11 +5,12 @@ import os
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from . import cascade
 from .bench import Corner, Design, centre_index, centre_s21, print_figure, run_array, run_control, run_coupling
 from .design import NODES
-from .spice import SimulationError
+from .spice import SimulationError, read_table
 
 MARGIN_V = 0.22
 COUPLING_POINTS = 6
@@ -105,20 +106,47 @@ def read_run(folder):
     return name, table("window_curve.csv"), table("window_codes.csv")
 
 
-def plot(folders, png, label):
+def read_levels(folder):
+    """VCTL per code from a control deck's ctrl_levels.txt (a model or model_dac run folder)."""
+    levels = read_table(os.path.join(folder, "ctrl_levels.txt"), 5, rows=32)
+    if not np.array_equal(levels[:, 0], np.arange(32)):
+        raise SimulationError(f"{folder}: codes out of order in ctrl_levels.txt")
+    return levels[:, 1]
+
+
+def place(curve, vctl):
+    """Phase per code on a corner's curve, for VCTL per code from another control chain."""
+    if vctl.min() < curve[0, 0] or vctl.max() > curve[-1, 0]:
+        raise SimulationError(f"VCTL {vctl.min():.3f} to {vctl.max():.3f} V runs off the curve's "
+                              f"{curve[0, 0]:.3f} to {curve[-1, 0]:.3f} V")
+    phase = CubicSpline(curve[:, 0], curve[:, 1])(vctl)
+    return np.column_stack([np.arange(len(vctl)), vctl, phase - phase[0]])
+
+
+def plot(folders, png, label, levels=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    if levels and len(levels) != len(folders):
+        raise SimulationError("give one --levels folder for each run folder")
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=110)
-    for folder in folders:
+    for index, folder in enumerate(folders):
         name, curve, codes = read_run(folder)
+        if levels:
+            codes = place(curve, read_levels(levels[index]))
+            curve = curve.copy()
+            curve[:, 1] -= CubicSpline(curve[:, 0], curve[:, 1])(codes[0, 1])
+        phase = codes[:, 2]
+        print(f"{name}: VCTL {codes[0, 1]:.3f} to {codes[-1, 1]:.3f} V, range {cascade.phase_range(phase):.1f} deg, "
+              f"RMS error {fit_error(phase):.2f} deg, DNL {step_error(phase):.2f}")
         line, = axis.plot(curve[:, 0], curve[:, 1], linewidth=1.2, label=name)
         axis.plot(codes[:, 1], codes[:, 2], "o", markersize=2.5, color=line.get_color())
-        axis.axvspan(codes[0, 1], codes[-1, 1], ymin=0, ymax=0.03, color=line.get_color(), alpha=0.6)
+        bottom = 0.02 + 0.035 * index
+        axis.axvspan(codes[0, 1], codes[-1, 1], ymin=bottom, ymax=bottom + 0.025, color=line.get_color(), alpha=0.7)
     axis.set_xlabel("VCTL (V)")
     axis.set_ylabel("phase lag behind code 0 at 24 GHz (deg)")
-    axis.set_title(f"Phase against VCTL, dots at codes 0 to 31 ({label})", fontsize=9)
+    axis.set_title(f"Phase against VCTL, dots at codes 0 to 31, bars the code windows ({label})", fontsize=8)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -129,11 +157,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", nargs="+", metavar="RUN", help="plot the curves of these run folders")
     parser.add_argument("--png", default="doc/window.png")
+    parser.add_argument("--levels", nargs="+", metavar="RUN",
+                        help="with --plot, VCTL per code from these control-deck run folders, one a curve")
     parser.add_argument("--label", default="model, RC array")
     args = parser.parse_args(argv)
     try:
         if args.plot:
-            plot(args.plot, args.png, args.label)
+            plot(args.plot, args.png, args.label, args.levels)
         else:
             run(Corner(), Design())
     except SimulationError as error:
