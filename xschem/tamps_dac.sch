@@ -34,8 +34,8 @@ N 200 100 200 70 {lab=VDD}
 N 200 130 200 160 {lab=TOP}
 C {devices/lab_pin.sym} 200 160 0 1 {name=l2 lab=TOP}
 
-C {sg13g2_pr/rppd.sym} 200 280 0 0 {name=RTOP[0:2] w=1e-6 l=62.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=16.1k}
-T {top leg, 48.4 kohm in all,
+C {sg13g2_pr/rppd.sym} 200 280 0 0 {name=RTOP[0:2] w=1e-6 l=60.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=15.8k}
+T {top leg, 47.4 kohm in all,
 puts code 31 near 0.9 V
 at every corner} -300 250 0 0 0.2 0.2 {}
 N 200 250 200 210 {lab=TOP,RT1,RT2}
@@ -81,8 +81,8 @@ N 400 550 400 530 {lab=M[4:1]}
 N 400 610 400 630 {lab=T[3:0]}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l56 lab=T[3:0]}
 
-C {sg13g2_pr/rsil.sym} 200 760 0 0 {name=RBOT[0:6] w=1e-6 l=57e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=404}
-T {7 rsil units: code 0 rises
+C {sg13g2_pr/rsil.sym} 200 760 0 0 {name=RBOT[0:6] w=1e-6 l=53e-6 model=rsil body=VSS spiceprefix=X b=0 m=1 value=376}
+T {7 rsil units of 376 ohm: code 0 rises
 with temperature as the
 replica's Vgs falls} -300 740 0 0 0.2 0.2 {}
 N 200 730 200 690 {lab=T[0],RB1,RB2,RB3,RB4,RB5,RB6}
