@@ -1095,3 +1095,126 @@ follower_loop, follower_dc and logic took under a minute in all. signoff/tamps.t
 minutes and its two layout faults 8 minutes.
 The model bench, started at 55 minutes behind the test pin's samples, sets the end of the run. The start-up runs
 took about twice as long as in the run of commit 832c452, which had the 5 ns step limit that was taken back.
+
+## Even phase steps at every corner
+The code-to-phase map was even only at tt. In the CI run of commit 3c744e0 the RMS of the relative phase at 24 GHz
+against its least-squares line over the 32 codes was 2.34 deg at tt, 2.00 at slow_cold, 4.50 at slow_hot and 9.80
+at fast_hot. At fast_hot codes 21 to 31 shrank from 9 to 2 deg a step, because VCTL ran onto the top of the C(V)
+rise, and at slow_hot codes 0 to 3 gave 2 to 3 deg a step, because code 0 sat below the onset. The sparam bench now
+prints both figures (phase_rms_error_deg, and phase_dnl_lsb, the largest |step / mean step - 1| with the mean step
+from codes 0 and 31), and the project rows phase_rms_error (at most 2 deg, we aim at 1.5) and phase_dnl (at most
+0.5) hold them at every corner.
+
+### Where the window has to sit
+The `model_window` bench of `records/model_runs.toml` (`model/window.py`, described in the model's documentation)
+gives the line's phase at 24 GHz against VCTL at one corner, from the RC-extracted array. Its runs on the old
+control chain (`signoff sim`, one corner each, run folders /tmp/window/win0_CORNER) read RMS errors of 2.25, 2.11,
+4.57 and 9.68 deg at tt, slow_cold, slow_hot and fast_hot, within 0.12 deg of the CI run. The curves show that the
+top of the useful range, where the VSH group is fully on, sits near 0.90 V at every corner, while the onset follows
+the threshold. The old chain missed both ends:
+
+| Corner | Old code 0 (V) | Old code 31 (V) | Even window on the model's curve (V) |
+|---|---|---|---|
+| slow_cold | 0.383 | 0.890 | 0.41 to 0.90 |
+| slow_hot | 0.286 | 0.879 | 0.34 to 0.90 |
+| tt | 0.305 | 0.948 | 0.33 to 0.91 |
+| fast_hot | 0.239 | 1.100 | 0.25 to 0.91 |
+
+At fast_hot the span was too wide because RD2 was an rhigh. With bcs passives and 85 C together the feedback gain
+reached about 2.6 against 2.0 at slow_cold, so VCTL covered 0.86 V where about 0.66 V was wanted. The same gain put
+code 31 73 to 96 mV over its ceiling at ss with bcs passives and -20 C. At the bottom, the replica follower runs in
+weak inversion, where its Vgs falls by about 1.1 mV/K, so code 0 dropped 97 mV from slow_cold to slow_hot while the
+onset moved about 70 mV.
+
+### The choice
+The curve does not depend on the control chain, so we tried each candidate against it with VCTL per code from the
+model's control deck alone (scratch copies, about 70 s a corner):
+
+- A gain of exactly 2 (RD2 an rppd twin of RD1) mends fast_hot and the passive crossings, but it leaves slow_hot at
+  191.7 deg and code 31 at slow_cold at 0.934 V, because the window must still widen by about 10% from -20 to 85 C.
+- Half of RD2 in rhigh brings that growth back, and with it the spread over the res corners: fast_hot read an RMS
+  error of 3.2 deg at the best setting.
+- rsil grows by 3100 ppm/K and sits 14% low at bcs, so at fast_hot heat and bcs cancel, at slow_cold cold and wcs
+  cancel, and at slow_hot both widen the window. In RD1 it would need several thousand squares. Inside the DAC
+  string it is small, and that is what we built.
+
+The landed chain:
+
+| Part | Now | Before | Why |
+|---|---|---|---|
+| String units | 193 ohm rppd (2 x 1.219 um) in series with 193 ohm rsil (1 x 26.5 um) | 404 ohm rppd | the span follows the rsil half over temperature and res corners |
+| Steps 0 to 4 and 28 to 31 | 241 plus 241 ohm (482 ohm) | 404 ohm | the C(V) rise is softer at both ends; VCTL bends by up to 0.29 of its end-point LSB, inside dac_dnl |
+| Bottom leg | seven 376 ohm rsil units | six 404 ohm rppd units | code 0 rises with temperature on top of the replica |
+| Top leg | 47.4 kohm rppd | 49.2 kohm | code 31 near 0.90 V at every corner |
+| RD2 | rppd, RD1's geometry (gain 2) | rhigh, 37.9 kohm | the gain no longer follows temperature or the passive corner |
+| Replica MR | 20 um in two fingers | 40 um in four | twice the density lifts code 0 by about 20 mV and trims its temperature slope |
+
+![phase against VCTL](window.png)
+
+The plot is the model's phase curve of the RC-extracted array at each corner (runs /tmp/window/win0_CORNER) with the
+landed chain's VCTL per code from its model_dac runs (/tmp/window/md4_CORNER), drawn by
+`python3 -m model.window --plot RUN... --levels RUN...`. On those curves the landed window reads:
+
+| Corner | VCTL, codes 0 to 31 (V) | Range (deg) | RMS error (deg) | Phase DNL |
+|---|---|---|---|---|
+| slow_cold | 0.403 to 0.906 | 207.2 | 1.20 | 0.30 |
+| slow_hot | 0.329 to 0.899 | 205.6 | 1.38 | 0.37 |
+| tt | 0.323 to 0.911 | 212.7 | 0.69 | 0.20 |
+| fast_hot | 0.242 to 0.917 | 217.3 | 0.98 | 0.29 |
+
+### Three cuts that missed
+The first cut had 60% rsil in each unit, 482 ohm steps at the top two codes only, a 47.7 kohm top leg and seven
+404 ohm bottom units. Its varactor ratio at slow_cold was 1.849 against the row's 1.85 (varactor_range, run
+/tmp/window/vr1_slow_cold), because code 0 had moved 26 mV up the onset (53.7 fF against 53.0 fF before) while
+code 31 stayed at 0.895 V. Shortening the top leg lifted code 31, but it also put code 31 at slow_hot 6 mV above
+slow_cold's, and the two share the ceiling of VDD - 0.15 V. With half rsil in each unit, code 31 moves 7 mV down when
+hot and 5 mV up when cold, and widening the top three steps instead of two brought fast_hot's RMS error from 1.62 to
+1.27 deg on the model. That cut met every row at the four corners, but at ss with bcs passives and -20 C the ratio
+read 1.846, because the string's rsil half sits low at bcs and narrows the window there. The bottom units went from
+404 to 376 ohm and the top leg to 47.4 kohm, which moves code 0 down by about 6 mV and code 31 up by about 3 mV.
+Code 31's headroom at slow_cold under mismatch is the price: 6.1 mV in the worst of ten samples, against 20.2 mV
+before.
+
+### Runs of the landed chain
+Every run is `signoff sim` on the RC-extracted array with the other leaves as schematics, on commit 0e79245 and the
+sparam deck from the merge of main (the control chain's op solved in its own circuit, about 2 minutes a corner),
+run folders /tmp/window/sp4_CORNER, vr4_CORNER, cr4_CORNER, md4_CORNER and ds4_CORNER.
+
+| Figure | Row | slow_cold | slow_hot | tt | fast_hot |
+|---|---|---|---|---|---|
+| phase_range_deg | >= 180 (aim 200) | 207.6 | 205.7 | 213.3 | 217.7 |
+| phase_rms_error_deg | <= 2 | 1.147 | 1.259 | 0.663 | 1.000 |
+| phase_dnl_lsb | <= 0.5 | 0.305 | 0.366 | 0.197 | 0.297 |
+| slope_max_deg_per_mv | <= 0.6 | 0.480 | 0.423 | 0.418 | 0.372 |
+| s11_max_db | <= -10 | -14.97 | -14.99 | -15.38 | -15.53 |
+| il_mean_db | <= 12 | 10.02 | 9.99 | 10.26 | 10.70 |
+| varactor_range ratio | >= 1.85 | 1.876 | 1.867 | 1.886 | 1.888 |
+| code 31 VCTL (V) | | 0.906 | 0.899 | 0.911 | 0.917 |
+| code31_headroom, worst of 10 samples (mV) | >= 0 | 6.10 | 13.18 | | |
+| dac_dnl (model_dac, LSB) | <= 0.5 | 0.293 | 0.294 | 0.285 | 0.279 |
+| dac_settle settle_max_ns | <= 20 | 11.4 | 13.8 | 10.85 | 10.75 |
+| dac_settle step_min_mv | >= 0.5 | 6.29 | 6.97 | 7.33 | 8.44 |
+
+At slow_cold the buffer loop read 73.60 deg (73.80 at fast_hot), the settle bench 1.749 mV after a wake and 1.731 mV
+after a full-scale step, and the power bench 0.319 mW active at tt (runs bl4_CORNER, st4_slow_cold, pw4_tt). The
+other benches were not rerun on this chain: settle and buffer_loop at slow_hot and tt, startup, testpin, system,
+p1db, the follower benches and the model bench.
+
+The figures of the CI run of commit 3c744e0 were 204.1 to 238.8 deg of range, a ratio of 1.867 at slow_cold and
+20.2 mV of headroom. The ranges are lower at tt and fast_hot because the window no longer runs onto the plateau, and
+the insertion loss at fast_hot fell from 11.36 to 10.70 dB for the same reason.
+
+### Crossings
+ctrl_range now runs at every crossing with its ten mismatch samples, and the crossings configuration holds code 31's
+ceiling there with the row code31_headroom_crossing. At ss with bcs passives, -20 C and 1.08 V, where the old chain
+put code 31 73 to 96 mV over its ceiling, the worst of ten samples now has 10.8 mV left. The sparam, varactor_range
+and ctrl_range crossings were rerun on commit 0e79245 (`doc/crossings.md`). The other benches' crossings were not
+rerun on this chain.
+
+At ff, 85 C and 1.08 V the varactor ratio reads 1.848 against the row's 1.85 (1.966 on the old chain), so the case
+stands in signoff/pending. The window there runs from 0.216 to 0.783 V, because the DAC is ratiometric to VDD and the
+replica's Vgs is low when fast and hot, while the top of the C(V) rise sits nearer 0.85 V. Lifting code 31 there by
+about 6 mV would meet the row, but the same change at slow_cold would eat the 6.1 mV of headroom left under
+mismatch. A code 31 that follows VSH and the threshold instead of VDD would mend both, and needs the buffer's top
+reference rather than a resistor value. At ss, 1.32 V and -20 C the RMS error is 1.995 deg, just inside its row,
+for the opposite reason: the window widens with VDD faster than the cold curve does.
