@@ -5,49 +5,24 @@ Each block's shortest bench was run once at every crossing with `signoff sim`, o
 signoff/tamps.toml gives it (the varactor array extracted, the other leaves as schematics). The verdicts
 are signoff's, on every row of signoff/tamps.toml and its limits that names the bench. A row without a
 verdict, or whose figure could not be read, counts as missed.
-The runs were made on commit 832c452 for every bench but startup (the later commits keep those benches' circuits and decks), and the startup runs on commit 74a0c58 after its supply ramp was redrawn.
+The runs were made on commit 0e79245.
 
 | Crossing | Bench | Figures | Verdict | Command |
 |---|---|---|---|---|
-| ss, 1.32 V, -20 C | sparam | phase_range_deg 217.6, s11_max_db -14.95, il_mean_db 10.02, phase_reversals 0, slope_max_deg_per_mv 0.4348 | met phase_slope: 0.4348 deg/mV (at most 0.6)<br>met phase_range: 217.6 deg (at least 180)<br>met s11: -14.95 dB (at most -10)<br>met insertion_loss: 10.02 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_sparam` |
-| ss, res and cap bcs, 1.08 V, -20 C | sparam | phase_range_deg 225.7, s11_max_db -14.97, il_mean_db 10.57, phase_reversals 0, slope_max_deg_per_mv 0.4674 | met phase_slope: 0.4674 deg/mV (at most 0.6)<br>met phase_range: 225.7 deg (at least 180)<br>met s11: -14.97 dB (at most -10)<br>met insertion_loss: 10.57 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner slow_res_bcs --out build/crossings/ss_res_bcs_sparam` |
-| ff, 1.08 V, 85 C | sparam | phase_range_deg 232.8, s11_max_db -15.5, il_mean_db 11.04, phase_reversals 0, slope_max_deg_per_mv 0.4242 | met phase_slope: 0.4242 deg/mV (at most 0.6)<br>met phase_range: 232.8 deg (at least 180)<br>met s11: -15.5 dB (at most -10)<br>met insertion_loss: 11.04 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_sparam` |
-| ff, 1.08 V, -20 C | sparam | phase_range_deg 233.9, s11_max_db -15.6, il_mean_db 11.13, phase_reversals 0, slope_max_deg_per_mv 0.4705 | met phase_slope: 0.4705 deg/mV (at most 0.6)<br>met phase_range: 233.9 deg (at least 180)<br>met s11: -15.6 dB (at most -10)<br>met insertion_loss: 11.13 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_sparam` |
-| ff, res and cap wcs, 1.32 V, 85 C | sparam | phase_range_deg 226.3, s11_max_db -15.51, il_mean_db 10.46, phase_reversals 0, slope_max_deg_per_mv 0.3798 | met phase_slope: 0.3798 deg/mV (at most 0.6)<br>met phase_range: 226.3 deg (at least 180)<br>met s11: -15.51 dB (at most -10)<br>met insertion_loss: 10.46 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_res_wcs --out build/crossings/ff_res_wcs_sparam` |
-| ss, 1.32 V, -20 C | varactor_range | vctl_code0_v 0.4039, vctl_code31_v 1.012, ratio 1.923, q_code0 13.87, q_code31 7.436, c_code0_ff 53.35, c_code31_ff 102.6 | met varactor_ratio: 1.92329 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_varactor_range` |
-| ss, res and cap bcs, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.4123, vctl_code31_v 1.011, ratio 1.957, q_code0 13.13, q_code31 7.775, c_code0_ff 53.69, c_code31_ff 105.1 | met varactor_ratio: 1.95721 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_res_bcs --out build/crossings/ss_res_bcs_varactor_range` |
-| ff, 1.08 V, 85 C | varactor_range | vctl_code0_v 0.2102, vctl_code31_v 0.9299, ratio 1.966, q_code0 12.6, q_code31 7.468, c_code0_ff 55.48, c_code31_ff 109.1 | met varactor_ratio: 1.96621 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_varactor_range` |
-| ff, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.3004, vctl_code31_v 0.9067, ratio 1.963, q_code0 12.46, q_code31 7.366, c_code0_ff 56.12, c_code31_ff 110.2 | met varactor_ratio: 1.96338 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_varactor_range` |
-| ff, res and cap wcs, 1.32 V, 85 C | varactor_range | vctl_code0_v 0.1957, vctl_code31_v 0.9074, ratio 1.94, q_code0 13.15, q_code31 7.26, c_code0_ff 55.11, c_code31_ff 106.9 | met varactor_ratio: 1.94014 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_res_wcs --out build/crossings/ff_res_wcs_varactor_range` |
-| ss, 1.32 V, -20 C | dac_settle | idd_ua 20.89, vdac0_mv 49.49, vdac31_mv 305.2, step_min_mv 8.248, settle_max_ns 9.45 | met dac_tree_settle: 9.45 ns (at most 20)<br>met dac_monotonic: 8.24833 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_dac_settle` |
-| ss, res and cap bcs, 1.08 V, -20 C | dac_settle | idd_ua 20.3, vdac0_mv 40.86, vdac31_mv 252, step_min_mv 6.811, settle_max_ns 8.8 | met dac_tree_settle: 8.8 ns (at most 20)<br>met dac_monotonic: 6.81051 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner slow_res_bcs --out build/crossings/ss_res_bcs_dac_settle` |
-| ff, 1.08 V, 85 C | dac_settle | idd_ua 20.22, vdac0_mv 40.66, vdac31_mv 250.7, step_min_mv 6.774, settle_max_ns 8.1 | met dac_tree_settle: 8.1 ns (at most 20)<br>met dac_monotonic: 6.77429 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_dac_settle` |
-| ff, 1.08 V, -20 C | dac_settle | idd_ua 20.48, vdac0_mv 41.01, vdac31_mv 252.9, step_min_mv 6.835, settle_max_ns 7.95 | met dac_tree_settle: 7.95 ns (at most 20)<br>met dac_monotonic: 6.83545 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_dac_settle` |
-| ff, res and cap wcs, 1.32 V, 85 C | dac_settle | idd_ua 20.82, vdac0_mv 49.24, vdac31_mv 303.6, step_min_mv 8.204, settle_max_ns 9.55 | met dac_tree_settle: 9.55 ns (at most 20)<br>met dac_monotonic: 8.20381 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_res_wcs --out build/crossings/ff_res_wcs_dac_settle` |
-| ss, 1.32 V, -20 C | buffer_loop | pm_code0_deg 74.87, pm_code16_deg 74.18, pm_code31_deg 74.3, pm_deg 74.18, ugf_code0_mhz 10.97, ugf_code16_mhz 11.81, ugf_code31_mhz 11.63, vctl_code0_v 0.4037, vctl_code16_v 0.7238, vctl_code31_v 1.011, vdac_code0_v 0.04949, vdac_code16_v 0.1815, vdac_code31_v 0.3052 | met buffer_stability: 74.1837 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_buffer_loop` |
-| ss, res and cap bcs, 1.08 V, -20 C | buffer_loop | pm_code0_deg 75.23, pm_code16_deg 73.68, pm_code31_deg 79.73, pm_deg 73.68, ugf_code0_mhz 11.16, ugf_code16_mhz 11.88, ugf_code31_mhz 8.701, vctl_code0_v 0.412, vctl_code16_v 0.7276, vctl_code31_v 1.01, vdac_code0_v 0.04086, vdac_code16_v 0.1498, vdac_code31_v 0.252 | met buffer_stability: 73.6768 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_res_bcs --out build/crossings/ss_res_bcs_buffer_loop` |
-| ff, 1.08 V, 85 C | buffer_loop | pm_code0_deg 79.81, pm_code16_deg 76.79, pm_code31_deg 80.68, pm_deg 76.79, ugf_code0_mhz 9.961, ugf_code16_mhz 11.45, ugf_code31_mhz 9.562, vctl_code0_v 0.21, vctl_code16_v 0.588, vctl_code31_v 0.9293, vdac_code0_v 0.04066, vdac_code16_v 0.1491, vdac_code31_v 0.2507 | met buffer_stability: 76.7878 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_buffer_loop` |
-| ff, 1.08 V, -20 C | buffer_loop | pm_code0_deg 75.95, pm_code16_deg 74.63, pm_code31_deg 74.94, pm_deg 74.63, ugf_code0_mhz 12.22, ugf_code16_mhz 13.18, ugf_code31_mhz 12.54, vctl_code0_v 0.3002, vctl_code16_v 0.6191, vctl_code31_v 0.9063, vdac_code0_v 0.04101, vdac_code16_v 0.1504, vdac_code31_v 0.2529 | met buffer_stability: 74.6281 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_buffer_loop` |
-| ff, res and cap wcs, 1.32 V, 85 C | buffer_loop | pm_code0_deg 78.53, pm_code16_deg 76.58, pm_code31_deg 76.68, pm_deg 76.58, ugf_code0_mhz 9.705, ugf_code16_mhz 11.13, ugf_code31_mhz 10.98, vctl_code0_v 0.1956, vctl_code16_v 0.5706, vctl_code31_v 0.907, vdac_code0_v 0.04924, vdac_code16_v 0.1805, vdac_code31_v 0.3036 | met buffer_stability: 76.5785 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_res_wcs --out build/crossings/ff_res_wcs_buffer_loop` |
-| ss, 1.32 V, -20 C | startup | iref_ua 8.008, iref_60ns_ua 8.008, iref_final_ua 8.008, iref_60ns_pct 100, chain_idd_ua 221.2, chain_pd_ua 1.318, vsh_v 0.4388, vsm_v 0.2932, vctl_v 0.724, seq_power_up_wrong 0 | met bias_wake: 99.9985 % (at least 95)<br>met bias_startup: 8.00798 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_startup` |
-| ss, res and cap bcs, 1.08 V, -20 C | startup | iref_ua 9.746, iref_60ns_ua 9.707, iref_final_ua 9.746, iref_60ns_pct 99.6, chain_idd_ua 230.8, chain_pd_ua 1.317, vsh_v 0.3585, vsm_v 0.2399, vctl_v 0.7279, seq_power_up_wrong 0 | met bias_wake: 99.6036 % (at least 95)<br>met bias_startup: 9.74563 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_res_bcs --out build/crossings/ss_res_bcs_startup` |
-| ff, 1.08 V, 85 C | startup | iref_ua 15.54, iref_60ns_ua 15.51, iref_final_ua 15.54, iref_60ns_pct 99.85, chain_idd_ua 321.4, chain_pd_ua 1.596, vsh_v 0.3596, vsm_v 0.2407, vctl_v 0.5884, seq_power_up_wrong 0 | met bias_wake: 99.854 % (at least 95)<br>met bias_startup: 15.5359 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_startup` |
-| ff, 1.08 V, -20 C | startup | iref_ua 10.11, iref_60ns_ua 10.1, iref_final_ua 10.11, iref_60ns_pct 99.94, chain_idd_ua 248.2, chain_pd_ua 1.322, vsh_v 0.3594, vsm_v 0.2405, vctl_v 0.6193, seq_power_up_wrong 0 | met bias_wake: 99.9439 % (at least 95)<br>met bias_startup: 10.1051 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_startup` |
-| ff, res and cap wcs, 1.32 V, 85 C | startup | iref_ua 12.36, iref_60ns_ua 12.36, iref_final_ua 12.36, iref_60ns_pct 99.97, chain_idd_ua 293.5, chain_pd_ua 1.635, vsh_v 0.4396, vsm_v 0.2939, vctl_v 0.5708, seq_power_up_wrong 0 | met bias_wake: 99.9748 % (at least 95)<br>met bias_startup: 12.3587 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_res_wcs --out build/crossings/ff_res_wcs_startup` |
-| ss, 1.32 V, -20 C | follower_dc | err_max_mv 0.7967, err_full_mv 1.725, ib_ua 7.973 | met follower_range: 0.796701 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_dc` |
-| ss, res and cap bcs, 1.08 V, -20 C | follower_dc | err_max_mv 1.322, err_full_mv 2.281, ib_ua 8.57 | met follower_range: 1.32175 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_res_bcs --out build/crossings/ss_res_bcs_follower_dc` |
-| ff, 1.08 V, 85 C | follower_dc | err_max_mv 7.139, err_full_mv 37.04, ib_ua 15.4 | met follower_range: 7.13946 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_follower_dc` |
-| ff, 1.08 V, -20 C | follower_dc | err_max_mv 1.198, err_full_mv 3.126, ib_ua 10.04 | met follower_range: 1.19838 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_follower_dc` |
-| ff, res and cap wcs, 1.32 V, 85 C | follower_dc | err_max_mv 7.096, err_full_mv 23.25, ib_ua 12.3 | met follower_range: 7.09611 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_res_wcs --out build/crossings/ff_res_wcs_follower_dc` |
-| ss, 1.32 V, -20 C | follower_loop | pm_deg 81.74, ugf_khz 627.9, loop_gain_db 62.2, ib_ua 7.973 | met follower_stability: 81.7375 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_follower_loop` |
-| ss, res and cap bcs, 1.08 V, -20 C | follower_loop | pm_deg 69.35, ugf_khz 668.7, loop_gain_db 56.73, ib_ua 8.57 | met follower_stability: 69.3473 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_res_bcs --out build/crossings/ss_res_bcs_follower_loop` |
-| ff, 1.08 V, 85 C | follower_loop | pm_deg 68.2, ugf_khz 754.3, loop_gain_db 48.16, ib_ua 15.4 | met follower_stability: 68.1952 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_follower_loop` |
-| ff, 1.08 V, -20 C | follower_loop | pm_deg 70.83, ugf_khz 790.1, loop_gain_db 59.02, ib_ua 10.04 | met follower_stability: 70.8303 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_follower_loop` |
-| ff, res and cap wcs, 1.32 V, 85 C | follower_loop | pm_deg 79.71, ugf_khz 631.8, loop_gain_db 49.31, ib_ua 12.3 | met follower_stability: 79.7095 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_res_wcs --out build/crossings/ff_res_wcs_follower_loop` |
-| ss, 1.32 V, -20 C | detector | reversals 0, vdet_span_mv 182.7, vdet_low_v 0.1933, supply_ua 20.43, ib_ua 7.998 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_cold --at vdd=1.32 --out build/crossings/ss_132v_detector` |
-| ss, res and cap bcs, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 118.7, vdet_low_v 0.1301, supply_ua 20.86, ib_ua 9.727 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_res_bcs --out build/crossings/ss_res_bcs_detector` |
-| ff, 1.08 V, 85 C | detector | reversals 0, vdet_span_mv 124.9, vdet_low_v 0.3476, supply_ua 42.79, ib_ua 15.49 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at vdd=1.08 --out build/crossings/ff_85c_108v_detector` |
-| ff, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 132, vdet_low_v 0.2142, supply_ua 27.2, ib_ua 10.08 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_m20c_108v_detector` |
-| ff, res and cap wcs, 1.32 V, 85 C | detector | reversals 0, vdet_span_mv 185.1, vdet_low_v 0.467, supply_ua 40.53, ib_ua 12.33 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_res_wcs --out build/crossings/ff_res_wcs_detector` |
+| ss, 1.32 V, -20 C | sparam | phase_range_deg 217.2, s11_max_db -15.32, il_mean_db 10.24, phase_reversals 0, slope_max_deg_per_mv 0.436, phase_rms_error_deg 1.995, phase_dnl_lsb 0.4114 | met phase_slope: 0.436 deg/mV (at most 0.6)<br>met phase_rms_error: 1.995 deg (at most 2)<br>met phase_dnl: 0.4114 LSB (at most 0.5)<br>met phase_range: 217.2 deg (at least 180)<br>met s11: -15.32 dB (at most -10)<br>met insertion_loss: 10.24 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_sparam` |
+| ss, res and cap bcs, 1.08 V, -20 C | sparam | phase_range_deg 203.1, s11_max_db -14.8, il_mean_db 9.932, phase_reversals 0, slope_max_deg_per_mv 0.4685, phase_rms_error_deg 1.129, phase_dnl_lsb 0.2953 | met phase_slope: 0.4685 deg/mV (at most 0.6)<br>met phase_rms_error: 1.129 deg (at most 2)<br>met phase_dnl: 0.2953 LSB (at most 0.5)<br>met phase_range: 203.1 deg (at least 180)<br>met s11: -14.8 dB (at most -10)<br>met insertion_loss: 9.932 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner slow_res_bcs  --out build/crossings/ss_res_bcs_sparam` |
+| ff, 1.08 V, 85 C | sparam | phase_range_deg 206.8, s11_max_db -15.56, il_mean_db 10.4, phase_reversals 0, slope_max_deg_per_mv 0.4246, phase_rms_error_deg 1.418, phase_dnl_lsb 0.3751 | met phase_slope: 0.4246 deg/mV (at most 0.6)<br>met phase_rms_error: 1.418 deg (at most 2)<br>met phase_dnl: 0.3751 LSB (at most 0.5)<br>met phase_range: 206.8 deg (at least 180)<br>met s11: -15.56 dB (at most -10)<br>met insertion_loss: 10.4 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_sparam` |
+| ff, 1.08 V, -20 C | sparam | phase_range_deg 208.8, s11_max_db -15.54, il_mean_db 10.43, phase_reversals 0, slope_max_deg_per_mv 0.4721, phase_rms_error_deg 1.011, phase_dnl_lsb 0.3214 | met phase_slope: 0.4721 deg/mV (at most 0.6)<br>met phase_rms_error: 1.011 deg (at most 2)<br>met phase_dnl: 0.3214 LSB (at most 0.5)<br>met phase_range: 208.8 deg (at least 180)<br>met s11: -15.54 dB (at most -10)<br>met insertion_loss: 10.43 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_sparam` |
+| ff, res and cap wcs, 1.32 V, 85 C | sparam | phase_range_deg 222.9, s11_max_db -15.79, il_mean_db 10.83, phase_reversals 0, slope_max_deg_per_mv 0.3803, phase_rms_error_deg 1.26, phase_dnl_lsb 0.3301 | met phase_slope: 0.3803 deg/mV (at most 0.6)<br>met phase_rms_error: 1.26 deg (at most 2)<br>met phase_dnl: 0.3301 LSB (at most 0.5)<br>met phase_range: 222.9 deg (at least 180)<br>met s11: -15.79 dB (at most -10)<br>met insertion_loss: 10.83 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_res_wcs  --out build/crossings/ff_res_wcs_sparam` |
+| ss, 1.32 V, -20 C | varactor_range | vctl_code0_v 0.4236, vctl_code31_v 1.027, ratio 1.909, q_code0 12.68, q_code31 7.495, c_code0_ff 54.27, c_code31_ff 103.6 | met varactor_ratio: 1.90904 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_varactor_range` |
+| ss, res and cap bcs, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.4015, vctl_code31_v 0.9009, ratio 1.859, q_code0 13.73, q_code31 7.326, c_code0_ff 53.26, c_code31_ff 99.03 | met varactor_ratio: 1.85937 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_res_bcs  --out build/crossings/ss_res_bcs_varactor_range` |
+| ff, 1.08 V, 85 C | varactor_range | vctl_code0_v 0.2157, vctl_code31_v 0.7825, ratio 1.848, q_code0 12.47, q_code31 7.203, c_code0_ff 55.64, c_code31_ff 102.8 | missed varactor_ratio: 1.84821 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_varactor_range` |
+| ff, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.2907, vctl_code31_v 0.7953, ratio 1.857, q_code0 12.86, q_code31 7.043, c_code0_ff 55.74, c_code31_ff 103.5 | met varactor_ratio: 1.85673 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_varactor_range` |
+| ff, res and cap wcs, 1.32 V, 85 C | varactor_range | vctl_code0_v 0.2435, vctl_code31_v 0.9283, ratio 1.906, q_code0 11.94, q_code31 7.297, c_code0_ff 56.59, c_code31_ff 107.9 | met varactor_ratio: 1.90618 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_res_wcs  --out build/crossings/ff_res_wcs_varactor_range` |
+| ss, 1.32 V, -20 C | ctrl_range | vctl_code31_v 1.008/1.03/1.031/1.045/1.035/1.012/1.018/1.019/1.014/1.033, vdac_code31_v 0.3028/0.304/0.3028/0.3028/0.303/0.3034/0.3028/0.3028/0.3032/0.3037, vctl_op_v 1.008/1.03/1.031/1.045/1.035/1.012/1.018/1.019/1.014/1.033, headroom_mv 161.8/140.1/139/125/135/157.6/152.3/150.6/155.7/137.3 | met code31_headroom_crossing: 125.046 mV (at least 0)<br>met code31_headroom: 125.046 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner slow_cold --at vdd=1.32 --samples 10 --out build/crossings/ss_132v_ctrl_range` |
+| ss, res and cap bcs, 1.08 V, -20 C | ctrl_range | vctl_code31_v 0.8813/0.9029/0.905/0.9192/0.9081/0.885/0.8911/0.8934/0.8876/0.9061, vdac_code31_v 0.2424/0.2433/0.2423/0.2424/0.2425/0.2429/0.2423/0.2424/0.2427/0.2432, vctl_op_v 0.8813/0.9029/0.905/0.9192/0.9081/0.885/0.8911/0.8934/0.8876/0.9061, headroom_mv 48.65/27.15/25/10.82/21.92/44.97/38.85/36.59/42.39/23.92 | met code31_headroom_crossing: 10.8246 mV (at least 0)<br>met code31_headroom: 10.8246 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner slow_res_bcs --samples 10 --out build/crossings/ss_res_bcs_ctrl_range` |
+| ff, 1.08 V, 85 C | ctrl_range | vctl_code31_v 0.7648/0.784/0.7867/0.8012/0.7886/0.7671/0.7721/0.7759/0.77/0.7879, vdac_code31_v 0.2756/0.2766/0.2756/0.2756/0.2758/0.2761/0.2755/0.2756/0.2759/0.2764, vctl_op_v 0.7648/0.784/0.7867/0.8012/0.7886/0.7671/0.7721/0.7759/0.77/0.7879, headroom_mv 165.2/146/143.3/128.8/141.4/162.9/157.9/154.1/160/142.1 | met code31_headroom_crossing: 128.812 mV (at least 0)<br>met code31_headroom: 128.812 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner fast_hot --at vdd=1.08 --samples 10 --out build/crossings/ff_85c_108v_ctrl_range` |
+| ff, 1.08 V, -20 C | ctrl_range | vctl_code31_v 0.7755/0.7969/0.7997/0.8141/0.802/0.7792/0.7853/0.7879/0.782/0.8005, vdac_code31_v 0.2433/0.2442/0.2433/0.2433/0.2435/0.2438/0.2433/0.2433/0.2436/0.2441, vctl_op_v 0.7755/0.7969/0.7997/0.8141/0.802/0.7792/0.7853/0.7879/0.782/0.8005, headroom_mv 154.5/133.1/130.3/115.9/128/150.8/144.7/142.1/148/129.5 | met code31_headroom_crossing: 115.906 mV (at least 0)<br>met code31_headroom: 115.906 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner fast_hot --at temp=-20 --at vdd=1.08 --samples 10 --out build/crossings/ff_m20c_108v_ctrl_range` |
+| ff, res and cap wcs, 1.32 V, 85 C | ctrl_range | vctl_code31_v 0.9112/0.9308/0.9321/0.9464/0.9354/0.9142/0.9183/0.9213/0.9163/0.9342, vdac_code31_v 0.3459/0.3471/0.3458/0.3459/0.3461/0.3464/0.3458/0.3459/0.3463/0.3469, vctl_op_v 0.9112/0.9308/0.9321/0.9464/0.9354/0.9142/0.9183/0.9213/0.9163/0.9342, headroom_mv 258.8/239.2/237.9/223.6/234.7/255.8/251.7/248.7/253.7/235.8 | met code31_headroom_crossing: 223.61 mV (at least 0)<br>met code31_headroom: 223.61 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner fast_res_wcs --samples 10 --out build/crossings/ff_res_wcs_ctrl_range` |
 
-Missed verdicts: 0.
+Missed verdicts: 1.

@@ -1208,8 +1208,8 @@ the insertion loss at fast_hot fell from 11.36 to 10.70 dB for the same reason.
 ctrl_range now runs at every crossing with its ten mismatch samples, and the crossings configuration holds code 31's
 ceiling there with the row code31_headroom_crossing. At ss with bcs passives, -20 C and 1.08 V, where the old chain
 put code 31 73 to 96 mV over its ceiling, the worst of ten samples now has 10.8 mV left. The sparam, varactor_range
-and ctrl_range crossings were rerun on commit 0e79245 (`doc/crossings.md`). The other benches' crossings were not
-rerun on this chain.
+and ctrl_range crossings were rerun on commit 0e79245 (`doc/crossings.md`, written from those runs alone). The other
+benches' crossings were not rerun on this chain, and their last table, on the old chain, is the one of commit 1fbeebd.
 
 At ff, 85 C and 1.08 V the varactor ratio reads 1.848 against the row's 1.85 (1.966 on the old chain), so the case
 stands in signoff/pending. The window there runs from 0.216 to 0.783 V, because the DAC is ratiometric to VDD and the
