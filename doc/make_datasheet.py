@@ -383,14 +383,23 @@ def sparam_corner(run, corner):
 
     # the bench's own figures must agree with what is read here, to catch a file of another run
     printed = log_figures(folder)
-    for name in ("phase_range_deg", "il_mean_db", "s11_max_db"):
+    for name in ("phase_range_deg", "il_mean_db", "s11_max_db", "phase_rms_error_deg"):
         if name not in printed:
             raise InputError(f"{folder}: no '{name} = ...' line in its logs")
     if abs(printed["phase_range_deg"] - lag[-1]) > 1e-3 * abs(lag[-1]) + 0.05:
         raise InputError(f"{folder}: phase range {lag[-1]:.2f} deg read, {printed['phase_range_deg']} printed")
     if abs(printed["il_mean_db"] - loss.mean()) > 1e-3 * loss.mean() + 0.005:
         raise InputError(f"{folder}: mean loss {loss.mean():.3f} dB read, {printed['il_mean_db']} printed")
-    return dict(grid=grid, s11=s11_table, s21=s21_table, lag=lag, loss=loss, range=lag[-1], printed=printed)
+
+    # errors over the codes at 24 GHz, as an array's calibration sees them
+    errors = dict(phase_rms=sparam_figures.fit_error(lag), dnl=sparam_figures.step_error(lag),
+                  amplitude_rms=float(np.sqrt(np.mean((loss - loss.mean()) ** 2))),
+                  loss_low=float(loss.min()), loss_high=float(loss.max()))
+    if abs(printed["phase_rms_error_deg"] - errors["phase_rms"]) > 1e-3 * errors["phase_rms"] + 0.005:
+        raise InputError(f"{folder}: RMS phase error {errors['phase_rms']:.3f} deg read, "
+                         f"{printed['phase_rms_error_deg']} printed")
+    return dict(grid=grid, s11=s11_table, s21=s21_table, lag=lag, loss=loss, range=lag[-1], printed=printed,
+                errors=errors)
 
 
 # model bench and records
@@ -860,6 +869,20 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
         f"sparam bench on the extracted array in the {label}.",
         "",
         table(["Code"] + [f"{c} {q}" for c in CORNERS for q in ("phase (deg)", "loss (dB)")], rows),
+        "",
+        "## Phase and amplitude errors over the codes",
+        "An array calibrates each element's phase and gain per code, so the spread of both over the 32 codes at "
+        "24 GHz matters beside the range. The RMS phase error is the relative phase less its least-squares straight "
+        "line against code, the DNL the largest step less the mean step over the mean step, and the RMS amplitude "
+        f"error the loss less its mean over the codes. All come from the sparam bench's S21 in the {label}.",
+        "",
+        table(["Figure", "Unit"] + CORNERS, [
+            ["RMS phase error", "deg"] + [f"{sweeps[c]['errors']['phase_rms']:.2f}" for c in CORNERS],
+            ["Phase DNL", "LSB"] + [f"{sweeps[c]['errors']['dnl']:.3f}" for c in CORNERS],
+            ["RMS amplitude error", "dB"] + [f"{sweeps[c]['errors']['amplitude_rms']:.2f}" for c in CORNERS],
+            ["Loss over the codes", "dB"] + [f"{sweeps[c]['errors']['loss_low']:.2f} to "
+                                              f"{sweeps[c]['errors']['loss_high']:.2f}" for c in CORNERS],
+        ]),
         "",
         f"![S21 phase against code]({images['phase']})",
         "",

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 FREQS = [20e9, 24e9, 30e9]
 
 
-def sparam_run(top, lag_deg, loss_db, printed_range=None):
+def sparam_run(top, lag_deg, loss_db, printed_range=None, printed_rms=None):
     """Run folder whose S21 at every frequency lags code 0 by lag_deg[k] with loss_db[k] of loss."""
     folder = top / "spec" / "sparam" / "tt"
     folder.mkdir(parents=True)
@@ -26,8 +26,11 @@ def sparam_run(top, lag_deg, loss_db, printed_range=None):
     (folder / "sparam_sp.txt").write_text("\n".join(lines) + "\n")
     (folder / "run.log").write_text("No. of Data Rows : 3\n")
     span = lag_deg[-1] if printed_range is None else printed_range
+    codes = np.arange(32)
+    fitted = np.polyval(np.polyfit(codes, lag_deg, 1), codes)
+    rms = np.sqrt(np.mean((lag_deg - fitted) ** 2)) if printed_rms is None else printed_rms
     (folder / "post.log").write_text(f"phase_range_deg = {span:.4g}\nil_mean_db = {np.mean(loss_db):.4g}\n"
-                                     "s11_max_db = -20\n")
+                                     f"s11_max_db = -20\nphase_rms_error_deg = {rms:.6g}\n")
     return top
 
 
@@ -40,6 +43,31 @@ def test_sparam_phase_and_loss(tmp_path):
     assert result["lag"][10] == pytest.approx(75.0, abs=0.01)
     assert result["loss"][0] == pytest.approx(5.0, abs=1e-3)
     assert result["loss"][31] == pytest.approx(9.0, abs=1e-3)
+
+
+def test_sparam_errors_over_codes(tmp_path):
+    # a straight line with code 16 lifted by 3.2 deg: its residual against the fitted line, one step of 10.7 and
+    # one of 4.3 deg against a mean of 7.5, and a loss that alternates 6 and 8 dB
+    lag = 7.5 * np.arange(32)
+    lag[16] += 3.2
+    loss = np.where(np.arange(32) % 2, 8.0, 6.0)
+    errors = sheet.sparam_corner(sparam_run(tmp_path, lag, loss), "tt")["errors"]
+    codes = np.arange(32)
+    expected = np.sqrt(np.mean((lag - np.polyval(np.polyfit(codes, lag, 1), codes)) ** 2))
+    assert errors["phase_rms"] == pytest.approx(expected, abs=1e-3)
+    assert 0.55 < errors["phase_rms"] < 0.6
+    assert errors["dnl"] == pytest.approx(3.2 / 7.5, abs=1e-3)
+    assert errors["amplitude_rms"] == pytest.approx(1.0, abs=1e-3)
+    assert errors["loss_low"] == pytest.approx(6.0, abs=1e-3)
+    assert errors["loss_high"] == pytest.approx(8.0, abs=1e-3)
+
+
+def test_sparam_errors_of_another_run_fail(tmp_path):
+    lag = 7.5 * np.arange(32)
+    lag[16] += 3.2
+    run = sparam_run(tmp_path, lag, np.full(32, 6.0), printed_rms=2.0)
+    with pytest.raises(sheet.InputError, match="RMS phase error"):
+        sheet.sparam_corner(run, "tt")
 
 
 def test_sparam_of_another_run_fails(tmp_path):
