@@ -5,8 +5,6 @@ TAMPS control buffer loop gain at codes 0, 16 and 31, loop broken inside the clo
 .option klu
 .option noopiter
 .option keepopinfo
-* Each ac's op by source stepping: gmin stepping on KLU crawls on the varactor array's equations
-.option gminsteps=0
 
 .include $ROOT/spice/tamps_ind.spice
 .include $ROOT/spice/tamps_line.spice

@@ -251,3 +251,70 @@ of the project's benches on the design as it stood, the others by arithmetic fro
      - ``make sweep`` also runs ss at 1.32 V and ff at 1.08 V.
      - ``records/sweep.csv``; the datasheet's supply table. ``make sweep`` of 2026-12-24T15:30Z gives least and
        greatest slopes from ss and ff at 27 C (6.4 and 18.7 deg/V at code 0).
+
+Review of the line made real
+----------------------------
+
+With four corners and the RC-extracted strip signed off, the whole project was read again, with a clean-clone CI run,
+the sparam runs' S-parameters read by a separate script, ctrl_range and testpin at the ss, bcs-passive, -20 C, 1.08 V
+crossing, and scratch ops of the line and of the control chain with and without the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A CI run took 6291 s against the 7200 s after which a submission does not land. signoff started the model
+       bench behind the test pin's 40 samples, and every whole-macro op spent over 200 iterations of gmin stepping on
+       the sequencer's gates while it factored the extracted array's 37145 equations.
+     - serious
+     - The locked rows stand longest bench first. The sparam, p1db and varactor_range benches and the model's macro
+       deck solve the control chain with the sequencer in its own circuit and bias the RF path from its op, which
+       is exact at DC. Source stepping for the array's ops where it converges, one two-port sp a point in the
+       varactor bench, the start-up bench's wake copy in its own circuit, shorter system bursts, the test pin at
+       reltol 1e-3, and the model's array decks at 1 GHz steps. Each cut was run against the old deck (design
+       notes). ``make main`` runs its four benches side by side.
+     - The README's CI time and ``make main`` time; per-bench CPU times of the final CI run in the design notes.
+       CI_RUN_28
+   * - 29
+     - The code-to-phase map was even only at tt: an RMS error against the fitted line of 2.34 deg at tt, 2.00 at
+       slow_cold, 4.50 at slow_hot and 9.80 at fast_hot, with steps from 2 to 9 deg at fast_hot.
+     - serious
+     - The buffer's gain is 2 from two rppd resistors, the replica runs at twice the density, and the DAC string's
+       units are half rppd and half rsil with wider end steps, so the window follows the C(V) rise over process,
+       temperature and the passive corner. The rows phase_rms_error (2 deg) and phase_dnl (0.5) hold it.
+     - ``sparam.phase_rms_error_deg`` and ``sparam.phase_dnl_lsb`` at every corner; ``doc/crossings.md``.
+       CI_RUN_29
+   * - 30
+     - At ss with bcs passives, -20 C and 1.08 V code 31 read 1.003 to 1.026 V, 73 to 96 mV over VDD - 0.15 V, and
+       ctrl_range was not among the crossing benches.
+     - serious
+     - The gain no longer follows the passive corner (row 29), and ctrl_range with ten samples runs at every
+       crossing. ff at 85 C and 1.08 V now reads a varactor ratio of 1.848 against 1.85 there, which is listed.
+     - ``ctrl_range`` at the crossings: 10.8 mV of headroom at worst at ss with bcs passives (``doc/crossings.md``);
+       ``code31_headroom`` at slow_cold. CI_RUN_30
+   * - 31
+     - The testpin row compared ATEST with VCTL only, so a sequencer that stalled or skipped codes as transistors
+       read met.
+     - serious
+     - The testpin bench reads the DAC tree's bits at each read and prints ``code_errors``, held at 0 with and
+       without mismatch. The planted fault ties the sequencer's STARTUP high, which holds the count in reset.
+     - ``testpin.code_errors`` at every corner and sample; the fault ``seq_startup_tied_high`` (31 wrong reads in
+       every run on a patched copy, while the testpin row still read 3.1 mV at worst). CI_RUN_31
+   * - 32
+     - The loss varied by 7.1 dB over the codes at 24 GHz, and no figure reported it.
+     - minor
+     - The datasheet gives the RMS phase error, the DNL, the RMS amplitude error and the loss over the codes at
+       each corner.
+     - The datasheet written from the final CI run. CI_RUN_32
+   * - 33
+     - The follower's phase margin was judged at VDD/2 only, where its loop gain is highest.
+     - minor
+     - follower_loop also breaks the loop at code 0's and code 31's VCTL, taken from a DAC and buffer in the same
+       deck, and prints the worst margin.
+     - ``follower_loop.pm_deg`` at every corner. CI_RUN_33

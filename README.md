@@ -113,14 +113,20 @@ The floorplan (`layout/floorplan.py`) places them around the array, the odd cell
 each against the pins of the two nodes it joins. Each cell's inductance is split between its spiral (l) and the two
 TopMetal2 routes to the pins (lr), and the routes' capacitance stands on each node in tamps_line (croute).
 
-The DAC is a 32-tap rppd string ratiometric to VDD (VDAC from VDD x 6/159 to VDD x 37/159) with a five-level NMOS
-tree. The buffer is non-inverting with its inputs at about 0.04 to 0.3 V, inside the range of its PMOS pair at every
-corner. A replica of the varactor device (sg13_lv_nmos of the same 0.19 um gate length), run as a source follower
-inside the feedback, gives VCTL = Vgs(replica) + G VDAC, a little more at the top because of the replica's body
-effect. The gain G = 1 + RD1/RD2 comes from an rppd RD1 over an rhigh RD2, so it rises with temperature, from 2.0
-at -20 C to 2.3 at 85 C with wcs passives. This puts code 0 on the onset of the varactor's C(V) rise at every
-corner, and code 31 about 0.5 V above it when cold and 0.6 V when hot, where the C(V) rise is wider. Code 31 stays
-below VDD - 0.15 V under mismatch at slow_cold.
+The DAC is a 32-tap resistor string ratiometric to VDD with a five-level NMOS tree. Each unit of the string is a
+193 ohm rppd in series with a 193 ohm rsil, the four lowest and three highest steps are 1.25 times wider, and the
+bottom leg is rsil. The buffer is non-inverting with its inputs at about 0.04 to 0.3 V, inside the range of its PMOS
+pair at every corner. A replica of the varactor device (sg13_lv_nmos of the same 0.19 um gate length), run as a
+source follower inside the feedback, gives VCTL = Vgs(replica) + 2 VDAC, a little more at the top because of the
+replica's body effect. The gain of 2 comes from two rppd resistors of one geometry, so it follows neither
+temperature nor the passive corner. The window over the codes follows the varactors' C(V) rise instead: code 0
+sits on its onset, which moves with the threshold as the replica's Vgs does, and code 31 near 0.9 V, where the
+VSH group is fully on, at every corner. The span comes from the rsil half of the string, which grows by about
+3100 ppm/K and sits low with bcs passives, so heat and bcs cancel at fast_hot, cold and wcs at slow_cold, and
+both widen the window at slow_hot, where the C(V) rise is widest. The wider end steps follow the softer ends of
+the rise, so the phase steps are even at every corner (RMS error against a straight line at most 2 deg, every step
+within half the mean step; design notes, "Even phase steps at every corner"). Code 31 stays below VDD - 0.15 V
+under mismatch at slow_cold.
 
 In test mode the follower reads VCTL (or VDET) through a matched 1/4 rppd divider into a PMOS-input amplifier whose
 feedback divider is a replica of the input one. This avoids the dead zone that complementary pairs have at 1.08 V.

@@ -1270,8 +1270,6 @@ so the times compare only roughly.
 |---|---|---|---|---|---|---|
 | startup | the wake copy, the only one with the array, in its own circuit for 1.5 us instead of 11 us | tt | 9.9 to 13.7 min a corner in the CI run of commit 3c744e0 | 234 s (su_new1) | 10.8422 uA, 99.918% (commit 74a0c58) | 10.842 uA, 99.918% |
 | startup | same | slow_cold | same | 204 s (su_new1) | 7.26618 uA, 99.651% (commit 74a0c58) | 7.2662 uA, 99.644% |
-| buffer_loop | each ac's op by source stepping | tt | 384 s (bl_base1) | 137 s (bl_new1) | 75.057 deg; code 31 75.142 deg | 75.057 deg; code 31 75.141 deg |
-| buffer_loop | same | slow_cold | 6.6 to 9.8 min a corner in the CI run of commit 3c744e0 | 238 s (bl_new2) | 73.22 deg (that CI run) | 73.224 deg |
 | system | bursts of 1.3 ns instead of 2.4 ns, read 0.2 ns after the envelope is up over 12 cycles instead of 21 | tt | 975 s, 11001 time points (sys_base) | 463 s (sys_new2) | 225.243 deg, 0.27005 deg | 225.240 deg, 0.27153 deg |
 | varactor | one two-port sp a bias point instead of two ac runs | tt | 226 s (var_base1) | 88 s (var_new2) | q_min 7.2874, onset 0.36 V, ratio 1.7558 | the same to every printed digit |
 | varactor | same | slow_cold | 248 s (var_new1, old deck) | 88 s (var_new2) | q_min 7.2214, onset 0.44 V, ratio 1.8517 | the same to every printed digit |
@@ -1287,9 +1285,16 @@ port sources hold the same 50 ohm at each node as the probes they replace, and e
 with the other port as its load, as before. The varactor_range change moves Q at code 31 by 0.0003. The old deck
 passed VCTL through a six-digit string, and the new one passes it as a vector.
 
-The new buffer_loop, varactor and startup decks ran through at the other corners (bl_new2 at slow_hot and fast_hot:
-75.458 and 77.051 deg; var_new3: q_min 7.3573 and 7.3684). Source stepping was also tried for the settle bench's op
-in power-down. At tt it found the same solution as gmin stepping in 236 against 1311 iterations, but at slow_cold
+The new varactor and startup decks ran through at the other corners (var_new3: q_min 7.3573 and 7.3684).
+
+Source stepping was also tried for the buffer_loop bench's ops. At tt it took 137 s against 384 s (bl_new1 against
+bl_base1) with the same margins to 0.001 deg, but the log showed that source stepping had failed on four of the six
+ops, which ngspice then solved by its transient fallback. In the CI run of commit 3c2001b the same happened on all
+eight ops at slow_cold, and signoff noted that an op had converged only by that fallback. A loop broken for its
+margin must start from a real op, so the deck is back on gmin stepping. On the new code window it read 74.004,
+73.601, 74.167 and 73.804 deg at tt, slow_cold, slow_hot and fast_hot with no fallback (bl_rev, 3.9 to 5.9 minutes a
+run with three other runs beside it), the same as the CI run of commit 3c2001b to 0.001 deg. Source stepping was also
+tried for the settle bench's op in power-down. At tt it found the same solution as gmin stepping in 236 against 1311 iterations, but at slow_cold
 the op failed and the transient stopped (st_new1), so settle keeps gmin stepping.
 
 ## The model bench's run time
