@@ -1292,8 +1292,8 @@ bl_base1) with the same margins to 0.001 deg, but the log showed that source ste
 ops, which ngspice then solved by its transient fallback. In the CI run of commit 3c2001b the same happened on all
 eight ops at slow_cold, and signoff noted that an op had converged only by that fallback. A loop broken for its
 margin must start from a real op, so the deck is back on gmin stepping. On the new code window it read 74.004,
-73.601, 74.167 and 73.804 deg at tt, slow_cold, slow_hot and fast_hot with no fallback (bl_rev, 3.9 to 5.9 minutes a
-run with three other runs beside it), the same as the CI run of commit 3c2001b to 0.001 deg. Source stepping was also
+73.601, 74.167 and 73.804 deg at tt, slow_cold, slow_hot and fast_hot with no fallback (bl_rev, 98 to 170 s a run
+with three other runs beside it), the same as the CI run of commit 3c2001b to 0.001 deg. Source stepping was also
 tried for the settle bench's op in power-down. At tt it found the same solution as gmin stepping in 236 against 1311 iterations, but at slow_cold
 the op failed and the transient stopped (st_new1), so settle keeps gmin stepping.
 
