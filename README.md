@@ -17,8 +17,8 @@ reads at DC, and a square-law detector reports the output power.
 ```
 
 ## Results
-The figures below come from `.ci/run` on a clean clone of commit 3c744e0 with an empty HOME, which ended SIGNOFF
-PASS on both configurations in 6291 s on 8 cores. The varactor array (tamps_var) is drawn, and every bench that
+The figures below come from `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME, which ended SIGNOFF
+PASS on both configurations in CI_SECONDS s on 8 cores. The varactor array (tamps_var) is drawn, and every bench that
 holds it simulates its RC extraction, with rfmode=1 put back on each finger ("RC array" below). The other blocks are
 simulated from their schematics, with the kit's models, junction areas from the kit's MOS subcircuit and estimated
 wire loads, and the sequencer from its gate-level netlist as the kit cells' transistors; that is why signoff reports
@@ -28,30 +28,34 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, is written from the sam
 
 | Figure | Limit | tt | Worst | Where | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Phase range at 24 GHz, codes 0 to 31 | >= 180 deg | 224.4 | 204.1 | slow_cold | RC array | sparam |
-| Worst S11, 20 to 30 GHz, every code | <= -10 dB | -15.16 | -14.66 | slow_hot | RC array | sparam |
-| Insertion loss at 24 GHz, mean over codes | <= 12 dB | 10.32 | 11.36 | fast_hot | RC array | sparam |
+| Phase range at 24 GHz, codes 0 to 31 | >= 180 deg | 213.3 | 205.7 | slow_hot | RC array | sparam |
+| Worst S11, 20 to 30 GHz, every code | <= -10 dB | -15.38 | -14.97 | slow_cold | RC array | sparam |
+| Insertion loss at 24 GHz, mean over codes | <= 12 dB | 10.26 | 10.70 | fast_hot | RC array | sparam |
 | Phase reversals between adjacent codes | 0 | 0 | 0 | every corner | RC array | sparam |
+| RMS phase error against a straight line over codes (project row) | <= 2 deg | 0.66 | 1.26 | slow_hot | RC array | sparam |
+| Phase DNL, largest step error over the mean step (project row) | <= 0.5 | 0.197 | 0.366 | slow_hot | RC array | sparam |
 | Steepest phase slope (project row) | <= 0.6 deg/mV | 0.418 | 0.480 | slow_cold | RC array | sparam |
-| Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 225.2 | | tt only | RC array | system |
-| Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.270 | | tt only | RC array | system |
-| Varactor bias error 250 ns after a wake, every group | <= 5 mV | 1.375 | 2.274 | slow_hot | RC array | settle |
-| Varactor bias error 250 ns after a full-scale step | <= 5 mV | 1.542 | 2.100 | slow_hot | RC array | settle |
-| Buffer loop phase margin, codes 0, 16 and 31 | >= 45 deg | 75.06 | 73.22 | slow_cold | RC array | buffer_loop |
-| Reference 150 ns after a ramp or wake | >= 5 uA | 10.84 | 7.266 | slow_cold | RC array | startup |
-| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.92 | 99.05 | slow_hot | RC array | startup |
+| Phase shift, code 0 to 31, whole-macro transient | >= 180 deg | 213.6 | | tt only | RC array | system |
+| Phase 250 ns after a full-scale step (project row) | <= 3 deg | 0.353 | | tt only | RC array | system |
+| Varactor bias error 250 ns after a wake, every group | <= 5 mV | 1.281 | 2.194 | slow_hot | RC array | settle |
+| Varactor bias error 250 ns after a full-scale step | <= 5 mV | 1.289 | 2.079 | slow_hot | RC array | settle |
+| Buffer loop phase margin, codes 0, 16 and 31 | >= 45 deg | 74.00 | 73.60 | slow_cold | RC array | buffer_loop |
+| Reference 150 ns after a ramp or wake | >= 5 uA | 10.842 | 7.266 | slow_cold | RC array | startup |
+| Reference 60 ns after wake, share of final (project row) | >= 95% | 99.93 | 99.05 | slow_hot | RC array | startup |
 | Sequencer bits wrong after a ramp with TEST high | 0 (printed) | 0 | 0 | every corner | schematic | startup |
 | Active power | <= 0.6 mW | 0.319 | | tt only | RC array | power |
-| Power-down current | <= 5 uA | | 2.356 | fast_hot only | RC array | power |
-| ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 5.372 | 8.482 | fast_hot sample 3 | schematic, array stand-in | testpin |
-| Follower loop phase margin, 50 pF tester load | >= 45 deg | 75.23 | 68.78 | fast_hot | schematic | follower_loop |
+| Power-down current | <= 5 uA | | 2.349 | fast_hot only | RC array | power |
+| ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 6.540 | 8.004 | fast_hot sample 4 | schematic, array stand-in | testpin |
+| Test-pin reads of a wrong code, 10 mismatch samples and nominal (project rows) | 0 | 0 | 0 | every corner | schematic, array stand-in | testpin |
+| Follower loop phase margin at codes 0 and 31 and VDD/2, 50 pF tester load | >= 45 deg | 74.68 | 68.72 | fast_hot | schematic | follower_loop |
 | Follower error, 0.1 V to VDD - 0.15 V (project row) | <= 20 mV | 1.486 | 7.866 | fast_hot | schematic | follower_dc |
-| Code 31 under VDD - 0.15 V, 10 mismatch samples (project row) | >= 0 mV | | 20.18 | slow_cold sample 10 | RC array | ctrl_range |
-| DAC tree settling; smallest DAC step (project rows) | <= 20 ns; >= 0.5 mV | 8.75; 7.513 | 10.05; 6.682 | slow_cold; slow_hot | schematic | dac_settle |
-| DAC step error against the end-point LSB (project row) | <= 0.5 LSB | 0.0899 | 0.1215 | slow_hot | schematic | model_dac |
-| Varactor bank C ratio, N0, code 0 to 31 (project row) | >= 1.85 | 1.943 | 1.867 | slow_cold | RC array | varactor_range |
+| Code 31 under VDD - 0.15 V, 10 mismatch samples (project row) | >= 0 mV |  | 6.10 | slow_cold sample 3 | RC array | ctrl_range |
+| DAC tree settling (project row) | <= 20 ns | 10.85 | 13.80 | slow_hot | schematic | dac_settle |
+| Smallest DAC step (project row) | >= 0.5 mV | 7.326 | 6.292 | slow_cold | schematic | dac_settle |
+| VCTL step error against the end-point LSB (project row) | <= 0.5 LSB | 0.285 | 0.294 | slow_hot | schematic | model_dac |
+| Varactor bank C ratio, N0, code 0 to 31 (project row) | >= 1.85 | 1.886 | 1.867 | slow_hot | RC array | varactor_range |
 | Lowest varactor Q at 24 GHz, N0 and N5 banks (array row) | >= 7 | 7.287 | 7.221 | slow_cold | RC array | varactor |
-| Model against transistors, relative phase at 24 GHz | <= 5 deg | 0.780 | 0.843 | slow_cold | model and RC array | model |
+| Model against transistors, relative phase at 24 GHz | <= 5 deg | 0.859 | 0.947 | slow_cold | model and RC array | model |
 | Input P1dB at 24 GHz, worst of codes 0, 16 and 31 (stretch) | >= 0 dBm | 4 | | tt only | RC array | p1db |
 | Detector steps that do not rise, 12 dB of input (stretch) | 0 | 0 | 0 | every corner | schematic | detector |
 | Sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | no corner | RTL and gates in Icarus | logic |
@@ -60,10 +64,12 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, is written from the sam
 The p1db bench runs the whole macro at codes 0, 16 and 31 and steps a 24 GHz tone through -10, 4, 8 and 12 dBm. Each
 search ends at the last level whose largest gate voltage on a line node stays under 1.65 V, the thin-oxide limit of
 the kit's process specification, and a code that does not compress before that level prints the level as a lower
-bound. In the CI run of commit 3c744e0 code 0 compressed at 7.8 dBm with a gate peak of 1.13 V and -6.6 dB of
+bound. In the CI run of commit CI_COMMIT code 0 compressed at 8.2 dBm with a gate peak of 1.62 V and -6.8 dB of
 small-signal gain. Codes 16 and 31 did not compress before the gate limit, so their P1dB is at least 8 dBm (gate
-peak 1.48 V) and at least 4 dBm (gate peak 1.46 V), and the row prints 4 dBm. Outside CI, each block's shortest bench was run at
-the corner crossings that the specification's ranges allow, and met every row that names it (`doc/crossings.md`).
+peak 1.47 V) and at least 4 dBm (gate peak 1.42 V), and the row prints 4 dBm. Outside CI, each block's shortest
+bench was run at the corner crossings that the specification's ranges allow (`doc/crossings.md`). Every row that
+names them was met there except the varactor ratio at ff, 85 C and 1.08 V, which reads 1.848 against 1.85 and is
+listed in signoff/pending.
 
 The testpin bench runs the control chain, the sequencer and the detector with a stand-in for the array as VCTL's load (its bias resistors as
 drawn and each node's fingers, with the strip's wiring, as one capacitor); the stand-in of the first array read the
@@ -170,9 +176,10 @@ The leaves are drawn by hand in xschem. The buffer and the bias block:
 | VDET | analog out | detector output, rises with RFOUT power; load 1 pF |
 
 ## Commands
-The main job, the whole-macro benches at the typical corner (each prints its figures and the rows they meet). It
-installs the Python packages that the project imports, then builds the leaf netlists, the drawn array and its
-extraction:
+The main job, the whole-macro benches at the typical corner (sparam, system, settle and power, side by side on four
+cores; each prints its figures and the rows they meet). It installs the Python packages that the project imports,
+then builds the leaf netlists, the drawn array and its extraction. On a fresh clone of commit a0b0050 it took 345 s
+on 8 cores, build included:
 
     make main
 
@@ -205,9 +212,10 @@ ten fixed-seed mismatch samples for the test pin and for code 31's headroom, and
 `signoff run signoff/tamps_var.toml` checks the drawn array: DRC, LVS, extraction, one row on the array alone and the
 planted layout faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on `signoff/pending`, which lists every row not met and every part not built yet with its reason.
-A whole `.ci/run` takes about 105 minutes on 8 cores (6291 s for commit 3c744e0), against the 50 minutes aimed at,
-and that stands on the pending list too. Most of it goes into the whole macro's operating points in the sparam and
-model benches and into the test pin's 40 samples (design notes).
+A whole `.ci/run` takes about 22 minutes on 8 cores (CI_TIME), within the 45 minutes aimed at. The
+benches hold about 160 minutes of ngspice CPU time, so on two cores a run should take about 85 minutes; that is
+an estimate, and no run on two cores was made. The design notes give
+each bench's CPU time in that run ("Bench times of the CI run of commit CI_COMMIT").
 
 signoff names the netlist behind each verdict. In `signoff/tamps.toml` a row reads "met on the schematic" whenever
 any block of its bench is still simulated from its schematic, even if the bench also holds the drawn array. Only

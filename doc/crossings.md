@@ -5,7 +5,7 @@ Each block's shortest bench was run once at every crossing with `signoff sim`, o
 signoff/tamps.toml gives it (the varactor array extracted, the other leaves as schematics). The verdicts
 are signoff's, on every row of signoff/tamps.toml and its limits that names the bench. A row without a
 verdict, or whose figure could not be read, counts as missed.
-The runs were made on commit 0e79245.
+The runs were made on commit ebb209b.
 
 | Crossing | Bench | Figures | Verdict | Command |
 |---|---|---|---|---|
@@ -14,15 +14,45 @@ The runs were made on commit 0e79245.
 | ff, 1.08 V, 85 C | sparam | phase_range_deg 206.8, s11_max_db -15.56, il_mean_db 10.4, phase_reversals 0, slope_max_deg_per_mv 0.4246, phase_rms_error_deg 1.418, phase_dnl_lsb 0.3751 | met phase_slope: 0.4246 deg/mV (at most 0.6)<br>met phase_rms_error: 1.418 deg (at most 2)<br>met phase_dnl: 0.3751 LSB (at most 0.5)<br>met phase_range: 206.8 deg (at least 180)<br>met s11: -15.56 dB (at most -10)<br>met insertion_loss: 10.4 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_sparam` |
 | ff, 1.08 V, -20 C | sparam | phase_range_deg 208.8, s11_max_db -15.54, il_mean_db 10.43, phase_reversals 0, slope_max_deg_per_mv 0.4721, phase_rms_error_deg 1.011, phase_dnl_lsb 0.3214 | met phase_slope: 0.4721 deg/mV (at most 0.6)<br>met phase_rms_error: 1.011 deg (at most 2)<br>met phase_dnl: 0.3214 LSB (at most 0.5)<br>met phase_range: 208.8 deg (at least 180)<br>met s11: -15.54 dB (at most -10)<br>met insertion_loss: 10.43 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_sparam` |
 | ff, res and cap wcs, 1.32 V, 85 C | sparam | phase_range_deg 222.9, s11_max_db -15.79, il_mean_db 10.83, phase_reversals 0, slope_max_deg_per_mv 0.3803, phase_rms_error_deg 1.26, phase_dnl_lsb 0.3301 | met phase_slope: 0.3803 deg/mV (at most 0.6)<br>met phase_rms_error: 1.26 deg (at most 2)<br>met phase_dnl: 0.3301 LSB (at most 0.5)<br>met phase_range: 222.9 deg (at least 180)<br>met s11: -15.79 dB (at most -10)<br>met insertion_loss: 10.83 dB (at most 12)<br>met phase_monotonic: 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml sparam --corner fast_res_wcs  --out build/crossings/ff_res_wcs_sparam` |
-| ss, 1.32 V, -20 C | varactor_range | vctl_code0_v 0.4236, vctl_code31_v 1.027, ratio 1.909, q_code0 12.68, q_code31 7.495, c_code0_ff 54.27, c_code31_ff 103.6 | met varactor_ratio: 1.90904 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_varactor_range` |
-| ss, res and cap bcs, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.4015, vctl_code31_v 0.9009, ratio 1.859, q_code0 13.73, q_code31 7.326, c_code0_ff 53.26, c_code31_ff 99.03 | met varactor_ratio: 1.85937 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_res_bcs  --out build/crossings/ss_res_bcs_varactor_range` |
-| ff, 1.08 V, 85 C | varactor_range | vctl_code0_v 0.2157, vctl_code31_v 0.7825, ratio 1.848, q_code0 12.47, q_code31 7.203, c_code0_ff 55.64, c_code31_ff 102.8 | missed varactor_ratio: 1.84821 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_varactor_range` |
-| ff, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.2907, vctl_code31_v 0.7953, ratio 1.857, q_code0 12.86, q_code31 7.043, c_code0_ff 55.74, c_code31_ff 103.5 | met varactor_ratio: 1.85673 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_varactor_range` |
-| ff, res and cap wcs, 1.32 V, 85 C | varactor_range | vctl_code0_v 0.2435, vctl_code31_v 0.9283, ratio 1.906, q_code0 11.94, q_code31 7.297, c_code0_ff 56.59, c_code31_ff 107.9 | met varactor_ratio: 1.90618 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_res_wcs  --out build/crossings/ff_res_wcs_varactor_range` |
+| ss, 1.32 V, -20 C | varactor_range | vctl_code0_v 0.4236, vctl_code31_v 1.027, ratio 1.909, q_code0 12.68, q_code31 7.494, c_code0_ff 54.27, c_code31_ff 103.6 | met varactor_ratio: 1.90904 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_varactor_range` |
+| ss, res and cap bcs, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.4015, vctl_code31_v 0.9009, ratio 1.859, q_code0 13.73, q_code31 7.326, c_code0_ff 53.26, c_code31_ff 99.03 | met varactor_ratio: 1.85936 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner slow_res_bcs  --out build/crossings/ss_res_bcs_varactor_range` |
+| ff, 1.08 V, 85 C | varactor_range | vctl_code0_v 0.2157, vctl_code31_v 0.7825, ratio 1.848, q_code0 12.47, q_code31 7.202, c_code0_ff 55.63, c_code31_ff 102.8 | missed varactor_ratio: 1.84822 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_varactor_range` |
+| ff, 1.08 V, -20 C | varactor_range | vctl_code0_v 0.2907, vctl_code31_v 0.7953, ratio 1.857, q_code0 12.86, q_code31 7.043, c_code0_ff 55.74, c_code31_ff 103.5 | met varactor_ratio: 1.85674 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_varactor_range` |
+| ff, res and cap wcs, 1.32 V, 85 C | varactor_range | vctl_code0_v 0.2435, vctl_code31_v 0.9283, ratio 1.906, q_code0 11.94, q_code31 7.296, c_code0_ff 56.59, c_code31_ff 107.9 | met varactor_ratio: 1.9062 (at least 1.85) | `signoff sim -j 1 crossings/tamps_crossings.toml varactor_range --corner fast_res_wcs  --out build/crossings/ff_res_wcs_varactor_range` |
 | ss, 1.32 V, -20 C | ctrl_range | vctl_code31_v 1.008/1.03/1.031/1.045/1.035/1.012/1.018/1.019/1.014/1.033, vdac_code31_v 0.3028/0.304/0.3028/0.3028/0.303/0.3034/0.3028/0.3028/0.3032/0.3037, vctl_op_v 1.008/1.03/1.031/1.045/1.035/1.012/1.018/1.019/1.014/1.033, headroom_mv 161.8/140.1/139/125/135/157.6/152.3/150.6/155.7/137.3 | met code31_headroom_crossing: 125.046 mV (at least 0)<br>met code31_headroom: 125.046 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner slow_cold --at vdd=1.32 --samples 10 --out build/crossings/ss_132v_ctrl_range` |
 | ss, res and cap bcs, 1.08 V, -20 C | ctrl_range | vctl_code31_v 0.8813/0.9029/0.905/0.9192/0.9081/0.885/0.8911/0.8934/0.8876/0.9061, vdac_code31_v 0.2424/0.2433/0.2423/0.2424/0.2425/0.2429/0.2423/0.2424/0.2427/0.2432, vctl_op_v 0.8813/0.9029/0.905/0.9192/0.9081/0.885/0.8911/0.8934/0.8876/0.9061, headroom_mv 48.65/27.15/25/10.82/21.92/44.97/38.85/36.59/42.39/23.92 | met code31_headroom_crossing: 10.8246 mV (at least 0)<br>met code31_headroom: 10.8246 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner slow_res_bcs --samples 10 --out build/crossings/ss_res_bcs_ctrl_range` |
 | ff, 1.08 V, 85 C | ctrl_range | vctl_code31_v 0.7648/0.784/0.7867/0.8012/0.7886/0.7671/0.7721/0.7759/0.77/0.7879, vdac_code31_v 0.2756/0.2766/0.2756/0.2756/0.2758/0.2761/0.2755/0.2756/0.2759/0.2764, vctl_op_v 0.7648/0.784/0.7867/0.8012/0.7886/0.7671/0.7721/0.7759/0.77/0.7879, headroom_mv 165.2/146/143.3/128.8/141.4/162.9/157.9/154.1/160/142.1 | met code31_headroom_crossing: 128.812 mV (at least 0)<br>met code31_headroom: 128.812 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner fast_hot --at vdd=1.08 --samples 10 --out build/crossings/ff_85c_108v_ctrl_range` |
 | ff, 1.08 V, -20 C | ctrl_range | vctl_code31_v 0.7755/0.7969/0.7997/0.8141/0.802/0.7792/0.7853/0.7879/0.782/0.8005, vdac_code31_v 0.2433/0.2442/0.2433/0.2433/0.2435/0.2438/0.2433/0.2433/0.2436/0.2441, vctl_op_v 0.7755/0.7969/0.7997/0.8141/0.802/0.7792/0.7853/0.7879/0.782/0.8005, headroom_mv 154.5/133.1/130.3/115.9/128/150.8/144.7/142.1/148/129.5 | met code31_headroom_crossing: 115.906 mV (at least 0)<br>met code31_headroom: 115.906 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner fast_hot --at temp=-20 --at vdd=1.08 --samples 10 --out build/crossings/ff_m20c_108v_ctrl_range` |
 | ff, res and cap wcs, 1.32 V, 85 C | ctrl_range | vctl_code31_v 0.9112/0.9308/0.9321/0.9464/0.9354/0.9142/0.9183/0.9213/0.9163/0.9342, vdac_code31_v 0.3459/0.3471/0.3458/0.3459/0.3461/0.3464/0.3458/0.3459/0.3463/0.3469, vctl_op_v 0.9112/0.9308/0.9321/0.9464/0.9354/0.9142/0.9183/0.9213/0.9163/0.9342, headroom_mv 258.8/239.2/237.9/223.6/234.7/255.8/251.7/248.7/253.7/235.8 | met code31_headroom_crossing: 223.61 mV (at least 0)<br>met code31_headroom: 223.61 mV (at least 0) | `signoff sim -j 1 crossings/tamps_crossings.toml ctrl_range --corner fast_res_wcs --samples 10 --out build/crossings/ff_res_wcs_ctrl_range` |
+| ss, 1.32 V, -20 C | dac_settle | idd_ua 21.7, vdac0_mv 49.67, vdac31_mv 302.3, step_min_mv 7.71, settle_max_ns 11.05 | met dac_tree_settle: 11.05 ns (at most 20)<br>met dac_monotonic: 7.70952 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_dac_settle` |
+| ss, res and cap bcs, 1.08 V, -20 C | dac_settle | idd_ua 21.27, vdac0_mv 37.72, vdac31_mv 241.9, step_min_mv 6.242, settle_max_ns 9.5 | met dac_tree_settle: 9.5 ns (at most 20)<br>met dac_monotonic: 6.24238 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner slow_res_bcs  --out build/crossings/ss_res_bcs_dac_settle` |
+| ff, 1.08 V, 85 C | dac_settle | idd_ua 20.38, vdac0_mv 49.36, vdac31_mv 275.2, step_min_mv 6.897, settle_max_ns 10.65 | met dac_tree_settle: 10.65 ns (at most 20)<br>met dac_monotonic: 6.8966 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_dac_settle` |
+| ff, 1.08 V, -20 C | dac_settle | idd_ua 21.47, vdac0_mv 37.87, vdac31_mv 242.9, step_min_mv 6.267, settle_max_ns 8.75 | met dac_tree_settle: 8.75 ns (at most 20)<br>met dac_monotonic: 6.26652 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_dac_settle` |
+| ff, res and cap wcs, 1.32 V, 85 C | dac_settle | idd_ua 20.77, vdac0_mv 64.69, vdac31_mv 345.4, step_min_mv 8.563, settle_max_ns 13.25 | met dac_tree_settle: 13.25 ns (at most 20)<br>met dac_monotonic: 8.56293 mV (at least 0.5) | `signoff sim -j 1 crossings/tamps_crossings.toml dac_settle --corner fast_res_wcs  --out build/crossings/ff_res_wcs_dac_settle` |
+| ss, 1.32 V, -20 C | buffer_loop | pm_code0_deg 75.25, pm_code16_deg 74.57, pm_code31_deg 74.67, pm_deg 74.57, ugf_code0_mhz 10.93, ugf_code16_mhz 11.75, ugf_code31_mhz 11.55, vctl_code0_v 0.4234, vctl_code16_v 0.7429, vctl_code31_v 1.027, vdac_code0_v 0.04967, vdac_code16_v 0.1808, vdac_code31_v 0.3023 | met buffer_stability: 74.5744 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_buffer_loop` |
+| ss, res and cap bcs, 1.08 V, -20 C | buffer_loop | pm_code0_deg 73.68, pm_code16_deg 72.2, pm_code31_deg 72.29, pm_deg 72.2, ugf_code0_mhz 12.4, ugf_code16_mhz 13.64, ugf_code31_mhz 13.07, vctl_code0_v 0.4012, vctl_code16_v 0.6664, vctl_code31_v 0.9006, vdac_code0_v 0.03772, vdac_code16_v 0.1437, vdac_code31_v 0.2419 | met buffer_stability: 72.1964 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_res_bcs  --out build/crossings/ss_res_bcs_buffer_loop` |
+| ff, 1.08 V, 85 C | buffer_loop | pm_code0_deg 75.63, pm_code16_deg 73.42, pm_code31_deg 73.73, pm_deg 73.42, ugf_code0_mhz 13.1, ugf_code16_mhz 15.16, ugf_code31_mhz 14.72, vctl_code0_v 0.2156, vctl_code16_v 0.516, vctl_code31_v 0.7822, vdac_code0_v 0.04936, vdac_code16_v 0.1666, vdac_code31_v 0.2752 | met buffer_stability: 73.419 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_buffer_loop` |
+| ff, 1.08 V, -20 C | buffer_loop | pm_code0_deg 74.38, pm_code16_deg 73.11, pm_code31_deg 73.25, pm_deg 73.11, ugf_code0_mhz 13.55, ugf_code16_mhz 15.12, ugf_code31_mhz 14.86, vctl_code0_v 0.2905, vctl_code16_v 0.5586, vctl_code31_v 0.795, vdac_code0_v 0.03787, vdac_code16_v 0.1443, vdac_code31_v 0.2429 | met buffer_stability: 73.1117 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_buffer_loop` |
+| ff, res and cap wcs, 1.32 V, 85 C | buffer_loop | pm_code0_deg 76.34, pm_code16_deg 75.43, pm_code31_deg 75.67, pm_deg 75.43, ugf_code0_mhz 11.45, ugf_code16_mhz 12.51, ugf_code31_mhz 12.32, vctl_code0_v 0.2434, vctl_code16_v 0.6052, vctl_code31_v 0.928, vdac_code0_v 0.06469, vdac_code16_v 0.2104, vdac_code31_v 0.3454 | met buffer_stability: 75.4325 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_res_wcs  --out build/crossings/ff_res_wcs_buffer_loop` |
+| ss, 1.32 V, -20 C | startup | iref_ua 8.008, iref_60ns_ua 8.008, iref_final_ua 8.008, iref_60ns_pct 100, chain_idd_ua 221.8, chain_pd_ua 1.318, vsh_v 0.4388, vsm_v 0.2932, vctl_v 0.7431, seq_power_up_wrong 0 | met bias_wake: 99.9986 % (at least 95)<br>met bias_startup: 8.00798 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_startup` |
+| ss, res and cap bcs, 1.08 V, -20 C | startup | iref_ua 9.746, iref_60ns_ua 9.708, iref_final_ua 9.746, iref_60ns_pct 99.61, chain_idd_ua 231.2, chain_pd_ua 1.317, vsh_v 0.3585, vsm_v 0.2399, vctl_v 0.6667, seq_power_up_wrong 0 | met bias_wake: 99.6117 % (at least 95)<br>met bias_startup: 9.74563 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_res_bcs  --out build/crossings/ss_res_bcs_startup` |
+| ff, 1.08 V, 85 C | startup | iref_ua 15.54, iref_60ns_ua 15.51, iref_final_ua 15.54, iref_60ns_pct 99.86, chain_idd_ua 320.3, chain_pd_ua 1.596, vsh_v 0.3596, vsm_v 0.2407, vctl_v 0.5162, seq_power_up_wrong 0 | met bias_wake: 99.8554 % (at least 95)<br>met bias_startup: 15.5359 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_startup` |
+| ff, 1.08 V, -20 C | startup | iref_ua 10.11, iref_60ns_ua 10.1, iref_final_ua 10.11, iref_60ns_pct 99.95, chain_idd_ua 248.5, chain_pd_ua 1.322, vsh_v 0.3594, vsm_v 0.2405, vctl_v 0.5588, seq_power_up_wrong 0 | met bias_wake: 99.9491 % (at least 95)<br>met bias_startup: 10.1051 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_startup` |
+| ff, res and cap wcs, 1.32 V, 85 C | startup | iref_ua 12.36, iref_60ns_ua 12.36, iref_final_ua 12.36, iref_60ns_pct 99.98, chain_idd_ua 292.7, chain_pd_ua 1.635, vsh_v 0.4396, vsm_v 0.2939, vctl_v 0.6054, seq_power_up_wrong 0 | met bias_wake: 99.9761 % (at least 95)<br>met bias_startup: 12.3587 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_res_wcs  --out build/crossings/ff_res_wcs_startup` |
+| ss, 1.32 V, -20 C | follower_dc | err_max_mv 0.7967, err_full_mv 1.725, ib_ua 7.973 | met follower_range: 0.796701 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_follower_dc` |
+| ss, res and cap bcs, 1.08 V, -20 C | follower_dc | err_max_mv 1.322, err_full_mv 2.281, ib_ua 8.57 | met follower_range: 1.32175 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner slow_res_bcs  --out build/crossings/ss_res_bcs_follower_dc` |
+| ff, 1.08 V, 85 C | follower_dc | err_max_mv 7.139, err_full_mv 37.04, ib_ua 15.4 | met follower_range: 7.13946 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_follower_dc` |
+| ff, 1.08 V, -20 C | follower_dc | err_max_mv 1.198, err_full_mv 3.126, ib_ua 10.04 | met follower_range: 1.19838 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_follower_dc` |
+| ff, res and cap wcs, 1.32 V, 85 C | follower_dc | err_max_mv 7.096, err_full_mv 23.25, ib_ua 12.3 | met follower_range: 7.09611 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_res_wcs  --out build/crossings/ff_res_wcs_follower_dc` |
+| ss, 1.32 V, -20 C | follower_loop | pm_deg 80.82, pm_mid_deg 81.74, pm_code0_deg 82.36, pm_code31_deg 80.82, ugf_khz 627.9, ugf_code0_khz 626.1, ugf_code31_khz 619.7, loop_gain_db 62.2, loop_gain_code0_db 60.28, loop_gain_code31_db 62.1, vctl_code0_v 0.4236, vctl_code31_v 1.027, ib_ua 7.973 | met follower_stability: 80.8198 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_follower_loop` |
+| ss, res and cap bcs, 1.08 V, -20 C | follower_loop | pm_deg 69.24, pm_mid_deg 69.35, pm_code0_deg 69.79, pm_code31_deg 69.24, ugf_khz 668.7, ugf_code0_khz 668.6, ugf_code31_khz 642.3, loop_gain_db 56.73, loop_gain_code0_db 55.76, loop_gain_code31_db 52.91, vctl_code0_v 0.4015, vctl_code31_v 0.9009, ib_ua 8.57 | met follower_stability: 69.2434 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_res_bcs  --out build/crossings/ss_res_bcs_follower_loop` |
+| ff, 1.08 V, 85 C | follower_loop | pm_deg 68.2, pm_mid_deg 68.2, pm_code0_deg 73.01, pm_code31_deg 68.54, ugf_khz 754.3, ugf_code0_khz 622.8, ugf_code31_khz 741.5, loop_gain_db 48.16, loop_gain_code0_db 35.92, loop_gain_code31_db 44.97, vctl_code0_v 0.2157, vctl_code31_v 0.7825, ib_ua 15.4 | met follower_stability: 68.1952 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_follower_loop` |
+| ff, 1.08 V, -20 C | follower_loop | pm_deg 70.25, pm_mid_deg 70.83, pm_code0_deg 71.66, pm_code31_deg 70.25, ugf_khz 790.1, ugf_code0_khz 783.2, ugf_code31_khz 783.8, loop_gain_db 59.02, loop_gain_code0_db 56.15, loop_gain_code31_db 58.99, vctl_code0_v 0.2907, vctl_code31_v 0.7953, ib_ua 10.04 | met follower_stability: 70.2503 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_follower_loop` |
+| ff, res and cap wcs, 1.32 V, 85 C | follower_loop | pm_deg 79.42, pm_mid_deg 79.71, pm_code0_deg 80.98, pm_code31_deg 79.42, ugf_khz 631.8, ugf_code0_khz 606.6, ugf_code31_khz 622.6, loop_gain_db 49.31, loop_gain_code0_db 45.5, loop_gain_code31_db 47.49, vctl_code0_v 0.2435, vctl_code31_v 0.9283, ib_ua 12.3 | met follower_stability: 79.4184 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_res_wcs  --out build/crossings/ff_res_wcs_follower_loop` |
+| ss, 1.32 V, -20 C | detector | reversals 0, vdet_span_mv 182.7, vdet_low_v 0.1933, supply_ua 20.43, ib_ua 7.998 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_detector` |
+| ss, res and cap bcs, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 118.7, vdet_low_v 0.1301, supply_ua 20.86, ib_ua 9.727 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_res_bcs  --out build/crossings/ss_res_bcs_detector` |
+| ff, 1.08 V, 85 C | detector | reversals 0, vdet_span_mv 124.9, vdet_low_v 0.3476, supply_ua 42.79, ib_ua 15.49 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_detector` |
+| ff, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 132, vdet_low_v 0.2142, supply_ua 27.2, ib_ua 10.08 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_detector` |
+| ff, res and cap wcs, 1.32 V, 85 C | detector | reversals 0, vdet_span_mv 185.1, vdet_low_v 0.467, supply_ua 40.53, ib_ua 12.33 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_res_wcs  --out build/crossings/ff_res_wcs_detector` |
 
 Missed verdicts: 1.
