@@ -1537,3 +1537,9 @@ about 6 mV would meet the row, but the same change at slow_cold would eat the 6.
 mismatch. A code 31 that follows VSH and the threshold instead of VDD would mend both, and needs the buffer's top
 reference rather than a resistor value. At ss, 1.32 V and -20 C the RMS error is 1.995 deg, just inside its row,
 for the opposite reason: the window widens with VDD faster than the cold curve does.
+
+## A row with samples is judged at tt alone
+In the CI run of commit 3c2001b the new row testpin_codes was judged on the ten tt samples only, although every one
+of the 44 test-pin runs printed code_errors = 0. signoff judges a row with samples at the typical corner unless the
+row names its corners, as the locked testpin row does. The row now lists the four corners with its reason, so its
+40 values are those of the testpin row's runs and cost nothing more.
