@@ -1543,3 +1543,43 @@ In the CI run of commit 3c2001b the new row testpin_codes was judged on the ten 
 of the 44 test-pin runs printed code_errors = 0. signoff judges a row with samples at the typical corner unless the
 row names its corners, as the locked testpin row does. The row now lists the four corners with its reason, so its
 40 values are those of the testpin row's runs and cost nothing more.
+
+## Bench times of the CI run of commit 80ee5f2
+The clean-clone CI run of commit 80ee5f2 (empty HOME, 8 cores) ended SIGNOFF PASS on both configurations after
+1224 s, against 6291 s for commit 3c744e0. Installing and building took about a minute, and signoff/tamps.toml's
+benches ended 18.8 minutes after its first run started. The CPU seconds below are each run's ngspice process time
+(user and system), read from /proc every 2 s while the run went on, so a run shorter than 2 s may be missing or
+short. The model bench's figure counts only its ngspice decks, not its Python. Start and end are wall-clock minutes
+from the first bench run of signoff/tamps.toml, read from the run folders. signoff/tamps_var.toml ran beside it.
+
+| Bench | Runs | ngspice CPU s | Wall minutes a run | Start (min) | End (min) |
+|---|---|---|---|---|---|
+| model | 4 | 1863 | 8.0 to 9.9 | 0.0 | 9.9 |
+| sparam | 4 | 451 | 2.5 to 3.2 | 0.0 | 3.2 |
+| varactor (tamps_var) | 4 | 212 | 1.3 to 1.4 | 0.0 | 1.5 |
+| fault layout_n0_stack_single_cut (tamps_var) | 4 | 214 | 1.3 to 1.4 | 1.9 | 3.3 |
+| p1db | 1 | 722 | 12.4 to 12.4 | 2.5 | 14.9 |
+| system | 1 | 330 | 5.8 to 5.8 | 2.7 | 8.4 |
+| startup | 4 | 451 | 1.9 to 2.1 | 2.7 | 7.0 |
+| settle | 4 | 597 | 2.2 to 2.8 | 6.7 | 11.3 |
+| buffer_loop | 4 | 477 | 1.4 to 2.9 | 8.8 | 11.7 |
+| detector | 4 | 560 | 2.3 to 2.4 | 9.9 | 13.3 |
+| testpin | 44 | 2177 | 0.7 to 1.0 | 11.2 | 18.8 |
+| follower_loop | 4 | 4 | 0.0 to 0.0 | 16.5 | 16.6 |
+| power | 2 | 93 | 0.8 to 0.9 | 16.6 | 17.4 |
+| logic | 1 | none (no ngspice) | 0.0 to 0.0 | 16.6 | 16.6 |
+| flow | 1 | none (no ngspice) | 0.9 to 0.9 | 16.6 | 17.5 |
+| follower_dc | 4 | 0 | 0.0 to 0.0 | 16.7 | 16.7 |
+| dac_settle | 4 | 61 | 0.3 to 0.3 | 16.7 | 17.3 |
+| varactor_range | 4 | 26 | 0.1 to 0.1 | 17.0 | 17.3 |
+| ctrl_range | 10 | 219 | 0.3 to 0.5 | 17.2 | 18.0 |
+| model_dac | 4 | 155 | 0.5 to 0.8 | 17.6 | 18.4 |
+| fault dac_unit_wrong_material | 4 | 117 | 0.4 to 0.6 | 18.8 | 20.0 |
+| fault seq_startup_tied_high | 4 | 127 | 0.5 to 0.6 | 18.8 | 20.0 |
+| fault follower_cc_to_vss | 4 | 7 | 0.0 to 0.1 | 18.8 | 19.0 |
+| fault seq_skips_code | 1 | none (no ngspice) | 0.0 to 0.0 | 18.9 | 18.9 |
+
+The benches hold 8864 ngspice CPU seconds in all, against about 42000 in the CI run of commit 3c744e0. The p1db
+bench, a single 12.4-minute run of the tone at tt, is now the longest run. It starts third, so the run's end is set
+by the test pin's 44 runs and the faults after them. On two cores the same work would take about 75 minutes of
+benches, an estimate that was not run.
