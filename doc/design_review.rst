@@ -279,8 +279,9 @@ crossing, and scratch ops of the line and of the control chain with and without 
        varactor bench, the start-up bench's wake copy in its own circuit, shorter system bursts, the test pin at
        reltol 1e-3, and the model's array decks at 1 GHz steps. Each cut was run against the old deck (design
        notes). ``make main`` runs its four benches side by side.
-     - The README's CI time and ``make main`` time; per-bench CPU times of the final CI run in the design notes.
-       CI_RUN_28
+     - The README's CI time and ``make main`` time; per-bench CPU times of the CI run in the design notes. CI run
+       of commit 80ee5f2: 1224 s on 8 cores and 8864 ngspice CPU seconds, against 6291 s before; ``make main`` 345 s on a
+       fresh clone of commit a0b0050.
    * - 29
      - The code-to-phase map was even only at tt: an RMS error against the fitted line of 2.34 deg at tt, 2.00 at
        slow_cold, 4.50 at slow_hot and 9.80 at fast_hot, with steps from 2 to 9 deg at fast_hot.
@@ -289,7 +290,9 @@ crossing, and scratch ops of the line and of the control chain with and without 
        units are half rppd and half rsil with wider end steps, so the window follows the C(V) rise over process,
        temperature and the passive corner. The rows phase_rms_error (2 deg) and phase_dnl (0.5) hold it.
      - ``sparam.phase_rms_error_deg`` and ``sparam.phase_dnl_lsb`` at every corner; ``doc/crossings.md``.
-       CI_RUN_29
+       CI run of commit
+       80ee5f2: RMS errors of 0.66, 1.15, 1.26 and 1.00 deg and DNL of 0.197, 0.305, 0.366 and 0.297 at tt,
+       slow_cold, slow_hot and fast_hot, with ranges of 213.3, 207.6, 205.7 and 217.7 deg.
    * - 30
      - At ss with bcs passives, -20 C and 1.08 V code 31 read 1.003 to 1.026 V, 73 to 96 mV over VDD - 0.15 V, and
        ctrl_range was not among the crossing benches.
@@ -297,7 +300,8 @@ crossing, and scratch ops of the line and of the control chain with and without 
      - The gain no longer follows the passive corner (row 29), and ctrl_range with ten samples runs at every
        crossing. ff at 85 C and 1.08 V now reads a varactor ratio of 1.848 against 1.85 there, which is listed.
      - ``ctrl_range`` at the crossings: 10.8 mV of headroom at worst at ss with bcs passives (``doc/crossings.md``);
-       ``code31_headroom`` at slow_cold. CI_RUN_30
+       ``code31_headroom`` at slow_cold. CI run of
+       commit 80ee5f2: 6.10 mV at worst at slow_cold under mismatch.
    * - 31
      - The testpin row compared ATEST with VCTL only, so a sequencer that stalled or skipped codes as transistors
        read met.
@@ -305,16 +309,18 @@ crossing, and scratch ops of the line and of the control chain with and without 
      - The testpin bench reads the DAC tree's bits at each read and prints ``code_errors``, held at 0 with and
        without mismatch. The planted fault ties the sequencer's STARTUP high, which holds the count in reset.
      - ``testpin.code_errors`` at every corner and sample; the fault ``seq_startup_tied_high`` (31 wrong reads in
-       every run on a patched copy, while the testpin row still read 3.1 mV at worst). CI_RUN_31
+       every run on a patched copy, while the testpin row still read 3.1 mV at worst). CI run of commit 80ee5f2:
+       0 wrong reads in all 44 test-pin runs, and the fault caught.
    * - 32
      - The loss varied by 7.1 dB over the codes at 24 GHz, and no figure reported it.
      - minor
      - The datasheet gives the RMS phase error, the DNL, the RMS amplitude error and the loss over the codes at
        each corner.
-     - The datasheet written from the final CI run. CI_RUN_32
+     - The datasheet written from the CI run of commit 80ee5f2.
    * - 33
      - The follower's phase margin was judged at VDD/2 only, where its loop gain is highest.
      - minor
      - follower_loop also breaks the loop at code 0's and code 31's VCTL, taken from a DAC and buffer in the same
        deck, and prints the worst margin.
-     - ``follower_loop.pm_deg`` at every corner. CI_RUN_33
+     - ``follower_loop.pm_deg`` at every corner. CI run of commit
+       80ee5f2: 68.72 deg at worst, at fast_hot.

@@ -17,8 +17,8 @@ reads at DC, and a square-law detector reports the output power.
 ```
 
 ## Results
-The figures below come from `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME, which ended SIGNOFF
-PASS on both configurations in CI_SECONDS s on 8 cores. The varactor array (tamps_var) is drawn, and every bench that
+The figures below come from `.ci/run` on a clean clone of commit 80ee5f2 with an empty HOME, which ended SIGNOFF
+PASS on both configurations in 1224 s on 8 cores. The varactor array (tamps_var) is drawn, and every bench that
 holds it simulates its RC extraction, with rfmode=1 put back on each finger ("RC array" below). The other blocks are
 simulated from their schematics, with the kit's models, junction areas from the kit's MOS subcircuit and estimated
 wire loads, and the sequencer from its gate-level netlist as the kit cells' transistors; that is why signoff reports
@@ -64,7 +64,7 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, is written from the sam
 The p1db bench runs the whole macro at codes 0, 16 and 31 and steps a 24 GHz tone through -10, 4, 8 and 12 dBm. Each
 search ends at the last level whose largest gate voltage on a line node stays under 1.65 V, the thin-oxide limit of
 the kit's process specification, and a code that does not compress before that level prints the level as a lower
-bound. In the CI run of commit CI_COMMIT code 0 compressed at 8.2 dBm with a gate peak of 1.62 V and -6.8 dB of
+bound. In the CI run of commit 80ee5f2 code 0 compressed at 8.2 dBm with a gate peak of 1.62 V and -6.8 dB of
 small-signal gain. Codes 16 and 31 did not compress before the gate limit, so their P1dB is at least 8 dBm (gate
 peak 1.47 V) and at least 4 dBm (gate peak 1.42 V), and the row prints 4 dBm. Outside CI, each block's shortest
 bench was run at the corner crossings that the specification's ranges allow (`doc/crossings.md`). Every row that
@@ -212,10 +212,13 @@ ten fixed-seed mismatch samples for the test pin and for code 31's headroom, and
 `signoff run signoff/tamps_var.toml` checks the drawn array: DRC, LVS, extraction, one row on the array alone and the
 planted layout faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on `signoff/pending`, which lists every row not met and every part not built yet with its reason.
-A whole `.ci/run` takes about 22 minutes on 8 cores (CI_TIME), within the 45 minutes aimed at. The
-benches hold about 160 minutes of ngspice CPU time, so on two cores a run should take about 85 minutes; that is
-an estimate, and no run on two cores was made. The design notes give
-each bench's CPU time in that run ("Bench times of the CI run of commit CI_COMMIT").
+A whole `.ci/run` takes about 20 minutes on 8 cores (1224 s for commit 80ee5f2), within the 45 minutes aimed at. The
+benches hold about 150 minutes of ngspice CPU time, so on two cores a run should take about 80 minutes. That is an
+estimate, and no run on two cores was made. The design notes give each bench's CPU time in that run ("Bench times
+of the CI run of commit 80ee5f2"). The whole-macro RF benches (sparam, p1db and the model's macro deck) solve the
+control chain with the sequencer in its own circuit and bias the RF path from its op, which is exact at DC, because
+the sequencer's gates made each whole-macro op step gmin over the array's equations ("The sequencer's cost taken out
+of the whole-macro ops").
 
 signoff names the netlist behind each verdict. In `signoff/tamps.toml` a row reads "met on the schematic" whenever
 any block of its bench is still simulated from its schematic, even if the bench also holds the drawn array. Only
