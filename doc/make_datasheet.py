@@ -796,9 +796,10 @@ def document(label, verdicts, corners, pins, layout, electrical, further, sweeps
         f"(extracted array, {label}). "
         "The inductors are lumped, with a Q of 15 at 24 GHz, and sit outside the drawn core.",
         "",
-        "In normal operation CODE[4:0] selects a tap of an rppd string DAC that is ratiometric to VDD. A two-stage "
-        "Miller buffer with a varactor replica in its feedback turns the tap voltage into the control voltage VCTL, "
-        "so that code 0 sits on the onset of the varactors' C(V) rise at every corner. VCTL reaches each of the "
+        "In normal operation CODE[4:0] selects a tap of a string DAC of rppd and rsil units that is ratiometric to "
+        "VDD. A two-stage Miller buffer with a varactor replica in its feedback turns the tap voltage into the "
+        "control voltage VCTL, so that code 0 sits on the onset of the varactors' C(V) rise and code 31 near the "
+        "top of it at every corner. VCTL reaches each of the "
         "twelve line nodes through its own rppd resistor. Every bank is split into four groups whose source and "
         "drain sit at VSS, VDD/9, 2 VDD/9 and VDD/3, which spreads the summed C(V) over the code range and keeps "
         "the phase slope low. A square-law detector on RFOUT drives VDET.",

@@ -2,7 +2,7 @@
 # TAMPS datasheet
 
 ## Design
-TAMPS is a hard phase-shifter macro for one element of a K-band phased-array radio on IHP SG13G2. A 5-bit code sets the bias of an eleven-cell tapered tunable transmission line, loaded with sg13_lv MOS varactors, and the line gives 204.1 deg of relative phase at 24 GHz at its worst corner (extracted array, CI run of commit 3c744e0). The inductors are lumped, with a Q of 15 at 24 GHz, and sit outside the drawn core.
+TAMPS is a hard phase-shifter macro for one element of a K-band phased-array radio on IHP SG13G2. A 5-bit code sets the bias of an eleven-cell tapered tunable transmission line, loaded with sg13_lv MOS varactors, and the line gives 205.7 deg of relative phase at 24 GHz at its worst corner (extracted array, CI run of commit 80ee5f2). The inductors are lumped, with a Q of 15 at 24 GHz, and sit outside the drawn core.
 
 In normal operation CODE[4:0] selects a tap of an rppd string DAC that is ratiometric to VDD. A two-stage Miller buffer with a varactor replica in its feedback turns the tap voltage into the control voltage VCTL, so that code 0 sits on the onset of the varactors' C(V) rise at every corner. VCTL reaches each of the twelve line nodes through its own rppd resistor. Every bank is split into four groups whose source and drain sit at VSS, VDD/9, 2 VDD/9 and VDD/3, which spreads the summed C(V) over the code range and keeps the phase slope low. A square-law detector on RFOUT drives VDET.
 
@@ -25,116 +25,130 @@ In power-down (PD = 1) every bias current is off and VCTL is clamped to VSS, whi
 | VDET | out | analog | detector output, rising with the power at RFOUT (load 1 pF) |
 
 ## Electrical characteristics
-Every figure below comes from the signoff runs of the CI run of commit 3c744e0, at the four corners of the specification (tt is tt at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C with res and cap wcs, slow_hot is ss at 1.08 V and 85 C with res and cap wcs and fast_hot is ff at 1.32 V and 85 C with res and cap bcs). Rows with mismatch samples give the worst sample. "Extracted array" means that the bench simulated the drawn varactor array's extraction, with the other blocks from their schematics, and n/a marks a corner that the row does not name. The verdict of signoff was PASS on signoff/tamps.toml and PASS on signoff/tamps_var.toml.
+Every figure below comes from the signoff runs of the CI run of commit 80ee5f2, at the four corners of the specification (tt is tt at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C with res and cap wcs, slow_hot is ss at 1.08 V and 85 C with res and cap wcs and fast_hot is ff at 1.32 V and 85 C with res and cap bcs). Rows with mismatch samples give the worst sample. "Extracted array" means that the bench simulated the drawn varactor array's extraction, with the other blocks from their schematics, and n/a marks a corner that the row does not name. The verdict of signoff was PASS on signoff/tamps.toml and PASS on signoff/tamps_var.toml.
 
 | Parameter | Limit | Unit | tt | slow_cold | slow_hot | fast_hot | Source and run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Relative phase range of S21 at 24 GHz over codes 0 to 31 | >= 180 | deg | 224.4 | 204.1 | 204.7 | 238.8 | extracted array, CI run of commit 3c744e0 | met |
-| Worst S11 over codes 0 to 31 and 20 to 30 GHz (steps of 0.25 GHz or finer) | <= -10 | dB | -15.16 | -14.74 | -14.66 | -15.53 | extracted array, CI run of commit 3c744e0 | met |
-| Insertion loss at 24 GHz, mean over codes 0 to 31 | <= 12 | dB | 10.32 | 9.751 | 9.607 | 11.36 | extracted array, CI run of commit 3c744e0 | met |
-| Main function: adjacent codes whose phase step at 24 GHz is not positive | <= 0 | - | 0 | 0 | 0 | 0 | extracted array, CI run of commit 3c744e0 | met |
-| Main function: phase shift of a 24 GHz tone between codes 0 and 31 in one transient of the whole macro | >= 180 | deg | 225.2 | n/a | n/a | n/a | extracted array, CI run of commit 3c744e0 | met |
-| Varactor bias within 5 mV of final 250 ns after power-down is released | <= 5 | mV | 1.375 | 1.772 | 2.274 | 0.8718 | extracted array, CI run of commit 3c744e0 | met |
-| Varactor bias within 5 mV of final 250 ns after a full-scale code step, up or down | <= 5 | mV | 1.542 | 1.663 | 2.1 | 1.472 | extracted array, CI run of commit 3c744e0 | met |
-| Phase margin of the control buffer's loop with its varactor-line load | >= 45 | deg | 75.06 | 73.22 | 75.46 | 77.05 | extracted array, CI run of commit 3c744e0 | met |
-| Reference current 150 ns after a slow or fast supply ramp or a power-down release (nominal 10 uA) | >= 5 | uA | 10.84 | 7.266 | 11.2 | 16.67 | extracted array, CI run of commit 3c744e0 | met |
-| Supply power in normal operation, test mode off | <= 0.6 | mW | 0.3193 | n/a | n/a | n/a | extracted array, CI run of commit 3c744e0 | met |
-| Supply current in power-down, taken from a transient | <= 5 | uA | n/a | n/a | n/a | 2.356 | extracted array, CI run of commit 3c744e0 | met |
-| Largest \|ATEST - control node\| over codes 0 to 31, untrimmed, each mismatch sample (worst of 10 mismatch samples) | <= 20 | mV | 5.372 | 4.462 | 6.142 | 8.482 | schematic, CI run of commit 3c744e0 | met |
-| Phase margin of the test follower's loop with the tester load | >= 45 | deg | 75.23 | 79.96 | 77.54 | 68.78 | schematic, CI run of commit 3c744e0 | met |
-| Failed checks of the sequencer's self-checking bench | <= 0 | - | 0 | n/a | n/a | n/a | Icarus, CI run of commit 3c744e0 | met |
-| Outputs of the sequencer that are unknown after reset | <= 0 | - | 0 | n/a | n/a | n/a | Icarus, CI run of commit 3c744e0 | met |
-| Routing and DRC violations of the sequencer's routed layout from the kit's stock flow | <= 0 | - | 0 | n/a | n/a | n/a | OpenROAD, CI run of commit 3c744e0 | met |
-| Worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | >= 0 | ns | 0.61 | n/a | n/a | n/a | OpenROAD, CI run of commit 3c744e0 | met |
-| Worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | >= 0 | ns | 0.137 | n/a | n/a | n/a | OpenROAD, CI run of commit 3c744e0 | met |
-| Largest difference of relative phase at 24 GHz between the model and the transistors over codes 0 to 31 | <= 5 | deg | 0.7802 | 0.8435 | 0.601 | 0.7621 | model, CI run of commit 3c744e0 | met |
-| Input P1dB at 24 GHz in the worst phase state | >= 0 | dBm | 4 | n/a | n/a | n/a | extracted array, CI run of commit 3c744e0 | met (stretch row) |
-| Detector output steps that are not rising, over 1 dB input steps across a 12 dB range | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit 3c744e0 | met (stretch row) |
-| Steepest phase slope at 24 GHz between adjacent codes, so that 5 mV of settling error stays under 3 deg | <= 0.6 | deg/mV | 0.4176 | 0.4795 | 0.4232 | 0.3725 | extracted array, CI run of commit 3c744e0 | met |
-| Largest follower error over a DC sweep of its input from 0.1 V to VDD - 0.15 V | <= 20 | mV | 1.486 | 0.9464 | 2.474 | 7.866 | schematic, CI run of commit 3c744e0 | met |
-| DAC switch-tree settling to 1 mV after the code steps that flip most tree levels | <= 20 | ns | 8.75 | 10.05 | 10.05 | 8.15 | schematic, CI run of commit 3c744e0 | met |
-| Smallest DAC output step over the 32 codes | >= 0.5 | mV | 7.513 | 6.733 | 6.682 | 8.294 | schematic, CI run of commit 3c744e0 | met |
-| Reference current 60 ns after power-down is released, as a share of its final value | >= 95 | % | 99.92 | 99.65 | 99.05 | 99.96 | extracted array, CI run of commit 3c744e0 | met |
-| Varactor bank C ratio at 24 GHz between the control chain's code 0 and code 31 | >= 1.85 | - | 1.943 | 1.867 | 1.873 | 1.983 | extracted array, CI run of commit 3c744e0 | met |
-| Phase of S21 at 24 GHz 250 ns after a full-scale code step, against its settled value | <= 3 | deg | 0.27 | n/a | n/a | n/a | extracted array, CI run of commit 3c744e0 | met |
-| VDD - 0.15 V less VCTL at code 31, control chain with the varactor array as load, each mismatch sample (worst of 10 mismatch samples) | >= 0 | mV | n/a | 20.18 | n/a | n/a | extracted array, CI run of commit 3c744e0 | met |
-| Largest error of a VCTL step over codes 0 to 31 against the end-point LSB, control chain at transistor level | <= 0.5 | LSB | 0.08986 | 0.09557 | 0.1215 | 0.07272 | schematic, CI run of commit 3c744e0 | met |
-| Lowest Q at 24 GHz of the N0 and N5 banks over the control range, on the RC-extracted array | >= 7 | - | 7.287 | 7.221 | 7.357 | 7.368 | extracted array, CI run of commit 3c744e0 | met |
+| Relative phase range of S21 at 24 GHz over codes 0 to 31 | >= 180 | deg | 213.3 | 207.6 | 205.7 | 217.7 | extracted array, CI run of commit 80ee5f2 | met |
+| Worst S11 over codes 0 to 31 and 20 to 30 GHz (steps of 0.25 GHz or finer) | <= -10 | dB | -15.38 | -14.97 | -14.99 | -15.53 | extracted array, CI run of commit 80ee5f2 | met |
+| Insertion loss at 24 GHz, mean over codes 0 to 31 | <= 12 | dB | 10.26 | 10.02 | 9.989 | 10.7 | extracted array, CI run of commit 80ee5f2 | met |
+| Main function: adjacent codes whose phase step at 24 GHz is not positive | <= 0 | - | 0 | 0 | 0 | 0 | extracted array, CI run of commit 80ee5f2 | met |
+| Largest difference of relative phase at 24 GHz between the model and the transistors over codes 0 to 31 | <= 5 | deg | 0.8591 | 0.9474 | 0.6215 | 0.7658 | model, CI run of commit 80ee5f2 | met |
+| Input P1dB at 24 GHz in the worst phase state | >= 0 | dBm | 4 | n/a | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met (stretch row) |
+| Main function: phase shift of a 24 GHz tone between codes 0 and 31 in one transient of the whole macro | >= 180 | deg | 213.6 | n/a | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met |
+| Reference current 150 ns after a slow or fast supply ramp or a power-down release (nominal 10 uA) | >= 5 | uA | 10.84 | 7.266 | 11.2 | 16.67 | extracted array, CI run of commit 80ee5f2 | met |
+| Varactor bias within 5 mV of final 250 ns after power-down is released | <= 5 | mV | 1.281 | 1.749 | 2.194 | 0.7125 | extracted array, CI run of commit 80ee5f2 | met |
+| Varactor bias within 5 mV of final 250 ns after a full-scale code step, up or down | <= 5 | mV | 1.289 | 1.731 | 2.079 | 0.8371 | extracted array, CI run of commit 80ee5f2 | met |
+| Phase margin of the control buffer's loop with its varactor-line load | >= 45 | deg | 74 | 73.6 | 74.17 | 73.8 | extracted array, CI run of commit 80ee5f2 | met |
+| Detector output steps that are not rising, over 1 dB input steps across a 12 dB range | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit 80ee5f2 | met (stretch row) |
+| Largest \|ATEST - control node\| over codes 0 to 31, untrimmed, each mismatch sample (worst of 10 mismatch samples) | <= 20 | mV | 6.54 | 5.472 | 6.363 | 8.004 | schematic, CI run of commit 80ee5f2 | met |
+| Phase margin of the test follower's loop with the tester load | >= 45 | deg | 74.68 | 79.4 | 77.54 | 68.72 | schematic, CI run of commit 80ee5f2 | met |
+| Supply power in normal operation, test mode off | <= 0.6 | mW | 0.3191 | n/a | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met |
+| Supply current in power-down, taken from a transient | <= 5 | uA | n/a | n/a | n/a | 2.349 | extracted array, CI run of commit 80ee5f2 | met |
+| Failed checks of the sequencer's self-checking bench | <= 0 | - | 0 | n/a | n/a | n/a | Icarus, CI run of commit 80ee5f2 | met |
+| Outputs of the sequencer that are unknown after reset | <= 0 | - | 0 | n/a | n/a | n/a | Icarus, CI run of commit 80ee5f2 | met |
+| Routing and DRC violations of the sequencer's routed layout from the kit's stock flow | <= 0 | - | 0 | n/a | n/a | n/a | OpenROAD, CI run of commit 80ee5f2 | met |
+| Worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | >= 0 | ns | 0.61 | n/a | n/a | n/a | OpenROAD, CI run of commit 80ee5f2 | met |
+| Worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | >= 0 | ns | 0.137 | n/a | n/a | n/a | OpenROAD, CI run of commit 80ee5f2 | met |
+| Steepest phase slope at 24 GHz between adjacent codes, so that 5 mV of settling error stays under 3 deg | <= 0.6 | deg/mV | 0.4182 | 0.4796 | 0.4228 | 0.3716 | extracted array, CI run of commit 80ee5f2 | met |
+| Largest follower error over a DC sweep of its input from 0.1 V to VDD - 0.15 V | <= 20 | mV | 1.486 | 0.9464 | 2.474 | 7.866 | schematic, CI run of commit 80ee5f2 | met |
+| DAC switch-tree settling to 1 mV after the code steps that flip most tree levels | <= 20 | ns | 10.85 | 11.4 | 13.8 | 10.75 | schematic, CI run of commit 80ee5f2 | met |
+| Smallest DAC output step over the 32 codes | >= 0.5 | mV | 7.326 | 6.292 | 6.971 | 8.444 | schematic, CI run of commit 80ee5f2 | met |
+| Reference current 60 ns after power-down is released, as a share of its final value | >= 95 | % | 99.93 | 99.65 | 99.05 | 99.96 | extracted array, CI run of commit 80ee5f2 | met |
+| Varactor bank C ratio at 24 GHz between the control chain's code 0 and code 31 | >= 1.85 | - | 1.886 | 1.876 | 1.867 | 1.888 | extracted array, CI run of commit 80ee5f2 | met |
+| Phase of S21 at 24 GHz 250 ns after a full-scale code step, against its settled value | <= 3 | deg | 0.3535 | n/a | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met |
+| VDD - 0.15 V less VCTL at code 31, control chain with the varactor array as load, each mismatch sample (worst of 10 mismatch samples) | >= 0 | mV | n/a | 6.1 | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met |
+| Largest error of a VCTL step over codes 0 to 31 against the end-point LSB, control chain at transistor level | <= 0.5 | LSB | 0.2851 | 0.2932 | 0.2939 | 0.2786 | schematic, CI run of commit 80ee5f2 | met |
+| Test-pin reads over codes 0 to 31 whose DAC tree code is not the one the tester expects at that read, each mismatch sample (worst of 10 mismatch samples) | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit 80ee5f2 | met |
+| Test-pin reads over codes 0 to 31 whose DAC tree code is not the one the tester expects at that read, without mismatch | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit 80ee5f2 | met |
+| RMS over codes 0 to 31 of the relative phase of S21 at 24 GHz against its least-squares straight line over the codes | <= 2 | deg | 0.6634 | 1.147 | 1.259 | 0.9997 | extracted array, CI run of commit 80ee5f2 | met |
+| Largest \|phase step / mean step - 1\| at 24 GHz over the 31 code steps, mean step from codes 0 and 31 | <= 0.5 | LSB | 0.1965 | 0.305 | 0.3658 | 0.2974 | extracted array, CI run of commit 80ee5f2 | met |
+| Lowest Q at 24 GHz of the N0 and N5 banks over the control range, on the RC-extracted array | >= 7 | - | 7.287 | 7.221 | 7.357 | 7.368 | extracted array, CI run of commit 80ee5f2 | met |
 
 The benches print further figures, at every corner that they run, beside those that the rows hold to a limit. They come from the same runs, and n/a marks a corner at which the bench does not run.
 
 | Figure | Unit | tt | slow_cold | slow_hot | fast_hot | Source and run |
 |---|---|---|---|---|---|---|
-| VCTL at code 0 | V | 0.305 | 0.3832 | 0.2862 | 0.2392 | extracted array, CI run of commit 3c744e0 |
-| VCTL at code 31 | V | 0.9483 | 0.8899 | 0.8788 | 1.1 | extracted array, CI run of commit 3c744e0 |
-| Error of VSL, VSM and VSH 250 ns after a wake or a full-scale step | mV | 1.287 | 1.543 | 1.987 | 1.204 | extracted array, CI run of commit 3c744e0 |
-| Supply power in normal operation, test mode off | mW | 0.3193 | n/a | n/a | 0.517 | extracted array, CI run of commit 3c744e0 |
-| Supply current in power-down | uA | 1.291 | n/a | n/a | 2.356 | extracted array, CI run of commit 3c744e0 |
-| N0 bank capacitance at 24 GHz, code 0 | fF | 54.23 | 52.91 | 52.55 | 56.26 | extracted array, CI run of commit 3c744e0 |
-| N0 bank capacitance at 24 GHz, code 31 | fF | 105.4 | 98.78 | 98.44 | 111.5 | extracted array, CI run of commit 3c744e0 |
-| N0 bank Q at 24 GHz, code 0 | - | 13.59 | 14.83 | 14.68 | 11.89 | extracted array, CI run of commit 3c744e0 |
-| N0 bank Q at 24 GHz, code 31 | - | 7.505 | 7.269 | 7.46 | 7.548 | extracted array, CI run of commit 3c744e0 |
-| Buffer loop unity-gain frequency, code 16 | MHz | 11.82 | 9.887 | 8.889 | 12.98 | extracted array, CI run of commit 3c744e0 |
-| Follower loop unity-gain frequency, 50 pF tester load | kHz | 692.4 | 537.2 | 543 | 823 | schematic, CI run of commit 3c744e0 |
-| VDET span over 12 dB of input (-16 to -4 dBm at 24 GHz) | mV | 149.7 | 147.6 | 142.1 | 143.4 | schematic, CI run of commit 3c744e0 |
-| Detector supply current | uA | 29.1 | 15.93 | 26.48 | 51.57 | schematic, CI run of commit 3c744e0 |
+| VCTL at code 0 | V | 0.3233 | 0.4028 | 0.3293 | 0.2416 | extracted array, CI run of commit 80ee5f2 |
+| VCTL at code 31 | V | 0.9106 | 0.9059 | 0.8989 | 0.9174 | extracted array, CI run of commit 80ee5f2 |
+| Error of VSL, VSM and VSH 250 ns after a wake or a full-scale step | mV | 1.116 | 1.522 | 1.916 | 0.6897 | extracted array, CI run of commit 80ee5f2 |
+| Supply power in normal operation, test mode off | mW | 0.3191 | n/a | n/a | 0.515 | extracted array, CI run of commit 80ee5f2 |
+| Supply current in power-down | uA | 1.29 | n/a | n/a | 2.349 | extracted array, CI run of commit 80ee5f2 |
+| N0 bank capacitance at 24 GHz, code 0 | fF | 54.8 | 53.45 | 53.39 | 56.36 | extracted array, CI run of commit 80ee5f2 |
+| N0 bank capacitance at 24 GHz, code 31 | fF | 103.4 | 100.3 | 99.69 | 106.4 | extracted array, CI run of commit 80ee5f2 |
+| N0 bank Q at 24 GHz, code 0 | - | 12.94 | 13.91 | 13.59 | 11.82 | extracted array, CI run of commit 80ee5f2 |
+| N0 bank Q at 24 GHz, code 31 | - | 7.402 | 7.303 | 7.515 | 7.323 | extracted array, CI run of commit 80ee5f2 |
+| Buffer loop unity-gain frequency, code 16 | MHz | 13.12 | 9.823 | 9.95 | 17.2 | extracted array, CI run of commit 80ee5f2 |
+| Follower loop unity-gain frequency, 50 pF tester load | kHz | 692.4 | 537.2 | 543 | 823 | schematic, CI run of commit 80ee5f2 |
+| VDET span over 12 dB of input (-16 to -4 dBm at 24 GHz) | mV | 149.7 | 147.6 | 142.1 | 143.4 | schematic, CI run of commit 80ee5f2 |
+| Detector supply current | uA | 29.1 | 15.93 | 26.48 | 51.57 | schematic, CI run of commit 80ee5f2 |
 
 ## Model figures
-The array-planning model cascades lossy ABCD matrices of the cells with C(V) and loss from the varactor benches at the same corner, and adds the DAC's INL. Its figures come from the model bench of the CI run of commit 3c744e0. Where the sparam bench prints the same figure, its value on the extracted array follows in parentheses.
+The array-planning model cascades lossy ABCD matrices of the cells with C(V) and loss from the varactor benches at the same corner, and adds the DAC's INL. Its figures come from the model bench of the CI run of commit 80ee5f2. Where the sparam bench prints the same figure, its value on the extracted array follows in parentheses.
 
 | Figure | Unit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Largest phase difference from the transistors, 24 GHz | deg | 0.7802 | 0.8435 | 0.601 | 0.7621 |
-| Phase range at 24 GHz | deg | 224.3 (224.4 extracted) | 204 (204.1 extracted) | 204.7 (204.7 extracted) | 238.8 (238.8 extracted) |
-| Insertion loss at 24 GHz, mean over codes | dB | 10.42 (10.32 extracted) | 9.837 (9.751 extracted) | 9.68 (9.607 extracted) | 11.42 (11.36 extracted) |
-| Worst S11, 20 to 30 GHz | dB | -15.16 (-15.16 extracted) | -14.74 (-14.74 extracted) | -14.66 (-14.66 extracted) | -15.57 (-15.53 extracted) |
-| DAC integral nonlinearity, largest | LSB | 0.3674 | 0.4025 | 0.436 | 0.2782 |
-| Phase jitter, largest over codes (estimate from .noise) | mdeg | 151.6 | 149.8 | 179.8 | 166.7 |
+| Largest phase difference from the transistors, 24 GHz | deg | 0.8591 | 0.9474 | 0.6215 | 0.7658 |
+| Phase range at 24 GHz | deg | 213.2 (213.3 extracted) | 207.5 (207.6 extracted) | 205.7 (205.7 extracted) | 217.6 (217.7 extracted) |
+| Insertion loss at 24 GHz, mean over codes | dB | 10.36 (10.26 extracted) | 10.12 (10.02 extracted) | 10.07 (9.989 extracted) | 10.8 (10.7 extracted) |
+| Worst S11, 20 to 30 GHz | dB | -15.39 (-15.38 extracted) | -14.97 (-14.97 extracted) | -14.99 (-14.99 extracted) | -15.57 (-15.53 extracted) |
+| DAC integral nonlinearity, largest | LSB | 1.008 | 1.035 | 1.026 | 0.9811 |
+| Phase jitter, largest over codes (estimate from .noise) | mdeg | 137.8 | 150.1 | 163.5 | 129.2 |
 
 ## Code-to-phase table
-The phase is the lag of S21 at 24 GHz relative to code 0, and the loss is -|S21| in dB, both from the sparam bench on the extracted array in the CI run of commit 3c744e0.
+The phase is the lag of S21 at 24 GHz relative to code 0, and the loss is -|S21| in dB, both from the sparam bench on the extracted array in the CI run of commit 80ee5f2.
 
 | Code | tt phase (deg) | tt loss (dB) | slow_cold phase (deg) | slow_cold loss (dB) | slow_hot phase (deg) | slow_hot loss (dB) | fast_hot phase (deg) | fast_hot loss (dB) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.0 | 6.40 | 0.0 | 6.07 | 0.0 | 6.08 | 0.0 | 6.96 |
-| 1 | 3.7 | 6.63 | 2.4 | 6.26 | 1.6 | 6.18 | 7.0 | 7.32 |
-| 2 | 8.9 | 6.95 | 6.1 | 6.54 | 4.0 | 6.34 | 15.4 | 7.68 |
-| 3 | 15.6 | 7.29 | 11.3 | 6.88 | 7.5 | 6.56 | 24.2 | 7.98 |
-| 4 | 23.1 | 7.61 | 17.7 | 7.25 | 12.0 | 6.82 | 32.9 | 8.25 |
-| 5 | 30.6 | 7.86 | 24.8 | 7.57 | 17.5 | 7.10 | 41.6 | 8.51 |
-| 6 | 37.9 | 8.07 | 31.8 | 7.81 | 23.6 | 7.37 | 50.7 | 8.82 |
-| 7 | 45.0 | 8.28 | 38.4 | 7.99 | 30.0 | 7.62 | 60.4 | 9.16 |
-| 8 | 52.3 | 8.51 | 44.6 | 8.15 | 36.6 | 7.85 | 70.5 | 9.48 |
-| 9 | 60.0 | 8.78 | 50.7 | 8.33 | 43.3 | 8.08 | 80.3 | 9.76 |
-| 10 | 68.2 | 9.08 | 57.1 | 8.56 | 50.1 | 8.32 | 89.7 | 10.01 |
-| 11 | 76.7 | 9.35 | 64.0 | 8.83 | 57.3 | 8.57 | 98.9 | 10.27 |
-| 12 | 85.0 | 9.58 | 71.5 | 9.12 | 64.8 | 8.83 | 108.4 | 10.59 |
-| 13 | 92.8 | 9.77 | 79.2 | 9.38 | 72.5 | 9.08 | 118.4 | 10.93 |
-| 14 | 100.2 | 9.96 | 86.7 | 9.58 | 80.0 | 9.31 | 128.7 | 11.27 |
-| 15 | 107.7 | 10.18 | 93.6 | 9.74 | 87.5 | 9.52 | 138.6 | 11.56 |
-| 16 | 115.5 | 10.44 | 100.2 | 9.88 | 94.9 | 9.74 | 148.1 | 11.83 |
-| 17 | 123.7 | 10.74 | 106.4 | 10.03 | 102.3 | 9.97 | 157.4 | 12.12 |
-| 18 | 132.3 | 11.02 | 112.9 | 10.23 | 110.0 | 10.22 | 166.9 | 12.45 |
-| 19 | 140.6 | 11.27 | 119.8 | 10.49 | 117.8 | 10.48 | 176.8 | 12.81 |
-| 20 | 148.6 | 11.49 | 127.2 | 10.77 | 125.7 | 10.73 | 186.6 | 13.15 |
-| 21 | 156.2 | 11.69 | 134.8 | 11.04 | 133.5 | 10.96 | 195.8 | 13.41 |
-| 22 | 163.6 | 11.91 | 142.4 | 11.26 | 141.2 | 11.18 | 203.9 | 13.60 |
-| 23 | 171.3 | 12.17 | 149.5 | 11.44 | 148.8 | 11.40 | 210.7 | 13.72 |
-| 24 | 179.3 | 12.47 | 156.1 | 11.59 | 156.3 | 11.63 | 216.4 | 13.81 |
-| 25 | 187.6 | 12.77 | 162.4 | 11.75 | 163.8 | 11.88 | 221.2 | 13.87 |
-| 26 | 195.7 | 13.03 | 168.7 | 11.94 | 171.5 | 12.13 | 225.3 | 13.92 |
-| 27 | 203.1 | 13.22 | 175.4 | 12.19 | 179.1 | 12.37 | 228.7 | 13.96 |
-| 28 | 209.7 | 13.36 | 182.5 | 12.47 | 186.4 | 12.57 | 231.8 | 14.00 |
-| 29 | 215.4 | 13.45 | 190.0 | 12.76 | 193.2 | 12.73 | 234.4 | 14.03 |
-| 30 | 220.3 | 13.50 | 197.3 | 13.00 | 199.3 | 12.85 | 236.7 | 14.06 |
-| 31 | 224.4 | 13.54 | 204.1 | 13.17 | 204.7 | 12.94 | 238.8 | 14.09 |
+| 0 | 0.0 | 6.58 | 0.0 | 6.28 | 0.0 | 6.35 | 0.0 | 6.99 |
+| 1 | 5.5 | 6.92 | 4.8 | 6.63 | 4.2 | 6.61 | 6.6 | 7.32 |
+| 2 | 12.7 | 7.29 | 11.6 | 7.06 | 9.8 | 6.92 | 14.4 | 7.66 |
+| 3 | 20.8 | 7.63 | 19.8 | 7.47 | 16.5 | 7.24 | 22.6 | 7.95 |
+| 4 | 29.0 | 7.90 | 28.1 | 7.78 | 23.8 | 7.54 | 30.7 | 8.20 |
+| 5 | 35.3 | 8.08 | 34.4 | 7.96 | 29.8 | 7.76 | 37.1 | 8.39 |
+| 6 | 41.4 | 8.26 | 40.4 | 8.11 | 35.8 | 7.97 | 43.6 | 8.60 |
+| 7 | 47.6 | 8.45 | 46.1 | 8.27 | 42.1 | 8.18 | 50.4 | 8.83 |
+| 8 | 54.2 | 8.68 | 52.0 | 8.47 | 48.5 | 8.41 | 57.6 | 9.08 |
+| 9 | 61.1 | 8.93 | 58.4 | 8.71 | 55.2 | 8.64 | 65.0 | 9.32 |
+| 10 | 68.4 | 9.18 | 65.3 | 8.98 | 62.1 | 8.88 | 72.5 | 9.55 |
+| 11 | 75.7 | 9.40 | 72.5 | 9.24 | 69.1 | 9.10 | 79.7 | 9.75 |
+| 12 | 82.8 | 9.60 | 79.7 | 9.47 | 76.0 | 9.31 | 86.7 | 9.94 |
+| 13 | 89.5 | 9.76 | 86.6 | 9.64 | 82.8 | 9.51 | 93.5 | 10.13 |
+| 14 | 96.0 | 9.93 | 93.0 | 9.78 | 89.6 | 9.71 | 100.4 | 10.33 |
+| 15 | 102.4 | 10.11 | 99.0 | 9.91 | 96.4 | 9.91 | 107.4 | 10.57 |
+| 16 | 109.0 | 10.32 | 104.9 | 10.07 | 103.3 | 10.14 | 114.8 | 10.82 |
+| 17 | 115.9 | 10.56 | 111.0 | 10.26 | 110.4 | 10.37 | 122.4 | 11.08 |
+| 18 | 123.2 | 10.82 | 117.6 | 10.51 | 117.6 | 10.60 | 129.9 | 11.32 |
+| 19 | 130.5 | 11.06 | 124.6 | 10.77 | 124.9 | 10.83 | 137.3 | 11.54 |
+| 20 | 137.8 | 11.27 | 131.8 | 11.03 | 132.0 | 11.04 | 144.4 | 11.74 |
+| 21 | 144.7 | 11.46 | 138.9 | 11.24 | 139.0 | 11.24 | 151.2 | 11.94 |
+| 22 | 151.3 | 11.63 | 145.7 | 11.41 | 145.8 | 11.44 | 158.1 | 12.16 |
+| 23 | 157.7 | 11.81 | 152.0 | 11.56 | 152.7 | 11.65 | 165.1 | 12.41 |
+| 24 | 164.2 | 12.02 | 158.0 | 11.70 | 159.6 | 11.88 | 172.4 | 12.67 |
+| 25 | 170.9 | 12.26 | 163.9 | 11.87 | 166.6 | 12.11 | 179.8 | 12.93 |
+| 26 | 177.9 | 12.53 | 170.0 | 12.08 | 173.6 | 12.33 | 187.0 | 13.17 |
+| 27 | 185.0 | 12.78 | 176.5 | 12.34 | 180.3 | 12.52 | 193.8 | 13.37 |
+| 28 | 192.0 | 13.01 | 183.4 | 12.61 | 186.7 | 12.68 | 200.1 | 13.52 |
+| 29 | 200.2 | 13.22 | 192.2 | 12.92 | 193.9 | 12.83 | 206.9 | 13.67 |
+| 30 | 207.3 | 13.36 | 200.4 | 13.15 | 200.3 | 12.94 | 212.7 | 13.76 |
+| 31 | 213.3 | 13.45 | 207.6 | 13.28 | 205.7 | 13.00 | 217.7 | 13.83 |
+
+## Phase and amplitude errors over the codes
+An array calibrates each element's phase and gain per code, so the spread of both over the 32 codes at 24 GHz matters beside the range. The RMS phase error is the relative phase less its least-squares straight line against code, the DNL the largest step less the mean step over the mean step, and the RMS amplitude error the loss less its mean over the codes. All come from the sparam bench's S21 in the CI run of commit 80ee5f2.
+
+| Figure | Unit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| RMS phase error | deg | 0.66 | 1.15 | 1.26 | 1.00 |
+| Phase DNL | LSB | 0.196 | 0.305 | 0.366 | 0.297 |
+| RMS amplitude error | dB | 2.00 | 1.95 | 2.01 | 2.06 |
+| Loss over the codes | dB | 6.58 to 13.45 | 6.28 to 13.28 | 6.35 to 13.00 | 6.99 to 13.83 |
 
 ![S21 phase against code](datasheet_phase.png)
 
 ![S21 and S11 against frequency](datasheet_sparam.png)
 
 ## Area
-The drawn varactor array measures 445.2 um by 60.0 um (26712 um2) in the tamps_var run of the CI run of commit 3c744e0, with 700 fingers (38.2 um2 per finger). The line has m = 4 tapered cells from each port and k_max = 2.20.
+The drawn varactor array measures 445.2 um by 60.0 um (26712 um2) in the tamps_var run of the CI run of commit 80ee5f2, with 700 fingers (38.2 um2 per finger). The line has m = 4 tapered cells from each port and k_max = 2.20.
 
 The line's area is the outline of its floorplan (layout/floorplan.py, `make floorplan`). The eleven inductors sit against the array's node pins, the odd cells above the strip and the even cells below it, with the two DC blocks and the detector tap at the strip's ends. Each inductor is estimated as a square TopMetal2 spiral of 2 turns, 6 um wide with 2 um spacing, sized by the modified Wheeler formula of "Simple Accurate Expressions for Planar Spiral Inductances" (K1 = 2.34, K2 = 2.75), with a 20 um keep-out on every side. The TopMetal2 routes between the spirals and the pins carry part of each cell's inductance, so each spiral is that much smaller.
 
@@ -155,47 +169,47 @@ The tapered line's outline is 0.995 times the untapered line's, so it is smaller
 
 ![Floorplan of the line](tamps_floorplan.png)
 
-The routed sequencer from the kit's stock flow (flow bench, CI run of commit 3c744e0) has a die of 10434 um2 and a core of 4287 um2, left out of both totals.
+The routed sequencer from the kit's stock flow (flow bench, CI run of commit 80ee5f2) has a die of 10434 um2 and a core of 4287 um2, left out of both totals.
 
 ![tamps_var layout](tamps_var_layout.png)
 
 ## Phase jitter and mismatch
-ngspice has no periodic noise analysis, so the phase jitter is an estimate: the model turns the control node's noise from .noise into phase, per code, in the model bench of the CI run of commit 3c744e0. The mismatch spread of phase error over 20 samples comes from records/spread.csv, written by `make spread` of 2026-12-24T17:53Z.
+ngspice has no periodic noise analysis, so the phase jitter is an estimate: the model turns the control node's noise from .noise into phase, per code, in the model bench of the CI run of commit 80ee5f2. The mismatch spread of phase error over 20 samples comes from records/spread.csv, written by `make spread` of 2026-12-24T17:53Z.
 
 | Code | Jitter tt (mdeg) | Jitter slow_cold (mdeg) | Jitter slow_hot (mdeg) | Jitter fast_hot (mdeg) | Mismatch error mean (deg) | sigma (deg) | worst (deg) |
 |---|---|---|---|---|---|---|---|
-| 0 | 52.64 | 36.94 | 29.21 | 96.58 | 0.00 | 0.00 | 0.00 |
-| 1 | 80.58 | 60.63 | 45.76 | 127.49 | 0.36 | 1.11 | 2.14 |
-| 2 | 107.25 | 87.35 | 66.61 | 143.05 | 0.59 | 2.15 | 3.85 |
-| 3 | 127.45 | 111.76 | 91.49 | 145.05 | 0.60 | 2.88 | -5.29 |
-| 4 | 135.49 | 131.66 | 114.27 | 142.07 | 0.49 | 3.17 | -6.44 |
-| 5 | 131.84 | 138.05 | 131.62 | 145.07 | 0.39 | 3.10 | -6.69 |
-| 6 | 127.53 | 131.35 | 142.25 | 153.27 | 0.38 | 2.97 | -6.50 |
-| 7 | 125.62 | 123.25 | 145.72 | 161.50 | 0.48 | 2.99 | -6.29 |
-| 8 | 130.43 | 118.67 | 147.17 | 161.03 | 0.66 | 3.27 | -6.47 |
-| 9 | 140.40 | 119.47 | 151.63 | 155.49 | 0.78 | 3.59 | -6.90 |
-| 10 | 146.28 | 126.74 | 157.34 | 150.04 | 0.78 | 3.82 | -7.57 |
-| 11 | 147.05 | 139.10 | 164.10 | 151.71 | 0.66 | 3.79 | -7.85 |
-| 12 | 141.56 | 145.81 | 169.48 | 159.72 | 0.55 | 3.58 | -7.71 |
-| 13 | 134.07 | 144.47 | 170.48 | 166.69 | 0.52 | 3.33 | -7.27 |
-| 14 | 131.84 | 138.23 | 168.80 | 166.44 | 0.60 | 3.25 | -6.78 |
-| 15 | 134.84 | 130.75 | 167.42 | 159.75 | 0.73 | 3.42 | -6.80 |
-| 16 | 142.87 | 123.16 | 167.17 | 154.23 | 0.85 | 3.71 | -7.21 |
-| 17 | 150.69 | 122.77 | 170.49 | 154.96 | 0.87 | 3.95 | -7.80 |
-| 18 | 151.59 | 130.47 | 176.03 | 161.68 | 0.78 | 3.99 | -8.20 |
-| 19 | 147.47 | 140.36 | 179.27 | 165.20 | 0.67 | 3.79 | -8.16 |
-| 20 | 140.27 | 146.42 | 179.79 | 160.21 | 0.59 | 3.55 | -7.77 |
-| 21 | 135.18 | 148.51 | 178.06 | 144.92 | 0.62 | 3.37 | -7.24 |
-| 22 | 136.80 | 145.14 | 174.46 | 125.61 | 0.74 | 3.42 | -7.07 |
-| 23 | 141.95 | 136.21 | 172.80 | 106.15 | 0.86 | 3.63 | -7.21 |
-| 24 | 148.04 | 127.85 | 174.28 | 89.37 | 0.89 | 3.80 | -7.64 |
-| 25 | 149.39 | 126.59 | 175.98 | 75.39 | 0.75 | 3.79 | -8.10 |
-| 26 | 141.71 | 131.51 | 176.30 | 63.97 | 0.54 | 3.48 | -8.02 |
-| 27 | 128.68 | 138.20 | 173.06 | 54.54 | 0.29 | 2.96 | -7.46 |
-| 28 | 112.75 | 145.80 | 164.09 | 46.59 | 0.09 | 2.36 | -6.48 |
-| 29 | 96.97 | 149.80 | 151.01 | 39.75 | -0.09 | 1.77 | -5.37 |
-| 30 | 83.23 | 144.86 | 136.53 | 33.72 | -0.24 | 1.25 | -4.25 |
-| 31 | 71.52 | 131.96 | 121.39 | 28.27 | -0.36 | 0.87 | -3.20 |
+| 0 | 68.02 | 62.18 | 62.01 | 78.52 | 0.00 | 0.00 | 0.00 |
+| 1 | 97.01 | 97.58 | 88.50 | 100.41 | 0.36 | 1.11 | 2.14 |
+| 2 | 117.19 | 126.32 | 111.43 | 111.76 | 0.59 | 2.15 | 3.85 |
+| 3 | 123.86 | 137.58 | 126.95 | 113.15 | 0.60 | 2.88 | -5.29 |
+| 4 | 121.48 | 136.29 | 134.32 | 110.61 | 0.49 | 3.17 | -6.44 |
+| 5 | 116.30 | 128.41 | 135.41 | 110.45 | 0.39 | 3.10 | -6.69 |
+| 6 | 115.35 | 120.04 | 137.42 | 113.27 | 0.38 | 2.97 | -6.50 |
+| 7 | 118.38 | 119.45 | 140.78 | 117.74 | 0.48 | 2.99 | -6.29 |
+| 8 | 123.56 | 125.91 | 144.74 | 122.52 | 0.66 | 3.27 | -6.47 |
+| 9 | 131.10 | 134.38 | 150.27 | 124.60 | 0.78 | 3.59 | -6.90 |
+| 10 | 134.51 | 141.82 | 154.15 | 123.19 | 0.78 | 3.82 | -7.57 |
+| 11 | 132.35 | 146.66 | 154.67 | 119.78 | 0.66 | 3.79 | -7.85 |
+| 12 | 127.71 | 144.59 | 153.05 | 115.99 | 0.55 | 3.58 | -7.71 |
+| 13 | 122.52 | 135.71 | 152.02 | 115.36 | 0.52 | 3.33 | -7.27 |
+| 14 | 119.08 | 127.16 | 151.84 | 117.70 | 0.60 | 3.25 | -6.78 |
+| 15 | 120.81 | 123.71 | 153.78 | 122.41 | 0.73 | 3.42 | -6.80 |
+| 16 | 126.50 | 125.06 | 158.04 | 127.35 | 0.85 | 3.71 | -7.21 |
+| 17 | 132.28 | 130.54 | 162.00 | 129.16 | 0.87 | 3.95 | -7.80 |
+| 18 | 137.22 | 139.67 | 163.50 | 127.93 | 0.78 | 3.99 | -8.20 |
+| 19 | 137.82 | 148.56 | 162.91 | 124.19 | 0.67 | 3.79 | -8.16 |
+| 20 | 133.29 | 150.13 | 161.00 | 120.17 | 0.59 | 3.55 | -7.77 |
+| 21 | 127.70 | 144.55 | 158.18 | 118.80 | 0.62 | 3.37 | -7.24 |
+| 22 | 123.79 | 137.21 | 157.20 | 119.98 | 0.74 | 3.42 | -7.07 |
+| 23 | 122.46 | 130.97 | 158.65 | 123.58 | 0.86 | 3.63 | -7.21 |
+| 24 | 125.46 | 126.46 | 160.28 | 126.77 | 0.89 | 3.80 | -7.64 |
+| 25 | 131.74 | 127.69 | 160.26 | 126.55 | 0.75 | 3.79 | -8.10 |
+| 26 | 135.36 | 135.11 | 158.00 | 122.39 | 0.54 | 3.48 | -8.02 |
+| 27 | 135.47 | 144.55 | 151.56 | 113.90 | 0.29 | 2.96 | -7.46 |
+| 28 | 130.88 | 148.45 | 141.12 | 103.05 | 0.09 | 2.36 | -6.48 |
+| 29 | 118.04 | 145.49 | 126.05 | 88.94 | -0.09 | 1.77 | -5.37 |
+| 30 | 102.75 | 135.02 | 110.03 | 75.94 | -0.24 | 1.25 | -4.25 |
+| 31 | 88.00 | 117.68 | 95.40 | 64.81 | -0.36 | 0.87 | -3.20 |
 
 ## Phase against supply
 The DAC is ratiometric to VDD, so VCTL and the phase move with the supply at a fixed code. The table gives the slope of the S21 phase lag at 24 GHz against VDD, fitted over the supplies of the model's sweep (records/sweep.csv, written by `make sweep` of 2026-12-24T15:30Z) for processes ff, ss, tt. A positive slope means more delay at a higher supply.
@@ -209,6 +223,6 @@ The DAC is ratiometric to VDD, so VCTL and the phase move with the supply at a f
 | 31 | 54.8 | 40.2 (ff, 27 C) | 66.2 (ss, 27 C) |
 
 ## Settling
-The plots show VCTL after a wake from power-down to code 31 and after a step from code 0 to 31, from the settle bench on the extracted array in the CI run of commit 3c744e0. The lower plots give VCTL's distance from its value 1 us after the event, and the dashed line marks 250 ns, where the settle rows read every group's bias.
+The plots show VCTL after a wake from power-down to code 31 and after a step from code 0 to 31, from the settle bench on the extracted array in the CI run of commit 80ee5f2. The lower plots give VCTL's distance from its value 1 us after the event, and the dashed line marks 250 ns, where the settle rows read every group's bias.
 
 ![VCTL after a wake and a step](datasheet_settle.png)
