@@ -4,7 +4,7 @@
 ## Design
 TAMPS is a hard phase-shifter macro for one element of a K-band phased-array radio on IHP SG13G2. A 5-bit code sets the bias of an eleven-cell tapered tunable transmission line, loaded with sg13_lv MOS varactors, and the line gives 205.7 deg of relative phase at 24 GHz at its worst corner (extracted array, CI run of commit 80ee5f2). The inductors are lumped, with a Q of 15 at 24 GHz, and sit outside the drawn core.
 
-In normal operation CODE[4:0] selects a tap of an rppd string DAC that is ratiometric to VDD. A two-stage Miller buffer with a varactor replica in its feedback turns the tap voltage into the control voltage VCTL, so that code 0 sits on the onset of the varactors' C(V) rise at every corner. VCTL reaches each of the twelve line nodes through its own rppd resistor. Every bank is split into four groups whose source and drain sit at VSS, VDD/9, 2 VDD/9 and VDD/3, which spreads the summed C(V) over the code range and keeps the phase slope low. A square-law detector on RFOUT drives VDET.
+In normal operation CODE[4:0] selects a tap of a string DAC of rppd and rsil units that is ratiometric to VDD. A two-stage Miller buffer with a varactor replica in its feedback turns the tap voltage into the control voltage VCTL, so that code 0 sits on the onset of the varactors' C(V) rise and code 31 near the top of it at every corner. VCTL reaches each of the twelve line nodes through its own rppd resistor. Every bank is split into four groups whose source and drain sit at VSS, VDD/9, 2 VDD/9 and VDD/3, which spreads the summed C(V) over the code range and keeps the phase slope low. A square-law detector on RFOUT drives VDET.
 
 In test mode (TEST = 1) a rail-to-rail-input follower brings VCTL out on ATEST, so that a tester can read the control voltage at DC. ATEST is high impedance when TEST is 0. Each rising edge of TCLK steps the test sequencer to the next code.
 
@@ -174,53 +174,53 @@ The routed sequencer from the kit's stock flow (flow bench, CI run of commit 80e
 ![tamps_var layout](tamps_var_layout.png)
 
 ## Phase jitter and mismatch
-ngspice has no periodic noise analysis, so the phase jitter is an estimate: the model turns the control node's noise from .noise into phase, per code, in the model bench of the CI run of commit 80ee5f2. The mismatch spread of phase error over 20 samples comes from records/spread.csv, written by `make spread` of 2026-12-24T17:53Z.
+ngspice has no periodic noise analysis, so the phase jitter is an estimate: the model turns the control node's noise from .noise into phase, per code, in the model bench of the CI run of commit 80ee5f2. The mismatch spread of phase error over 20 samples comes from records/spread.csv, written by `make spread` of 2026-12-25T01:48Z.
 
 | Code | Jitter tt (mdeg) | Jitter slow_cold (mdeg) | Jitter slow_hot (mdeg) | Jitter fast_hot (mdeg) | Mismatch error mean (deg) | sigma (deg) | worst (deg) |
 |---|---|---|---|---|---|---|---|
 | 0 | 68.02 | 62.18 | 62.01 | 78.52 | 0.00 | 0.00 | 0.00 |
-| 1 | 97.01 | 97.58 | 88.50 | 100.41 | 0.36 | 1.11 | 2.14 |
-| 2 | 117.19 | 126.32 | 111.43 | 111.76 | 0.59 | 2.15 | 3.85 |
-| 3 | 123.86 | 137.58 | 126.95 | 113.15 | 0.60 | 2.88 | -5.29 |
-| 4 | 121.48 | 136.29 | 134.32 | 110.61 | 0.49 | 3.17 | -6.44 |
-| 5 | 116.30 | 128.41 | 135.41 | 110.45 | 0.39 | 3.10 | -6.69 |
-| 6 | 115.35 | 120.04 | 137.42 | 113.27 | 0.38 | 2.97 | -6.50 |
-| 7 | 118.38 | 119.45 | 140.78 | 117.74 | 0.48 | 2.99 | -6.29 |
-| 8 | 123.56 | 125.91 | 144.74 | 122.52 | 0.66 | 3.27 | -6.47 |
-| 9 | 131.10 | 134.38 | 150.27 | 124.60 | 0.78 | 3.59 | -6.90 |
-| 10 | 134.51 | 141.82 | 154.15 | 123.19 | 0.78 | 3.82 | -7.57 |
-| 11 | 132.35 | 146.66 | 154.67 | 119.78 | 0.66 | 3.79 | -7.85 |
-| 12 | 127.71 | 144.59 | 153.05 | 115.99 | 0.55 | 3.58 | -7.71 |
-| 13 | 122.52 | 135.71 | 152.02 | 115.36 | 0.52 | 3.33 | -7.27 |
-| 14 | 119.08 | 127.16 | 151.84 | 117.70 | 0.60 | 3.25 | -6.78 |
-| 15 | 120.81 | 123.71 | 153.78 | 122.41 | 0.73 | 3.42 | -6.80 |
-| 16 | 126.50 | 125.06 | 158.04 | 127.35 | 0.85 | 3.71 | -7.21 |
-| 17 | 132.28 | 130.54 | 162.00 | 129.16 | 0.87 | 3.95 | -7.80 |
-| 18 | 137.22 | 139.67 | 163.50 | 127.93 | 0.78 | 3.99 | -8.20 |
-| 19 | 137.82 | 148.56 | 162.91 | 124.19 | 0.67 | 3.79 | -8.16 |
-| 20 | 133.29 | 150.13 | 161.00 | 120.17 | 0.59 | 3.55 | -7.77 |
-| 21 | 127.70 | 144.55 | 158.18 | 118.80 | 0.62 | 3.37 | -7.24 |
-| 22 | 123.79 | 137.21 | 157.20 | 119.98 | 0.74 | 3.42 | -7.07 |
-| 23 | 122.46 | 130.97 | 158.65 | 123.58 | 0.86 | 3.63 | -7.21 |
-| 24 | 125.46 | 126.46 | 160.28 | 126.77 | 0.89 | 3.80 | -7.64 |
-| 25 | 131.74 | 127.69 | 160.26 | 126.55 | 0.75 | 3.79 | -8.10 |
-| 26 | 135.36 | 135.11 | 158.00 | 122.39 | 0.54 | 3.48 | -8.02 |
-| 27 | 135.47 | 144.55 | 151.56 | 113.90 | 0.29 | 2.96 | -7.46 |
-| 28 | 130.88 | 148.45 | 141.12 | 103.05 | 0.09 | 2.36 | -6.48 |
-| 29 | 118.04 | 145.49 | 126.05 | 88.94 | -0.09 | 1.77 | -5.37 |
-| 30 | 102.75 | 135.02 | 110.03 | 75.94 | -0.24 | 1.25 | -4.25 |
-| 31 | 88.00 | 117.68 | 95.40 | 64.81 | -0.36 | 0.87 | -3.20 |
+| 1 | 97.01 | 97.58 | 88.50 | 100.41 | -0.35 | 1.21 | -2.98 |
+| 2 | 117.19 | 126.32 | 111.43 | 111.76 | -0.77 | 2.24 | -6.05 |
+| 3 | 123.86 | 137.58 | 126.95 | 113.15 | -1.09 | 2.77 | -8.17 |
+| 4 | 121.48 | 136.29 | 134.32 | 110.61 | -1.17 | 2.84 | -8.90 |
+| 5 | 116.30 | 128.41 | 135.41 | 110.45 | -1.10 | 2.73 | -8.75 |
+| 6 | 115.35 | 120.04 | 137.42 | 113.27 | -0.99 | 2.66 | -8.38 |
+| 7 | 118.38 | 119.45 | 140.78 | 117.74 | -0.90 | 2.74 | -8.31 |
+| 8 | 123.56 | 125.91 | 144.74 | 122.52 | -0.90 | 2.96 | -8.63 |
+| 9 | 131.10 | 134.38 | 150.27 | 124.60 | -0.98 | 3.26 | -9.41 |
+| 10 | 134.51 | 141.82 | 154.15 | 123.19 | -1.08 | 3.48 | -10.22 |
+| 11 | 132.35 | 146.66 | 154.67 | 119.78 | -1.15 | 3.51 | -10.72 |
+| 12 | 127.71 | 144.59 | 153.05 | 115.99 | -1.15 | 3.37 | -10.71 |
+| 13 | 122.52 | 135.71 | 152.02 | 115.36 | -1.07 | 3.15 | -10.23 |
+| 14 | 119.08 | 127.16 | 151.84 | 117.70 | -0.94 | 2.95 | -9.60 |
+| 15 | 120.81 | 123.71 | 153.78 | 122.41 | -0.82 | 2.91 | -9.19 |
+| 16 | 126.50 | 125.06 | 158.04 | 127.35 | -0.76 | 3.03 | -9.18 |
+| 17 | 132.28 | 130.54 | 162.00 | 129.16 | -0.78 | 3.27 | -9.64 |
+| 18 | 137.22 | 139.67 | 163.50 | 127.93 | -0.85 | 3.48 | -10.28 |
+| 19 | 137.82 | 148.56 | 162.91 | 124.19 | -0.91 | 3.55 | -10.77 |
+| 20 | 133.29 | 150.13 | 161.00 | 120.17 | -0.94 | 3.48 | -10.93 |
+| 21 | 127.70 | 144.55 | 158.18 | 118.80 | -0.88 | 3.27 | -10.53 |
+| 22 | 123.79 | 137.21 | 157.20 | 119.98 | -0.78 | 3.07 | -9.88 |
+| 23 | 122.46 | 130.97 | 158.65 | 123.58 | -0.67 | 2.95 | -9.31 |
+| 24 | 125.46 | 126.46 | 160.28 | 126.77 | -0.59 | 2.99 | -9.10 |
+| 25 | 131.74 | 127.69 | 160.26 | 126.55 | -0.57 | 3.15 | -9.32 |
+| 26 | 135.36 | 135.11 | 158.00 | 122.39 | -0.62 | 3.33 | -9.87 |
+| 27 | 135.47 | 144.55 | 151.56 | 113.90 | -0.71 | 3.39 | -10.27 |
+| 28 | 130.88 | 148.45 | 141.12 | 103.05 | -0.78 | 3.26 | -10.37 |
+| 29 | 118.04 | 145.49 | 126.05 | 88.94 | -0.77 | 2.83 | -9.69 |
+| 30 | 102.75 | 135.02 | 110.03 | 75.94 | -0.66 | 2.22 | -8.20 |
+| 31 | 88.00 | 117.68 | 95.40 | 64.81 | -0.52 | 1.60 | -6.35 |
 
 ## Phase against supply
-The DAC is ratiometric to VDD, so VCTL and the phase move with the supply at a fixed code. The table gives the slope of the S21 phase lag at 24 GHz against VDD, fitted over the supplies of the model's sweep (records/sweep.csv, written by `make sweep` of 2026-12-24T15:30Z) for processes ff, ss, tt. A positive slope means more delay at a higher supply.
+The DAC is ratiometric to VDD, so VCTL and the phase move with the supply at a fixed code. The table gives the slope of the S21 phase lag at 24 GHz against VDD, fitted over the supplies of the model's sweep (records/sweep.csv, written by `make sweep` of 2026-12-25T01:40Z) for processes ff, ss, tt. A positive slope means more delay at a higher supply.
 
 | Code | tt, 27 C (deg/V) | Least (deg/V) | Greatest (deg/V) |
 |---|---|---|---|
-| 0 | 9.4 | 6.4 (ss, 27 C) | 18.7 (ff, 27 C) |
-| 8 | 55.7 | 53 (ss, 27 C) | 62.8 (ff, 27 C) |
-| 16 | 66 | 61.8 (ss, 27 C) | 70.9 (ff, 27 C) |
-| 24 | 72.2 | 66 (ss, 27 C) | 72.2 (tt, 27 C) |
-| 31 | 54.8 | 40.2 (ff, 27 C) | 66.2 (ss, 27 C) |
+| 0 | 14.6 | 14.2 (ff, 27 C) | 17.4 (ss, 27 C) |
+| 8 | 52.2 | 51.1 (ff, 27 C) | 53 (ss, 27 C) |
+| 16 | 58.4 | 57.3 (ff, 27 C) | 58.4 (tt, 27 C) |
+| 24 | 61.9 | 61 (ss, 27 C) | 61.9 (tt, 27 C) |
+| 31 | 59.5 | 56.4 (ss, 27 C) | 59.9 (ff, 27 C) |
 
 ## Settling
 The plots show VCTL after a wake from power-down to code 31 and after a step from code 0 to 31, from the settle bench on the extracted array in the CI run of commit 80ee5f2. The lower plots give VCTL's distance from its value 1 us after the event, and the dashed line marks 250 ns, where the settle rows read every group's bias.
