@@ -50,17 +50,30 @@ xbuf vdd 0 pd pdb ib_buf vdac vchain tamps_buf
 cw_vchain vchain 0 25f
 
 * The follower's input comes from a source through 100 ohm, so the buffer takes no part in the loop; only its DC
-* level is taken from the chain's op.
-vin vin_src 0 {vdd / 2} ac 1
+* level is taken from the chain's op. The source stays at AC ground, as the loop is in test mode.
+vin vin_src 0 {vdd / 2} ac 0
 rin vin_src vctl 100
 vdet vdet_src 0 0.3
 rdet vdet_src vdet 10k
 
 xdut vdd 0 ten tenb sel selb ib_in vctl vdet atest tamps_atest
 
-* The loop stays closed. A second run injects a current at the feedback input of the pair instead of driving
-* VCTL, so the two runs give the gain from that input and the feedback ratio without an ideal break.
-iinj 0 xdut.inn dc 0 ac 0
+* The loop is broken at the top of the feedback divider, between ATEST and XRF[0], with the netlist as drawn. A
+* series source vz there draws y11 vz from ATEST and y21 vz from F_[1] (y: XRF[0]'s two-port admittances), so the
+* closed loop's responses to unit currents at ATEST and at F_[1] give the voltage injection, and the one at ATEST
+* is the current injection; Middlebrook's double injection combines the two. Both runs keep VCTL's source at AC
+* ground, so the divider-tap poles on INP and INN stay in the loop.
+iatest 0 atest dc 0 ac 1
+iftop 0 xdut.f_[1] dc 0 ac 0
+efsense fsense 0 xdut.f_[1] 0 1
+* two copies of XRF[0], set to its operating point before each pair of runs: y11 and y21 from the first, y12 from
+* the second
+xrfp p1 p2 0 rppd w=1e-6 l=154.5e-6 m=1 b=0
+vp1 p1 0 dc 0 ac 1
+vp2 p2 0 dc 0 ac 0
+xrfq q1 q2 0 rppd w=1e-6 l=154.5e-6 m=1 b=0
+vq1 q1 0 dc 0 ac 0
+vq2 q2 0 dc 0 ac 1
 
 * tester load
 ctester atest 0 50p
@@ -68,7 +81,7 @@ rtester atest 0 1Meg
 
 .control
 set num_threads=1
-save v(atest) v(xdut.inp) v(xdut.inn) v(vchain) i(vmib)
+save v(atest) v(fsense) v(vchain) i(vmib) i(vp1) i(vp2) i(vq1) i(vq2)
 
 * VCTL of codes 0 and 31 from the chain's op
 op
@@ -84,83 +97,53 @@ alter vc4 = $&vhigh
 op
 let vctl_op = v(vchain)
 set vctl31 = "$&vctl_op"
+let vmid_op = vhigh / 2
+set vctl_mid = "$&vmid_op"
 
-* ATEST = ap * vp - an * vn in both runs; the loop gain is an times vn / ATEST of the first run. The first
-* run's plot is named from curplot, since ngspice numbers the op and ac plots from one count.
-
-* input at VDD/2
-alter @vin[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 20 100 100Meg
-set first = $curplot
-alter @vin[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 100 100Meg
-let vout1 = {$first}.v(atest)
-let vp1 = {$first}.v(xdut.inp)
-let vn1 = {$first}.v(xdut.inn)
-let an = (vout1 * v(xdut.inp) - v(atest) * vp1) / (v(xdut.inn) * vp1 - vn1 * v(xdut.inp))
-let loop = an * vn1 / vout1
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf when loop_db=0 fall=1
-meas ac phase_ugf find loop_deg when loop_db=0 fall=1
-meas ac dc_gain_db find loop_db at=100
-let pm = 180 + phase_ugf
-let ugf_khz = ugf / 1000
-set pm_mid = "$&pm"
-set ugf_mid = "$&ugf_khz"
-set gain_mid = "$&dc_gain_db"
-
-* input at code 0
-alter vin dc = $vctl0
-alter @vin[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 20 100 100Meg
-set first = $curplot
-alter @vin[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 100 100Meg
-let vout1 = {$first}.v(atest)
-let vp1 = {$first}.v(xdut.inp)
-let vn1 = {$first}.v(xdut.inn)
-let an = (vout1 * v(xdut.inp) - v(atest) * vp1) / (v(xdut.inn) * vp1 - vn1 * v(xdut.inp))
-let loop = an * vn1 / vout1
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf when loop_db=0 fall=1
-meas ac phase_ugf find loop_deg when loop_db=0 fall=1
-meas ac dc_gain_db find loop_db at=100
-let pm = 180 + phase_ugf
-let ugf_khz = ugf / 1000
-set pm_code0 = "$&pm"
-set ugf_code0 = "$&ugf_khz"
-set gain_code0 = "$&dc_gain_db"
-
-* input at code 31
-alter vin dc = $vctl31
-alter @vin[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 20 100 100Meg
-set first = $curplot
-alter @vin[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 100 100Meg
-let vout1 = {$first}.v(atest)
-let vp1 = {$first}.v(xdut.inp)
-let vn1 = {$first}.v(xdut.inn)
-let an = (vout1 * v(xdut.inp) - v(atest) * vp1) / (v(xdut.inn) * vp1 - vn1 * v(xdut.inp))
-let loop = an * vn1 / vout1
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf when loop_db=0 fall=1
-meas ac phase_ugf find loop_deg when loop_db=0 fall=1
-meas ac dc_gain_db find loop_db at=100
-let pm = 180 + phase_ugf
-let ugf_khz = ugf / 1000
-set pm_code31 = "$&pm"
-set ugf_code31 = "$&ugf_khz"
-set gain_code31 = "$&dc_gain_db"
+* the same break with the input at VDD/2, at code 0's VCTL and at code 31's
+set levels = ( mid code0 code31 )
+set k = 1
+foreach vin_level $vctl_mid $vctl0 $vctl31
+  set level = $levels[$k]
+  let k_next = $k + 1
+  set k = "$&k_next"
+  alter vin dc = $vin_level
+  op
+  let va_op = v(atest)
+  let vf_op = v(fsense)
+  alter vp1 dc = $&va_op
+  alter vq1 dc = $&va_op
+  alter vp2 dc = $&vf_op
+  alter vq2 dc = $&vf_op
+  alter @iatest[acmag] = 1
+  alter @iftop[acmag] = 0
+  ac dec 20 100 100Meg
+  set first = $curplot
+  alter @iatest[acmag] = 0
+  alter @iftop[acmag] = 1
+  ac dec 20 100 100Meg
+  let z_aa = {$first}.v(atest)
+  let z_fa = {$first}.v(fsense)
+  let z_af = v(atest)
+  let y11 = -i(vp1)
+  let y21 = -i(vp2)
+  let y12 = -i(vq1)
+  let va_vz = -(z_aa * y11 + z_af * y21)
+  let tv = -va_vz / (va_vz + 1)
+  let ix = y11 * z_aa + y12 * z_fa
+  let ti = (1 - ix) / ix
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac ugf when loop_db=0 fall=1
+  meas ac phase_ugf find loop_deg when loop_db=0 fall=1
+  meas ac dc_gain_db find loop_db at=100
+  let pm = 180 + phase_ugf
+  let ugf_khz = ugf / 1000
+  set pm_$level = "$&pm"
+  set ugf_$level = "$&ugf_khz"
+  set gain_$level = "$&dc_gain_db"
+end
 
 let pm_mid = $pm_mid
 let pm_code0 = $pm_code0

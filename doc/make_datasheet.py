@@ -43,6 +43,12 @@ PINS = [
     ("VDET", ["VDET"], "out", "analog", "detector output, rising with the power at RFOUT (load 1 pF)"),
 ]
 
+# The detector bench holds each input level for 40 ns and reads VDET 20 to 30 ns after the step, on a staircase
+# that has not settled, so its figures say so.
+DETECTOR_READ = "each level read 20 to 30 ns after its 1 dB step, before VDET has settled"
+# words added to a row's own description, by row name
+ROW_NOTES = {"detector_monotonic": DETECTOR_READ}
+
 # bench figures that no row names, for the table of further figures
 FURTHER = [
     ("settle", "vctl_code0_v", "VCTL at code 0", "V"),
@@ -56,7 +62,7 @@ FURTHER = [
     ("varactor_range", "q_code31", "N0 bank Q at 24 GHz, code 31", "-"),
     ("buffer_loop", "ugf_code16_mhz", "Buffer loop unity-gain frequency, code 16", "MHz"),
     ("follower_loop", "ugf_khz", "Follower loop unity-gain frequency, 50 pF tester load", "kHz"),
-    ("detector", "vdet_span_mv", "VDET span over 12 dB of input (-16 to -4 dBm at 24 GHz)", "mV"),
+    ("detector", "vdet_span_mv", "VDET span over 12 dB of input (-16 to -4 dBm at 24 GHz), " + DETECTOR_READ, "mV"),
     ("detector", "supply_ua", "Detector supply current", "uA"),
 ]
 
@@ -320,6 +326,8 @@ def characteristic(row, values, items, source):
         if judged != (status == "met"):
             raise InputError(f"row {name}: the report says {item['status']}, its figures say '{status}'")
     about = re.sub(r", (extracted|transistors)$", "", row.get("about", name))
+    if name in ROW_NOTES:
+        about += f", {ROW_NOTES[name]}"
     if samples:
         about += f" (worst of {samples} mismatch samples)"
     return ([about, limit_text(row), row.get("unit", "-")] + [cells[c] for c in CORNERS]

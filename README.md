@@ -57,7 +57,7 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, is written from the sam
 | Lowest varactor Q at 24 GHz, N0 and N5 banks (array row) | >= 7 | 7.287 | 7.221 | slow_cold | RC array | varactor |
 | Model against transistors, relative phase at 24 GHz | <= 5 deg | 0.859 | 0.947 | slow_cold | model and RC array | model |
 | Input P1dB at 24 GHz, worst of codes 0, 16 and 31 (stretch) | >= 0 dBm | 4 | | tt only | RC array | p1db |
-| Detector steps that do not rise, 12 dB of input (stretch) | 0 | 0 | 0 | every corner | schematic | detector |
+| Detector steps that do not rise, 12 dB of input, each level read 20 to 30 ns after its 1 dB step, before VDET has settled (stretch) | 0 | 0 | 0 | every corner | schematic | detector |
 | Sequencer bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | no corner | RTL and gates in Icarus | logic |
 | Routed sequencer: violations; slack slow and fast, 5% derate | 0; >= 0 ns | 0; 0.610; 0.137 | | the flow's corners | stock OpenROAD flow | flow |
 
@@ -138,17 +138,17 @@ In test mode the follower reads VCTL (or VDET) through a matched 1/4 rppd divide
 feedback divider is a replica of the input one. This avoids the dead zone that complementary pairs have at 1.08 V.
 In normal mode its inverting input is parked at VDD, so no node of the off follower floats.
 
-The test sequencer (`rtl/tamps_seq.sv`) is synthesised by Yosys to the kit's sg13g2 cells, and its gate-level
-netlist runs as the cells' transistors inside `tamps_ctrl`. In normal mode CODE passes straight to the DAC tree.
-When TEST rises with PD low, the follower is enabled at once and the tree gets the test count at code 0. The count's
-reset is released through flops clocked by TCLK, so code 0 is held until the fifth rising TCLK edge. After that each
-rising edge steps one code up to 31, and the next one switches the follower from VCTL to VDET. A tester should clock
-TCLK with a period of at least 0.6 us and read ATEST just before each rising edge: code 0 before the fifth edge,
-code n before edge n + 5, and VDET after edge 36. The hold gives ATEST at least 2.4 us to settle from high
-impedance, because at slow_cold it overshoots code 0 by about 120 mV and is within 20 mV only after 1.4 us. TEST
-low or PD high returns the sequencer to reset, and so does the bias block's STARTUP flag, which is high from the
-first millivolts of a supply ramp until the reference runs. A part powered up with TEST already high therefore
-starts at code 0 with the follower on VCTL.
+The test sequencer (`rtl/tamps_seq.sv`) is synthesised by Yosys to the kit's sg13g2 cells, and its gate-level netlist
+runs as the cells' transistors inside `tamps_ctrl`. In normal mode CODE passes straight to the DAC tree. When TEST
+rises with PD low, the follower is enabled at once and the tree gets the test count at code 0. The count's reset is
+released through flops clocked by TCLK, so code 0 is held until the fifth rising TCLK edge. After that each rising
+edge steps one code up to 31, and the next one switches the follower from VCTL to VDET. A tester should clock TCLK
+with a period of at least 0.6 us and read ATEST just before each rising edge: code 0 before the fifth edge, code n
+before edge n + 5, and VDET once ATEST has settled after edge 36, which takes longer than one 0.6 us period at
+slow_cold. The hold gives ATEST at least 2.4 us to settle from high impedance, because at slow_cold it overshoots code
+0 by about 120 mV and is within 20 mV only after 1.4 us. TEST low or PD high returns the sequencer to reset, and so
+does the bias block's STARTUP flag, which is high from the first millivolts of a supply ramp until the reference runs.
+A part powered up with TEST already high therefore starts at code 0 with the follower on VCTL.
 
 The array-planning model (`model/`, described in `doc/model.md`) simulates the varactor banks' C(V) and loss for each
 bias group, the coupling between the banks through the shared VSS plane and the control chain's VCTL at every

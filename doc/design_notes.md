@@ -61,6 +61,8 @@ dies out well inside the settling window).
 ## Loop gain of a loop inside a cell
 A testbench cannot break a loop inside a leaf. The buffer has a small rppd link at its break point, and the loop bench
 injects across it (double injection), adding the link's current back from an identical copy.
+The follower has no such link: its bench turns a series source at the top of its feedback divider into two
+currents set by that resistor's admittances, taken from copies of it.
 
 ## Follower input near 0 V
 With its gate near 25 mV the follower's PMOS pair went into triode because its NMOS load held the drain at 0.45 V.
@@ -69,7 +71,8 @@ so a simple mirror left 6 mV of systematic error, and a low-voltage cascode was 
 
 ## Follower nulling resistor
 A 3 kohm nulling resistor was below 1/gm2, which put the zero in the right half-plane and left 31 deg of margin with
-the 50 pF tester load. 40 kohm, near (1 + CL/Cc)/gm2, gives 66 to 81 deg.
+the 50 pF tester load. 40 kohm, near (1 + CL/Cc)/gm2, read 66 to 81 deg on a bench whose feedback ratio was
+bootstrapped; the loop's own margins, 51 to 66 deg, are in "The follower loop's feedback ratio was bootstrapped".
 
 ## Measures in control loops
 A meas inside a .control loop prints every intermediate value, and signoff judges each printed name. The benches read
@@ -1201,6 +1204,8 @@ least 36 dB. `tests/test_follower_loop_worst.py` runs the deck's pick of the sma
 six orders. The planted follower fault (the Miller capacitor's bottom plate on VSS) still fails the row with three
 breaks, at 0.93 deg at tt and -2.21 deg at fast_hot (`signoff sim` runs fcfault_tt and fcfault_fast_hot on a
 patched copy after `make netlist`).
+The margins in this table were read with a bootstrapped feedback ratio and stand 13 to 17 deg high; the loop's
+own are in "The follower loop's feedback ratio was bootstrapped".
 
 ## The sequencer's cost taken out of the whole-macro ops
 The whole macro's op spends most of its time on the sequencer's gates: at tt, code 6, the control chain alone
@@ -1583,3 +1588,38 @@ The benches hold 8864 ngspice CPU seconds in all, against about 42000 in the CI 
 bench, a single 12.4-minute run of the tone at tt, is now the longest run. It starts third, so the run's end is set
 by the test pin's 44 runs and the faults after them. On two cores the same work would take about 75 minutes of
 benches, an estimate that was not run.
+
+## The follower loop's feedback ratio was bootstrapped
+The follower_loop bench formed the loop gain as an * v(INN) / v(ATEST) and took the feedback ratio v(INN) / v(ATEST)
+from the closed-loop run driven at VCTL's source. In that run INP moves with INN, so the gate load of the 32 um by
+4 um input device on the divider tap is bootstrapped and drops out of the ratio; in the loop as it runs, the input
+source is at AC ground and the tap poles of both inputs stay in the loop. The bench printed 74.68, 79.4, 77.54 and
+68.72 deg (tt, slow_cold, slow_hot, fast_hot, CI run of commit 80ee5f2), 13 to 17 deg above the loop's margin, and
+would have passed a follower under 45 deg. The same 40 kohm nulling resistor's "66 to 81 deg" above and the table in
+"The follower loop at codes 0 and 31" were read the same way.
+
+The bench now breaks the loop at the top of the feedback divider, between ATEST and XRF[0], on the netlist as drawn.
+A series source vz there draws y11 vz from ATEST and y21 vz from F_[1], where y are XRF[0]'s two-port admittances,
+so the closed loop's responses to unit currents at ATEST and at F_[1] give the voltage injection, and the one at
+ATEST is the current injection; Middlebrook's double injection combines them. Two copies of XRF[0] in the deck,
+set to its operating point at each input level, give y11, y21 and y12. VCTL's source stays at AC ground throughout.
+Two checks were made:
+- A scratch copy of the netlist with XRF[0] moved to a node of its own, and a real series source and shunt current
+  source there, gave the same margins, unity-gain frequencies and loop gains to every printed digit at all four
+  corners and all three input levels (decks built from this bench's runs; not committed).
+- `tests/test_follower_loop_break.py` runs the deck's own lines on a two-stage linear loop with a Miller capacitor,
+  a tester load and a divider whose top segment has a capacitor at each end, against the return ratio of its first
+  stage; they agree to 4e-13. With the y21 term left out the same test reads an error of 24.6.
+
+`signoff sim` runs fl3_tt, fl3_slow_cold, fl3_slow_hot and fl3_fast_hot (schematics, no mismatch) read:
+
+| Corner | Margin at VDD/2 | at code 0 | at code 31 | UGF at VDD/2, code 0, code 31 | Loop gain at 100 Hz |
+|---|---|---|---|---|---|
+| tt | 58.81 deg | 59.61 deg | 58.65 deg | 732, 726, 722 kHz | 59.2, 56.3, 58.4 dB |
+| slow_cold | 66.42 deg | 66.76 deg | 66.50 deg | 569, 570, 546 kHz | 58.9, 57.9, 55.4 dB |
+| slow_hot | 63.77 deg | 64.42 deg | 67.83 deg | 574, 569, 510 kHz | 54.8, 52.6, 44.3 dB |
+| fast_hot | 51.25 deg | 55.01 deg | 51.44 deg | 862, 776, 852 kHz | 49.6, 41.4, 47.8 dB |
+
+The row still holds, with 6.2 deg to spare at fast_hot, so the circuit is unchanged. The planted fault (the Miller
+capacitor's bottom plate on VSS) reads -7.06 deg at tt and -9.83 deg at fast_hot on a patched copy, so the row
+still catches it.
