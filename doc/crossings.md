@@ -5,7 +5,7 @@ Each block's shortest bench was run once at every crossing with `signoff sim`, o
 signoff/tamps.toml gives it (the varactor array extracted, the other leaves as schematics). The verdicts
 are signoff's, on every row of signoff/tamps.toml and its limits that names the bench. A row without a
 verdict, or whose figure could not be read, counts as missed.
-The runs were made on commit ebb209b.
+The runs were made on commit 7298e37.
 
 | Crossing | Bench | Figures | Verdict | Command |
 |---|---|---|---|---|
@@ -32,10 +32,10 @@ The runs were made on commit ebb209b.
 | ss, 1.32 V, -20 C | buffer_loop | pm_code0_deg 75.25, pm_code16_deg 74.57, pm_code31_deg 74.67, pm_deg 74.57, ugf_code0_mhz 10.93, ugf_code16_mhz 11.75, ugf_code31_mhz 11.55, vctl_code0_v 0.4234, vctl_code16_v 0.7429, vctl_code31_v 1.027, vdac_code0_v 0.04967, vdac_code16_v 0.1808, vdac_code31_v 0.3023 | met buffer_stability: 74.5744 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_buffer_loop` |
 | ss, res and cap bcs, 1.08 V, -20 C | buffer_loop | pm_code0_deg 73.68, pm_code16_deg 72.2, pm_code31_deg 72.29, pm_deg 72.2, ugf_code0_mhz 12.4, ugf_code16_mhz 13.64, ugf_code31_mhz 13.07, vctl_code0_v 0.4012, vctl_code16_v 0.6664, vctl_code31_v 0.9006, vdac_code0_v 0.03772, vdac_code16_v 0.1437, vdac_code31_v 0.2419 | met buffer_stability: 72.1964 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner slow_res_bcs  --out build/crossings/ss_res_bcs_buffer_loop` |
 | ff, 1.08 V, 85 C | buffer_loop | pm_code0_deg 75.63, pm_code16_deg 73.42, pm_code31_deg 73.73, pm_deg 73.42, ugf_code0_mhz 13.1, ugf_code16_mhz 15.16, ugf_code31_mhz 14.72, vctl_code0_v 0.2156, vctl_code16_v 0.516, vctl_code31_v 0.7822, vdac_code0_v 0.04936, vdac_code16_v 0.1666, vdac_code31_v 0.2752 | met buffer_stability: 73.419 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_buffer_loop` |
-| ff, 1.08 V, -20 C | buffer_loop | pm_code0_deg 74.38, pm_code16_deg 73.11, pm_code31_deg 73.25, pm_deg 73.11, ugf_code0_mhz 13.55, ugf_code16_mhz 15.12, ugf_code31_mhz 14.86, vctl_code0_v 0.2905, vctl_code16_v 0.5586, vctl_code31_v 0.795, vdac_code0_v 0.03787, vdac_code16_v 0.1443, vdac_code31_v 0.2429 | met buffer_stability: 73.1117 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_buffer_loop` |
+| ff, 1.08 V, -20 C | buffer_loop | pm_code0_deg 74.38, pm_code16_deg 73.11, pm_code31_deg 73.25, pm_deg 73.11, ugf_code0_mhz 13.55, ugf_code16_mhz 15.12, ugf_code31_mhz 14.86, vctl_code0_v 0.2905, vctl_code16_v 0.5586, vctl_code31_v 0.795, vdac_code0_v 0.03787, vdac_code16_v 0.1443, vdac_code31_v 0.2429 | met buffer_stability: 73.109 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_buffer_loop` |
 | ff, res and cap wcs, 1.32 V, 85 C | buffer_loop | pm_code0_deg 76.34, pm_code16_deg 75.43, pm_code31_deg 75.67, pm_deg 75.43, ugf_code0_mhz 11.45, ugf_code16_mhz 12.51, ugf_code31_mhz 12.32, vctl_code0_v 0.2434, vctl_code16_v 0.6052, vctl_code31_v 0.928, vdac_code0_v 0.06469, vdac_code16_v 0.2104, vdac_code31_v 0.3454 | met buffer_stability: 75.4325 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml buffer_loop --corner fast_res_wcs  --out build/crossings/ff_res_wcs_buffer_loop` |
 | ss, 1.32 V, -20 C | startup | iref_ua 8.008, iref_60ns_ua 8.008, iref_final_ua 8.008, iref_60ns_pct 100, chain_idd_ua 221.8, chain_pd_ua 1.318, vsh_v 0.4388, vsm_v 0.2932, vctl_v 0.7431, seq_power_up_wrong 0 | met bias_wake: 99.9986 % (at least 95)<br>met bias_startup: 8.00798 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_startup` |
-| ss, res and cap bcs, 1.08 V, -20 C | startup | iref_ua 9.746, iref_60ns_ua 9.708, iref_final_ua 9.746, iref_60ns_pct 99.61, chain_idd_ua 231.2, chain_pd_ua 1.317, vsh_v 0.3585, vsm_v 0.2399, vctl_v 0.6667, seq_power_up_wrong 0 | met bias_wake: 99.6117 % (at least 95)<br>met bias_startup: 9.74563 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_res_bcs  --out build/crossings/ss_res_bcs_startup` |
+| ss, res and cap bcs, 1.08 V, -20 C | startup | iref_ua 9.746, iref_60ns_ua 9.71, iref_final_ua 9.746, iref_60ns_pct 99.63, chain_idd_ua 231.2, chain_pd_ua 1.317, vsh_v 0.3585, vsm_v 0.2399, vctl_v 0.6667, seq_power_up_wrong 0 | met bias_wake: 99.6295 % (at least 95)<br>met bias_startup: 9.74563 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner slow_res_bcs  --out build/crossings/ss_res_bcs_startup` |
 | ff, 1.08 V, 85 C | startup | iref_ua 15.54, iref_60ns_ua 15.51, iref_final_ua 15.54, iref_60ns_pct 99.86, chain_idd_ua 320.3, chain_pd_ua 1.596, vsh_v 0.3596, vsm_v 0.2407, vctl_v 0.5162, seq_power_up_wrong 0 | met bias_wake: 99.8554 % (at least 95)<br>met bias_startup: 15.5359 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_startup` |
 | ff, 1.08 V, -20 C | startup | iref_ua 10.11, iref_60ns_ua 10.1, iref_final_ua 10.11, iref_60ns_pct 99.95, chain_idd_ua 248.5, chain_pd_ua 1.322, vsh_v 0.3594, vsm_v 0.2405, vctl_v 0.5588, seq_power_up_wrong 0 | met bias_wake: 99.9491 % (at least 95)<br>met bias_startup: 10.1051 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_startup` |
 | ff, res and cap wcs, 1.32 V, 85 C | startup | iref_ua 12.36, iref_60ns_ua 12.36, iref_final_ua 12.36, iref_60ns_pct 99.98, chain_idd_ua 292.7, chain_pd_ua 1.635, vsh_v 0.4396, vsm_v 0.2939, vctl_v 0.6054, seq_power_up_wrong 0 | met bias_wake: 99.9761 % (at least 95)<br>met bias_startup: 12.3587 uA (at least 5) | `signoff sim -j 1 crossings/tamps_crossings.toml startup --corner fast_res_wcs  --out build/crossings/ff_res_wcs_startup` |
@@ -44,11 +44,11 @@ The runs were made on commit ebb209b.
 | ff, 1.08 V, 85 C | follower_dc | err_max_mv 7.139, err_full_mv 37.04, ib_ua 15.4 | met follower_range: 7.13946 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_follower_dc` |
 | ff, 1.08 V, -20 C | follower_dc | err_max_mv 1.198, err_full_mv 3.126, ib_ua 10.04 | met follower_range: 1.19838 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_follower_dc` |
 | ff, res and cap wcs, 1.32 V, 85 C | follower_dc | err_max_mv 7.096, err_full_mv 23.25, ib_ua 12.3 | met follower_range: 7.09611 mV (at most 20) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_dc --corner fast_res_wcs  --out build/crossings/ff_res_wcs_follower_dc` |
-| ss, 1.32 V, -20 C | follower_loop | pm_deg 80.82, pm_mid_deg 81.74, pm_code0_deg 82.36, pm_code31_deg 80.82, ugf_khz 627.9, ugf_code0_khz 626.1, ugf_code31_khz 619.7, loop_gain_db 62.2, loop_gain_code0_db 60.28, loop_gain_code31_db 62.1, vctl_code0_v 0.4236, vctl_code31_v 1.027, ib_ua 7.973 | met follower_stability: 80.8198 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_follower_loop` |
-| ss, res and cap bcs, 1.08 V, -20 C | follower_loop | pm_deg 69.24, pm_mid_deg 69.35, pm_code0_deg 69.79, pm_code31_deg 69.24, ugf_khz 668.7, ugf_code0_khz 668.6, ugf_code31_khz 642.3, loop_gain_db 56.73, loop_gain_code0_db 55.76, loop_gain_code31_db 52.91, vctl_code0_v 0.4015, vctl_code31_v 0.9009, ib_ua 8.57 | met follower_stability: 69.2434 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_res_bcs  --out build/crossings/ss_res_bcs_follower_loop` |
-| ff, 1.08 V, 85 C | follower_loop | pm_deg 68.2, pm_mid_deg 68.2, pm_code0_deg 73.01, pm_code31_deg 68.54, ugf_khz 754.3, ugf_code0_khz 622.8, ugf_code31_khz 741.5, loop_gain_db 48.16, loop_gain_code0_db 35.92, loop_gain_code31_db 44.97, vctl_code0_v 0.2157, vctl_code31_v 0.7825, ib_ua 15.4 | met follower_stability: 68.1952 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_follower_loop` |
-| ff, 1.08 V, -20 C | follower_loop | pm_deg 70.25, pm_mid_deg 70.83, pm_code0_deg 71.66, pm_code31_deg 70.25, ugf_khz 790.1, ugf_code0_khz 783.2, ugf_code31_khz 783.8, loop_gain_db 59.02, loop_gain_code0_db 56.15, loop_gain_code31_db 58.99, vctl_code0_v 0.2907, vctl_code31_v 0.7953, ib_ua 10.04 | met follower_stability: 70.2503 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_follower_loop` |
-| ff, res and cap wcs, 1.32 V, 85 C | follower_loop | pm_deg 79.42, pm_mid_deg 79.71, pm_code0_deg 80.98, pm_code31_deg 79.42, ugf_khz 631.8, ugf_code0_khz 606.6, ugf_code31_khz 622.6, loop_gain_db 49.31, loop_gain_code0_db 45.5, loop_gain_code31_db 47.49, vctl_code0_v 0.2435, vctl_code31_v 0.9283, ib_ua 12.3 | met follower_stability: 79.4184 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_res_wcs  --out build/crossings/ff_res_wcs_follower_loop` |
+| ss, 1.32 V, -20 C | follower_loop | pm_deg 64.61, pm_mid_deg 65.09, pm_code0_deg 65.63, pm_code31_deg 64.61, ugf_khz 669.5, ugf_code0_khz 668, ugf_code31_khz 659.4, loop_gain_db 62.55, loop_gain_code0_db 60.6, loop_gain_code31_db 62.41, vctl_code0_v 0.4236, vctl_code31_v 1.027, ib_ua 7.973 | met follower_stability: 64.6089 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_follower_loop` |
+| ss, res and cap bcs, 1.08 V, -20 C | follower_loop | pm_deg 56.24, pm_mid_deg 56.24, pm_code0_deg 56.62, pm_code31_deg 56.66, ugf_khz 701.6, ugf_code0_khz 701.9, ugf_code31_khz 673.9, loop_gain_db 57.11, loop_gain_code0_db 56.12, loop_gain_code31_db 53.14, vctl_code0_v 0.4015, vctl_code31_v 0.9009, ib_ua 8.57 | met follower_stability: 56.2422 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner slow_res_bcs  --out build/crossings/ss_res_bcs_follower_loop` |
+| ff, 1.08 V, 85 C | follower_loop | pm_deg 52.39, pm_mid_deg 52.39, pm_code0_deg 58.69, pm_code31_deg 53.05, ugf_khz 789.1, ugf_code0_khz 652.4, ugf_code31_khz 776.4, loop_gain_db 48.47, loop_gain_code0_db 36.03, loop_gain_code31_db 45.21, vctl_code0_v 0.2157, vctl_code31_v 0.7825, ib_ua 15.4 | met follower_stability: 52.3879 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_follower_loop` |
+| ff, 1.08 V, -20 C | follower_loop | pm_deg 53.8, pm_mid_deg 54.08, pm_code0_deg 54.88, pm_code31_deg 53.8, ugf_khz 831, ugf_code0_khz 824.2, ugf_code31_khz 823.3, loop_gain_db 59.36, loop_gain_code0_db 56.44, loop_gain_code31_db 59.29, vctl_code0_v 0.2907, vctl_code31_v 0.7953, ib_ua 10.04 | met follower_stability: 53.8037 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_hot --at temp=-20 --at vdd=1.08  --out build/crossings/ff_m20c_108v_follower_loop` |
+| ff, res and cap wcs, 1.32 V, 85 C | follower_loop | pm_deg 61.96, pm_mid_deg 61.96, pm_code0_deg 63.61, pm_code31_deg 62.06, ugf_khz 671.6, ugf_code0_khz 643.9, ugf_code31_khz 661.3, loop_gain_db 49.63, loop_gain_code0_db 45.69, loop_gain_code31_db 47.8, vctl_code0_v 0.2435, vctl_code31_v 0.9283, ib_ua 12.3 | met follower_stability: 61.9556 deg (at least 45) | `signoff sim -j 1 crossings/tamps_crossings.toml follower_loop --corner fast_res_wcs  --out build/crossings/ff_res_wcs_follower_loop` |
 | ss, 1.32 V, -20 C | detector | reversals 0, vdet_span_mv 182.7, vdet_low_v 0.1933, supply_ua 20.43, ib_ua 7.998 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_cold --at vdd=1.32  --out build/crossings/ss_132v_detector` |
 | ss, res and cap bcs, 1.08 V, -20 C | detector | reversals 0, vdet_span_mv 118.7, vdet_low_v 0.1301, supply_ua 20.86, ib_ua 9.727 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner slow_res_bcs  --out build/crossings/ss_res_bcs_detector` |
 | ff, 1.08 V, 85 C | detector | reversals 0, vdet_span_mv 124.9, vdet_low_v 0.3476, supply_ua 42.79, ib_ua 15.49 | met detector_monotonic (stretch): 0 (at most 0) | `signoff sim -j 1 crossings/tamps_crossings.toml detector --corner fast_hot --at vdd=1.08  --out build/crossings/ff_85c_108v_detector` |
