@@ -316,11 +316,22 @@ crossing, and scratch ops of the line and of the control chain with and without 
      - minor
      - The datasheet gives the RMS phase error, the DNL, the RMS amplitude error and the loss over the codes at
        each corner.
-     - The datasheet written from the CI run of commit 80ee5f2.
+     - The datasheet written from the CI run of commit e734de8.
    * - 33
      - The follower's phase margin was judged at VDD/2 only, where its loop gain is highest.
      - minor
      - follower_loop also breaks the loop at code 0's and code 31's VCTL, taken from a DAC and buffer in the same
        deck, and prints the worst margin.
      - ``follower_loop.pm_deg`` at every corner. CI run of commit
-       80ee5f2: 68.72 deg at worst, at fast_hot.
+       e734de8: 51.25 deg at worst, at fast_hot (row 34).
+   * - 34
+     - The feedback ratio came from a run driven at VCTL, bootstrapping the input gate load; margins read 13 to
+       17 deg high.
+     - serious
+     - Double injection at the divider top, input at AC ground.
+     - ``follower_loop.pm_deg``; ``tests/test_follower_loop_break.py``.
+   * - 35
+     - Detector figures were read before VDET settled; the README had VDET read one period after edge 36.
+     - minor
+     - Both now say when VDET is read, and that ATEST needs over one 0.6 us period at slow_cold.
+     - The datasheet and README.

@@ -17,8 +17,8 @@ reads at DC, and a square-law detector reports the output power.
 ```
 
 ## Results
-The figures below come from `.ci/run` on a clean clone of commit 80ee5f2 with an empty HOME, which ended SIGNOFF
-PASS on both configurations in 1224 s on 8 cores. The varactor array (tamps_var) is drawn, and every bench that
+The figures below come from `.ci/run` on a clean clone of commit e734de8 with an empty HOME, which ended SIGNOFF
+PASS on both configurations in 1545 s on 8 cores. The varactor array (tamps_var) is drawn, and every bench that
 holds it simulates its RC extraction, with rfmode=1 put back on each finger ("RC array" below). The other blocks are
 simulated from their schematics, with the kit's models, junction areas from the kit's MOS subcircuit and estimated
 wire loads, and the sequencer from its gate-level netlist as the kit cells' transistors; that is why signoff reports
@@ -47,7 +47,7 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, is written from the sam
 | Power-down current | <= 5 uA | | 2.349 | fast_hot only | RC array | power |
 | ATEST - VCTL through the sequencer, every code, 10 mismatch samples | <= 20 mV | 6.540 | 8.004 | fast_hot sample 4 | schematic, array stand-in | testpin |
 | Test-pin reads of a wrong code, 10 mismatch samples and nominal (project rows) | 0 | 0 | 0 | every corner | schematic, array stand-in | testpin |
-| Follower loop phase margin at codes 0 and 31 and VDD/2, 50 pF tester load | >= 45 deg | 74.68 | 68.72 | fast_hot | schematic | follower_loop |
+| Follower loop phase margin at codes 0 and 31 and VDD/2, 50 pF tester load | >= 45 deg | 58.65 | 51.25 | fast_hot | schematic | follower_loop |
 | Follower error, 0.1 V to VDD - 0.15 V (project row) | <= 20 mV | 1.486 | 7.866 | fast_hot | schematic | follower_dc |
 | Code 31 under VDD - 0.15 V, 10 mismatch samples (project row) | >= 0 mV |  | 6.10 | slow_cold sample 3 | RC array | ctrl_range |
 | DAC tree settling (project row) | <= 20 ns | 10.85 | 13.80 | slow_hot | schematic | dac_settle |
@@ -64,12 +64,12 @@ with res and cap bcs. The datasheet, `doc/datasheet.md`, is written from the sam
 The p1db bench runs the whole macro at codes 0, 16 and 31 and steps a 24 GHz tone through -10, 4, 8 and 12 dBm. Each
 search ends at the last level whose largest gate voltage on a line node stays under 1.65 V, the thin-oxide limit of
 the kit's process specification, and a code that does not compress before that level prints the level as a lower
-bound. In the CI run of commit 80ee5f2 code 0 compressed at 8.2 dBm with a gate peak of 1.62 V and -6.8 dB of
-small-signal gain. Codes 16 and 31 did not compress before the gate limit, so their P1dB is at least 8 dBm (gate
-peak 1.47 V) and at least 4 dBm (gate peak 1.42 V), and the row prints 4 dBm. Outside CI, each block's shortest
-bench was run at the corner crossings that the specification's ranges allow (`doc/crossings.md`). Every row that
-names them was met there except the varactor ratio at ff, 85 C and 1.08 V, which reads 1.848 against 1.85 and is
-listed in signoff/pending.
+bound. In the CI run of commit e734de8 code 0 compressed at 8.2 dBm with a gate peak of 1.62 V and -6.8 dB of
+small-signal gain. Codes 16 and 31 did not compress before the gate limit, so their P1dB is at least 8 dBm (gate peak
+1.47 V) and at least 4 dBm (gate peak 1.42 V), and the row prints 4 dBm. Outside CI, each block's shortest bench was
+run at the corner crossings that the specification's ranges allow (`doc/crossings.md`, `make crossings` on commit
+7298e37). Every row that names them was met there except the varactor ratio at ff, 85 C and 1.08 V, which reads 1.848
+against 1.85 and is listed in signoff/pending.
 
 The testpin bench runs the control chain, the sequencer and the detector with a stand-in for the array as VCTL's load (its bias resistors as
 drawn and each node's fingers, with the strip's wiring, as one capacitor); the stand-in of the first array read the
@@ -212,13 +212,13 @@ ten fixed-seed mismatch samples for the test pin and for code 31's headroom, and
 `signoff run signoff/tamps_var.toml` checks the drawn array: DRC, LVS, extraction, one row on the array alone and the
 planted layout faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on `signoff/pending`, which lists every row not met and every part not built yet with its reason.
-A whole `.ci/run` takes about 20 minutes on 8 cores (1224 s for commit 80ee5f2), within the 45 minutes aimed at. The
-benches hold about 150 minutes of ngspice CPU time, so on two cores a run should take about 80 minutes. That is an
-estimate, and no run on two cores was made. The design notes give each bench's CPU time in that run ("Bench times
-of the CI run of commit 80ee5f2"). The whole-macro RF benches (sparam, p1db and the model's macro deck) solve the
-control chain with the sequencer in its own circuit and bias the RF path from its op, which is exact at DC, because
-the sequencer's gates made each whole-macro op step gmin over the array's equations ("The sequencer's cost taken out
-of the whole-macro ops").
+A whole `.ci/run` takes 20 to 26 minutes on 8 cores (1224 s for commit 80ee5f2, 1545 s for commit e734de8), within the
+45 minutes aimed at. The benches hold about 150 minutes of ngspice CPU time, so on two cores a run should take about
+80 minutes. That is an estimate, and no run on two cores was made. The design notes give each bench's CPU time in the
+run of commit 80ee5f2 ("Bench times of the CI run of commit 80ee5f2"). The whole-macro RF benches (sparam, p1db and
+the model's macro deck) solve the control chain with the sequencer in its own circuit and bias the RF path from its
+op, which is exact at DC, because the sequencer's gates made each whole-macro op step gmin over the array's equations
+("The sequencer's cost taken out of the whole-macro ops").
 
 signoff names the netlist behind each verdict. In `signoff/tamps.toml` a row reads "met on the schematic" whenever
 any block of its bench is still simulated from its schematic, even if the bench also holds the drawn array. Only

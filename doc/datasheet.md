@@ -2,7 +2,7 @@
 # TAMPS datasheet
 
 ## Design
-TAMPS is a hard phase-shifter macro for one element of a K-band phased-array radio on IHP SG13G2. A 5-bit code sets the bias of an eleven-cell tapered tunable transmission line, loaded with sg13_lv MOS varactors, and the line gives 205.7 deg of relative phase at 24 GHz at its worst corner (extracted array, CI run of commit 80ee5f2). The inductors are lumped, with a Q of 15 at 24 GHz, and sit outside the drawn core.
+TAMPS is a hard phase-shifter macro for one element of a K-band phased-array radio on IHP SG13G2. A 5-bit code sets the bias of an eleven-cell tapered tunable transmission line, loaded with sg13_lv MOS varactors, and the line gives 205.7 deg of relative phase at 24 GHz at its worst corner (extracted array, CI run of commit e734de8). The inductors are lumped, with a Q of 15 at 24 GHz, and sit outside the drawn core.
 
 In normal operation CODE[4:0] selects a tap of a string DAC of rppd and rsil units that is ratiometric to VDD. A two-stage Miller buffer with a varactor replica in its feedback turns the tap voltage into the control voltage VCTL, so that code 0 sits on the onset of the varactors' C(V) rise and code 31 near the top of it at every corner. VCTL reaches each of the twelve line nodes through its own rppd resistor. Every bank is split into four groups whose source and drain sit at VSS, VDD/9, 2 VDD/9 and VDD/3, which spreads the summed C(V) over the code range and keeps the phase slope low. A square-law detector on RFOUT drives VDET.
 
@@ -25,66 +25,66 @@ In power-down (PD = 1) every bias current is off and VCTL is clamped to VSS, whi
 | VDET | out | analog | detector output, rising with the power at RFOUT (load 1 pF) |
 
 ## Electrical characteristics
-Every figure below comes from the signoff runs of the CI run of commit 80ee5f2, at the four corners of the specification (tt is tt at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C with res and cap wcs, slow_hot is ss at 1.08 V and 85 C with res and cap wcs and fast_hot is ff at 1.32 V and 85 C with res and cap bcs). Rows with mismatch samples give the worst sample. "Extracted array" means that the bench simulated the drawn varactor array's extraction, with the other blocks from their schematics, and n/a marks a corner that the row does not name. The verdict of signoff was PASS on signoff/tamps.toml and PASS on signoff/tamps_var.toml.
+Every figure below comes from the signoff runs of the CI run of commit e734de8, at the four corners of the specification (tt is tt at 1.2 V and 27 C, slow_cold is ss at 1.08 V and -20 C with res and cap wcs, slow_hot is ss at 1.08 V and 85 C with res and cap wcs and fast_hot is ff at 1.32 V and 85 C with res and cap bcs). Rows with mismatch samples give the worst sample. "Extracted array" means that the bench simulated the drawn varactor array's extraction, with the other blocks from their schematics, and n/a marks a corner that the row does not name. The verdict of signoff was PASS on signoff/tamps.toml and PASS on signoff/tamps_var.toml.
 
 | Parameter | Limit | Unit | tt | slow_cold | slow_hot | fast_hot | Source and run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Relative phase range of S21 at 24 GHz over codes 0 to 31 | >= 180 | deg | 213.3 | 207.6 | 205.7 | 217.7 | extracted array, CI run of commit 80ee5f2 | met |
-| Worst S11 over codes 0 to 31 and 20 to 30 GHz (steps of 0.25 GHz or finer) | <= -10 | dB | -15.38 | -14.97 | -14.99 | -15.53 | extracted array, CI run of commit 80ee5f2 | met |
-| Insertion loss at 24 GHz, mean over codes 0 to 31 | <= 12 | dB | 10.26 | 10.02 | 9.989 | 10.7 | extracted array, CI run of commit 80ee5f2 | met |
-| Main function: adjacent codes whose phase step at 24 GHz is not positive | <= 0 | - | 0 | 0 | 0 | 0 | extracted array, CI run of commit 80ee5f2 | met |
-| Largest difference of relative phase at 24 GHz between the model and the transistors over codes 0 to 31 | <= 5 | deg | 0.8591 | 0.9474 | 0.6215 | 0.7658 | model, CI run of commit 80ee5f2 | met |
-| Input P1dB at 24 GHz in the worst phase state | >= 0 | dBm | 4 | n/a | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met (stretch row) |
-| Main function: phase shift of a 24 GHz tone between codes 0 and 31 in one transient of the whole macro | >= 180 | deg | 213.6 | n/a | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met |
-| Reference current 150 ns after a slow or fast supply ramp or a power-down release (nominal 10 uA) | >= 5 | uA | 10.84 | 7.266 | 11.2 | 16.67 | extracted array, CI run of commit 80ee5f2 | met |
-| Varactor bias within 5 mV of final 250 ns after power-down is released | <= 5 | mV | 1.281 | 1.749 | 2.194 | 0.7125 | extracted array, CI run of commit 80ee5f2 | met |
-| Varactor bias within 5 mV of final 250 ns after a full-scale code step, up or down | <= 5 | mV | 1.289 | 1.731 | 2.079 | 0.8371 | extracted array, CI run of commit 80ee5f2 | met |
-| Phase margin of the control buffer's loop with its varactor-line load | >= 45 | deg | 74 | 73.6 | 74.17 | 73.8 | extracted array, CI run of commit 80ee5f2 | met |
-| Detector output steps that are not rising, over 1 dB input steps across a 12 dB range | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit 80ee5f2 | met (stretch row) |
-| Largest \|ATEST - control node\| over codes 0 to 31, untrimmed, each mismatch sample (worst of 10 mismatch samples) | <= 20 | mV | 6.54 | 5.472 | 6.363 | 8.004 | schematic, CI run of commit 80ee5f2 | met |
-| Phase margin of the test follower's loop with the tester load | >= 45 | deg | 74.68 | 79.4 | 77.54 | 68.72 | schematic, CI run of commit 80ee5f2 | met |
-| Supply power in normal operation, test mode off | <= 0.6 | mW | 0.3191 | n/a | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met |
-| Supply current in power-down, taken from a transient | <= 5 | uA | n/a | n/a | n/a | 2.349 | extracted array, CI run of commit 80ee5f2 | met |
-| Failed checks of the sequencer's self-checking bench | <= 0 | - | 0 | n/a | n/a | n/a | Icarus, CI run of commit 80ee5f2 | met |
-| Outputs of the sequencer that are unknown after reset | <= 0 | - | 0 | n/a | n/a | n/a | Icarus, CI run of commit 80ee5f2 | met |
-| Routing and DRC violations of the sequencer's routed layout from the kit's stock flow | <= 0 | - | 0 | n/a | n/a | n/a | OpenROAD, CI run of commit 80ee5f2 | met |
-| Worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | >= 0 | ns | 0.61 | n/a | n/a | n/a | OpenROAD, CI run of commit 80ee5f2 | met |
-| Worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | >= 0 | ns | 0.137 | n/a | n/a | n/a | OpenROAD, CI run of commit 80ee5f2 | met |
-| Steepest phase slope at 24 GHz between adjacent codes, so that 5 mV of settling error stays under 3 deg | <= 0.6 | deg/mV | 0.4182 | 0.4796 | 0.4228 | 0.3716 | extracted array, CI run of commit 80ee5f2 | met |
-| Largest follower error over a DC sweep of its input from 0.1 V to VDD - 0.15 V | <= 20 | mV | 1.486 | 0.9464 | 2.474 | 7.866 | schematic, CI run of commit 80ee5f2 | met |
-| DAC switch-tree settling to 1 mV after the code steps that flip most tree levels | <= 20 | ns | 10.85 | 11.4 | 13.8 | 10.75 | schematic, CI run of commit 80ee5f2 | met |
-| Smallest DAC output step over the 32 codes | >= 0.5 | mV | 7.326 | 6.292 | 6.971 | 8.444 | schematic, CI run of commit 80ee5f2 | met |
-| Reference current 60 ns after power-down is released, as a share of its final value | >= 95 | % | 99.93 | 99.65 | 99.05 | 99.96 | extracted array, CI run of commit 80ee5f2 | met |
-| Varactor bank C ratio at 24 GHz between the control chain's code 0 and code 31 | >= 1.85 | - | 1.886 | 1.876 | 1.867 | 1.888 | extracted array, CI run of commit 80ee5f2 | met |
-| Phase of S21 at 24 GHz 250 ns after a full-scale code step, against its settled value | <= 3 | deg | 0.3535 | n/a | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met |
-| VDD - 0.15 V less VCTL at code 31, control chain with the varactor array as load, each mismatch sample (worst of 10 mismatch samples) | >= 0 | mV | n/a | 6.1 | n/a | n/a | extracted array, CI run of commit 80ee5f2 | met |
-| Largest error of a VCTL step over codes 0 to 31 against the end-point LSB, control chain at transistor level | <= 0.5 | LSB | 0.2851 | 0.2932 | 0.2939 | 0.2786 | schematic, CI run of commit 80ee5f2 | met |
-| Test-pin reads over codes 0 to 31 whose DAC tree code is not the one the tester expects at that read, each mismatch sample (worst of 10 mismatch samples) | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit 80ee5f2 | met |
-| Test-pin reads over codes 0 to 31 whose DAC tree code is not the one the tester expects at that read, without mismatch | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit 80ee5f2 | met |
-| RMS over codes 0 to 31 of the relative phase of S21 at 24 GHz against its least-squares straight line over the codes | <= 2 | deg | 0.6634 | 1.147 | 1.259 | 0.9997 | extracted array, CI run of commit 80ee5f2 | met |
-| Largest \|phase step / mean step - 1\| at 24 GHz over the 31 code steps, mean step from codes 0 and 31 | <= 0.5 | LSB | 0.1965 | 0.305 | 0.3658 | 0.2974 | extracted array, CI run of commit 80ee5f2 | met |
-| Lowest Q at 24 GHz of the N0 and N5 banks over the control range, on the RC-extracted array | >= 7 | - | 7.287 | 7.221 | 7.357 | 7.368 | extracted array, CI run of commit 80ee5f2 | met |
+| Relative phase range of S21 at 24 GHz over codes 0 to 31 | >= 180 | deg | 213.3 | 207.6 | 205.7 | 217.7 | extracted array, CI run of commit e734de8 | met |
+| Worst S11 over codes 0 to 31 and 20 to 30 GHz (steps of 0.25 GHz or finer) | <= -10 | dB | -15.38 | -14.97 | -14.99 | -15.53 | extracted array, CI run of commit e734de8 | met |
+| Insertion loss at 24 GHz, mean over codes 0 to 31 | <= 12 | dB | 10.26 | 10.02 | 9.989 | 10.7 | extracted array, CI run of commit e734de8 | met |
+| Main function: adjacent codes whose phase step at 24 GHz is not positive | <= 0 | - | 0 | 0 | 0 | 0 | extracted array, CI run of commit e734de8 | met |
+| Largest difference of relative phase at 24 GHz between the model and the transistors over codes 0 to 31 | <= 5 | deg | 0.8591 | 0.9474 | 0.6215 | 0.7658 | model, CI run of commit e734de8 | met |
+| Input P1dB at 24 GHz in the worst phase state | >= 0 | dBm | 4 | n/a | n/a | n/a | extracted array, CI run of commit e734de8 | met (stretch row) |
+| Main function: phase shift of a 24 GHz tone between codes 0 and 31 in one transient of the whole macro | >= 180 | deg | 213.6 | n/a | n/a | n/a | extracted array, CI run of commit e734de8 | met |
+| Reference current 150 ns after a slow or fast supply ramp or a power-down release (nominal 10 uA) | >= 5 | uA | 10.84 | 7.266 | 11.2 | 16.67 | extracted array, CI run of commit e734de8 | met |
+| Varactor bias within 5 mV of final 250 ns after power-down is released | <= 5 | mV | 1.281 | 1.749 | 2.194 | 0.7125 | extracted array, CI run of commit e734de8 | met |
+| Varactor bias within 5 mV of final 250 ns after a full-scale code step, up or down | <= 5 | mV | 1.289 | 1.731 | 2.079 | 0.8371 | extracted array, CI run of commit e734de8 | met |
+| Phase margin of the control buffer's loop with its varactor-line load | >= 45 | deg | 74 | 73.6 | 74.17 | 73.8 | extracted array, CI run of commit e734de8 | met |
+| Detector output steps that are not rising, over 1 dB input steps across a 12 dB range, each level read 20 to 30 ns after its 1 dB step, before VDET has settled | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit e734de8 | met (stretch row) |
+| Largest \|ATEST - control node\| over codes 0 to 31, untrimmed, each mismatch sample (worst of 10 mismatch samples) | <= 20 | mV | 6.54 | 5.472 | 6.363 | 8.004 | schematic, CI run of commit e734de8 | met |
+| Phase margin of the test follower's loop with the tester load | >= 45 | deg | 58.65 | 66.42 | 63.77 | 51.25 | schematic, CI run of commit e734de8 | met |
+| Supply power in normal operation, test mode off | <= 0.6 | mW | 0.3191 | n/a | n/a | n/a | extracted array, CI run of commit e734de8 | met |
+| Supply current in power-down, taken from a transient | <= 5 | uA | n/a | n/a | n/a | 2.349 | extracted array, CI run of commit e734de8 | met |
+| Failed checks of the sequencer's self-checking bench | <= 0 | - | 0 | n/a | n/a | n/a | Icarus, CI run of commit e734de8 | met |
+| Outputs of the sequencer that are unknown after reset | <= 0 | - | 0 | n/a | n/a | n/a | Icarus, CI run of commit e734de8 | met |
+| Routing and DRC violations of the sequencer's routed layout from the kit's stock flow | <= 0 | - | 0 | n/a | n/a | n/a | OpenROAD, CI run of commit e734de8 | met |
+| Worst setup or hold slack of the routed sequencer at the slow corner, 5% derate | >= 0 | ns | 0.61 | n/a | n/a | n/a | OpenROAD, CI run of commit e734de8 | met |
+| Worst setup or hold slack of the routed sequencer at the fast corner, 5% derate | >= 0 | ns | 0.137 | n/a | n/a | n/a | OpenROAD, CI run of commit e734de8 | met |
+| Steepest phase slope at 24 GHz between adjacent codes, so that 5 mV of settling error stays under 3 deg | <= 0.6 | deg/mV | 0.4182 | 0.4796 | 0.4228 | 0.3716 | extracted array, CI run of commit e734de8 | met |
+| Largest follower error over a DC sweep of its input from 0.1 V to VDD - 0.15 V | <= 20 | mV | 1.486 | 0.9464 | 2.474 | 7.866 | schematic, CI run of commit e734de8 | met |
+| DAC switch-tree settling to 1 mV after the code steps that flip most tree levels | <= 20 | ns | 10.85 | 11.4 | 13.8 | 10.75 | schematic, CI run of commit e734de8 | met |
+| Smallest DAC output step over the 32 codes | >= 0.5 | mV | 7.326 | 6.292 | 6.971 | 8.444 | schematic, CI run of commit e734de8 | met |
+| Reference current 60 ns after power-down is released, as a share of its final value | >= 95 | % | 99.93 | 99.66 | 99.05 | 99.96 | extracted array, CI run of commit e734de8 | met |
+| Varactor bank C ratio at 24 GHz between the control chain's code 0 and code 31 | >= 1.85 | - | 1.886 | 1.876 | 1.867 | 1.888 | extracted array, CI run of commit e734de8 | met |
+| Phase of S21 at 24 GHz 250 ns after a full-scale code step, against its settled value | <= 3 | deg | 0.3535 | n/a | n/a | n/a | extracted array, CI run of commit e734de8 | met |
+| VDD - 0.15 V less VCTL at code 31, control chain with the varactor array as load, each mismatch sample (worst of 10 mismatch samples) | >= 0 | mV | n/a | 6.1 | n/a | n/a | extracted array, CI run of commit e734de8 | met |
+| Largest error of a VCTL step over codes 0 to 31 against the end-point LSB, control chain at transistor level | <= 0.5 | LSB | 0.2851 | 0.2932 | 0.2939 | 0.2786 | schematic, CI run of commit e734de8 | met |
+| Test-pin reads over codes 0 to 31 whose DAC tree code is not the one the tester expects at that read, each mismatch sample (worst of 10 mismatch samples) | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit e734de8 | met |
+| Test-pin reads over codes 0 to 31 whose DAC tree code is not the one the tester expects at that read, without mismatch | <= 0 | - | 0 | 0 | 0 | 0 | schematic, CI run of commit e734de8 | met |
+| RMS over codes 0 to 31 of the relative phase of S21 at 24 GHz against its least-squares straight line over the codes | <= 2 | deg | 0.6634 | 1.147 | 1.259 | 0.9997 | extracted array, CI run of commit e734de8 | met |
+| Largest \|phase step / mean step - 1\| at 24 GHz over the 31 code steps, mean step from codes 0 and 31 | <= 0.5 | LSB | 0.1965 | 0.305 | 0.3658 | 0.2974 | extracted array, CI run of commit e734de8 | met |
+| Lowest Q at 24 GHz of the N0 and N5 banks over the control range, on the RC-extracted array | >= 7 | - | 7.287 | 7.221 | 7.357 | 7.368 | extracted array, CI run of commit e734de8 | met |
 
 The benches print further figures, at every corner that they run, beside those that the rows hold to a limit. They come from the same runs, and n/a marks a corner at which the bench does not run.
 
 | Figure | Unit | tt | slow_cold | slow_hot | fast_hot | Source and run |
 |---|---|---|---|---|---|---|
-| VCTL at code 0 | V | 0.3233 | 0.4028 | 0.3293 | 0.2416 | extracted array, CI run of commit 80ee5f2 |
-| VCTL at code 31 | V | 0.9106 | 0.9059 | 0.8989 | 0.9174 | extracted array, CI run of commit 80ee5f2 |
-| Error of VSL, VSM and VSH 250 ns after a wake or a full-scale step | mV | 1.116 | 1.522 | 1.916 | 0.6897 | extracted array, CI run of commit 80ee5f2 |
-| Supply power in normal operation, test mode off | mW | 0.3191 | n/a | n/a | 0.515 | extracted array, CI run of commit 80ee5f2 |
-| Supply current in power-down | uA | 1.29 | n/a | n/a | 2.349 | extracted array, CI run of commit 80ee5f2 |
-| N0 bank capacitance at 24 GHz, code 0 | fF | 54.8 | 53.45 | 53.39 | 56.36 | extracted array, CI run of commit 80ee5f2 |
-| N0 bank capacitance at 24 GHz, code 31 | fF | 103.4 | 100.3 | 99.69 | 106.4 | extracted array, CI run of commit 80ee5f2 |
-| N0 bank Q at 24 GHz, code 0 | - | 12.94 | 13.91 | 13.59 | 11.82 | extracted array, CI run of commit 80ee5f2 |
-| N0 bank Q at 24 GHz, code 31 | - | 7.402 | 7.303 | 7.515 | 7.323 | extracted array, CI run of commit 80ee5f2 |
-| Buffer loop unity-gain frequency, code 16 | MHz | 13.12 | 9.823 | 9.95 | 17.2 | extracted array, CI run of commit 80ee5f2 |
-| Follower loop unity-gain frequency, 50 pF tester load | kHz | 692.4 | 537.2 | 543 | 823 | schematic, CI run of commit 80ee5f2 |
-| VDET span over 12 dB of input (-16 to -4 dBm at 24 GHz) | mV | 149.7 | 147.6 | 142.1 | 143.4 | schematic, CI run of commit 80ee5f2 |
-| Detector supply current | uA | 29.1 | 15.93 | 26.48 | 51.57 | schematic, CI run of commit 80ee5f2 |
+| VCTL at code 0 | V | 0.3233 | 0.4028 | 0.3293 | 0.2416 | extracted array, CI run of commit e734de8 |
+| VCTL at code 31 | V | 0.9106 | 0.9059 | 0.8989 | 0.9174 | extracted array, CI run of commit e734de8 |
+| Error of VSL, VSM and VSH 250 ns after a wake or a full-scale step | mV | 1.116 | 1.522 | 1.916 | 0.6897 | extracted array, CI run of commit e734de8 |
+| Supply power in normal operation, test mode off | mW | 0.3191 | n/a | n/a | 0.515 | extracted array, CI run of commit e734de8 |
+| Supply current in power-down | uA | 1.29 | n/a | n/a | 2.349 | extracted array, CI run of commit e734de8 |
+| N0 bank capacitance at 24 GHz, code 0 | fF | 54.8 | 53.45 | 53.39 | 56.36 | extracted array, CI run of commit e734de8 |
+| N0 bank capacitance at 24 GHz, code 31 | fF | 103.4 | 100.3 | 99.69 | 106.4 | extracted array, CI run of commit e734de8 |
+| N0 bank Q at 24 GHz, code 0 | - | 12.94 | 13.91 | 13.59 | 11.82 | extracted array, CI run of commit e734de8 |
+| N0 bank Q at 24 GHz, code 31 | - | 7.402 | 7.303 | 7.515 | 7.323 | extracted array, CI run of commit e734de8 |
+| Buffer loop unity-gain frequency, code 16 | MHz | 13.12 | 9.823 | 9.95 | 17.2 | extracted array, CI run of commit e734de8 |
+| Follower loop unity-gain frequency, 50 pF tester load | kHz | 732 | 569.4 | 574.4 | 861.7 | schematic, CI run of commit e734de8 |
+| VDET span over 12 dB of input (-16 to -4 dBm at 24 GHz), each level read 20 to 30 ns after its 1 dB step, before VDET has settled | mV | 149.7 | 147.6 | 142.1 | 143.4 | schematic, CI run of commit e734de8 |
+| Detector supply current | uA | 29.1 | 15.93 | 26.48 | 51.57 | schematic, CI run of commit e734de8 |
 
 ## Model figures
-The array-planning model cascades lossy ABCD matrices of the cells with C(V) and loss from the varactor benches at the same corner, and adds the DAC's INL. Its figures come from the model bench of the CI run of commit 80ee5f2. Where the sparam bench prints the same figure, its value on the extracted array follows in parentheses.
+The array-planning model cascades lossy ABCD matrices of the cells with C(V) and loss from the varactor benches at the same corner, and adds the DAC's INL. Its figures come from the model bench of the CI run of commit e734de8. Where the sparam bench prints the same figure, its value on the extracted array follows in parentheses.
 
 | Figure | Unit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The array-planning model cascades lossy ABCD matrices of the cells with C(V) and
 | Phase jitter, largest over codes (estimate from .noise) | mdeg | 137.8 | 150.1 | 163.5 | 129.2 |
 
 ## Code-to-phase table
-The phase is the lag of S21 at 24 GHz relative to code 0, and the loss is -|S21| in dB, both from the sparam bench on the extracted array in the CI run of commit 80ee5f2.
+The phase is the lag of S21 at 24 GHz relative to code 0, and the loss is -|S21| in dB, both from the sparam bench on the extracted array in the CI run of commit e734de8.
 
 | Code | tt phase (deg) | tt loss (dB) | slow_cold phase (deg) | slow_cold loss (dB) | slow_hot phase (deg) | slow_hot loss (dB) | fast_hot phase (deg) | fast_hot loss (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ The phase is the lag of S21 at 24 GHz relative to code 0, and the loss is -|S21|
 | 31 | 213.3 | 13.45 | 207.6 | 13.28 | 205.7 | 13.00 | 217.7 | 13.83 |
 
 ## Phase and amplitude errors over the codes
-An array calibrates each element's phase and gain per code, so the spread of both over the 32 codes at 24 GHz matters beside the range. The RMS phase error is the relative phase less its least-squares straight line against code, the DNL the largest step less the mean step over the mean step, and the RMS amplitude error the loss less its mean over the codes. All come from the sparam bench's S21 in the CI run of commit 80ee5f2.
+An array calibrates each element's phase and gain per code, so the spread of both over the 32 codes at 24 GHz matters beside the range. The RMS phase error is the relative phase less its least-squares straight line against code, the DNL the largest step less the mean step over the mean step, and the RMS amplitude error the loss less its mean over the codes. All come from the sparam bench's S21 in the CI run of commit e734de8.
 
 | Figure | Unit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -148,7 +148,7 @@ An array calibrates each element's phase and gain per code, so the spread of bot
 ![S21 and S11 against frequency](datasheet_sparam.png)
 
 ## Area
-The drawn varactor array measures 445.2 um by 60.0 um (26712 um2) in the tamps_var run of the CI run of commit 80ee5f2, with 700 fingers (38.2 um2 per finger). The line has m = 4 tapered cells from each port and k_max = 2.20.
+The drawn varactor array measures 445.2 um by 60.0 um (26712 um2) in the tamps_var run of the CI run of commit e734de8, with 700 fingers (38.2 um2 per finger). The line has m = 4 tapered cells from each port and k_max = 2.20.
 
 The line's area is the outline of its floorplan (layout/floorplan.py, `make floorplan`). The eleven inductors sit against the array's node pins, the odd cells above the strip and the even cells below it, with the two DC blocks and the detector tap at the strip's ends. Each inductor is estimated as a square TopMetal2 spiral of 2 turns, 6 um wide with 2 um spacing, sized by the modified Wheeler formula of "Simple Accurate Expressions for Planar Spiral Inductances" (K1 = 2.34, K2 = 2.75), with a 20 um keep-out on every side. The TopMetal2 routes between the spirals and the pins carry part of each cell's inductance, so each spiral is that much smaller.
 
@@ -169,12 +169,12 @@ The tapered line's outline is 0.995 times the untapered line's, so it is smaller
 
 ![Floorplan of the line](tamps_floorplan.png)
 
-The routed sequencer from the kit's stock flow (flow bench, CI run of commit 80ee5f2) has a die of 10434 um2 and a core of 4287 um2, left out of both totals.
+The routed sequencer from the kit's stock flow (flow bench, CI run of commit e734de8) has a die of 10434 um2 and a core of 4287 um2, left out of both totals.
 
 ![tamps_var layout](tamps_var_layout.png)
 
 ## Phase jitter and mismatch
-ngspice has no periodic noise analysis, so the phase jitter is an estimate: the model turns the control node's noise from .noise into phase, per code, in the model bench of the CI run of commit 80ee5f2. The mismatch spread of phase error over 20 samples comes from records/spread.csv, written by `make spread` of 2026-12-25T01:48Z.
+ngspice has no periodic noise analysis, so the phase jitter is an estimate: the model turns the control node's noise from .noise into phase, per code, in the model bench of the CI run of commit e734de8. The mismatch spread of phase error over 20 samples comes from records/spread.csv, written by `make spread` of 2026-12-25T01:48Z.
 
 | Code | Jitter tt (mdeg) | Jitter slow_cold (mdeg) | Jitter slow_hot (mdeg) | Jitter fast_hot (mdeg) | Mismatch error mean (deg) | sigma (deg) | worst (deg) |
 |---|---|---|---|---|---|---|---|
@@ -223,6 +223,6 @@ The DAC is ratiometric to VDD, so VCTL and the phase move with the supply at a f
 | 31 | 59.5 | 56.4 (ss, 27 C) | 59.9 (ff, 27 C) |
 
 ## Settling
-The plots show VCTL after a wake from power-down to code 31 and after a step from code 0 to 31, from the settle bench on the extracted array in the CI run of commit 80ee5f2. The lower plots give VCTL's distance from its value 1 us after the event, and the dashed line marks 250 ns, where the settle rows read every group's bias.
+The plots show VCTL after a wake from power-down to code 31 and after a step from code 0 to 31, from the settle bench on the extracted array in the CI run of commit e734de8. The lower plots give VCTL's distance from its value 1 us after the event, and the dashed line marks 250 ns, where the settle rows read every group's bias.
 
 ![VCTL after a wake and a step](datasheet_settle.png)

@@ -1620,6 +1620,18 @@ Two checks were made:
 | slow_hot | 63.77 deg | 64.42 deg | 67.83 deg | 574, 569, 510 kHz | 54.8, 52.6, 44.3 dB |
 | fast_hot | 51.25 deg | 55.01 deg | 51.44 deg | 862, 776, 852 kHz | 49.6, 41.4, 47.8 dB |
 
-The row still holds, with 6.2 deg to spare at fast_hot, so the circuit is unchanged. The planted fault (the Miller
-capacitor's bottom plate on VSS) reads -7.06 deg at tt and -9.83 deg at fast_hot on a patched copy, so the row
-still catches it.
+The CI run of commit e734de8 read the same four margins. The row still holds, with 6.2 deg to spare at fast_hot, so
+the circuit is unchanged. The planted fault (the Miller capacitor's bottom plate on VSS) reads -7.06 deg at tt and
+-9.83 deg at fast_hot on a patched copy, so the row still catches it.
+
+`make crossings` was rerun on commit 7298e37, every bench at every crossing, and `doc/crossings.md` is written from
+those runs. The follower's worst margin at a crossing is 52.39 deg, at ff, 1.08 V and 85 C (68.2 deg on the old
+bench), and every row there is met except the varactor ratio at that crossing, 1.848 against 1.85, as before. The
+other benches repeated the table of commit ebb209b except two figures: buffer_loop at ff, 1.08 V and -20 C read
+73.109 against 73.112 deg, and startup at ss with bcs passives 99.63% against 99.61% of the final reference 60 ns
+after a wake. Neither bench file changed between the two commits. Magic's extraction of the array names its
+internal nodes differently from one build to the next (this checkout's tamps_var_rf.spice and the CI clone's of
+commit e734de8 differ from their seventh line on), and both benches hold the array; the startup bench at
+slow_cold read 99.6442% in two `signoff sim` runs on this checkout's build and 99.6576% in that CI run. That is the
+likely cause; it was not checked further. The datasheet's share at slow_cold moved from 99.65% (CI run of commit
+80ee5f2) to 99.66% (CI run of commit e734de8) in the same way.
