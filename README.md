@@ -212,13 +212,13 @@ ten fixed-seed mismatch samples for the test pin and for code 31's headroom, and
 `signoff run signoff/tamps_var.toml` checks the drawn array: DRC, LVS, extraction, one row on the array alone and the
 planted layout faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on `signoff/pending`, which lists every row not met and every part not built yet with its reason.
-A whole `.ci/run` takes 20 to 26 minutes on 8 cores (1224 s for commit 80ee5f2, 1545 s for commit e734de8), within the
-45 minutes aimed at. The benches hold about 150 minutes of ngspice CPU time, so on two cores a run should take about
-80 minutes. That is an estimate, and no run on two cores was made. The design notes give each bench's CPU time in the
-run of commit 80ee5f2 ("Bench times of the CI run of commit 80ee5f2"). The whole-macro RF benches (sparam, p1db and
-the model's macro deck) solve the control chain with the sequencer in its own circuit and bias the RF path from its
-op, which is exact at DC, because the sequencer's gates made each whole-macro op step gmin over the array's equations
-("The sequencer's cost taken out of the whole-macro ops").
+A whole `.ci/run` takes 20 to 29 minutes on 8 cores (1224 s for commit 80ee5f2, 1545 s for commit e734de8 and 1708 s
+for commit ee6164d), within the 45 minutes aimed at. The benches hold about 150 minutes of ngspice CPU time, so on two
+cores a run should take about 80 minutes. That is an estimate, and no run on two cores was made. The design notes give
+each bench's CPU time in the run of commit 80ee5f2 ("Bench times of the CI run of commit 80ee5f2"). The whole-macro RF
+benches (sparam, p1db and the model's macro deck) solve the control chain with the sequencer in its own circuit and
+bias the RF path from its op, which is exact at DC, because the sequencer's gates made each whole-macro op step gmin
+over the array's equations ("The sequencer's cost taken out of the whole-macro ops").
 
 signoff names the netlist behind each verdict. In `signoff/tamps.toml` a row reads "met on the schematic" whenever
 any block of its bench is still simulated from its schematic, even if the bench also holds the drawn array. Only

@@ -1634,4 +1634,4 @@ internal nodes differently from one build to the next (this checkout's tamps_var
 commit e734de8 differ from their seventh line on), and both benches hold the array; the startup bench at
 slow_cold read 99.6442% in two `signoff sim` runs on this checkout's build and 99.6576% in that CI run. That is the
 likely cause; it was not checked further. The datasheet's share at slow_cold moved from 99.65% (CI run of commit
-80ee5f2) to 99.66% (CI run of commit e734de8) in the same way.
+80ee5f2) to 99.66% (CI run of commit e734de8) in the same way, and read 99.67% in the CI run of commit ee6164d.
