@@ -65,6 +65,8 @@ xdut vdd 0 ten tenb sel selb ib_in vctl vdet atest tamps_atest
 * ground, so the divider-tap poles on INP and INN stay in the loop.
 iatest 0 atest dc 0 ac 1
 iftop 0 xdut.f_[1] dc 0 ac 0
+* F_[1] read through a unity sense source that loads nothing, since the control language cannot name a node
+* with brackets; the injections are zero at DC, so the op is the circuit's own
 efsense fsense 0 xdut.f_[1] 0 1
 * two copies of XRF[0], set to its operating point before each pair of runs: y11 and y21 from the first, y12 from
 * the second
@@ -84,6 +86,8 @@ set num_threads=1
 save v(atest) v(fsense) v(vchain) i(vmib) i(vp1) i(vp2) i(vq1) i(vq2)
 
 * VCTL of codes 0 and 31 from the chain's op
+* ib_ua is the follower's bias at the op that the ac runs linearise around, printed for reference; no row
+* judges it, and supply currents come from the transient benches
 op
 let ib_op = i(vmib) * 1e6
 set ib_v = "$&ib_op"

@@ -1623,6 +1623,9 @@ Two checks were made:
 The CI run of commit e734de8 read the same four margins. The row still holds, with 6.2 deg to spare at fast_hot, so
 the circuit is unchanged. The planted fault (the Miller capacitor's bottom plate on VSS) reads -7.06 deg at tt and
 -9.83 deg at fast_hot on a patched copy, so the row still catches it.
+In the CI run of commit ee6164d every op of the bench, eleven a corner, converged by dynamic gmin stepping without
+falling back to a transient op; during the stepping ngspice warned of a singular matrix at xdut.d_[11] (slow_cold,
+three times) and xdut.xz (tt, once).
 
 `make crossings` was rerun on commit 7298e37, every bench at every crossing, and `doc/crossings.md` is written from
 those runs. The follower's worst margin at a crossing is 52.39 deg, at ff, 1.08 V and 85 C (68.2 deg on the old
